@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# Makefile    foyer-span build, lane run, tests and sign-off
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CORNER  ?= tt
+BUILD   := build
+LIMITS  := signoff/lane.limits.toml
+
+.PHONY: all corners tables rtl lane lane-all test signoff check clean
+
+all: corners tables rtl
+
+# ---------------------------------------------------------------------------
+# Model headers and sizing tables
+# ---------------------------------------------------------------------------
+corners: $(BUILD)/corners/tt.spice
+
+$(BUILD)/corners/tt.spice: tools/corners.py $(LIMITS)
+	$(PYTHON) tools/corners.py $(LIMITS) $(BUILD)/corners
+
+tables: corners
+	$(PYTHON) tools/gmid.py --out $(BUILD)/tables
+	$(PYTHON) tools/delay.py --out $(BUILD)/tables
+
+# ---------------------------------------------------------------------------
+# Logic for the lane's d_cosim instances
+# ---------------------------------------------------------------------------
+RTL_CORE := rtl/reset_sync.sv rtl/ser_32to16.sv rtl/des_16to32.sv rtl/rx_fifo.sv
+RTL_LANE := bench/rtl/lane_logic.sv bench/rtl/lane_tx_logic.sv bench/rtl/lane_rx_logic.sv \
+            bench/rtl/prbs7_source.sv bench/rtl/prbs7_check.sv $(RTL_CORE)
+
+rtl: $(BUILD)/rtl/lane_logic.spice
+
+$(BUILD)/rtl/lane_logic.vvp: $(RTL_LANE)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s lane_logic $(RTL_LANE)
+
+# ivlng opens the image relative to ngspice's working folder, so decks include
+# this model line with the absolute path. delay stands in for clock-to-output
+# time, since d_cosim would otherwise add 1 ns.
+$(BUILD)/rtl/%.spice: $(BUILD)/rtl/%.vvp
+	printf '.model %s d_cosim simulation="ivlng" sim_args=["%s"] delay=100p\n' $* $(abspath $<) > $@
+
+# ---------------------------------------------------------------------------
+# Lane at one corner, outside sign-off
+# ---------------------------------------------------------------------------
+lane: corners rtl
+	$(PYTHON) bench/lane.py --corner $(CORNER) --out $(BUILD)/lane/$(CORNER)
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test: corners rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: corners rtl
+	signoff run signoff/lane.toml
+
+check: test signoff
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

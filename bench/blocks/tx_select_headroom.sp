@@ -1,0 +1,200 @@
+* ---------------------------------------------------------------------------
+* tx_select_headroom.sp    select stack headroom and gate swing
+* ---------------------------------------------------------------------------
+.include build/corners/tt.spice
+.include spice/tx_predrv.spice
+.include spice/tx_gate_term.spice
+.include spice/tx_select.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+Vvdd   vdd  0  {vdd}
+Vvss   vss  0  0
+Ibsel  vdd  bsel  100u
+Ibd0   vdd  bd0   100u
+Ibd1   vdd  bd1   100u
+Ibck   vdd  bck   100u
+
+* ---------------------------------------------------------------------------
+* Static CMOS levels behind 100 ohm
+* ---------------------------------------------------------------------------
+Vd0p  sd0p  0  {vdd}
+Vd0n  sd0n  0  0
+Vd1p  sd1p  0  0
+Vd1n  sd1n  0  {vdd}
+Vckp  sckp  0  {vdd}
+Vckn  sckn  0  0
+Rd0p  sd0p  id0p  100
+Rd0n  sd0n  id0n  100
+Rd1p  sd1p  id1p  100
+Rd1n  sd1n  id1n  100
+Rckp  sckp  ickp  100
+Rckn  sckn  ickn  100
+Ven   sen   0  {vdd}
+Ren   sen   en    100
+
+* ---------------------------------------------------------------------------
+* Pre-drivers, gate terminations and select
+* ---------------------------------------------------------------------------
+Xpd0   id0p  id0n  en   d0p  d0n  bd0  vdd  vss  tx_predrv
+Xpd1   id1p  id1n  en   d1p  d1n  bd1  vdd  vss  tx_predrv
+Xpck   ickp  ickn  vdd  ckp  ckn  bck  vdd  vss  tx_predrv
+Xterm  d0p  d0n  d1p  d1n  ckp  ckn  vdd  vss  tx_gate_term
+Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  vdd  vdd  vss  tx_select
+
+* ---------------------------------------------------------------------------
+* Far end: receiver termination and pad capacitance
+* ---------------------------------------------------------------------------
+XRfarp  vdd  padp  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
+XRfarn  vdd  padn  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
+Cpadp   padp  vss  400f
+Cpadn   padn  vss  400f
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------------------
+* Static states: clock high or low, selected data one or zero, then idle
+* ---------------------------------------------------------------------------
+* Results are kept in variables because every op opens a new plot.
+
+* clock high, d0 = 1: d0p, ckp and tail conduct
+op
+unlet value
+let value = v(vdd)
+set supply = $&value
+unlet value
+let value = 1000 * @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[id]
+set tail_ma = $&value
+unlet value
+let value = 1000 * @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set tail_vdsat_mv = $&value
+unlet value
+let value = @m.xsel.xmd0p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmd0p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set data1 = $&value
+unlet value
+let value = @m.xsel.xmckp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmckp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set clock1 = $&value
+unlet value
+let value = @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set tail1 = $&value
+unlet value
+let value = abs(v(d0p) - v(d0n))
+set dswing1 = $&value
+unlet value
+let value = abs(v(ckp) - v(ckn))
+set cswing1 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set pad1 = $&value
+
+* clock high, d0 = 0: d0n, ckp and tail conduct
+alter vd0p dc = 0
+alter vd0n dc = $supply
+op
+unlet value
+let value = @m.xsel.xmd0n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmd0n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set data2 = $&value
+unlet value
+let value = @m.xsel.xmckp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmckp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set clock2 = $&value
+unlet value
+let value = @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set tail2 = $&value
+unlet value
+let value = abs(v(d0p) - v(d0n))
+set dswing2 = $&value
+unlet value
+let value = abs(v(ckp) - v(ckn))
+set cswing2 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set pad2 = $&value
+
+* clock low, d1 = 1: d1p, ckn and tail conduct
+alter vckp dc = 0
+alter vckn dc = $supply
+alter vd1p dc = $supply
+alter vd1n dc = 0
+op
+unlet value
+let value = @m.xsel.xmd1p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmd1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set data3 = $&value
+unlet value
+let value = @m.xsel.xmckn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmckn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set clock3 = $&value
+unlet value
+let value = @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set tail3 = $&value
+unlet value
+let value = abs(v(d1p) - v(d1n))
+set dswing3 = $&value
+unlet value
+let value = abs(v(ckp) - v(ckn))
+set cswing3 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set pad3 = $&value
+
+* clock low, d1 = 0: d1n, ckn and tail conduct
+alter vd1p dc = 0
+alter vd1n dc = $supply
+op
+unlet value
+let value = @m.xsel.xmd1n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmd1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set data4 = $&value
+unlet value
+let value = @m.xsel.xmckn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmckn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set clock4 = $&value
+unlet value
+let value = @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set tail4 = $&value
+unlet value
+let value = abs(v(d1p) - v(d1n))
+set dswing4 = $&value
+unlet value
+let value = abs(v(ckp) - v(ckn))
+set cswing4 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set pad4 = $&value
+
+* electrical idle: data pre-driver tails off, both data pairs split the tail
+alter ven dc = 0
+op
+unlet value
+let value = 1000 * (v(padp) - v(padn))
+set idle_pad_mv = $&value
+unlet value
+let value = 1000 * (v(d0p) - v(d0n))
+set idle_gate_mv = $&value
+
+* ---------------------------------------------------------------------------
+* Worst of the four states
+* ---------------------------------------------------------------------------
+compose data values ($data1) ($data2) ($data3) ($data4)
+compose clock values ($clock1) ($clock2) ($clock3) ($clock4)
+compose tail values ($tail1) ($tail2) ($tail3) ($tail4)
+compose swing values ($dswing1) ($dswing2) ($dswing3) ($dswing4) ($cswing1) ($cswing2) ($cswing3) ($cswing4)
+compose pad values ($pad1) ($pad2) ($pad3) ($pad4)
+let headroom_data_mv  = 1000 * vecmin(data)
+let headroom_clock_mv = 1000 * vecmin(clock)
+let headroom_tail_mv  = 1000 * vecmin(tail)
+let gate_swing_mv     = 1000 * vecmin(swing)
+let pad_swing_mvppd   = 1000 * (vecmax(pad) - vecmin(pad))
+let tail_ma           = $tail_ma
+let tail_vdsat_mv     = $tail_vdsat_mv
+let idle_pad_mv       = $idle_pad_mv
+let idle_gate_mv      = $idle_gate_mv
+print headroom_data_mv
+print headroom_clock_mv
+print headroom_tail_mv
+print gate_swing_mv
+print pad_swing_mvppd
+print tail_ma
+print tail_vdsat_mv
+print idle_pad_mv
+print idle_gate_mv
+.endc
+.end

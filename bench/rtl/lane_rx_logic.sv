@@ -1,0 +1,60 @@
+// ---------------------------------------------------------------------------
+// lane_rx_logic.sv    FIFO, deserialiser and PRBS7 checker for d_cosim
+// ---------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module lane_rx_logic #(
+    parameter NAME = "prbs_check"
+) (
+    input  logic [15:0] data,
+    input  logic        write_clock,
+    input  logic        clk250,
+    input  logic        clk125,
+    input  logic        reset,
+    output logic        locked,
+    output logic        errored,
+    output logic        overflow,
+    output logic        underflow
+);
+
+    logic [15:0] half;
+    logic        half_valid;
+    logic [31:0] word;
+    logic        word_valid;
+    logic [31:0] bits, errors;
+
+    rx_fifo fifo (
+        .write_clock  (write_clock),
+        .write_enable (1'b1),
+        .write_data   (data),
+        .read_clock   (clk250),
+        .reset        (reset),
+        .read_data    (half),
+        .read_valid   (half_valid),
+        .overflow     (overflow),
+        .underflow    (underflow)
+    );
+
+    des_16to32 deserialiser (
+        .clk250     (clk250),
+        .clk125     (clk125),
+        .reset      (reset),
+        .half       (half),
+        .half_valid (half_valid),
+        .word       (word),
+        .word_valid (word_valid)
+    );
+
+    prbs7_check #(.NAME(NAME)) check (
+        .clock  (clk125),
+        .reset  (reset),
+        .word   (word),
+        .valid  (word_valid),
+        .locked (locked),
+        .bits   (bits),
+        .errors (errors)
+    );
+
+    assign errored = errors != 0;
+
+endmodule

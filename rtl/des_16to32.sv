@@ -1,0 +1,47 @@
+// ---------------------------------------------------------------------------
+// des_16to32.sv    16-bit halves to 32-bit word on the word clock
+// ---------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module des_16to32 (
+    input  logic        clk250,
+    input  logic        clk125,
+    input  logic        reset,
+    input  logic [15:0] half,
+    input  logic        half_valid,
+    output logic [31:0] word,
+    output logic        word_valid
+);
+
+    logic        reset_local;
+    logic        phase;
+    logic [15:0] earlier;
+    logic        earlier_valid;
+
+    reset_sync release_250 (.clock(clk250), .reset(reset), .reset_out(reset_local));
+
+    // Word clock phase
+    // Sampled on the falling edge of clk250 for the same reason as in
+    // ser_32to16. word changes at the clk250 edge in the middle of the word
+    // period, so it is stable for 4 ns either side of the clk125 rising edge.
+    always_ff @(negedge clk250 or posedge reset_local)
+        if (reset_local) phase <= 1'b0;
+        else             phase <= clk125;
+
+    // Pairing, earlier half in bits 0..15
+    always_ff @(posedge clk250 or posedge reset_local)
+        if (reset_local) begin
+            earlier       <= '0;
+            earlier_valid <= 1'b0;
+            word          <= '0;
+            word_valid    <= 1'b0;
+        end else begin
+            earlier       <= half;
+            earlier_valid <= half_valid;
+            if (phase) begin
+                word       <= {half, earlier};
+                word_valid <= half_valid & earlier_valid;
+            end
+        end
+
+endmodule

@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* tx_gate_term.spice    pull-ups at the select's gates
+* ---------------------------------------------------------------------------
+.subckt tx_gate_term d0p d0n d1p d1n ckp ckn vdd vss
+
+* ---------------------------------------------------------------------------
+* Data pull-ups
+* ---------------------------------------------------------------------------
+* 183 ohm at tt (223 at ss, 155 at ff): 2.7 mA gives 490 mV at tt and 420 mV at ff
+* Body 148 ohm, plus two heads (r) of 9 licon at 152 ohm and 9 mcon at 9.3 ohm
+XRd0p  vdd  d0p  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+XRd0n  vdd  d0n  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+XRd1p  vdd  d1p  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+XRd1n  vdd  d1n  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+
+* ---------------------------------------------------------------------------
+* Clock pull-ups and level shift
+* ---------------------------------------------------------------------------
+* 131 ohm at tt carries the whole 2.7 mA tail: 350 mV shift, body 95 ohm plus heads
+XRshift  vdd    shift  sky130_fd_pr__res_generic_po  w=3  l=5.81  r=35.8
+XRckp    shift  ckp    sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+XRckn    shift  ckn    sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+
+* Routing to the gates is carried by the pre-driver's outputs.
+
+.ends tx_gate_term
