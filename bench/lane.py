@@ -32,12 +32,12 @@ LEVELS = ["tx_tree16", "rx_tree16", "tx_clock", "tx_wire", "tx_fwdclk", "rx_cloc
 # ---------------------------------------------------------------------------
 # Run lengths, in UI
 # ---------------------------------------------------------------------------
-SETTLE_UI    = 40          # bias, dividers and terminations settle before reset ends
-LATENCY_UI   = 310         # reset to first checked bit, the logic's pipeline at its longest
+SETTLE_UI    = 100         # bias and the clock converters' AC coupling settle before reset ends
+LATENCY_UI   = 400         # reset to first checked bit, bound above the logic's pipeline
 CHECKED_BITS = 254         # two PRBS7 periods, so each sampler sees every bit
 WORD_UI      = 32
-SKEW_RUN_UI  = 72          # clock-like pattern for the deskew measurement
-SKEW_SKIP_UI = 48
+SKEW_RUN_UI  = 100         # clock-like pattern for the deskew measurement
+SKEW_SKIP_UI = 64
 EYE_SKIP_UI  = 120         # start of the eye window after reset
 
 # ---------------------------------------------------------------------------
@@ -54,11 +54,18 @@ SHARED       = {"clock"}   # supply groups shared by the slice's eight wires
 BRIDGE_DELAY = "10p"
 STDCELLS     = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+RAMP         = "1n"         # supply ramp from zero
+MAX_STEP     = "10p"        # larger steps gained nothing, the error control binds
+
 # Other wires of the slice, as gate loads on the shared clock nets
 OTHER_WIRES = 7
 WIRE_OHMS   = 75           # about 300 um of 0.5 um met2 across the slice
 WIRE_FARADS = 60e-15
 SHARED_TX   = ["ck2g", "ck2gb", "ck1g", "ck1gb", "ck500", "ck500b", "ck250", "ck250b"]
+
+
+# The kit bins a device of nf fingers by its finger width only in this mode.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 class LaneError(RuntimeError):
@@ -90,8 +97,8 @@ def corner_files(args):
 def pwl_pair(bits, vdd, swing, edge, start):
     """Open-circuit side voltages of a select sending bits from start."""
     high, low = vdd, vdd - swing
-    positive, negative = [(0.0, high)], [(0.0, low)]
-    level = 1
+    level = bits[0]
+    positive, negative = [(0.0, high if level else low)], [(0.0, low if level else high)]
     for index, bit in enumerate(bits):
         if bit == level:
             continue
@@ -151,19 +158,15 @@ def logic(vdd, reset_end):
         "areceived [" + " ".join(f"q{i}" for i in high_first) + "] ["
         + " ".join(f"q{i}_d" for i in high_first) + "] tologic",
         "alogic [ck250_d ck125_d reset_d wck250_d " + " ".join(f"q{i}_d" for i in high_first) + "]",
-        "+ [" + " ".join(f"d{i}_d" for i in high_first) + " locked_d errored_d overflow_d underflow_d] lane_logic",
+        "+ [" + " ".join(f"d{i}_d" for i in high_first) + " locked_d errored_d overflow_d underflow_d enough_d] lane_logic",
         "asent [" + " ".join(f"d{i}_d" for i in high_first) + "] ["
         + " ".join(f"d{i}_a" for i in high_first) + "] toanalog",
-        "astatus [locked_d errored_d overflow_d underflow_d] [locked errored_a overflow underflow] toanalog",
+        "astatus [locked_d errored_d overflow_d underflow_d enough_d] [locked errored_a overflow underflow enough] toanalog",
         "",
         "* the kit's cells drive the tree",
     ]
     lines += [f"xdrv{i} d{i}_a vss_logic vss_logic vlogic vlogic d{i} sky130_fd_sc_hd__buf_2" for i in range(16)]
     return lines
-
-
-def status_measures(stop):
-    return [f"meas tran end_{name} find v({name}) at={stop - 1e-9:.4e}" for name in ("locked", "overflow", "underflow")]
 
 
 def bench_loads(netlist, folder):
@@ -172,15 +175,17 @@ def bench_loads(netlist, folder):
     subckts = loads.parse(text)
     ports = SHARED_TX + ["rck", "rckb"]
     lines = [".subckt slice_loads " + " ".join(ports) + " vdd vss"]
+    reached = 0
     for net in ports:
         level, inner = ("rx_wire", net[1:]) if net.startswith("rck") else ("tx_wire", net)
         found = loads.gates(subckts, level, inner)
-        if not found:
-            raise LaneError(f"{net} reaches no gate in {level}")
+        reached += sum(found.values())
         far = f"{net}_far"
         lines += [f"c{net}a {net} vss {WIRE_FARADS / 2:.3e}", f"r{net} {net} {far} {WIRE_OHMS}",
                   f"c{net}b {far} vss {WIRE_FARADS / 2:.3e}"]
         lines += loads.load_lines(found, far, OTHER_WIRES, f"g{net}_")
+    if not reached:
+        raise LaneError("no shared clock net reaches a gate of the other wires")
     lines += [".ends slice_loads", "", ".subckt deskew_load outp outn vdd vss"]
     for net, port in (("dck", "outp"), ("dckb", "outn")):
         lines += loads.load_lines(loads.gates(subckts, "rx_wire", net), port, 1, f"g{port}_")
@@ -222,20 +227,22 @@ def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
         f".include {ROOT / 'channel' / (kind + '.spice')}",
         f".include {bench_loads(netlist, folder)}",
         "",
-        "* supply groups",
-        f"vtxd vtxd 0 {vdd}",
-        f"vrxd vrxd 0 {vdd}",
-        f"vclk vclk 0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        f"vlogic vlogic 0 {vdd}",
+        "* supply groups, ramped from zero so the run needs no operating point",
+        *[f"v{name} v{name} 0 pwl(0 0 {RAMP} {vdd})" for name in ("txd", "rxd", "clk", "bench", "logic")],
         "vsslogic vss_logic 0 0",
         "",
         "* reference current and bench clock",
         "iref vclk iref 100u",
-        f"vckp cksp 0 pulse({vdd - CLOCK_SWING} {vdd} 0 {CLOCK_EDGE} {CLOCK_EDGE} {half} 500p)",
-        f"vckn cksn 0 pulse({vdd} {vdd - CLOCK_SWING} 0 {CLOCK_EDGE} {CLOCK_EDGE} {half} 500p)",
+        "* two half-wave sources in series, so the operating point sits at the common mode",
+        f"vckcm ckcm 0 {vdd - CLOCK_SWING / 2}",
+        f"vckhi ckhi ckcm pulse(0 {CLOCK_SWING / 2} 0 {CLOCK_EDGE} {CLOCK_EDGE} {half} 500p)",
+        f"vcklo cksp ckhi pulse(0 {-CLOCK_SWING / 2} 250p {CLOCK_EDGE} {CLOCK_EDGE} {half} 500p)",
+        f"ecken cksn ckcm ckcm cksp 1",
         f"rckp cksp ckinp {SOURCE_OHMS}",
         f"rckn cksn ckinn {SOURCE_OHMS}",
+        "* the divider starts from an imbalance, as from noise at power-up",
+        ".ic " + " ".join(f"v(xtxc.xdiv.{node})={vdd - 0.25 + (0.01 if node[-1] == 'p' else -0.01):.3f}"
+                          for node in ("q1p", "q1n", "q2p", "q2n")),
         "",
         "* bias",
         "xbias iref " + " ".join(f"ib{i}" for i in range(16)) + " vclk 0 bias",
@@ -269,19 +276,20 @@ def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
     lines += [""] + (logic(vdd, reset_end) if mode == "lane" else static_pattern(vdd, code_bits))
 
     window = (reset_end + EYE_SKIP_UI * UI) if mode == "lane" else SKEW_SKIP_UI * UI
-    energy_from = reset_end + 64 * UI
+    vectors = ["v(drp)-v(drn)", "v(xrxw.dck)", "i(vtxd)", "i(vrxd)", "i(vclk)"]
+    vectors += ["v(overflow)", "v(underflow)"] if mode == "lane" else ["v(mck)", "v(mout)"]
+    saved = " ".join(sorted({part for vector in vectors for part in re.findall(r"[vi]\([\w.]+\)", vector)}))
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save v(drp) v(drn) v(xrxw.dck) v(crp) v(crn) i(vtxd) i(vrxd) i(vclk)"
-        + (" v(locked) v(overflow) v(underflow)" if mode == "lane" else ""),
-        f"tran 2p {stop:.4e} 0 4p",
-        f"meas tran i_txd avg i(vtxd) from={energy_from:.4e} to={stop:.4e}",
-        f"meas tran i_rxd avg i(vrxd) from={energy_from:.4e} to={stop:.4e}",
-        f"meas tran i_clock avg i(vclk) from={energy_from:.4e} to={stop:.4e}",
-        f"wrdata {folder}/wave.txt v(drp)-v(drn) v(xrxw.dck)",
-        *(status_measures(stop) if mode == "lane" else []),
+        f"save {saved}" + (" v(enough)" if mode == "lane" else ""),
+        *([f"stop when v(enough) > {vdd / 2}"] if mode == "lane" else []),
+        "* KLU halves the time of a step here. The operating point is skipped because",
+        "* it failed at random between routes and modes after thousands of iterations.",
+        "option klu",
+        f"tran 2p {stop:.4e} 0 {MAX_STEP} uic",
+        f"wrdata {folder}/wave.txt " + " ".join(vectors),
         "* removing the circuit ends the Icarus run, which prints the checker's line",
         "remcirc",
         ".endc",
@@ -289,6 +297,7 @@ def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
     ]
     path = folder / f"{kind}_{mode}.sp"
     path.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     return path, window
 
 
@@ -316,11 +325,12 @@ def figure(log, name):
     return float(found[-1])
 
 
-def waveform(folder):
-    data = numpy.loadtxt(folder / "wave.txt")
-    if data.ndim != 2 or data.shape[1] < 4:
-        raise LaneError(f"{folder}/wave.txt has the wrong shape {data.shape}")
-    return data[:, 0], data[:, 1], data[:, 3]
+def waveform(folder, count):
+    """Time axis and count vectors written by wrdata, each as its own column pair."""
+    data = numpy.loadtxt(folder / "wave.txt", ndmin=2)
+    if data.shape[1] != 2 * count or data.shape[0] < 100:
+        raise LaneError(f"{folder}/wave.txt has shape {data.shape}, not {count} vectors")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
 def crossings(time, signal, level, rising=True):
@@ -354,7 +364,7 @@ def skew(kind, header, netlist, vdd, folder, code):
     stop = SKEW_RUN_UI * UI
     path, window = deck(kind, "skew", header, netlist, vdd, code, stop, 0.0, folder)
     log, _ = run(path)
-    time_axis, data, clock = waveform(folder)
+    time_axis, (data, clock, *_) = waveform(folder, 7)
     keep = time_axis > window
     data_edges = numpy.concatenate([crossings(time_axis[keep], data[keep], 0.0, rising)
                                     for rising in (True, False)])
@@ -365,8 +375,9 @@ def skew(kind, header, netlist, vdd, folder, code):
 
 def choose_code(kind, header, netlist, vdd, folder):
     """Deskew code that puts the sampling edges at the eye's centre, from short runs."""
-    error_low, delay_low = skew(kind, header, netlist, vdd, folder / "code0", 0)
-    error_high, delay_high = skew(kind, header, netlist, vdd, folder / "code63", 63)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        low, high = pool.map(lambda code: skew(kind, header, netlist, vdd, folder / f"code{code}", code), (0, 63))
+    (error_low, delay_low), (_, delay_high) = low, high
     step = (delay_high - delay_low) / 63
     if step <= 0:
         raise LaneError(f"deskew delay does not grow with code ({step * 1e12:.2f} ps per step)")
@@ -384,13 +395,17 @@ def lane_run(kind, header, netlist, vdd, folder):
     code, step = choose_code(kind, header, netlist, vdd, folder)
     reset_end = SETTLE_UI * UI
     stop = reset_end + (LATENCY_UI + CHECKED_BITS + WORD_UI) * UI
+    # the run stops early once the checker has compared enough bits
     path, window = deck(kind, "lane", header, netlist, vdd, code, stop, reset_end, folder)
     log, cpu = run(path)
     checked = measure.checker(log)
-    time_axis, data, _ = waveform(folder)
-    eye = measure.eye(time_axis, data, window, stop - UI)
-    flags = sum(figure(log, f"end_{name}") > vdd / 2 for name in ("overflow", "underflow"))
-    currents = {group: -figure(log, f"i_{group}") for group in ("txd", "rxd", "clock")}
+    time_axis, (data, _, txd, rxd, clock, overflow, underflow) = waveform(folder, 7)
+    end = time_axis[-1]
+    eye = measure.eye(time_axis, data, window, end - UI)
+    flags = int(overflow[-1] > vdd / 2) + int(underflow[-1] > vdd / 2)
+    energy_from = reset_end + 64 * UI
+    currents = {group: -measure.mean(time_axis, current, energy_from, end)
+                for group, current in (("txd", txd), ("rxd", rxd), ("clock", clock))}
     energy = measure.energy_per_bit(currents, vdd, SHARED)
     return {"code": code, "step": step, "checked": checked, "eye": eye, "energy": energy,
             "currents": currents, "cpu": cpu, "flags": flags}

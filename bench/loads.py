@@ -72,7 +72,7 @@ def gates(subckts, name, net, depth=0):
                 raise NetlistError(f"{tokens[0]} in {name} has {len(nodes)} nodes")
             if nodes[1] == net:
                 key = (fet[1], cell, float(params["w"]), float(params["l"]), int(params.get("nf", 1)))
-                found[key] += 1
+                found[key] += int(float(params.get("m", 1)))
             continue
         if cell.startswith("sky130_"):
             continue
@@ -88,11 +88,10 @@ def gates(subckts, name, net, depth=0):
 
 
 def load_lines(found, net, copies, prefix, vdd="vdd", vss="vss"):
-    """Transistor lines copying the gates found, times copies."""
+    """Transistor lines copying the gates found, times copies, as m on one kit device."""
     lines = []
     for index, ((polarity, cell, width, length, fingers), count) in enumerate(sorted(found.items())):
         rail = vss if polarity == "n" else vdd
         total = copies * count
-        lines.append(f"x{prefix}{index} {rail} {net} {rail} {rail} {cell} "
-                     f"w={width * total:.4g} l={length:.4g} nf={fingers * total}")
+        lines.append(f"x{prefix}{index} {rail} {net} {rail} {rail} {cell} w={width:.4g} l={length:.4g} nf={fingers} m={total}")
     return lines

@@ -128,6 +128,25 @@ def checker(log_text):
 
 
 # ---------------------------------------------------------------------------
+# Mean of a sampled signal
+# ---------------------------------------------------------------------------
+def mean(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal on the simulator's own steps."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size != value.size or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if not numpy.all(numpy.isfinite(value)) or numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("the signal has non-finite values or time runs backwards")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the signal")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate([[start], time[inside], [stop]])
+    samples = numpy.interp(grid, time, value)
+    return float(numpy.sum((samples[1:] + samples[:-1]) / 2 * numpy.diff(grid)) / (stop - start))
+
+
+# ---------------------------------------------------------------------------
 # Energy per bit
 # ---------------------------------------------------------------------------
 def energy_per_bit(currents, vdd, shared, wires=8, bit_rate=4e9):

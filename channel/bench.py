@@ -25,23 +25,25 @@ POINTS = 2000
 # ---------------------------------------------------------------------------
 # Deck parts
 # ---------------------------------------------------------------------------
-def ports(prefixes):
-    return [f"{prefix}{side}{polarity}" for prefix in prefixes for side in ("in", "out") for polarity in "pn"]
+def ports(prefixes, sides=("in", "out")):
+    return [f"{prefix}{side}{polarity}" for prefix in prefixes for side in sides for polarity in "pn"]
 
 
 def circuit(route, sources, pads=False):
     """Route (a name or a Part) between 50 ohm ports, sources keyed by input port."""
     path, name, prefixes = ROUTES[route] if isinstance(route, str) else route
+    sources = dict(sources)
     lines = [f"* {name} between 50 ohm ports", f".include {path}"]
     if pads:
         lines.append(f".include {PADS}")
     lines.append("xroute " + " ".join(ports(prefixes)) + f" {name}")
-    for port in ports(prefixes):
-        if "in" in port:
-            lines.append(f"v{port} s_{port} 0 {sources.get(port, 'dc 0')}")
-            lines.append(f"r{port} s_{port} {port} {SOURCE_OHMS}")
-        else:
-            lines.append(f"r{port} {port} 0 {SOURCE_OHMS}")
+    for port in ports(prefixes, ["in"]):
+        lines.append(f"v{port} s_{port} 0 {sources.pop(port, 'dc 0')}")
+        lines.append(f"r{port} s_{port} {port} {SOURCE_OHMS}")
+    for port in ports(prefixes, ["out"]):
+        lines.append(f"r{port} {port} 0 {SOURCE_OHMS}")
+    if sources:
+        raise ValueError(f"no input port named {', '.join(sources)}")
     if pads:
         for prefix in prefixes:
             for side in ("in", "out"):

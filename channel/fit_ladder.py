@@ -4,11 +4,7 @@
 # ---------------------------------------------------------------------------
 """Usage: channel/fit_ladder.py [--write]
 
-Fits the ladder of each route to the loss of its target line with the delay
-taken out, sets the lossless line behind it so that the group delay at 2 GHz
-is the route's, and for the long route fits the coupling to the far-end
-crosstalk. Prints the element values; --write rewrites short.spice and
-long.spice beside this file.
+--write rewrites short.spice and long.spice beside this script.
 """
 
 import argparse
@@ -34,9 +30,12 @@ ITERATIONS = 60
 DELAY_ROUNDS = 3
 COUPLING_K = 0.1
 
+# A lossless line of a few ps holds ngspice's time step near its delay, which
+# made the lane's short route several times slower. The short ladder therefore
+# carries all of its delay, and only the long route has a lossless line.
 ROUTES = {
-    "short": {"length_mm": 1.5, "loss_db": 1.0, "sections": 2, "fext_db": None},
-    "long":  {"length_mm": 8.0, "loss_db": 3.0, "sections": 4, "fext_db": -30.0},
+    "short": {"length_mm": 1.5, "loss_db": 1.0, "sections": 2, "fext_db": None, "share": 1.0},
+    "long":  {"length_mm": 8.0, "loss_db": 3.0, "sections": 4, "fext_db": -30.0, "share": ladder.LADDER_SHARE},
 }
 FIELDS = ["r0", "r1", "l1", "r2", "l2", "rd", "cd"]
 
@@ -77,9 +76,9 @@ def levenberg(residual, start, iterations):
 # ---------------------------------------------------------------------------
 # Route construction
 # ---------------------------------------------------------------------------
-def starting_cell(length_mm, r_dc, sections):
-    inductance = ladder.LADDER_SHARE * ladder.Z0 * ladder.route_delay(length_mm) / sections
-    capacitance = ladder.LADDER_SHARE * ladder.route_delay(length_mm) / ladder.Z0 / sections
+def starting_cell(length_mm, r_dc, sections, share):
+    inductance = share * ladder.Z0 * ladder.route_delay(length_mm) / sections
+    capacitance = share * ladder.route_delay(length_mm) / ladder.Z0 / sections
     r0 = r_dc / sections
     r1, r2 = 0.5 * r0, 1.5 * r0
     conductance = 2 * np.pi * 6e9 * ladder.route_delay(length_mm) / ladder.Z0 * ladder.LOSS_TANGENT
@@ -120,7 +119,8 @@ def fit_line(route, target):
     for _ in range(DELAY_ROUNDS):
         params, cost = levenberg(residual, params, ITERATIONS)
         route = with_values(route, params)
-        route.delay += ladder.route_delay(route.length_mm) - group_delay(route)
+        if route.delay > 0:
+            route.delay += ladder.route_delay(route.length_mm) - group_delay(route)
     return route, cost
 
 
@@ -170,8 +170,8 @@ def fit_route(name, spec):
     length, sections = spec["length_mm"], spec["sections"]
     r_dc = ladder.target_dc_resistance(length, spec["loss_db"])
     target = loss_db(ladder.target_s21(FIT_GRID, length, r_dc))
-    delay = (1 - ladder.LADDER_SHARE) * ladder.route_delay(length)
-    route = ladder.Route(name, length, sections, starting_cell(length, r_dc, sections), delay)
+    delay = (1 - spec["share"]) * ladder.route_delay(length)
+    route = ladder.Route(name, length, sections, starting_cell(length, r_dc, sections, spec["share"]), delay)
     route, cost = fit_line(route, target)
     if spec["fext_db"] is not None:
         route.coupling_k = COUPLING_K

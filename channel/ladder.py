@@ -1,19 +1,6 @@
 # ---------------------------------------------------------------------------
 # ladder.py    RLGC ladder netlists, target lines and AC solver
 # ---------------------------------------------------------------------------
-"""Route ladders as element lists, shared by the fit and the SPICE writer.
-
-Every line of a route is a chain of equal sections followed by a lossless
-line that carries the delay the ladder does not. One section is
-
-    in -R0- a -(R1 || L1)- b -(R2 || L2)- c -L- out,   out -C- 0,
-    out -Rd- d -Cd- 0
-
-with R0 the DC resistance, the two parallel R-L pairs the rise of resistance
-with frequency and Rd-Cd the dielectric conductance. Neighbouring lines of a
-coupled route share a capacitance and a mutual inductance in every section.
-"""
-
 import dataclasses
 
 import numpy as np
@@ -103,18 +90,25 @@ PAIRS = {"": ("p", "n"), "a_": ("ap", "an"), "b_": ("bp", "bn")}
 TITLES = {"p": "line p", "n": "line n", "ap": "neighbour a, line p", "an": "neighbour a, line n",
           "bp": "neighbour b, line p", "bn": "neighbour b, line n"}
 EDGE_NOTE = ["The outer lines of the neighbour pairs take their coupling capacitance to",
-             "ground, so every line of the route has the same impedance."]
+             "ground, so every line of the route has about the same impedance."]
 DELAY_NOTE = ["The lossless lines carry the delay the ladder leaves out. rel=10 keeps their",
               "breakpoints sparse in a long transient."]
 
 
-def line_elements(route, line, start):
-    """Ladder of one line from node start, as (kind, name, node, node, value)."""
+def line_elements(route, line, start, end=None):
+    """Ladder of one line from node start, as (kind, name, node, node, value).
+
+    One section is in -R0- a -(R1 || L1)- b -(R2 || L2)- c -L- out, with C and
+    the dielectric branch Rd-Cd from out to ground. The last section ends on
+    end where the route has no lossless line.
+    """
     cell = route.cell
     elements = []
     node = start
     for i in range(1, route.sections + 1):
         tag, out = f"{line}{i}", f"{line}_{i}"
+        if end and i == route.sections:
+            out = end
         elements += [
             ("R", f"{tag}0", node, f"{out}a", cell.r0),
             ("R", f"{tag}1", f"{out}a", f"{out}b", cell.r1),
@@ -148,15 +142,20 @@ def route_groups(route):
     delays = []
     for prefix in prefixes:
         for line, polarity in zip(PAIRS[prefix], "pn"):
-            groups.append((TITLES[line], [], line_elements(route, line, f"{prefix}in{polarity}")))
-            delays.append(("T", line, f"{line}_{route.sections}", f"{prefix}out{polarity}", route.delay))
+            if route.delay > 0:
+                groups.append((TITLES[line], [], line_elements(route, line, f"{prefix}in{polarity}")))
+                delays.append(("T", line, f"{line}_{route.sections}", f"{prefix}out{polarity}", route.delay))
+            else:
+                groups.append((TITLES[line], [], line_elements(route, line, f"{prefix}in{polarity}",
+                                                               f"{prefix}out{polarity}")))
     if route.coupled:
         mutual = coupling_elements(route, "an", "p") + coupling_elements(route, "n", "bp")
         edges = [("C", f"{line}e{i}", f"{line}_{i}", "0", route.coupling_c)
                  for line in ("ap", "bn") for i in range(1, route.sections + 1)]
         groups.append(("coupling between neighbouring lines", [], mutual))
         groups.append(("", EDGE_NOTE, edges))
-    groups.append(("", DELAY_NOTE, delays))
+    if delays:
+        groups.append(("", DELAY_NOTE, delays))
     return groups
 
 

@@ -250,7 +250,7 @@ Cnbp4    n_4     bp_4    66.78f
 Knbp4    Ln4     Lbp4    0.1
 
 * The outer lines of the neighbour pairs take their coupling capacitance to
-* ground, so every line of the route has the same impedance.
+* ground, so every line of the route has about the same impedance.
 Cape1    ap_1    0       66.78f
 Cape2    ap_2    0       66.78f
 Cape3    ap_3    0       66.78f

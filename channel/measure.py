@@ -134,18 +134,21 @@ def mismatch(time, waveform, reference_time, reference):
     return float(np.max(abs(np.interp(reference_time, time, waveform) - reference)) / peak)
 
 
-def cursors(time, waveform, bit):
-    """Peak of a pulse response and its neighbours at whole bits from the peak."""
+def cursors(time, waveform, sample, bit, offsets=(-1, 0, 1, 2)):
+    """Waveform at sample + k * bit for each offset k, interpolated."""
     time = np.asarray(time, dtype=float)
     waveform = np.asarray(waveform, dtype=float)
-    peak = int(np.argmax(waveform))
-    offsets = np.arange(-2, 4)
-    values = np.interp(time[peak] + offsets * bit, time, waveform)
-    return time[peak], dict(zip(offsets.tolist(), values.tolist()))
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    wanted = sample + np.asarray(offsets) * bit
+    if wanted.min() < time[0] or wanted.max() > time[-1]:
+        raise ValueError("a cursor lies outside the waveform")
+    return dict(zip(offsets, np.interp(wanted, time, waveform).tolist()))
 
 
 def crossing(time, waveform, level):
     """First time a rising waveform reaches level, interpolated."""
+    time = np.asarray(time, dtype=float)
     waveform = np.asarray(waveform, dtype=float)
     above = np.nonzero(waveform >= level)[0]
     if len(above) == 0 or above[0] == 0:

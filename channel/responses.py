@@ -2,14 +2,7 @@
 # ---------------------------------------------------------------------------
 # responses.py    far-end pulse, step and simulation cost of the routes
 # ---------------------------------------------------------------------------
-"""Usage: channel/responses.py [--run FOLDER] [--skip-cost]
-
-Prints, from ngspice runs of each route with and without pads, the far-end
-response to a lone 250 ps bit and to a step of 400 mV differential launched
-into matched ports, the crosstalk pulse of one neighbour of the long route,
-and the CPU time of a 160 ns transient of the long route with all three
-pairs sending PRBS7.
-"""
+"""Usage: channel/responses.py [--run FOLDER] [--skip-cost]"""
 
 import argparse
 import pathlib
@@ -31,12 +24,6 @@ COST_SEEDS = (1, 37, 101)
 COST_CEILINGS = (1e-12, 5e-12)
 
 
-def pulse_figures(route, folder, pads):
-    time, waveform, _ = bench.pulse(route, folder / "pulse", BIT, EDGE, START, 3e-9, pads)
-    peak_time, values = measure.cursors(time, SWING * waveform, BIT)
-    return peak_time - (START + EDGE / 2 + BIT / 2), values
-
-
 def step_figures(route, folder, pads):
     time, waveform, _ = bench.pulse(route, folder / "step", STEP_WIDTH, EDGE, START, 3e-9, pads)
     final = waveform[np.searchsorted(time, START + 2.5e-9)]
@@ -45,10 +32,20 @@ def step_figures(route, folder, pads):
     return SWING * final, delay, rise
 
 
-def crosstalk_figure(folder, pads):
+def pulse_figures(route, folder, pads, delay):
+    """Pulse peak and the cursors at whole bits from the centre of the bit plus the delay."""
+    time, waveform, _ = bench.pulse(route, folder / "pulse", BIT, EDGE, START, 3e-9, pads)
+    sample = START + EDGE / 2 + BIT / 2 + delay
+    cursors = measure.cursors(time, SWING * waveform, sample, BIT)
+    return SWING * np.max(waveform), cursors
+
+
+def crosstalk_figures(folder, pads, delay):
+    """Far-end crosstalk of one neighbour's lone bit, its extremes and at the sample."""
     frequency, s21 = bench.sdd21("long", folder / "fext", drive="a_", pads=pads)
     time, waveform = measure.pulse_response(frequency, s21, BIT, EDGE, START)
-    return SWING * np.max(waveform), SWING * np.min(waveform)
+    sample = START + EDGE / 2 + BIT / 2 + delay
+    return SWING * np.max(waveform), SWING * np.min(waveform), SWING * np.interp(sample, time, waveform)
 
 
 def main():
@@ -57,21 +54,24 @@ def main():
     parser.add_argument("--skip-cost", action="store_true")
     args = parser.parse_args()
 
-    print(f"{'route':<7} {'pads':<5} {'peak mV':>8} {'pre mV':>7} {'post1 mV':>9} {'post2 mV':>9}"
-          f" {'peak ps':>8} {'final mV':>9} {'delay ps':>9} {'10-90 ps':>9}")
+    print(f"{'route':<7} {'pads':<5} {'final mV':>9} {'delay ps':>9} {'10-90 ps':>9} {'peak mV':>8}"
+          f" {'main mV':>8} {'pre mV':>7} {'post1 mV':>9} {'post2 mV':>9}")
+    delays = {}
     for route in ("short", "long"):
         for pads in (False, True):
             folder = args.run / f"{route}_{'pads' if pads else 'bare'}"
-            offset, values = pulse_figures(route, folder, pads)
             final, delay, rise = step_figures(route, folder, pads)
-            print(f"{route:<7} {'yes' if pads else 'no':<5} {1e3 * values[0]:8.1f} {1e3 * values[-1]:7.1f}"
-                  f" {1e3 * values[1]:9.1f} {1e3 * values[2]:9.1f} {1e12 * offset:8.1f}"
-                  f" {1e3 * final:9.1f} {1e12 * delay:9.1f} {1e12 * rise:9.1f}")
+            peak, cursors = pulse_figures(route, folder, pads, delay)
+            delays[route, pads] = delay
+            print(f"{route:<7} {'yes' if pads else 'no':<5} {1e3 * final:9.1f} {1e12 * delay:9.1f}"
+                  f" {1e12 * rise:9.1f} {1e3 * peak:8.1f} {1e3 * cursors[0]:8.1f} {1e3 * cursors[-1]:7.1f}"
+                  f" {1e3 * cursors[1]:9.1f} {1e3 * cursors[2]:9.1f}")
 
     for pads in (False, True):
-        high, low = crosstalk_figure(args.run / f"crosstalk_{'pads' if pads else 'bare'}", pads)
-        print(f"long route, one neighbour's lone bit, pads {'yes' if pads else 'no'}:"
-              f" far-end crosstalk {1e3 * high:+.1f} / {1e3 * low:+.1f} mV")
+        high, low, sample = crosstalk_figures(args.run / f"crosstalk_{'pads' if pads else 'bare'}", pads,
+                                              delays["long", pads])
+        print(f"long route, one neighbour's lone bit, pads {'yes' if pads else 'no'}: far-end crosstalk"
+              f" {1e3 * high:+.1f} / {1e3 * low:+.1f} mV, {1e3 * sample:+.1f} mV at the victim's sample")
 
     if args.skip_cost:
         return

@@ -143,13 +143,17 @@ def test_mismatch_is_symmetric_in_sign_and_refuses_short_span():
 def test_cursors_and_crossing_on_known_waveform():
     time = np.linspace(0, 2e-9, 2001)
     waveform = np.exp(-((time - 1e-9) / 200e-12) ** 2)
-    peak, values = measure.cursors(time, waveform, BIT)
-    assert peak == pytest.approx(1e-9)
-    assert values[1] == pytest.approx(np.exp(-(BIT / 200e-12) ** 2), rel=1e-4)
-    assert values[-1] == pytest.approx(values[1], rel=1e-4)
+    early = measure.cursors(time, waveform, 1e-9 - 100e-12, BIT)
+    late = measure.cursors(time, waveform, 1e-9 + 100e-12, BIT)
+    assert early[0] == pytest.approx(late[0], rel=1e-4)
+    assert early[1] == pytest.approx(np.exp(-(150e-12 / 200e-12) ** 2), rel=1e-4)
+    assert late[-1] == pytest.approx(early[1], rel=1e-4)
+    assert early[-1] < early[1] and late[1] < late[-1]
     assert measure.crossing(time, waveform, 0.5) == pytest.approx(1e-9 - 200e-12 * np.sqrt(np.log(2)), rel=1e-4)
     with pytest.raises(ValueError):
         measure.crossing(time, waveform, 1.5)
+    with pytest.raises(ValueError):
+        measure.cursors(time, waveform, 1.9e-9, BIT)
 
 
 def test_prbs7_period():
@@ -166,6 +170,11 @@ def test_prbs7_period():
 def test_ac_run_gives_rc_s21(runs):
     frequency, s21 = runs["rc"]
     assert np.max(abs(s21 - rc_s21(frequency))) < 1e-6
+
+
+def test_bench_refuses_unknown_port(runs):
+    with pytest.raises(ValueError):
+        bench.sdd21("long", runs["folder"] / "unknown", drive="c_")
 
 
 def test_tran_run_matches_rc_pulse(runs):

@@ -15,16 +15,16 @@ CASE = (ROOT / "tests/cases/loads_netlist.spice").read_text()
 
 def test_gates_follow_the_net_through_instances():
     found = loads.gates(loads.parse(CASE), "top", "clock")
-    assert found[("n", "sky130_fd_pr__nfet_01v8", 1.0, 0.15, 1)] == 3
+    assert found[("n", "sky130_fd_pr__nfet_01v8", 1.0, 0.15, 1)] == 5
     assert found[("p", "sky130_fd_pr__pfet_01v8", 2.0, 0.15, 2)] == 2
-    assert sum(found.values()) == 5
+    assert sum(found.values()) == 7
 
 
 def test_load_lines_widen_by_the_copies():
     found = loads.gates(loads.parse(CASE), "top", "in")
     lines = loads.load_lines(found, "net", 7, "g")
-    assert lines == ["xg0 vss net vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=14",
-                     "xg1 vdd net vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=14"]
+    assert lines == ["xg0 vss net vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=21",
+                     "xg1 vdd net vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 m=7"]
 
 
 def test_unknown_cell_and_bad_port_count_fail():

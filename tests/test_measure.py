@@ -141,3 +141,26 @@ def test_energy_rejects_missing_or_reversed_current():
         measure.energy_per_bit({"tx": -1e-3, "clock": 1e-3}, 1.8, shared={"clock"})
     with pytest.raises(measure.MeasureError):
         measure.energy_per_bit({"tx": float("nan"), "clock": 1e-3}, 1.8, shared={"clock"})
+
+
+# ---------------------------------------------------------------------------
+# Mean
+# ---------------------------------------------------------------------------
+def test_mean_weights_uneven_steps():
+    time = numpy.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    value = numpy.array([2.0, 2.0, 8.0, 2.0, 2.0])
+    expected = (2.0 * 4.0 + 0.5 * 0.2 * 6.0) / 4.0
+    assert measure.mean(time, value, 0.0, 4.0) == pytest.approx(expected)
+
+
+def test_mean_of_a_ramp_inside_a_window():
+    time = numpy.linspace(0, 10, 11)
+    assert measure.mean(time, time, 2.5, 7.5) == pytest.approx(5.0)
+
+
+def test_mean_rejects_bad_windows_and_values():
+    time = numpy.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, time, 5, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, numpy.full(11, numpy.nan), 0, 5)

@@ -4,10 +4,11 @@
 # ---------------------------------------------------------------------------
 """Edge timing of periodic clocks from ngspice `wrdata` tables.
 
-Edges are paired by count, not by nearness: the k-th edge of the target
-belongs to the k-th edge of the trigger. A delay line longer than one clock
-period would otherwise alias to its delay modulo the period. The deck must
-therefore hold every clock at a static level until the first bench edge.
+A delay line longer than one clock period aliases to its delay modulo the
+period when edges are paired by nearness, and pairing by count from the
+start goes wrong by a period when the line swallows a short pulse at
+start-up. tagged_delay therefore pairs edges from a tag, the last pulse that
+is clearly longer than half a period, whatever happened before it.
 """
 
 import math
@@ -65,23 +66,47 @@ def crossings(time, value, level, edge):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def paired_delays(trigger_edges, target_edges, skip):
-    """Delay of the k-th target edge after the k-th trigger edge, from edge skip on."""
-    trigger_edges = np.asarray(trigger_edges, dtype=float)
-    target_edges = np.asarray(target_edges, dtype=float)
-    count = min(trigger_edges.size, target_edges.size)
-    if count < skip + 2:
-        raise ValueError(f"only {count} paired edges, {skip + 2} needed")
-    delays = target_edges[skip:count] - trigger_edges[skip:count]
-    if np.any(delays <= 0):
-        raise ValueError("a target edge precedes its trigger edge")
-    return delays
+def tag(time, value, level, polarity="high", minimum=0.56):
+    """Start time of the last pulse of the given polarity longer than minimum periods."""
+    if polarity not in ("high", "low"):
+        raise ValueError(f"polarity must be 'high' or 'low', not {polarity!r}")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    starts, ends = (rises, falls) if polarity == "high" else (falls, rises)
+    if rises.size < 3:
+        raise ValueError("fewer than three rising edges around a tag")
+    cycle = float(np.median(np.diff(rises)))
+    found = None
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and later[0] - start > minimum * cycle:
+            found = start
+    if found is None:
+        raise ValueError("no tag pulse")
+    return float(found), cycle
 
 
-def edge_delay(time, trigger, target, level, trigger_edge="rise", target_edge="rise", skip=4):
-    """Mean delay from trigger edges to the paired target edges, in seconds."""
-    delays = paired_delays(crossings(time, trigger, level, trigger_edge),
-                           crossings(time, target, level, target_edge), skip)
+def tagged_delay(time, trigger, target, level, polarity="high", skip=5, target_level=None):
+    """Mean rising-edge delay, paired from the tag pulse of trigger and target.
+
+    The k-th rising edge after the tag's start in the trigger belongs to the
+    k-th one after it in the target. The first skip pairs after the tag are
+    left out while the disturbance of the tag settles.
+    """
+    if target_level is None:
+        target_level = level
+    start_trigger, cycle = tag(time, trigger, level, polarity)
+    start_target, _ = tag(time, target, target_level, polarity)
+    rises_trigger = crossings(time, trigger, level, "rise")
+    rises_target = crossings(time, target, target_level, "rise")
+    rises_trigger = rises_trigger[rises_trigger >= start_trigger][skip:]
+    rises_target = rises_target[rises_target >= start_target][skip:]
+    count = min(rises_trigger.size, rises_target.size)
+    if count < 2:
+        raise ValueError(f"only {count} paired edges after the tag")
+    delays = rises_target[:count] - rises_trigger[:count]
+    if abs(float(np.mean(delays)) - (start_target - start_trigger)) > cycle / 4:
+        raise ValueError("the tag and the settled edges disagree by more than a quarter period")
     return float(np.mean(delays))
 
 
@@ -138,6 +163,17 @@ def phase_error(time, first, second, level, skip=4):
         raise ValueError("no rising edge of the second clock follows the first")
     cycle = float(np.mean(np.diff(rises_first)))
     return float(np.mean(gaps)) - cycle / 2
+
+
+def average(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule."""
+    time, value = _checked(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
 
 
 # ---------------------------------------------------------------------------

@@ -251,7 +251,7 @@ def mismatch_header(corner, seed):
     return name
 
 
-AMPLITUDES = ("20m", "10m", "5m", "3m", "2m")
+AMPLITUDES = ("225m", "20m", "10m", "5m", "3m", "2m", "1m")
 
 
 def dynamic(corner, run):
@@ -280,12 +280,14 @@ def dynamic(corner, run):
             passing.append(float(amplitude.rstrip("m")))
     if not passing:
         raise FigureError("no amplitude decided correctly")
-    print(f"sensitivity_mvppd {min(passing):g}")
+    smallest = min(float(amplitude.rstrip("m")) for amplitude in AMPLITUDES)
+    note = " (smallest tried)" if min(passing) == smallest else ""
+    print(f"sensitivity_mvppd {min(passing):g}{note}")
 
 
 def trim(corner, run):
     codes = {"range": (-63, -32, -31, 0, 31, 32, 63), "step": (-3, -2, -1, 0, 1, 2, 3)}
-    sweeps = {"range": ("110m", "110n"), "step": ("12m", "120n")}
+    sweeps = {"range": ("160m", "160n"), "step": ("12m", "120n")}
     offsets = {}
     print(f"sampler_trim.sp at {corner}")
     print(f"{'code':>5} {'offset':>9} {'hysteresis':>10} {'run':>6}")
@@ -308,17 +310,27 @@ def trim(corner, run):
 
 def mismatch(corner, run, seeds):
     print(f"sampler_trim.sp at {corner} with mismatch, code 0, seven samplers a seed")
-    worst = 0.0
+    worst, missed = 0.0, 0
     for seed in seeds:
         folder = run / f"seed{seed}"
         params = [(f"code{trial}", 0) for trial in range(1, 8)]
         simulate("bench/blocks/sampler_trim.sp", mismatch_header(corner, seed), folder,
-                 params + [("span", "30m"), ("sweep", "80n")])
+                 params + [("span", "60m"), ("sweep", "120n")])
         table = read_table(folder / "sampler_trim.txt")
         vdd = float(np.median(column(table, "v(vdd)")))
-        results = trial_offsets(table, range(1, 8), vdd)
-        print(f"seed {seed:3d} raw_offset_mv " + " ".join(f"{offset * 1e3:+6.2f}" for offset, _ in results.values()))
-        worst = max(worst, max(abs(offset) for offset, _ in results.values()))
+        fields = []
+        for trial in range(1, 8):
+            try:
+                offset, _ = trial_offsets(table, [trial], vdd)[trial]
+            except FigureError:
+                fields.append("outside")
+                missed += 1
+                continue
+            fields.append(f"{offset * 1e3:+6.2f}")
+            worst = max(worst, abs(offset))
+        print(f"seed {seed:3d} raw_offset_mv " + " ".join(fields))
+    if missed:
+        raise FigureError(f"{missed} offsets outside the swept input range")
     print(f"raw_offset_max_mv {worst * 1e3:.2f}")
 
 

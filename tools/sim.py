@@ -4,9 +4,9 @@
 # ---------------------------------------------------------------------------
 """Usage: tools/sim.py DECK [--corner tt] [--run FOLDER] [--param NAME=VALUE ...]
 
-The deck names its models as `.include build/corners/tt.spice` and its blocks
-as `.include spice/NAME.spice`, relative to the project's root, as signoff
-expects. This copies it into a run folder with the chosen corner and absolute
+The deck names its blocks as `.include spice/NAME.spice`, relative to the
+project's root, as signoff expects, and either leaves its models out (signoff
+supplies them) or names them as `.include build/corners/tt.spice`. This copies it into a run folder with the chosen corner and absolute
 paths, runs ngspice there on one thread and prints its output.
 """
 
@@ -20,6 +20,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"(?im)^(\.include|\.lib)\s+(\S+)(.*)$")
 CORNER = re.compile(r"build/corners/\w+\.spice")
 
+# The kit bins a device of nf fingers by its finger width only in this mode.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
 
 def prepare(deck, corner, params):
     text = deck.read_text()
@@ -31,6 +34,9 @@ def prepare(deck, corner, params):
         return f"{match[1]} {path}{match[3]}"
 
     text = INCLUDE.sub(absolute, text)
+    if not CORNER.search(text):
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include {ROOT / 'build/corners' / corner}.spice\n{rest}"
     for name, value in params:
         text = re.sub(rf"(?im)^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", text)
     return text
@@ -52,6 +58,7 @@ def main():
     params = [item.split("=", 1) for item in args.param]
     deck = run / args.deck.name
     deck.write_text(prepare(args.deck, args.corner, params))
+    (run / ".spiceinit").write_text(SPICEINIT)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sys.stderr.write(done.stderr)

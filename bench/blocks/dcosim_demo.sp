@@ -42,7 +42,7 @@ alogic  [ck250_d ck125_d reset_d write_d
 +        back_d7 back_d6 back_d5 back_d4 back_d3 back_d2 back_d1 back_d0]
 +       [drive_d15 drive_d14 drive_d13 drive_d12 drive_d11 drive_d10 drive_d9 drive_d8
 +        drive_d7 drive_d6 drive_d5 drive_d4 drive_d3 drive_d2 drive_d1 drive_d0
-+        locked_d errored_d overflow_d underflow_d] lane_logic
++        locked_d errored_d overflow_d underflow_d enough_d] lane_logic
 
 * ---------------------------------------------------------------------------
 * Transmit bits through buf_2 and straight back

@@ -11,8 +11,8 @@
 .param code5  = 31
 .param code6  = 32
 .param code7  = 63
-.param span   = 110m
-.param sweep  = 110n
+.param span   = 160m
+.param sweep  = 160n
 .param tail   = 4m
 
 * ---------------------------------------------------------------------------

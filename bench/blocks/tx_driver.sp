@@ -209,10 +209,14 @@ Xfsel   fd0p  fd0n  fd1p  fd1n  fckp  fckn  fpadp  fpadn  bfsel  vdd  vdd  vss  
 * ---------------------------------------------------------------------------
 * Pads, 10 ps of lossless 50 ohm route, far-end termination
 * ---------------------------------------------------------------------------
+* The route delay is 10.3 ps, not 10 ps. The line repeats each source corner
+* one delay later, and on the 10 ps grid of the sources a repeated corner
+* landed a rounding error from another one and stopped the run (time step
+* too small, 1.25e-24 s).
 Cpadp    padp   vss  200f
 Cpadn    padn   vss  200f
-Troutep  padp   0    farp   0  z0=50  td=10p
-Trouten  padn   0    farn   0  z0=50  td=10p
+Troutep  padp   0    farp   0  z0=50  td=10.3p
+Trouten  padn   0    farn   0  z0=50  td=10.3p
 Cfarp    farp   vss  200f
 Cfarn    farn   vss  200f
 XRfarp   vdd    farp  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
@@ -220,16 +224,12 @@ XRfarn   vdd    farn  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
 
 Cfpadp   fpadp  vss  200f
 Cfpadn   fpadn  vss  200f
-Tfroutep fpadp  0    ffarp  0  z0=50  td=10p
-Tfrouten fpadn  0    ffarn  0  z0=50  td=10p
+Tfroutep fpadp  0    ffarp  0  z0=50  td=10.3p
+Tfrouten fpadn  0    ffarn  0  z0=50  td=10.3p
 Cffarp   ffarp  vss  200f
 Cffarn   ffarn  vss  200f
 XRffarp  vdd    ffarp  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
 XRffarn  vdd    ffarn  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
-
-* Trapezoidal integration stops on a body node of the pre-drivers (time step
-* too small), so the bench integrates with gear.
-.option method=gear
 
 .control
 set num_threads=1
@@ -347,7 +347,7 @@ let cross_fall = 0
 let cross_ckrise = 0
 let ckrise_n = 0
 let cross_ckfall = 0
-while k < count
+while k lt count
   let start = floor(edges[k] / 1p)
   let stop = start + span
   let w = diff[$&start,$&stop]
@@ -474,8 +474,17 @@ let cin_clock_ff = 1e15 * (charge_rise / step_rise + charge_fall / step_fall) / 
 * Forwarded clock at its pads
 * ---------------------------------------------------------------------------
 let forward = v(fpadp) - v(fpadn)
-let window = forward[$&first,$&last]
-let forward_swing_mvppd = 1000 * (vecmax(window) - vecmin(window))
+let k = 0
+let forward_high = 0
+let forward_low = 0
+while k lt 64
+  let at = 1000 + k * 500 + 200
+  let forward_high = forward_high + forward[at]
+  let at = at + 250
+  let forward_low = forward_low + forward[at]
+  let k = k + 1
+end
+let forward_swing_mvppd = 1000 * (forward_high - forward_low) / 64
 let start = 1000
 let stop = start + 29999
 let window = forward[$&start,$&stop]

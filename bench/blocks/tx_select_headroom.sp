@@ -1,7 +1,6 @@
 * ---------------------------------------------------------------------------
 * tx_select_headroom.sp    select stack headroom and gate swing
 * ---------------------------------------------------------------------------
-.include build/corners/tt.spice
 .include spice/tx_predrv.spice
 .include spice/tx_gate_term.spice
 .include spice/tx_select.spice

@@ -1,7 +1,6 @@
 * ---------------------------------------------------------------------------
 * tx_timing.sp    select data settling against its clock edges
 * ---------------------------------------------------------------------------
-.include build/corners/tt.spice
 .include spice/tx_retimer.spice
 .include spice/tx_clkrep.spice
 .include spice/tx_predrv.spice
@@ -160,18 +159,18 @@ Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  vdd  vdd  vss  tx_select
 * ---------------------------------------------------------------------------
 * Pads, 10 ps of lossless 50 ohm route, far-end termination
 * ---------------------------------------------------------------------------
+* The route delay is 10.3 ps, not 10 ps. The line repeats each source corner
+* one delay later, and on the 10 ps grid of the sources a repeated corner
+* landed a rounding error from another one and stopped the run (time step
+* too small, 1.25e-24 s).
 Cpadp    padp   vss  200f
 Cpadn    padn   vss  200f
-Troutep  padp   0    farp   0  z0=50  td=10p
-Trouten  padn   0    farn   0  z0=50  td=10p
+Troutep  padp   0    farp   0  z0=50  td=10.3p
+Trouten  padn   0    farn   0  z0=50  td=10.3p
 Cfarp    farp   vss  200f
 Cfarn    farn   vss  200f
 XRfarp   vdd    farp  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
 XRfarn   vdd    farn  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
-
-* Trapezoidal integration stops on a body node of the pre-drivers (time step
-* too small), so the bench integrates with gear.
-.option method=gear
 
 .control
 set num_threads=1

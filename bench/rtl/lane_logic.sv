@@ -16,7 +16,8 @@ module lane_logic (
     output logic        locked,
     output logic        errored,
     output logic        overflow,
-    output logic        underflow
+    output logic        underflow,
+    output logic        enough
 );
 
     lane_tx_logic transmit (
@@ -35,7 +36,8 @@ module lane_logic (
         .locked      (locked),
         .errored     (errored),
         .overflow    (overflow),
-        .underflow   (underflow)
+        .underflow   (underflow),
+        .enough      (enough)
     );
 
 endmodule

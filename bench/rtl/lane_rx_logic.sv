@@ -4,7 +4,8 @@
 `timescale 1ps / 1ps
 
 module lane_rx_logic #(
-    parameter NAME = "prbs_check"
+    parameter NAME      = "prbs_check",
+    parameter int ENOUGH = 286
 ) (
     input  logic [15:0] data,
     input  logic        write_clock,
@@ -14,7 +15,8 @@ module lane_rx_logic #(
     output logic        locked,
     output logic        errored,
     output logic        overflow,
-    output logic        underflow
+    output logic        underflow,
+    output logic        enough
 );
 
     logic [15:0] half;
@@ -56,5 +58,8 @@ module lane_rx_logic #(
     );
 
     assign errored = errors != 0;
+
+    // a transistor run may end once this many bits are compared
+    assign enough  = bits >= ENOUGH;
 
 endmodule

@@ -10,15 +10,16 @@ Select gates too slow with 400 um devices
 
 The first select used 400 um devices, the size that gives 0.2 V of overdrive
 at 8 mA at ss. Each gate node then carried about 0.5 pF once its device was
-on, and with the 185 ohm pull-up the rising gate edge took about 250 ps to
+on, and with the 190 ohm pull-up the rising gate edge took about 250 ps to
 settle at tt. The falling edge is driven by the pre-driver's current and was
-fast, so the gates moved with unequal edges. In tx_driver.sp at tt the
-differential gate voltage reached 90 % of its swing only 40 ps before the
-select's next selecting edge, short of the 50 ps that the transmit timing
-needs, and ss is slower still. The six select devices are now 200 um (0.28 V
-of overdrive and a Vdsat of 0.21 V at ss), which halves the gate load. The
-same bench at ss now gives 128 ps from 90 % to the selecting edge, and every
-stack device keeps at least 155 mV above Vdsat in tx_select_headroom.sp.
+fast, so the gates moved with unequal edges. A scratch reading of the gate
+waveforms of tx_driver.sp at tt put the differential gate voltage at 90 % of
+its swing only 40 ps before the select's next selecting edge, short of the
+50 ps that the transmit timing needs, and ss is slower still. The six select
+devices are now 200 um (0.28 V of overdrive and a Vdsat of 0.21 V at ss),
+which halves the gate load. The same reading at ss now gives 128 ps, and
+every stack device keeps at least 155 mV above Vdsat in
+tx_select_headroom.sp.
 
 Tail current lost at every clock crossing
 -----------------------------------------
@@ -51,12 +52,17 @@ hold the level shift through unequal clock edges. With and without it the
 dip of the pads inside a run of equal bits was 85 mV and 84 mV at tt, so it
 was removed.
 
-Trapezoidal integration stopped in the driver bench
----------------------------------------------------
+Driver bench stopped on coincident breakpoints
+----------------------------------------------
 
-tx_driver.sp stopped at 6.9 ns with "timestep too small" on an internal body
-node of a pre-driver device. Gear integration, or a larger gmin, ran the
-whole pattern. The driver and timing benches set method=gear.
+tx_driver.sp stopped several times with "timestep too small" (a step of
+1.25e-24 s), at 5.8 ns and 6.9 ns at tt and at 8.05 ns at ss, each time next
+to a corner of the bench sources. The lossless route lines had a delay of
+10 ps and repeat every source corner one delay later, so on the 10 ps grid of
+the sources a repeated corner landed a rounding error from another one. Gear
+integration only moved the stop to another corner. With a route delay of
+10.3 ps the pattern runs to the end at every corner with the default
+integration.
 
 Bench measurements that kept stale values
 -----------------------------------------

@@ -1,0 +1,107 @@
+* ---------------------------------------------------------------------------
+* rx_clkrcv.spice    forwarded clock receiver, CML in, CMOS out
+* ---------------------------------------------------------------------------
+.subckt rx_clkrcv inp inn ck ckb ibias vdd vss
+
+* Every transistor is m copies of one finger (nf=1). Without ngbehavior=hsa an nf
+* device is binned by its total width and evaluated at its finger width.
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+* 1.8 um per 25 uA: gm/Id 8, Vdsat 0.19 V (gmid table, l=0.5, tt); diode 4 units, tails 40
+xdiode  ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   nf=1  ad=0.252  as=0.387  pd=2.08   ps=3.13   m=4
+xtail1  tail1  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   nf=1  ad=0.252  as=0.2655 pd=2.08   ps=2.185  m=40
+xtail2  tail2  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   nf=1  ad=0.252  as=0.2655 pd=2.08   ps=2.185  m=40
+
+* ---------------------------------------------------------------------------
+* Preamplifier and limiter
+* ---------------------------------------------------------------------------
+* 1 mA into 400 ohm: 400 mV per side at tt, gain 2.4 at balance; the second
+* stage limits, so the coupled inverters see full CML edges even from 250 mVppd
+* 23.2 um: gm/Id 12 at balance, 21.7 uA/um (gmid table, lvt l=0.15, tt)
+xinp    cmln   inp    tail1  vss  sky130_fd_pr__nfet_01v8_lvt   w=5.8   l=0.15  nf=1  ad=0.812  as=1.247  pd=6.08   ps=9.13   m=4
+xinn    cmlp   inn    tail1  vss  sky130_fd_pr__nfet_01v8_lvt   w=5.8   l=0.15  nf=1  ad=0.812  as=1.247  pd=6.08   ps=9.13   m=4
+* 400 ohm: body plus two heads of 6 licons (r), 15 ps per stage at 400 mV (delay table, tt)
+xloadp  vdd    cmlp   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
+xloadn  vdd    cmln   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
+
+xlimp   limn   cmlp   tail2  vss  sky130_fd_pr__nfet_01v8_lvt   w=5.8   l=0.15  nf=1  ad=0.812  as=1.247  pd=6.08   ps=9.13   m=4
+xlimn   limp   cmln   tail2  vss  sky130_fd_pr__nfet_01v8_lvt   w=5.8   l=0.15  nf=1  ad=0.812  as=1.247  pd=6.08   ps=9.13   m=4
+xlloadp vdd    limp   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
+xlloadn vdd    limn   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
+
+* ---------------------------------------------------------------------------
+* Coupling and trip-point bias
+* ---------------------------------------------------------------------------
+* 59 fF against about 5 fF of inverter input loses 8 % of the swing. With the
+* 5 kohm bias resistors the corner is 530 MHz, and the inputs settle within
+* 1.5 ns of power-up.
+xcoupp  gatep  limp   sky130_fd_pr__cap_mim_m3_1        w=5.3   l=5.3
+xcoupn  gaten  limn   sky130_fd_pr__cap_mim_m3_1        w=5.3   l=5.3
+* Each input is held at the replica's trip point through its own resistor, not
+* by feedback around the inverter, which would set the average output instead
+* of the crossing.
+xbiasp  gatep  vbias  sky130_fd_pr__res_generic_po      w=0.35  l=28.5   r=322
+xbiasn  gaten  vbias  sky130_fd_pr__res_generic_po      w=0.35  l=28.5   r=322
+* replica of the first inverters at half size, input tied to output
+xnrep   vbias  vbias  vss    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+xprep   vbias  vbias  vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.2   l=0.15  nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
+xdecap  vbias  vss    sky130_fd_pr__cap_mim_m3_1        w=5     l=5
+
+* ---------------------------------------------------------------------------
+* CMOS stages
+* ---------------------------------------------------------------------------
+* fan-out near 3 per stage to the 110 fF clock net; pfet 2.4 times the nfet
+* balances the edges at tt (delay table FO4, 1.0/2.0 rise 70.9 ps, fall 64.0 ps)
+xn1p    in1p   gatep  vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+xp1p    in1p   gatep  vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+xn1n    in1n   gaten  vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+xp1n    in1n   gaten  vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+
+xn2p    in2p   in1p   vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+xp2p    in2p   in1p   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+xn2n    in2n   in1n   vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+xp2n    in2n   in1n   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+
+xn3p    in3p   in2p   vss    vss  sky130_fd_pr__nfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+xp3p    in3p   in2p   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.9   l=0.15  nf=1  ad=0.406  as=0.841  pd=3.18   ps=6.38   m=2
+xn3n    in3n   in2n   vss    vss  sky130_fd_pr__nfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+xp3n    in3n   in2n   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.9   l=0.15  nf=1  ad=0.406  as=0.841  pd=3.18   ps=6.38   m=2
+
+xn4p    ck     in3p   vss    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15  nf=1  ad=0.42   as=0.87   pd=3.28   ps=6.58   m=2
+xp4p    ck     in3p   vdd    vdd  sky130_fd_pr__pfet_01v8       w=3.6   l=0.15  nf=1  ad=0.504  as=0.774  pd=3.88   ps=5.83   m=4
+xn4n    ckb    in3n   vss    vss  sky130_fd_pr__nfet_01v8       w=3     l=0.15  nf=1  ad=0.42   as=0.87   pd=3.28   ps=6.58   m=2
+xp4n    ckb    in3n   vdd    vdd  sky130_fd_pr__pfet_01v8       w=3.6   l=0.15  nf=1  ad=0.504  as=0.774  pd=3.88   ps=5.83   m=4
+
+* ---------------------------------------------------------------------------
+* Cross-coupled pairs
+* ---------------------------------------------------------------------------
+* Each pair pulls the crossings of the two chains together. The stages from
+* the coupled inverters onwards differ in threshold and edge rate over the
+* corners, which moves both clocks' duty cycle the same way, and the pairs
+* cancel that common part. Half the strength of the stage they sit on; none
+* sits on in1, whose swing is not yet full.
+xnkin2p in2n   in2p   vss    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+xpkin2p in2n   in2p   vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.2   l=0.15  nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
+xnkin2n in2p   in2n   vss    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+xpkin2n in2p   in2n   vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.2   l=0.15  nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
+
+xnkin3p in3n   in3p   vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+xpkin3p in3n   in3p   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+xnkin3n in3p   in3n   vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+xpkin3n in3p   in3n   vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+
+xnkck   ckb    ck     vss    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
+xpkck   ckb    ck     vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.336  as=0.696  pd=2.68   ps=5.38   m=2
+xnkckb  ck     ckb    vss    vss  sky130_fd_pr__nfet_01v8       w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
+xpkckb  ck     ckb    vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.336  as=0.696  pd=2.68   ps=5.38   m=2
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+cwirep  ck     vss    60f    $ 300 um met3 across the slice to eight deskew lines
+cwiren  ckb    vss    60f    $ 300 um met3 across the slice to eight deskew lines
+cbias   ibias  vss    10f    $ 100 um met2 from the bias block
+
+.ends rx_clkrcv

@@ -1,0 +1,68 @@
+# foyer-span
+
+foyer-span is a 4 Gb/s-per-wire die-to-die transmit and receive slice for
+chiplets on a silicon interposer, in SKY130 1.8 V devices. A slice carries
+eight data wires and a forwarded 2 GHz clock with half-rate clocking. Its last
+transmit stage is a series-gated CML 2:1 select that is also the output
+driver, fed by open-drain CML pre-drivers terminated at its gates and doubly
+terminated at the pads. The receiver samples each wire with two current-mode
+track-and-latch samplers on a deskewed copy of the forwarded clock.
+
+## 1 Block diagram
+
+One wire and the shared clock path are shown.
+
+```
+ word clock 125 MHz                   2 GHz clock in, 100 uA reference in
+ 32b -> [ser_32to16 RTL] -16b@250M-> [tx_tree16: 14 x tx_mux2] -> [tx_retimer x2] -> [tx_predrv x2] -+
+                                       ^ 1G, 500M, 250M              ^ ck2g                            |
+ [tx_clkbuf] -> [tx_cml_div2] -> [cml2cmos] -> [cmos_div2 x3]        |                                 v
+      +-> [cml2cmos] -> ck2g -+-> [tx_clkrep] -> [tx_predrv] -> [tx_gate_term] -> [tx_select + 50 ohm] => pad, route, pad
+                              +-> [tx_clkrep] -> [tx_predrv] + [tx_predrv x2, data tied] -> [tx_select] => forwarded clock
+
+ pad => [rx_term] -> [rx_sampler even] -> [rx_latch] -+-> [rx_tree16: 14 x rx_demux2] -> [rx_fifo] -> [des_16to32 RTL]
+                  -> [rx_sampler odd ] ---------------+        ^ the wire's own cmos_div2 chain
+ clock pad => [rx_term] -> [rx_clkrcv] -> [rx_deskew, one per wire] -> sampler and demux clocks
+```
+
+## 2 Results
+
+Every figure below comes from ngspice on the hand-written schematic
+(transistors, no extracted layout) unless it says otherwise. No layout is drawn
+yet. Rows of the specification that are not met or not built stand in
+signoff/pending, which CI prints.
+
+RESULTS_TABLE
+
+## 3 Commands
+
+The project needs the `signoff` command, which judges every row of the
+specification; only its last line SIGNOFF PASS means signed off. It also needs
+ngspice 45 with XSPICE and the Icarus `ivlng` co-simulation library, Icarus
+Verilog, and the SKY130 kit under `$PDK_ROOT`.
+
+Run the lane at the typical corner. It prints the bit errors, bits compared,
+eye and energy per bit, and writes eye plots to build/lane/tt/:
+
+    make lane
+
+Run the tests and the sign-off, then print the pending list:
+
+    make check
+
+`make lane CORNER=ss` runs another corner. `make tables` writes the gm/ID and
+delay tables that the size comments cite.
+
+## 4 Layout of the repository
+
+The table below lists where each part lives.
+
+| Folder | Contents |
+|---|---|
+| spice/ | one leaf block per file, and the levels tx_tree16, rx_tree16, tx_clock, tx_wire, tx_fwdclk, rx_clock, rx_wire |
+| rtl/ | ser_32to16, des_16to32, rx_fifo with Gray pointers, reset_sync |
+| bench/ | the lane bench (lane.py), its measurements, block benches and the bench-side PRBS7 logic |
+| channel/ | the short and long routes as RLGC ladders, their fit and tests |
+| tools/ | gm/ID and delay tables, model headers per corner, the standalone deck runner |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | review findings, design failures, the channel plot |
