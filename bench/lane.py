@@ -198,7 +198,7 @@ def bench_loads(netlist, folder):
 
 def static_pattern(vdd, code_bits):
     """Clock-like 1010 tree inputs, and a second deskew line driven by one bench edge."""
-    edge_at = 2e-9
+    edge_at = 4e-9
     return [f"rtie{i} d{i} {'vtxd' if i % 2 else '0'} 1" for i in range(16)] + [
         f"vstep stepp 0 pwl(0 0 {edge_at:.3e} 0 {edge_at + CLOCK_EDGE:.3e} {vdd})",
         f"vstepb stepn 0 pwl(0 {vdd} {edge_at:.3e} {vdd} {edge_at + CLOCK_EDGE:.3e} 0)",
@@ -206,7 +206,8 @@ def static_pattern(vdd, code_bits):
         f"rstepn stepn mckb {SOURCE_OHMS}",
         "xmline mck mckb " + " ".join(code_bits) + " mout moutb vrxd 0 rx_deskew",
         "xmload mout moutb vrxd 0 deskew_load",
-        f".meas tran line_delay trig v(mck) val={vdd / 2} rise=1 targ v(mout) val={vdd / 2} cross=1",
+        "* the output crosses mid-supply while the supplies ramp, so the search starts at the edge",
+        f".meas tran line_delay trig v(mck) val={vdd / 2} rise=1 targ v(mout) val={vdd / 2} td={edge_at:.3e} cross=1",
     ]
 
 
