@@ -50,6 +50,22 @@ def align_prbs(decisions, taps=(7, 6)):
 
 
 # ---------------------------------------------------------------------------
+# Sampled signals
+# ---------------------------------------------------------------------------
+def signal(time, value, start, stop):
+    """Checked float arrays of a simulator waveform that covers [start, stop]."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size != value.size or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if not numpy.all(numpy.isfinite(value)) or numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("the signal has non-finite values or time runs backwards")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the signal")
+    return time, value
+
+
+# ---------------------------------------------------------------------------
 # Eye at the sampler input
 # ---------------------------------------------------------------------------
 def eye(time, voltage, start, stop, ui=UI, phases=250, taps=(7, 6)):
@@ -59,14 +75,7 @@ def eye(time, voltage, start, stop, ui=UI, phases=250, taps=(7, 6)):
     shift that best matches decisions at the mean level of some phase, so an eye
     closed by offset or noise still gets true labels.
     """
-    time = numpy.asarray(time, dtype=float)
-    voltage = numpy.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.size != voltage.size or time.size < 2:
-        raise MeasureError("time and voltage must be equal one-dimensional arrays")
-    if not numpy.all(numpy.isfinite(voltage)) or numpy.any(numpy.diff(time) < 0):
-        raise MeasureError("the waveform has non-finite values or time runs backwards")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    time, voltage = signal(time, voltage, start, stop)
 
     count = int((stop - start) // ui)
     offsets = numpy.arange(phases) * ui / phases
@@ -132,14 +141,7 @@ def checker(log_text):
 # ---------------------------------------------------------------------------
 def mean(time, value, start, stop):
     """Time average of value over [start, stop], trapezoidal on the simulator's own steps."""
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.size != value.size or time.size < 2:
-        raise MeasureError("time and value must be equal one-dimensional arrays")
-    if not numpy.all(numpy.isfinite(value)) or numpy.any(numpy.diff(time) < 0):
-        raise MeasureError("the signal has non-finite values or time runs backwards")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the signal")
+    time, value = signal(time, value, start, stop)
     inside = (time > start) & (time < stop)
     grid = numpy.concatenate([[start], time[inside], [stop]])
     samples = numpy.interp(grid, time, value)

@@ -9,10 +9,12 @@ Interposer routes
 --------
 
 The two interposer routes of the lane benches are bench parts, not IP. Each
-line of a route is an RLGC ladder of equal sections followed by a lossless
-transmission line. The ladder carries the loss and the lossless line carries
-the part of the route's delay that the ladder does not, so that the group
-delay at 2 GHz is 7 ps/mm. The two lines of a pair are not coupled to each
+line of a route is an RLGC ladder of equal sections. On the long route a
+lossless transmission line follows the ladder. The ladder carries the loss and
+the lossless line carries the part of the route's delay that the ladder does
+not, so that the group delay at 2 GHz is 7 ps/mm. The short ladder carries its
+whole delay (12.7 ps at 2 GHz against 10.5 ps for 7 ps/mm), because a lossless
+line of a few ps held ngspice's time step near its delay in the lane. The two lines of a pair are not coupled to each
 other, so the differential response equals the response of one 50 ohm line.
 
 One section of a line holds a series resistor R0 for the DC resistance, two
@@ -69,18 +71,18 @@ every line of a route, are given in the following table.
 Element                         Short route    Long route
 =============================== ============== ==============
 Sections per line               2              4
-R0                              3.7812 ohm     5.6756 ohm
-R1, L1                          0.74883 ohm,   0.95085 ohm,
-                                315.55 pH      575.26 pH
-R2, L2                          2.6503 ohm,    11.249 ohm,
-                                196.57 pH      296.69 pH
-L                               131.25 pH      350 pH
-C (to ground and neighbours)    52.5 fF        140 fF
-Rd, Cd                          295.69 ohm,    1245.7 ohm,
-                                50.176 fF      88.028 fF
+R0                              3.778 ohm      5.6756 ohm
+R1, L1                          0.72036 ohm,   0.95085 ohm,
+                                318.6 pH       575.26 pH
+R2, L2                          8.3729 ohm,    11.249 ohm,
+                                145.99 pH      296.69 pH
+L                               262.5 pH       350 pH
+C (to ground and neighbours)    105 fF         140 fF
+Rd, Cd                          1223.2 ohm,    1245.7 ohm,
+                                64.477 fF      88.028 fF
 Coupling capacitance            none           66.78 fF
 Coupling K on L                 none           0.1
-Lossless line delay             2.7836 ps      22.427 ps
+Lossless line delay             none           22.427 ps
 Target R_dc per line            7.452 ohm      22.459 ohm
 =============================== ============== ==============
 
@@ -128,8 +130,8 @@ moves the far end by the pulse figures.
 Route       Pads  Step, mV  Delay, ps 10-90, ps Peak, mV  Main, mV  Post 1,   Post 2,
                                                                     mV        mV
 =========== ===== ========= ========= ========= ========= ========= ========= =========
-Short       no    371.9     10.7      32.9      368.0     364.7     4.9       1.1
-Short       yes   371.9     20.1      50.7      368.0     364.8     4.8       1.0
+Short       no    371.9     12.9      30.3      367.9     364.7     4.9       1.1
+Short       yes   371.9     23.2      39.5      367.6     364.3     5.3       1.1
 Long        no    325.8     57.0      95.0      313.7     305.7     13.6      2.9
 Long        yes   325.8     68.3      101.2     313.0     304.5     14.7      3.0
 =========== ===== ========= ========= ========= ========= ========= ========= =========

@@ -46,7 +46,9 @@ pending list of the sign-off configuration.
      - serious
      - Select clock from ck2g through tx_clkrep and the clock pre-driver.
      - Transmit timing bench ``tx_timing`` at ss and ff (row of the project's
-       own), and ``eye_width`` at ss.
+       own, met: 115 ps at ss, 169 ps at ff), and ``eye_width`` at ss, pending
+       with the lane. The same bench shows the old data held only 4 ps at ss
+       and 18 ps short at ff after the select lets go, which no row holds yet.
    * - R4
      - A 400 UI lane run compares fewer than 254 bits.
      - serious
@@ -64,7 +66,9 @@ pending list of the sign-off configuration.
      - serious
      - Levels at 0.2 V overdrive with resistors at 1.24 x and 0.82 x, tail
        saturation at most 0.25 V, pre-driver sized for 400 mV at ff.
-     - Headroom bench ``tx_headroom`` at ss and ff (rows of the project's own).
+     - Headroom bench ``tx_headroom`` at ss and ff (rows of the project's own,
+       met after the gate pull-ups were raised to 195 ohm: 423 mV of gate swing
+       at ff).
    * - R7
      - Offset calibration in electrical idle trims out the transmit pair's
        mismatch and samples the clock's crosstalk at an untrained phase.
@@ -131,7 +135,8 @@ was written. Each is listed with what the design does about it now.
      - Shared clock circuits simulated with one wire's load see eight times
        that load in the slice.
      - serious
-     - The shared clock drivers are sized for eight wires, and the lane loads
-       ck2g, the divided transmit clocks and the receive clock with the
-       input stages of the other seven wires and their wiring; the clock
-       path's energy includes them.
+     - Still open. The shared clock drivers are sized for eight wires, and
+       the lane loads ck2g, the divided transmit clocks and the receive clock
+       with copies of the other seven wires' clock gates and 300 um of wiring,
+       whose charge the clock path's energy includes. The lane has not yet run
+       to the end, and the deskew bench with the same loads is not built.

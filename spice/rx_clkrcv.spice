@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* 1.8 um per 25 uA: gm/Id 8, Vdsat 0.19 V (gmid table, l=0.5, tt); diode 4 units, tails 40
+* 1.8 um per 25 uA, gm/Id 8 and Vdsat 0.19 V (gmid table, l=0.5, tt), diode 4 units, tails 40
 xdiode  ibias  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   nf=1  ad=0.252  as=0.387  pd=2.08   ps=3.13   m=4
 xtail1  tail1  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   nf=1  ad=0.252  as=0.2655 pd=2.08   ps=2.185  m=40
 xtail2  tail2  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   nf=1  ad=0.252  as=0.2655 pd=2.08   ps=2.185  m=40
@@ -17,12 +17,13 @@ xtail2  tail2  ibias  vss    vss  sky130_fd_pr__nfet_01v8       w=1.8   l=0.5   
 * ---------------------------------------------------------------------------
 * Preamplifier and limiter
 * ---------------------------------------------------------------------------
-* 1 mA into 400 ohm: 400 mV per side at tt, gain 2.4 at balance; the second
-* stage limits, so the coupled inverters see full CML edges even from 250 mVppd
+* 1 mA into 400 ohm gives 400 mV per side at tt and a gain of 2.4 at balance.
+* The second stage limits, so the coupled inverters see full CML edges even
+* from 250 mVppd at the pads.
 * 23.2 um: gm/Id 12 at balance, 21.7 uA/um (gmid table, lvt l=0.15, tt)
 xinp    cmln   inp    tail1  vss  sky130_fd_pr__nfet_01v8_lvt   w=5.8   l=0.15  nf=1  ad=0.812  as=1.247  pd=6.08   ps=9.13   m=4
 xinn    cmlp   inn    tail1  vss  sky130_fd_pr__nfet_01v8_lvt   w=5.8   l=0.15  nf=1  ad=0.812  as=1.247  pd=6.08   ps=9.13   m=4
-* 400 ohm: body plus two heads of 6 licons (r), 15 ps per stage at 400 mV (delay table, tt)
+* 400 ohm, body plus two heads of 6 licons (r), 15 ps per stage at 400 mV (delay table, tt)
 xloadp  vdd    cmlp   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
 xloadn  vdd    cmln   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
 
@@ -35,8 +36,7 @@ xlloadn vdd    limn   sky130_fd_pr__res_generic_po      w=2     l=13.97  r=53.7
 * Coupling and trip-point bias
 * ---------------------------------------------------------------------------
 * 59 fF against about 5 fF of inverter input loses 8 % of the swing. With the
-* 5 kohm bias resistors the corner is 530 MHz, and the inputs settle within
-* 1.5 ns of power-up.
+* 5 kohm bias resistors the corner is 530 MHz and the time constant 0.3 ns.
 xcoupp  gatep  limp   sky130_fd_pr__cap_mim_m3_1        w=5.3   l=5.3
 xcoupn  gaten  limn   sky130_fd_pr__cap_mim_m3_1        w=5.3   l=5.3
 * Each input is held at the replica's trip point through its own resistor, not
@@ -52,8 +52,8 @@ xdecap  vbias  vss    sky130_fd_pr__cap_mim_m3_1        w=5     l=5
 * ---------------------------------------------------------------------------
 * CMOS stages
 * ---------------------------------------------------------------------------
-* fan-out near 3 per stage to the 110 fF clock net; pfet 2.4 times the nfet
-* balances the edges at tt (delay table FO4, 1.0/2.0 rise 70.9 ps, fall 64.0 ps)
+* fan-out near 3 per stage to the 105 fF clock net, pfet 2.4 times the nfet
+* because a 2x stage rises slower than it falls (delay table FO4, 1.0/2.0, 70.9 and 64.0 ps)
 xn1p    in1p   gatep  vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 xp1p    in1p   gatep  vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.4   l=0.15  nf=1  ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
 xn1n    in1n   gaten  vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
@@ -80,8 +80,8 @@ xp4n    ckb    in3n   vdd    vdd  sky130_fd_pr__pfet_01v8       w=3.6   l=0.15  
 * Each pair pulls the crossings of the two chains together. The stages from
 * the coupled inverters onwards differ in threshold and edge rate over the
 * corners, which moves both clocks' duty cycle the same way, and the pairs
-* cancel that common part. Half the strength of the stage they sit on; none
-* sits on in1, whose swing is not yet full.
+* cancel that common part. They have a third to a half of the strength of the
+* stage they sit on, and none sits on in1, whose swing is not yet full.
 xnkin2p in2n   in2p   vss    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
 xpkin2p in2n   in2p   vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.2   l=0.15  nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
 xnkin2n in2p   in2n   vss    vss  sky130_fd_pr__nfet_01v8       w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1

@@ -23,7 +23,7 @@ XMrise_c_nclk   rise_c_b     ckb       rise_c_nmid  vss  sky130_fd_pr__nfet_01v8
 XMrise_c_ndata  rise_c_nmid  rise_b    vss          vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.0588  as=0.1218  pd=1.12  ps=1.42
 XMrise_c_pclk   rise_c_b     ck        rise_c_pmid  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.2436  as=0.1176  pd=2.26  ps=1.96
 XMrise_c_pdata  rise_c_pmid  rise_b    vdd          vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.1176  as=0.2436  pd=1.96  ps=2.26
-* output inverter, fan-out about 2 into the next stage and its route
+* output inverter, fan-out 2 to 5 into the next stage or the FIFO and the route
 XMout0_n        q0           rise_c_b  vss          vss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15  ad=0.1856  as=0.1856  pd=1.86  ps=1.86
 XMout0_p        q0           rise_c_b  vdd          vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1
 

@@ -6,20 +6,20 @@
 * ---------------------------------------------------------------------------
 * Data pull-ups
 * ---------------------------------------------------------------------------
-* 183 ohm at tt (223 at ss, 155 at ff): 2.7 mA gives 490 mV at tt and 420 mV at ff
-* Body 148 ohm, plus two heads (r) of 9 licon at 152 ohm and 9 mcon at 9.3 ohm
-XRd0p  vdd  d0p  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
-XRd0n  vdd  d0n  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
-XRd1p  vdd  d1p  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
-XRd1n  vdd  d1n  sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+* 195 ohm at tt (241 at ss, 165 at ff): 2.7 mA gives 525 mV at tt and above 400 mV at ff,
+* where 183 ohm left 399 mV. Body 159 ohm, plus two heads (r) of 9 licon and 9 mcon.
+XRd0p  vdd  d0p  sky130_fd_pr__res_generic_po  w=3  l=9.70  r=35.8
+XRd0n  vdd  d0n  sky130_fd_pr__res_generic_po  w=3  l=9.70  r=35.8
+XRd1p  vdd  d1p  sky130_fd_pr__res_generic_po  w=3  l=9.70  r=35.8
+XRd1n  vdd  d1n  sky130_fd_pr__res_generic_po  w=3  l=9.70  r=35.8
 
 * ---------------------------------------------------------------------------
 * Clock pull-ups and level shift
 * ---------------------------------------------------------------------------
 * 131 ohm at tt carries the whole 2.7 mA tail: 350 mV shift, body 95 ohm plus heads
 XRshift  vdd    shift  sky130_fd_pr__res_generic_po  w=3  l=5.81  r=35.8
-XRckp    shift  ckp    sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
-XRckn    shift  ckn    sky130_fd_pr__res_generic_po  w=3  l=9.02  r=35.8
+XRckp    shift  ckp    sky130_fd_pr__res_generic_po  w=3  l=9.70  r=35.8
+XRckn    shift  ckn    sky130_fd_pr__res_generic_po  w=3  l=9.70  r=35.8
 
 * Routing to the gates is carried by the pre-driver's outputs.
 

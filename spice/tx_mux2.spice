@@ -49,9 +49,9 @@ XMhold1_keep_pdata    hold1_keep_pmid    hold1_b    vdd                vdd  sky1
 * Select
 * ---------------------------------------------------------------------------
 * d0 while ck low, d1 while ck high. The clocked inverters drive q directly,
-* so q moves one stage after the clock edge: 30 to 85 ps after the ck1g edge
-* into a retimer (tx_retimer bench). lvt n of 1.26 um and two 1.68 um p
-* fingers bring the p stack's rise near the fall.
+* so q moves one stage after the clock edge: 20 to 75 ps after the ck1g edge
+* into a retimer over the three corners (tx_retimer bench). lvt n of 1.26 um
+* and two 1.68 um p fingers bring the p stack's rise near the fall.
 XMselect0_nclk        q                  ckb        select0_nmid       vss  sky130_fd_pr__nfet_01v8_lvt  w=1.26  l=0.15  ad=0.3654  as=0.1764  pd=3.1   ps=2.8
 XMselect0_ndata       select0_nmid       hold0_b    vss                vss  sky130_fd_pr__nfet_01v8_lvt  w=1.26  l=0.15  ad=0.1764  as=0.3654  pd=2.8   ps=3.1
 XMselect0_pclk        q                  ck         select0_pmid       vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.2352  as=0.2352  pd=1.96  ps=3.64  m=2

@@ -124,14 +124,6 @@ def skew(time, first, second, level, first_edge="rise", second_edge="fall", skip
     return float(np.mean(gaps))
 
 
-def period(time, value, level, skip=4):
-    """Mean period between rising edges from edge skip on."""
-    edges = crossings(time, value, level, "rise")[skip:]
-    if edges.size < 3:
-        raise ValueError("fewer than three rising edges for a period")
-    return float(np.mean(np.diff(edges)))
-
-
 def duty_error(time, value, level, skip=4):
     """High time less half the period, mean over cycles, in seconds."""
     rises = crossings(time, value, level, "rise")
@@ -144,6 +136,8 @@ def duty_error(time, value, level, skip=4):
         later = falls[falls > rise]
         if later.size:
             highs.append(later[0] - rise)
+    if not highs:
+        raise ValueError("no falling edge follows a rising edge")
     cycle = float(np.mean(np.diff(rises)))
     return float(np.mean(highs)) - cycle / 2
 

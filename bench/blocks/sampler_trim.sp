@@ -20,8 +20,9 @@
 * ---------------------------------------------------------------------------
 * Each pad sinks half of an 8 mA tail through the back-termination and the
 * far-end termination in parallel. The control voltage ctl sets the pad
-* differential through 50 ohm of transconductance. A negative code drives
-* sign low.
+* differential through 50 ohm of transconductance, scaled by the resistor
+* corner, so thresholds are read from the pads themselves. A negative code
+* drives sign low.
 .subckt trial ctl ck ckb q vdd code=0
 .param magnitude = {abs(code)}
 vsign  sign  0 {code > 0 ? vdd : 0}

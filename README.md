@@ -32,7 +32,34 @@ Every figure below comes from ngspice on the hand-written schematic
 yet. Rows of the specification that are not met or not built stand in
 signoff/pending, which CI prints.
 
-RESULTS_TABLE
+The table below gives the figures measured so far. Each names the bench and
+run that made it. The lane itself has not yet run to the end: its first run at
+every corner stopped in the deskew measurement, because the bias mirrors take
+longer to start from zero supplies than the bench waits (design failures,
+section 9). Bit errors, eye and energy of the lane are therefore not measured
+yet, and the rows that need them stand in signoff/pending.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Route loss at 2 GHz, short / long (dB) | 1.000 / 3.000 | | | channel/short.spice and long.spice, ngspice AC, route model |
+| Far-end crosstalk at 2 GHz, each neighbour (dB) | -30.0 | | | the same AC run |
+| Gate swing at the select (mV) | | 584 | 423 | `signoff sim signoff/lane.toml tx_headroom`, schematic |
+| Select headroom, data / clock / tail pair (mV) | | 453 / 168 / 228 | 545 / 194 / 635 | the same runs |
+| Static pad swing, 8 mA (mVppd) | | 451 | 330 | the same runs |
+| Data at the select's gates ahead of the selecting edge (ps) | | 115 | 169 | `signoff sim signoff/lane.toml tx_timing`, schematic |
+| Hold of the old data after the select lets go (ps) | | 4 | -18 | the same runs |
+| ck2g duty-cycle error (ps) | 0.07 | 1.03 | 0.27 | bench/blocks/tx_clock.sp, schematic |
+| CML divider latch swing per side (mV) | 525 | 625 | 449 | the same runs |
+| 16:2 tree and retimers, bits right of 128 | 128 | 128 | 128 | bench/blocks/tx_tree.sp, schematic, bench clocks |
+| 2:16 tree, bits right of 128 | 128 | 128 | 128 | bench/blocks/rx_tree.sp, schematic, bench clocks |
+
+The deskew rows need the deskew bench, which is not built yet.
+
+The lane's CPU time is well above the plan's one second per bit. A 22 ns
+stretch of the short route at tt with the logic in d_cosim took 6,313 steps
+and about 6 CPU seconds per UI, against 2 CPU seconds per UI for the same deck
+driven by PWL sources. A whole route of about 600 UI would then take about an
+hour of CPU.
 
 ## 3 Commands
 
@@ -42,7 +69,8 @@ ngspice 45 with XSPICE and the Icarus `ivlng` co-simulation library, Icarus
 Verilog, and the SKY130 kit under `$PDK_ROOT`.
 
 Run the lane at the typical corner. It prints the bit errors, bits compared,
-eye and energy per bit, and writes eye plots to build/lane/tt/:
+eye and energy per bit, and writes eye plots to build/lane/tt/. In the present
+state it stops in its deskew measurement, as section 2 explains:
 
     make lane
 
