@@ -67,7 +67,7 @@ xmtail  mtail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=176 mult=176
 * 2.5 times the unit current over gm and does not follow 1/gm over the
 * corners.
 xd0     dd0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=1 mult=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 1.22 uA unit, 1.4 mV step
++       ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 1.22 uA unit, 1.3 mV step near code 0
 xd1     dd1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=2 mult=2
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2     dd2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 m=4 mult=4

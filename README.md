@@ -52,8 +52,14 @@ yet, and the rows that need them stand in signoff/pending.
 | CML divider latch swing per side (mV) | 525 | 625 | 449 | the same runs |
 | 16:2 tree and retimers, bits right of 128 | 128 | 128 | 128 | bench/blocks/tx_tree.sp, schematic, bench clocks |
 | 2:16 tree, bits right of 128 | 128 | 128 | 128 | bench/blocks/rx_tree.sp, schematic, bench clocks |
+| Sampler trim full scale, + / - (mV) | 96.1 / 94.6 | 91.1 / 90.5 | 106.5 / 104.1 | `tools/sampler_bench.py trim` on bench/blocks/sampler_trim.sp, schematic, no mismatch |
+| Sampler raw offset with mismatch, largest of 14 (mV) | 23.3 | 21.3 | 25.8 | `tools/sampler_bench.py mismatch`, two seeds of seven samplers, schematic |
+| Sampler current, without its reference (mA) | 1.17 | 1.09 | 1.29 | bench/blocks/sampler.sp, schematic |
 
-The deskew rows need the deskew bench, which is not built yet.
+The deskew rows need the deskew bench, which is not built yet. The last
+clean-clone run of .ci/run ended with SIGNOFF OPEN: the project's own rows for
+the select's headroom, gate swing and data margin are met at ss and ff, and
+every other row stands in the pending list with its reason.
 
 The lane's CPU time is well above the plan's one second per bit. A 22 ns
 stretch of the short route at tt with the logic in d_cosim took 6,313 steps
