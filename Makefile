@@ -23,17 +23,28 @@ tables: corners
 	$(PYTHON) tools/delay.py --out $(BUILD)/tables
 
 # ---------------------------------------------------------------------------
-# Logic for the lane's d_cosim instances
+# Logic images: the lane's words, its replay and the d_cosim demo
 # ---------------------------------------------------------------------------
 RTL_CORE := rtl/reset_sync.sv rtl/ser_32to16.sv rtl/des_16to32.sv rtl/rx_fifo.sv
 RTL_LANE := bench/rtl/lane_logic.sv bench/rtl/lane_tx_logic.sv bench/rtl/lane_rx_logic.sv \
             bench/rtl/prbs7_source.sv bench/rtl/prbs7_check.sv $(RTL_CORE)
 
-rtl: $(BUILD)/rtl/lane_logic.spice
+RTL_TX   := bench/rtl/lane_tx_words.sv bench/rtl/lane_tx_logic.sv bench/rtl/prbs7_source.sv $(RTL_CORE)
+RTL_RX   := bench/rtl/lane_rx_replay.sv bench/rtl/lane_rx_logic.sv bench/rtl/prbs7_check.sv $(RTL_CORE)
+
+rtl: $(BUILD)/rtl/lane_logic.spice $(BUILD)/rtl/lane_tx_words.vvp $(BUILD)/rtl/lane_rx_replay.vvp
 
 $(BUILD)/rtl/lane_logic.vvp: $(RTL_LANE)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s lane_logic $(RTL_LANE)
+
+$(BUILD)/rtl/lane_tx_words.vvp: $(RTL_TX)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s lane_tx_words $(RTL_TX)
+
+$(BUILD)/rtl/lane_rx_replay.vvp: $(RTL_RX)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s lane_rx_replay $(RTL_RX)
 
 # ivlng opens the image relative to ngspice's working folder, so decks include
 # this model line with the absolute path. delay stands in for clock-to-output

@@ -23,22 +23,34 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loads  # noqa: E402
 import measure  # noqa: E402
+import replay  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = 250e-12
+WORD_CLOCK = 16 * UI       # period of ck250, one 16-bit half
 ROUTES = ("short", "long")
 LEVELS = ["tx_tree16", "rx_tree16", "tx_clock", "tx_wire", "tx_fwdclk", "rx_clock", "rx_wire"]
 
 # ---------------------------------------------------------------------------
 # Run lengths, in UI
 # ---------------------------------------------------------------------------
-SETTLE_UI    = 100         # bias and the clock converters' AC coupling settle before reset ends
-LATENCY_UI   = 400         # reset to first checked bit, bound above the logic's pipeline
-CHECKED_BITS = 254         # two PRBS7 periods, so each sampler sees every bit
-WORD_UI      = 32
-SKEW_RUN_UI  = 100         # clock-like pattern for the deskew measurement
-SKEW_SKIP_UI = 64
-EYE_SKIP_UI  = 120         # start of the eye window after reset
+# From the transient operating point the clocks run from the first edge. The
+# first half reaches a whole receive word within about 80 UI, the FIFO then
+# holds four halves, the checker locks on 39 bits, and 254 bits are checked
+# with up to a word of alignment: 80 + 64 + 39 + 254 + 32 UI, rounded up.
+RUN_UI       = 512
+RESET_UI     = 32          # the receive logic leaves reset here, after the settling it measures
+EYE_SKIP_UI  = 48          # eye and energy window opens this long after the first half
+SKEW_RUN_UI  = 48          # clock-like pattern for the phase measurement
+SKEW_SKIP_UI = 16
+
+# A supply ramp with uic is the fallback start where the transient operating
+# point is not found. The converters' AC coupling then needs about 25 ns, and
+# the bias block's start-up path lets go near 53 ns at ss.
+RAMP            = 1e-9
+RAMP_SETTLE_UI  = 240
+OPTRAN          = "optran 0 0 0 50p 100n 0"
+MAX_STEP        = "10p"    # larger steps gained nothing, the error control binds
 
 # ---------------------------------------------------------------------------
 # Bench drivers
@@ -50,12 +62,22 @@ DRIVER_SWING = 0.4         # open-circuit drop of a select side: 8 mA into its 5
 DRIVER_EDGE  = 40e-12
 SHARED       = {"clock"}   # supply groups shared by the slice's eight wires
 
-# d_cosim bridges; adc_bridge adds up to one time step of jitter
-BRIDGE_DELAY = "10p"
+# The tree's first level samples its inputs only at the ck250 fall. The
+# dividers can start in any state, so the fall lies on a 500 ps grid whose
+# offset alone the phase run fixes. Halves change between two grid points, so
+# every start state captures each half once, a word earlier or later.
+GRID         = 500e-12
+LAUNCH_DELAY = 150e-12     # PWL start after a grid point; the kit's buffer adds its own delay
+HALF_EDGE    = 100e-12
+LAUNCH_FROM  = 2e-9        # earliest half change
+CAPTURE_MIN  = 100e-12     # half change at the tree input to the nearest first-level capture
 STDCELLS     = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-RAMP         = "1n"         # supply ramp from zero
-MAX_STEP     = "10p"        # larger steps gained nothing, the error control binds
+# Settling is judged on the clock group's supply current, averaged per word
+# clock. The first nanosecond after the operating point draws about 15 % less,
+# while the dividers start to toggle.
+SETTLE_SPAN      = WORD_CLOCK
+SETTLE_TOLERANCE = 0.02
 
 # Other wires of the slice, as gate loads on the shared clock nets
 OTHER_WIRES = 7
@@ -63,6 +85,10 @@ WIRE_OHMS   = 75           # about 300 um of 0.5 um met2 across the slice
 WIRE_FARADS = 60e-15
 SHARED_TX   = ["ck2g", "ck2gb", "ck1g", "ck1gb", "ck500", "ck500b", "ck250", "ck250b"]
 
+# Deskew line delays from a bench edge, for the code choice. The line's code
+# 63 delay is about 2.2 ns at tt and twice that at ss.
+LINE_EDGE  = 0.5e-9
+LINE_STOP  = 6e-9
 
 # The kit bins a device of nf fingers by its finger width only in this mode.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -94,6 +120,10 @@ def corner_files(args):
 # ---------------------------------------------------------------------------
 # Bench sources
 # ---------------------------------------------------------------------------
+def points_text(points):
+    return " ".join(f"{moment:.7e} {volts:.4f}" for moment, volts in points)
+
+
 def pwl_pair(bits, vdd, swing, edge, start):
     """Open-circuit side voltages of a select sending bits from start."""
     high, low = vdd, vdd - swing
@@ -106,20 +136,26 @@ def pwl_pair(bits, vdd, swing, edge, start):
         positive += [(moment, high if level else low), (moment + edge, high if bit else low)]
         negative += [(moment, low if level else high), (moment + edge, low if bit else high)]
         level = bit
-    text = lambda points: " ".join(f"{moment:.5e} {volts:.4f}" for moment, volts in points)
-    return text(positive), text(negative)
+    return points_text(positive), points_text(negative)
 
 
-def neighbour_drivers(prefix, seeds, vdd, bits, start):
-    """Neighbour pairs a and b of a long route, driven like a select, loaded like a receiver."""
+def neighbour_drivers(prefix, seeds, vdd, bits, start, active):
+    """Neighbour pairs a and b of a long route, driven like a select, loaded like a receiver.
+
+    Idle pairs sit at the select's idle level. Their PRBS edges nearly double
+    the cost of a step, and the phase run averages them out anyway.
+    """
     lines = []
     for side, seed in zip("ab", seeds):
-        sequence = measure.prbs7(state=seed, length=bits)
-        wave_p, wave_n = pwl_pair(sequence, vdd, DRIVER_SWING, DRIVER_EDGE, start)
         name = f"{prefix}{side}"
+        if active:
+            sequence = measure.prbs7(state=seed, length=bits)
+            wave_p, wave_n = pwl_pair(sequence, vdd, DRIVER_SWING, DRIVER_EDGE, start)
+            sources = [f"v{name}p {name}sp 0 pwl({wave_p})", f"v{name}n {name}sn 0 pwl({wave_n})"]
+        else:
+            sources = [f"v{name}p {name}sp 0 {vdd - DRIVER_SWING / 2}", f"v{name}n {name}sn 0 {vdd - DRIVER_SWING / 2}"]
         lines += [
-            f"v{name}p {name}sp 0 pwl({wave_p})",
-            f"v{name}n {name}sn 0 pwl({wave_n})",
+            *sources,
             f"r{name}sp {name}sp {name}ip {SOURCE_OHMS}",
             f"r{name}sn {name}sn {name}in {SOURCE_OHMS}",
             f"x{name}pi {name}ip {name}in pad_cap",
@@ -137,35 +173,22 @@ def route(kind, name, near, far, prefix):
     return [f"x{name} {near} {far} {pairs} chan_long"]
 
 
-# ---------------------------------------------------------------------------
-# Logic in d_cosim
-# ---------------------------------------------------------------------------
-def logic(vdd, reset_end):
-    """Transmit and receive logic in one Icarus instance, with the kit's cells driving the tree."""
-    threshold = vdd / 2
-    high_first = range(15, -1, -1)
-    lines = [
-        f".include {ROOT / 'build/rtl/lane_logic.spice'}",
-        f".include {STDCELLS}",
-        f".model tologic adc_bridge in_low={threshold} in_high={threshold} "
-        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}",
-        f".model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={threshold} input_load=1f "
-        "t_rise=100p t_fall=100p",
-        f"vreset reset 0 pwl(0 0 0.5n 0 0.53n {vdd} {reset_end:.4e} {vdd} {reset_end + 30e-12:.4e} 0)",
-        "",
-        "* ivlng maps the first node of a vector to its highest bit",
-        "aclocks [ck250 ck125 reset wck250] [ck250_d ck125_d reset_d wck250_d] tologic",
-        "areceived [" + " ".join(f"q{i}" for i in high_first) + "] ["
-        + " ".join(f"q{i}_d" for i in high_first) + "] tologic",
-        "alogic [ck250_d ck125_d reset_d wck250_d " + " ".join(f"q{i}_d" for i in high_first) + "]",
-        "+ [" + " ".join(f"d{i}_d" for i in high_first) + " locked_d errored_d overflow_d underflow_d enough_d] lane_logic",
-        "asent [" + " ".join(f"d{i}_d" for i in high_first) + "] ["
-        + " ".join(f"d{i}_a" for i in high_first) + "] toanalog",
-        "astatus [locked_d errored_d overflow_d underflow_d enough_d] [locked errored_a overflow underflow enough] toanalog",
-        "",
-        "* the kit's cells drive the tree",
-    ]
-    lines += [f"xdrv{i} d{i}_a vss_logic vss_logic vlogic vlogic d{i} sky130_fd_sc_hd__buf_2" for i in range(16)]
+def half_sources(halves, first, vdd):
+    """PWL inputs of the kit's buffers that drive the tree, one half per word clock from first."""
+    lines = []
+    for bit in range(16):
+        level = 0
+        points = [(0.0, 0.0)]
+        for index, half in enumerate(halves):
+            value = (half >> bit) & 1
+            if value == level:
+                continue
+            moment = first + index * WORD_CLOCK
+            points += [(moment, level * vdd), (moment + HALF_EDGE, value * vdd)]
+            level = value
+        lines.append(f"vd{bit} d{bit}_a 0 pwl({points_text(points)})")
+    lines += [f"xdrv{bit} d{bit}_a vss_logic vss_logic vlogic vlogic d{bit} sky130_fd_sc_hd__buf_2"
+              for bit in range(16)]
     return lines
 
 
@@ -196,27 +219,29 @@ def bench_loads(netlist, folder):
     return path
 
 
-def static_pattern(vdd, code_bits):
-    """Clock-like 1010 tree inputs, and a second deskew line driven by one bench edge."""
-    edge_at = 4e-9
-    return [f"rtie{i} d{i} {'vtxd' if i % 2 else '0'} 1" for i in range(16)] + [
-        f"vstep stepp 0 pwl(0 0 {edge_at:.3e} 0 {edge_at + CLOCK_EDGE:.3e} {vdd})",
-        f"vstepb stepn 0 pwl(0 {vdd} {edge_at:.3e} {vdd} {edge_at + CLOCK_EDGE:.3e} 0)",
-        f"rstepp stepp mck {SOURCE_OHMS}",
-        f"rstepn stepn mckb {SOURCE_OHMS}",
-        "xmline mck mckb " + " ".join(code_bits) + " mout moutb vrxd 0 rx_deskew",
-        "xmload mout moutb vrxd 0 deskew_load",
-        "* the output crosses mid-supply while the supplies ramp, so the search starts at the edge",
-        f".meas tran line_delay trig v(mck) val={vdd / 2} rise=1 targ v(mout) val={vdd / 2} td={edge_at:.3e} cross=1",
-    ]
+def code_bits(code, high):
+    return [high if (code >> bit) & 1 else "0" for bit in range(6)]
+
+
+def start_lines(start, stop):
+    """Control lines that start the transient from the operating point or from a supply ramp."""
+    if start == "optran":
+        return [OPTRAN, f"tran 2p {stop:.4e} 0 {MAX_STEP}"]
+    return [f"tran 2p {stop:.4e} 0 {MAX_STEP} uic"]
+
+
+def supply_lines(names, vdd, start):
+    if start == "optran":
+        return [f"v{name} v{name} 0 {vdd}" for name in names]
+    return [f"v{name} v{name} 0 pwl(0 0 {RAMP:.3e} {vdd})" for name in names]
 
 
 # ---------------------------------------------------------------------------
-# Deck
+# Lane deck
 # ---------------------------------------------------------------------------
-def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
-    """One ngspice deck: mode 'lane' runs the logic, mode 'skew' a clock-like pattern."""
-    code_bits = [f"{'vrxd' if (code >> bit) & 1 else '0'}" for bit in range(6)]
+def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=None, first=0.0):
+    """One ngspice deck: mode 'lane' sends the halves, mode 'skew' a clock-like pattern."""
+    folder.mkdir(parents=True, exist_ok=True)
     trims = "0 0 0 0 0 0 0"
     half = 250e-12 - CLOCK_EDGE
     lines = [
@@ -228,8 +253,8 @@ def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
         f".include {ROOT / 'channel' / (kind + '.spice')}",
         f".include {bench_loads(netlist, folder)}",
         "",
-        "* supply groups, ramped from zero so the run needs no operating point",
-        *[f"v{name} v{name} 0 pwl(0 0 {RAMP} {vdd})" for name in ("txd", "rxd", "clk", "bench", "logic")],
+        "* supply groups",
+        *supply_lines(("txd", "rxd", "clk", "bench", "logic"), vdd, start),
         "vsslogic vss_logic 0 0",
         "",
         "* reference current and bench clock",
@@ -238,7 +263,7 @@ def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
         f"vckcm ckcm 0 {vdd - CLOCK_SWING / 2}",
         f"vckhi ckhi ckcm pulse(0 {CLOCK_SWING / 2} 0 {CLOCK_EDGE} {CLOCK_EDGE} {half} 500p)",
         f"vcklo cksp ckhi pulse(0 {-CLOCK_SWING / 2} 250p {CLOCK_EDGE} {CLOCK_EDGE} {half} 500p)",
-        f"ecken cksn ckcm ckcm cksp 1",
+        "ecken cksn ckcm ckcm cksp 1",
         f"rckp cksp ckinp {SOURCE_OHMS}",
         f"rckn cksn ckinn {SOURCE_OHMS}",
         "* the divider starts from an imbalance, as from noise at power-up",
@@ -266,40 +291,107 @@ def deck(kind, mode, header, netlist, vdd, code, stop, reset_end, folder):
         "",
         "* receive",
         "xrxc crp crn rck rckb ib12 vclk 0 rx_clock",
-        "xrxw drp drn rck rckb " + " ".join(code_bits) + f" {trims} {trims} "
+        "xrxw drp drn rck rckb " + " ".join(code_bits(code, "vrxd")) + f" {trims} {trims} "
         + " ".join(f"q{i}" for i in range(16)) + " wck250 ib13 ib14 vrxd 0 rx_wire",
     ]
     bits = int(stop / UI) + 2
     if kind == "long":
-        lines += ["", "* neighbour pairs with their own PRBS7 seeds"]
-        lines += neighbour_drivers("nd", (0x15, 0x2A), vdd, bits, reset_end)
-        lines += neighbour_drivers("nc", (0x33, 0x4C), vdd, bits, reset_end)
-    lines += [""] + (logic(vdd, reset_end) if mode == "lane" else static_pattern(vdd, code_bits))
+        lines += ["", "* neighbour pairs with their own PRBS7 seeds, idle in the phase run"]
+        lines += neighbour_drivers("nd", (0x15, 0x2A), vdd, bits, 0.0, mode == "lane")
+        lines += neighbour_drivers("nc", (0x33, 0x4C), vdd, bits, 0.0, mode == "lane")
 
-    window = (reset_end + EYE_SKIP_UI * UI) if mode == "lane" else SKEW_SKIP_UI * UI
-    vectors = ["v(drp)-v(drn)", "v(xrxw.dck)", "i(vtxd)", "i(vrxd)", "i(vclk)"]
-    vectors += ["v(overflow)", "v(underflow)"] if mode == "lane" else ["v(mck)", "v(mout)"]
+    lines += [""]
+    if mode == "lane":
+        lines += ["* halves from the serialiser, through the kit's buffers", f".include {STDCELLS}"]
+        lines += half_sources(halves, first, vdd)
+        vectors = ["v(drp)-v(drn)", "v(wck250)", "v(ck250)", "v(ck125)", "i(vtxd)", "i(vrxd)", "i(vclk)",
+                   "v(xrxw.dck)", "v(d0)"]
+        vectors += [f"v(q{i})" for i in range(16)]
+    else:
+        lines += [f"rtie{i} d{i} {'vtxd' if i % 2 else '0'} 1" for i in range(16)]
+        vectors = ["v(drp)-v(drn)", "v(xrxw.dck)", "v(ck250)", "i(vclk)"]
     saved = " ".join(sorted({part for vector in vectors for part in re.findall(r"[vi]\([\w.]+\)", vector)}))
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        f"save {saved}" + (" v(enough)" if mode == "lane" else ""),
-        *([f"stop when v(enough) > {vdd / 2}"] if mode == "lane" else []),
-        "* KLU halves the time of a step here. The operating point is skipped because",
-        "* it failed at random between routes and modes after thousands of iterations.",
+        f"save {saved}",
+        "* KLU halves the time of a step here",
         "option klu",
-        f"tran 2p {stop:.4e} 0 {MAX_STEP} uic",
+        *start_lines(start, stop),
         f"wrdata {folder}/wave.txt " + " ".join(vectors),
-        "* removing the circuit ends the Icarus run, which prints the checker's line",
-        "remcirc",
+        "rusage totiter traniter tranpoints trantime",
         ".endc",
         ".end",
     ]
     path = folder / f"{kind}_{mode}.sp"
     path.write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
-    return path, window
+    return path, vectors
+
+
+# ---------------------------------------------------------------------------
+# Deskew line deck
+# ---------------------------------------------------------------------------
+def line_deck(header, netlist, vdd, codes, folder):
+    """Lines at several codes, each driven by one bench edge through 50 ohm and loaded as in the wire."""
+    wave_p = points_text([(0, 0), (LINE_EDGE, 0), (LINE_EDGE + CLOCK_EDGE, vdd)])
+    wave_n = points_text([(0, vdd), (LINE_EDGE, vdd), (LINE_EDGE + CLOCK_EDGE, 0)])
+    lines = [
+        "* foyer-span deskew line delays",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {bench_loads(netlist, folder)}",
+        f"vdd vdd 0 {vdd}",
+        f"vstepp stepp 0 pwl({wave_p})",
+        f"vstepn stepn 0 pwl({wave_n})",
+    ]
+    vectors = []
+    for code in codes:
+        lines += [
+            f"rsp{code} stepp ck{code} {SOURCE_OHMS}",
+            f"rsn{code} stepn ckb{code} {SOURCE_OHMS}",
+            f"xline{code} ck{code} ckb{code} " + " ".join(code_bits(code, "vdd")) + f" out{code} outb{code} vdd 0 rx_deskew",
+            f"xload{code} out{code} outb{code} vdd 0 deskew_load",
+        ]
+        vectors += [f"v(ck{code})", f"v(out{code})", f"v(outb{code})"]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(vectors),
+        f"tran 2p {LINE_STOP:.3e} 0 4p",
+        f"wrdata {folder}/wave.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    path = folder / "line.sp"
+    path.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return path, vectors
+
+
+def line_delays(header, netlist, vdd, codes, folder):
+    """Mean delay of the line's rising true and falling complement outputs at each code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path, vectors = line_deck(header, netlist, vdd, codes, folder)
+    _, cpu = run(path)
+    time_axis, columns = waveform(folder, len(vectors))
+    delays = {}
+    for index, code in enumerate(codes):
+        clock, true, complement = columns[3 * index:3 * index + 3]
+        start = measure.crossings(time_axis, clock, vdd / 2, True)
+        if not len(start):
+            raise LaneError(f"the line input at code {code} never crosses")
+        edges = []
+        for output, rising in ((true, True), (complement, False)):
+            end = measure.crossings(time_axis, output, vdd / 2, rising)
+            end = end[end > start[0]]
+            if not len(end):
+                raise LaneError(f"the line at code {code} passes no edge to its {'true' if rising else 'complement'} output")
+            edges.append(end[0] - start[0])
+        delays[code] = float(numpy.mean(edges))
+    return delays, cpu
 
 
 # ---------------------------------------------------------------------------
@@ -314,16 +406,28 @@ def run(path):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text()
-    if process.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log):
+    if process.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small"
+                                            r"|transient op failed", log):
         raise LaneError(f"ngspice failed on {path}; see {log_path}")
     return log, usage.ru_utime + usage.ru_stime
 
 
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise LaneError(f"the log has no {name}")
-    return float(found[-1])
+def run_started(kind, mode, header, netlist, vdd, code, stop, folder, **extra):
+    """Run a lane deck from the transient operating point, or from a supply ramp where that fails."""
+    try:
+        path, vectors = deck(kind, mode, header, netlist, vdd, code, stop, folder, "optran", **extra)
+        log, cpu = run(path)
+        return "optran", vectors, log, cpu
+    except LaneError:
+        pass
+    folder = folder / "ramp"
+    folder.mkdir(parents=True, exist_ok=True)
+    shift = RAMP_SETTLE_UI * UI
+    if "first" in extra:
+        extra = dict(extra, first=extra["first"] + shift)
+    path, vectors = deck(kind, mode, header, netlist, vdd, code, stop + shift, folder, "ramp", **extra)
+    log, cpu = run(path)
+    return "ramp", vectors, log, cpu
 
 
 def waveform(folder, count):
@@ -332,14 +436,6 @@ def waveform(folder, count):
     if data.shape[1] != 2 * count or data.shape[0] < 100:
         raise LaneError(f"{folder}/wave.txt has shape {data.shape}, not {count} vectors")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
-
-
-def crossings(time, signal, level, rising=True):
-    """Times at which signal crosses level in one direction, by linear interpolation."""
-    above = signal > level
-    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def phase(moments, period):
@@ -354,62 +450,129 @@ def wrap(value, period=UI):
     return (value + period / 2) % period - period / 2
 
 
-def skew(kind, header, netlist, vdd, folder, code):
-    """Sampling clock against the data eye's centre, and the line's own delay, at one code.
-
-    The lane's deskew line runs from the forwarded clock, so its phase is known
-    only modulo a UI. A second line of the same code, driven by one bench edge
-    and loaded like the first, gives the absolute delay that unwraps it.
-    """
+# ---------------------------------------------------------------------------
+# Phase run and code choice
+# ---------------------------------------------------------------------------
+def skew(kind, header, netlist, vdd, folder):
+    """Sampling clock against the data eye's centre at code 0, and the transmit ck250 phase."""
     folder.mkdir(parents=True, exist_ok=True)
-    stop = SKEW_RUN_UI * UI
-    path, window = deck(kind, "skew", header, netlist, vdd, code, stop, 0.0, folder)
-    log, _ = run(path)
-    time_axis, (data, clock, *_) = waveform(folder, 7)
-    keep = time_axis > window
-    data_edges = numpy.concatenate([crossings(time_axis[keep], data[keep], 0.0, rising)
+    start, vectors, log, cpu = run_started(kind, "skew", header, netlist, vdd, 0, SKEW_RUN_UI * UI, folder)
+    source = folder if start == "optran" else folder / "ramp"
+    time_axis, (data, clock, ck250, _) = waveform(source, len(vectors))
+    skip = SKEW_SKIP_UI * UI + (RAMP_SETTLE_UI * UI if start == "ramp" else 0)
+    keep = time_axis > skip
+    data_edges = numpy.concatenate([measure.crossings(time_axis[keep], data[keep], 0.0, rising)
                                     for rising in (True, False)])
-    clock_edges = crossings(time_axis[keep], clock[keep], vdd / 2, True)
+    clock_edges = measure.crossings(time_axis[keep], clock[keep], vdd / 2, True)
+    captures = measure.crossings(time_axis, ck250, vdd / 2, False)
     centre = phase(data_edges, UI) + UI / 2
-    return wrap(phase(clock_edges, UI) - centre), figure(log, "line_delay")
+    return {"error": wrap(phase(clock_edges, UI) - centre), "capture": phase(captures, GRID),
+            "cpu": cpu, "start": start}
 
 
 def choose_code(kind, header, netlist, vdd, folder):
-    """Deskew code that puts the sampling edges at the eye's centre, from short runs."""
+    """Deskew code that puts the sampling edges at the eye's centre.
+
+    The phase run gives the clock's error at code 0, and a bench-edge run of the
+    line alone at both ends of its range gives the step. The lane run measures
+    what is left of the error at the chosen code.
+    """
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        low, high = pool.map(lambda code: skew(kind, header, netlist, vdd, folder / f"code{code}", code), (0, 63))
-    (error_low, delay_low), (_, delay_high) = low, high
-    step = (delay_high - delay_low) / 63
+        phase_run = pool.submit(skew, kind, header, netlist, vdd, folder / "phase")
+        line_run = pool.submit(line_delays, header, netlist, vdd, (0, 63), folder / "line")
+        found, (ends, line_cpu) = phase_run.result(), line_run.result()
+    step = (ends[63] - ends[0]) / 63
+    found.update(code=pick_code(found["error"], step), step=step, cpu=found["cpu"] + line_cpu)
+    return found
+
+
+def pick_code(error, step, codes=64):
+    """Code that puts the sampling edge on an eye centre, the one nearest mid-range.
+
+    error is the sampling edge's lateness against the eye centre at code 0, and
+    each code delays the edge by step more. Every eye in range has one code
+    within half a step of its centre; where none has, the closest code is taken.
+    """
     if step <= 0:
         raise LaneError(f"deskew delay does not grow with code ({step * 1e12:.2f} ps per step)")
-    errors = [abs(wrap(error_low + code * step)) for code in range(64)]
-    close = [code for code, error in enumerate(errors) if error <= min(errors) + step]
-    code = min(close, key=lambda code: (abs(code - 31.5), code))
+    errors = [abs(wrap(error + code * step)) for code in range(codes)]
+    centred = [code for code, value in enumerate(errors) if value <= step / 2]
+    if not centred:
+        return int(numpy.argmin(errors))
+    return min(centred, key=lambda code: (abs(code - (codes - 1) / 2), code))
 
-    error, _ = skew(kind, header, netlist, vdd, folder / f"code{code}", code)
-    code = int(numpy.clip(code - round(error / step), 0, 63))
-    return code, step
+
+# ---------------------------------------------------------------------------
+# Lane run
+# ---------------------------------------------------------------------------
+def replay_events(time_axis, columns, vdd, reset_end, words):
+    """Reset, the common 250 and 125 MHz clocks and the wire's received words for the receive logic."""
+    events = [(1e-12, "reset", 1), (reset_end, "reset", 0)]
+    for name in ("ck250", "ck125"):
+        for rising in (True, False):
+            events += [(moment, name, int(rising))
+                       for moment in measure.crossings(time_axis, columns[name], vdd / 2, rising)]
+    for moment, word in zip(words["edges"], words["words"]):
+        events += [(moment - 1e-12, "data", word), (moment, "wck250", 1)]
+    events += [(moment, "wck250", 0) for moment in measure.crossings(time_axis, columns["wck250"], vdd / 2, False)]
+    order = {"reset": 0, "data": 1, "ck250": 2, "ck125": 2, "wck250": 2}
+    return sorted(events, key=lambda event: (round(event[0] * 1e12), order[event[1]]))
 
 
 def lane_run(kind, header, netlist, vdd, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    code, step = choose_code(kind, header, netlist, vdd, folder)
-    reset_end = SETTLE_UI * UI
-    stop = reset_end + (LATENCY_UI + CHECKED_BITS + WORD_UI) * UI
-    # the run stops early once the checker has compared enough bits
-    path, window = deck(kind, "lane", header, netlist, vdd, code, stop, reset_end, folder)
-    log, cpu = run(path)
-    checked = measure.checker(log)
-    time_axis, (data, _, txd, rxd, clock, overflow, underflow) = waveform(folder, 7)
+    chosen = choose_code(kind, header, netlist, vdd, folder)
+
+    first = chosen["capture"] + LAUNCH_DELAY
+    while first < LAUNCH_FROM:
+        first += GRID
+    stop = first + RUN_UI * UI
+    # the serialiser sends zeros until its reset has passed, and the eye window must hold PRBS7 only
+    count = int(numpy.ceil((stop - first) / WORD_CLOCK)) + 1
+    halves = replay.tx_halves(count + 8)
+    while halves and halves[0] == 0:
+        halves.pop(0)
+    if len(halves) < count:
+        raise LaneError(f"the serialiser gave {len(halves)} halves after its reset, not {count}")
+    halves = halves[:count]
+    start, vectors, log, cpu = run_started(kind, "lane", header, netlist, vdd, chosen["code"], stop,
+                                           folder / "lane", halves=halves, first=first)
+    source = folder / "lane" if start == "optran" else folder / "lane" / "ramp"
+    shift = 0.0 if start == "optran" else RAMP_SETTLE_UI * UI
+    time_axis, values = waveform(source, len(vectors))
+    columns = dict(zip(["data", "wck250", "ck250", "ck125", "txd", "rxd", "clock", "dck", "d0"], values))
+    bits = values[9:]
+    first += shift
     end = time_axis[-1]
-    eye = measure.eye(time_axis, data, window, end - UI)
-    flags = int(overflow[-1] > vdd / 2) + int(underflow[-1] > vdd / 2)
-    energy_from = reset_end + 64 * UI
-    currents = {group: -measure.mean(time_axis, current, energy_from, end)
-                for group, current in (("txd", txd), ("rxd", rxd), ("clock", clock))}
+
+    # every change at the tree's inputs must keep clear of the first level's captures
+    captures = measure.crossings(time_axis, columns["ck250"], vdd / 2, False)
+    changes = numpy.concatenate([measure.crossings(time_axis, columns["d0"], vdd / 2, rising)
+                                 for rising in (True, False)])
+    if not len(changes) or not len(captures):
+        raise LaneError("the tree's input d0 or ck250 never switches")
+    launch_margin = numpy.min(numpy.abs(changes[:, None] - captures[None, :]))
+    if launch_margin < CAPTURE_MIN:
+        raise LaneError(f"a half changes {launch_margin * 1e12:.0f} ps from a first-level capture")
+
+    reset_end = RESET_UI * UI + shift
+    settle = measure.settle_time(time_axis, -columns["clock"], time_axis[0], end, SETTLE_SPAN, SETTLE_TOLERANCE)
+    if settle > reset_end:
+        raise LaneError(f"the clock path settles at {settle * 1e9:.1f} ns, after reset ends")
+
+    words = measure.sample_words(time_axis, bits, columns["wck250"], vdd / 2, reset_end, end)
+    checked = replay.rx_check(replay_events(time_axis, columns, vdd, reset_end, words), folder / "replay")
+
+    window = first + EYE_SKIP_UI * UI
+    eye = measure.eye(time_axis, columns["data"], window, end - UI)
+    sampling = measure.crossings(time_axis, columns["dck"], vdd / 2, True)
+    residual = wrap(phase(sampling[sampling > window] - window, UI) - eye["phase"])
+    currents = {group: -measure.mean(time_axis, columns[group], window, end) for group in ("txd", "rxd", "clock")}
     energy = measure.energy_per_bit(currents, vdd, SHARED)
-    return {"code": code, "step": step, "checked": checked, "eye": eye, "energy": energy,
-            "currents": currents, "cpu": cpu, "flags": flags}
+    return {"chosen": chosen, "checked": checked, "eye": eye, "energy": energy, "currents": currents,
+            "cpu": cpu + chosen["cpu"], "start": start, "settle": settle - shift, "reset": reset_end - shift,
+            "setup": words["setup"], "hold": words["hold"], "launch_margin": launch_margin,
+            "residual": residual}
 
 
 # ---------------------------------------------------------------------------
@@ -439,43 +602,56 @@ def plot_eye(eye, path, title):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/lane/tt")
+    parser.add_argument("--out", type=pathlib.Path, default=None)
+    parser.add_argument("--route", choices=ROUTES, action="append")
     args = parser.parse_args()
+    args.out = args.out or ROOT / "build/lane" / args.corner
     if os.environ.get("SIGNOFF_DIR"):
         args.out = pathlib.Path(os.environ["SIGNOFF_DIR"])
     args.out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd, corner = corner_files(args)
+    routes = args.route or ROUTES
 
-    with concurrent.futures.ThreadPoolExecutor(len(ROUTES)) as pool:
-        futures = {kind: pool.submit(lane_run, kind, header, netlist, vdd, args.out / kind) for kind in ROUTES}
+    with concurrent.futures.ThreadPoolExecutor(len(routes)) as pool:
+        futures = {kind: pool.submit(lane_run, kind, header, netlist, vdd, args.out / kind) for kind in routes}
         results = {kind: future.result() for kind, future in futures.items()}
 
     for kind, result in results.items():
-        checked, eye = result["checked"], result["eye"]
+        checked, eye, chosen = result["checked"], result["eye"], result["chosen"]
         if not checked["locked"]:
             raise LaneError(f"the checker never locked on the {kind} route")
-        print(f"deskew_code_{kind} = {result['code']}")
-        print(f"deskew_step_{kind}_ps = {result['step'] * 1e12:.2f}")
+        print(f"start_{kind} = {0 if result['start'] == 'optran' else 1}")
+        print(f"settle_{kind}_ns = {result['settle'] * 1e9:.2f}")
+        print(f"reset_{kind}_ns = {result['reset'] * 1e9:.2f}")
+        print(f"deskew_code_{kind} = {chosen['code']}")
+        print(f"deskew_step_{kind}_ps = {chosen['step'] * 1e12:.2f}")
+        print(f"deskew_residual_{kind}_ps = {result['residual'] * 1e12:.1f}")
+        print(f"launch_margin_{kind}_ps = {result['launch_margin'] * 1e12:.0f}")
+        print(f"word_setup_{kind}_ps = {result['setup'] * 1e12:.0f}")
+        print(f"word_hold_{kind}_ps = {result['hold'] * 1e12:.0f}")
         print(f"errors_{kind} = {checked['errors']}")
         print(f"bits_{kind} = {checked['bits']}")
+        print(f"fifo_flags_{kind} = {checked['overflow'] + checked['underflow']}")
         print(f"eye_height_{kind}_mv = {eye['height'] * 1e3:.1f}")
         print(f"eye_width_{kind}_ui = {eye['width']:.3f}")
         print(f"eye_bits_{kind} = {eye['bits']}")
-        print(f"fifo_flags_{kind} = {result['flags']}")
+        print(f"energy_{kind}_pj = {result['energy'] * 1e12:.2f}")
         print(f"cpu_seconds_{kind} = {result['cpu']:.0f}")
         plot_eye(eye, args.out / f"eye_{kind}.png",
                  f"{kind} route, {corner}, schematic transistors, {eye['bits']} bits")
     print(f"errors = {sum(result['checked']['errors'] for result in results.values())}")
     print(f"bits = {min(result['checked']['bits'] for result in results.values())}")
-    print(f"eye_height_mv = {results['long']['eye']['height'] * 1e3:.1f}")
-    print(f"eye_width_ui = {results['long']['eye']['width']:.3f}")
-    print(f"energy_long_pj = {results['long']['energy'] * 1e12:.2f}")
-    print(f"energy_short_pj = {results['short']['energy'] * 1e12:.2f}")
+    if "long" in results:
+        print(f"eye_height_mv = {results['long']['eye']['height'] * 1e3:.1f}")
+        print(f"eye_width_ui = {results['long']['eye']['width']:.3f}")
+        print(f"energy_long_pj = {results['long']['energy'] * 1e12:.2f}")
+    if "short" in results:
+        print(f"energy_short_pj = {results['short']['energy'] * 1e12:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, measure.MeasureError) as error:
+    except (LaneError, measure.MeasureError, replay.ReplayError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

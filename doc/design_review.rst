@@ -140,3 +140,73 @@ was written. Each is listed with what the design does about it now.
        with copies of the other seven wires' clock gates and 300 um of wiring,
        whose charge the clock path's energy includes. The lane has not yet run
        to the end, and the deskew bench with the same loads is not built.
+
+3 Findings on the first transistor lane
+=======================================
+
+The first transistor lane was reviewed by reading its netlists, benches and
+design-failure notes, by short block runs at tt, ss and ff, and by one whole
+run of the lane at tt from a transient operating point. The table below gives
+each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The 100 uA reference alone charges the bias block's 3.3 pF of pfet
+       mirror gates and every block's own mirror gate from a supply ramp, so
+       the select's tail reached 8 mA only near 60 ns and the lane stopped at
+       every corner.
+     - serious
+     - Every lane deck starts from ngspice's transient operating point
+       (``optran``) with DC supplies, and falls back to a supply ramp with
+       ``uic`` where that is not found. The bias block gains a start-up path.
+     - The lane bench measures the clock path's settling from its supply
+       current and fails if it ends after the receive logic leaves reset
+       (``settle_short_ns`` and ``settle_long_ns``), and ``prbs_typical``.
+   * - L2
+     - With the logic in d_cosim the lane cost 4.7 to 8.7 CPU s per UI,
+       because the bridges' events break the time step.
+     - serious
+     - The RTL runs in Icarus before and after the analog run. The
+       serialiser's halves enter as PWL through the kit's buffers, timed from
+       the transmit divider's measured phase, and the received words are
+       sampled at the receive word clock's simulated edges and replayed into
+       the FIFO, the deserialiser and the checker. Setup and hold of the
+       received words and the margin of each half to the tree's first capture
+       are printed.
+     - The lane bench prints the CPU seconds of each route, recorded in the
+       README.
+   * - L3
+     - One 1 um2 reference sets the 79:1 select tail and the 26:1 pre-driver
+       tail, so the gate swing spreads below 400 mV with mismatch at ff.
+     - serious
+     - Pending: larger references at the same ratios.
+     - Pending: headroom and gate-swing rows with 12 mismatch samples.
+   * - L4
+     - The old data leaves the select's gates before the select lets go of
+       it at ff (18 ps short), about 0.07 UI of data-dependent jitter.
+     - moderate
+     - Pending: delay the data path against tx_clkrep by about 30 ps.
+     - Pending: a hold row of at least 15 ps in ``tx_timing``.
+   * - L5
+     - The long route's neighbour sources do not follow the corner and switch
+       on the ideal bit grid rather than at the victim's launch.
+     - moderate
+     - Pending: neighbours with the select's swing, edges and resistances at
+       each corner, launched at the victim's launch time.
+     - Pending: ``eye_height`` at ss with the neighbours' phase stated.
+   * - L6
+     - The eye measurement folded from a fixed start and let the opening wrap
+       around the window's end, so the long route read 0.164 UI.
+     - serious
+     - The fold is centred half a UI from the circular mean of the data
+       crossings, and taken again on the middle of the opening.
+     - Measurement tests with a known eye and its crossing 0.2 UI and 0.8 UI
+       into the window, and ``eye_width`` at every corner.

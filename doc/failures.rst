@@ -478,6 +478,46 @@ The DAC unit was shortened from l=3 to l=2.5, which raises the full scale from
 74 mV to about 86 mV at ss, so the range in the smaller direction keeps
 above 40 mV. The latch pair's share is still open.
 
+Trim search stuck inside the sampler's memory band
+--------------------------------------------------
+
+The first threshold search of the sampler bench counted four decisions after
+two settling cycles and bisected for both edges of the band in which the ones
+split evenly. Near its threshold the sampler alternates at a constant input,
+and across a band of about 1 mV at code 0 at tt the count of ones over four
+decisions came out 1, 2 or 3 in no monotonic order. At one sample the search
+set its lower bracket above its tie points and then tried the same input six
+times until its step count ran out. The bench now counts five decisions after
+one settling cycle, judges each step by the majority and bisects plainly, so
+every search closes with the threshold inside the band.
+
+Output grid not the print step
+------------------------------
+
+With ``option interp`` and a maximum step of 10 ps against a 5 ps print step,
+a 4.2 ns transient wrote 518 rows instead of 841, so decisions read by index
+would have come from the wrong times. An index past the end of an ngspice
+vector is clamped with only a warning. The sampler bench now runs with the
+print step as its maximum step, checks the row count of every step, and prints
+values that both of its rows reject when a count is wrong.
+
+Loop count read before it was set
+---------------------------------
+
+A ``repeat $n`` inside a ``foreach`` body took its count when the body was
+parsed, before ``n`` was set. ngspice printed "Undefined number after command
+'repeat', assume 1" and ran the loop once. Loops whose count is a variable are
+now ``while`` loops on a control variable.
+
+Full-scale thresholds moved with the time step
+----------------------------------------------
+
+At 20 ps the sampler's thresholds at codes +63 and -63 came out about 1 mV
+closer to zero than at 2 ps, 0.5 mV at 10 ps and 0.2 mV at 5 ps, while the
+thresholds near code 0 moved by less than 0.1 mV. The sampler bench runs at
+10 ps, which kept the trim range of one tt sample within 0.5 mV of the 2 ps
+figure at about 60 % of the cost of 5 ps.
+
 8 Logic and d_cosim
 ===================
 
@@ -538,6 +578,99 @@ kept unknown pointers and overflow flag. Every testbench now raises reset
 1 ps after time zero, and the demo deck raises it at 0.5 ns, after ivlng has
 set every input to zero.
 
+SystemVerilog keywords as names
+-------------------------------
+
+The first foyer_logic named its reset synchroniser ``release``, its per-wire
+generate block ``wire`` and a checker instance ``checker``, and train named
+its sequential block ``sequence``. All four are reserved words, so Icarus
+stopped with syntax errors far from the cause. The names are now
+reset_release, data_wire, check and in_window.
+
+Packed arrays indexed by variables
+----------------------------------
+
+The first regs and train kept codes in multi-level packed arrays indexed by
+mode, wire and sampler in loops. Icarus 13 refused every variable index above
+the innermost dimension and printed a "sorry" for each constant select read in
+an always_comb block. Every array is now a flat vector addressed with ``+:``
+selects, and the ports became flat vectors as well, which a d_cosim instance
+also needs. A packed-array parameter of prbs7_gen's tap table met the same
+limit and is now one flat 224-bit vector.
+
+Temporaries in the sequential block
+-----------------------------------
+
+train first computed its phase changes and the kept magnitude bits in
+variables declared inside the always_ff block. Yosys read them as flip-flops
+without a reset value and warned five times. They are now continuous
+assignments, and synthesis is free of warnings.
+
+Register writes at a variable offset
+------------------------------------
+
+regs first wrote training codes at an offset computed from the mode, wire and
+sampler, and read the code registers the same way. Yosys built a barrel
+shifter for each, and regs alone came to 5,586 cells. Loops over both modes
+and every wire with a compare on the mode and address, so that each select is
+constant, brought it to 2,515 cells with the same function.
+
+Logic bench too slow in Icarus
+------------------------------
+
+The first logic bench took 6 minutes 26 s for 11 cases, about 29,000 word
+clocks. Icarus builds a new frame for every call of an automatic function,
+and the PHY model made up to 256 such calls a word clock. The model's
+functions are now static, it caches each sampler's offset and eye window until
+a code, idle or the mode changes, it decides whole words with masks where no
+decision is near the threshold, and train counts ones with masks. The bench
+now takes about 130 s, of which about 60 % is the eight prbs7_chk instances.
+
+Fixed trim tolerance at the slow corner
+---------------------------------------
+
+The logic bench first required every trim within 1.5 LSB of the sampler's
+idle offset, and at the slow corner one sampler ended 1.46 LSB away. With a
+15 mV sensitivity spread, the count of 256 decisions moves by 8 counts (one
+sigma) for 0.47 mV, so a step near the threshold can keep a wrong bit. The
+residual is then one LSB plus up to about three times the sensitivity over 32,
+2.9 mV at ss against the specification's 8 mV, and the bench allows exactly
+that. The plan's residual line (1 LSB plus DAC mismatch) leaves out this count
+resolution.
+
+Lock latency that depended on the junk bits
+-------------------------------------------
+
+The first self-synchronisation test of prbs7_chk put random bits ahead of the
+PRBS and expected lock at the first word whose bits and the seven before them
+are all PRBS. With 26 junk bits the checker locked one word early, because the
+last junk bit happened to equal the PRBS bit that precedes the sequence. The
+test now forces the last junk bit to the complement of that bit.
+
+String case statement fails in Icarus 13
+----------------------------------------
+
+The first lane_rx_replay chose the signal to drive with a ``case`` over the
+event's name, a string. It compiled clean, but vvp stopped at the first event
+with "%cmp/u operand width mismatch" and left every checker output at x. The
+name is now matched with an if-else chain of string comparisons.
+
+Return from a loop that declares a variable
+-------------------------------------------
+
+The token check in lane_rx_replay first returned from inside a ``for`` loop
+whose body declared its own ``byte``. vvp 13 crashed with a segmentation fault
+on the first bad character. The variable is now declared at function level and
+a flag replaces the early return.
+
+$fatal still runs the final blocks
+----------------------------------
+
+In Icarus 13, ``$fatal(1, ...)`` ends vvp with status 1, but before exiting it
+runs every ``final`` block, so prbs7_check prints a normal-looking checker
+line even when the replay stopped at a bad event. bench/replay.py tests the
+exit status before it reads any line.
+
 9 Lane bench
 ============
 
@@ -556,10 +689,12 @@ Operating point failed at random
 The whole lane's operating point went through dynamic and true gmin stepping
 and source stepping, all of which failed, before the transient ramp found a
 state after thousands of iterations. The same ramp then failed on the long
-route with "timestep too small" when the steppings were skipped, and on the
-short route in the logic mode. The supplies now ramp from zero in 1 ns and
-the transient starts with ``uic``, so no operating point is solved. Bias and
-the clock converters' AC coupling settle for 25 ns before reset ends.
+route with "timestep too small" when the steppings were skipped. The plain
+operating point of the lane without the logic still fails every stepping (the
+short route at tt, 5,964 iterations in 103 s). The lane decks now start from
+ngspice's transient operating point with DC supplies, which took about 175 CPU
+s on the short route and 250 on the long one and was found on every deck run
+so far, at tt and ss. A supply ramp with ``uic`` is the fallback.
 
 Gate loads of the other wires did not load
 ------------------------------------------
@@ -575,27 +710,92 @@ Logic co-simulation tripled the step count
 
 With the logic in d_cosim, the lane took about three times the steps of the
 same deck driven by PWL sources (6,313 against 2,917 steps over 22 ns at tt),
-at about 6 CPU seconds per UI against 2. The bridges' events break the time
-step. No cure was found yet, so the lane's CPU time is well above the plan's
-one second per bit, and CI runs longer than the 30 minutes it aims at.
+at about 6 CPU seconds per UI against 2, because the bridges' events break the
+time step. The logic now runs in Icarus before and after the analog run. The
+serialiser's halves enter as PWL through the kit's buffers, timed from the
+transmit divider's phase measured in the phase run and checked again in the
+lane run, and the received words are sampled at the receive word clock's
+simulated edges and replayed into the FIFO, the deserialiser and the checker.
+The short route at tt then ran at 2.5 CPU s per UI.
 
 Bias too slow to start from zero supplies
 -----------------------------------------
 
 The first whole run of the lane at every corner stopped in its deskew
 measurement with no clock crossings. With the supplies ramped from zero, the
-bias block's pmos mirror gates, about 2 pF, are charged by the 100 uA
-reference alone and take over 20 ns to reach their level, so the clock buffer
-had no tail current and neither the data pads nor the forwarded clock moved
-within the 16 ns before the measurement window. The cause is the bench's start,
-not the block's DC state, which the block bench shows settled. Initial
-conditions on the bias block's own nodes alone did not start the lane: the
-blocks' mirror gates and hold capacitors (1.8 pF at the select's tail, 1 pF at
-each pre-driver) are charged by 100 uA too, and the pads still did not move by
-25 ns. The lane needs its whole DC state, for example an operating point solved
-with the bench clock held still and given back as initial conditions, or a
-much longer start. It is not made yet, so the lane rows stand in the pending
-list.
+bias block's pmos mirror gates, about 3.3 pF, are charged by the 100 uA
+reference alone and take over 20 ns to reach their level, and every block's
+own mirror gate and hold capacitor (1.8 pF at the select's tail) is charged by
+100 uA too. Initial conditions on the bias block's own nodes did not start the
+lane. The lane decks now start from ngspice's transient operating point with DC
+supplies and fall back to a supply ramp with ``uic`` where it is not found.
+
+The bias block also starts itself now. A kick pulls its mirror lines and iref
+and boosts the select and sampler gates. While starting, a copy of the
+reference with four times its current drives the output gate lines, and
+replicas of the select's and the sampler's reference devices triple the
+conductance at their gates. In the start-up bench (the whole slice as load,
+supplies ramped from zero in 1 ns, ``uic``) every output current and both
+select tails are inside 1 % at 9.5 ns at tt, 13.6 ns at ss and 12.6 ns at ff,
+against 58 ns before.
+
+Start-up copy pulled the reference off at release
+-------------------------------------------------
+
+The first start-up path joined a scaled copy of the reference to pgate and
+pcasc and turned the copy's sink off as it let go. For a few tens of
+picoseconds the copy's stack still fed its resistors while the switches
+opened, which lifted pcasc by 12 %, and pcasc then took more than 10 ns to
+recover through the 2.7 kohm. The copy's sink gate is now released one slow
+inverter after the switches open, so the copy is balanced while it is cut
+away.
+
+Replica switches stepped the load gates at release
+--------------------------------------------------
+
+The select's and sampler's replicas were first joined to their pins by one
+4 um switch each, with the replica gate tied to the pin. Releasing them moved
+the select's gate by 2.7 mV, a 2 % tail step that took 3 ns to recover, and
+took 7 mV off the sampler's gate. Each replica's gate and drain now reach the
+pin through separate 2 um switches, a dummy driven by the complement takes
+back their channel charge, and the replica is turned off on its own side. The
+remaining step is 0.4 % at the select's tail.
+
+Open-loop kick lands off target at the extreme corners
+------------------------------------------------------
+
+The kick's length is set by a poly and MIM RC, and its strength by nfet
+pull-downs. At ss the RC is longest, and the kick leaves the output mirror
+line at half its final voltage (outputs four times too strong). At ff it is
+shortest, and the cascode line is still 33 % high after the kick. Both recover
+at the start-up path's time constants of about 2 ns, which sets the ss and ff
+settling (13.6 and 12.6 ns against 9.5 ns at tt). A timer charged by a pfet,
+meant to track the pull-downs, gave 15.6 to 19.3 ns at its best size. This is
+not solved, and the start-up row stands pending at ss and ff.
+
+Transmit dividers started in another state
+------------------------------------------
+
+The halves were first timed from the ck250 phase that the phase run measured,
+0.25 ns after its rise. After the bias block gained its start-up path, the lane
+run's transient operating point left the dividers in another state than the
+phase run's, and ck250 came out 998 ps from the phase run's, so the bench
+stopped before it could mistime the halves. The operating point holds the bench
+clock still, and which state each divider keeps depends on the deck. The
+tree's first level samples its inputs only at the ck250 fall, and every start
+state puts that fall on the same 500 ps grid of the 2 GHz clock. The halves now
+change halfway between two grid points, so each half is captured once in any
+state, and the lane run measures the distance from every change at the tree's
+input to the nearest capture and stops below 100 ps.
+
+Transient operating point cut short
+-----------------------------------
+
+A 25 ns transient operating point instead of 100 ns saved about 130 CPU s per
+lane deck, but the clock path's supply current then started at 3.7 mA and was
+still climbing through 20 mA 10 ns into the run, against 31 mA settled. The
+mirrors had not reached their DC state, since the operating point holds the
+sources but starts every capacitor from zero. The lane keeps 100 ns.
 
 Pre-driver swing at the select's gates short at ff
 --------------------------------------------------
@@ -605,3 +805,41 @@ the review's headroom case asks for, with 183 ohm pull-ups. The pull-ups are
 now 195 ohm, which gives 423 mV at ff and 584 mV at ss. The data and clock
 pairs keep 453 and 168 mV of headroom at ss, and the select's data margin at
 its gates is 115 ps at ss and 169 ps at ff.
+
+10 Lane measurements
+====================
+
+Eye width cut where the fold wrapped
+------------------------------------
+
+The first eye measurement folded the waveform on a bit grid that started at
+the window's start, labelled the bits at whichever sampled phase matched the
+PRBS7 best, and let the opening wrap around the end of the fold. When the data
+crossing fell inside the fold, the labels could follow the bit before the
+crossing and the opening was cut where it wrapped. A raised-cosine PRBS7 test
+signal with a known width of 0.92 UI read 0.164 UI with its crossing 0.2 UI
+into the window and 0.764 UI with it 0.8 UI in. The fold is now centred half a
+UI from the circular mean of the data crossings, the bits are labelled from
+decisions at that centre, and the fold is taken again on the middle of the
+opening. Both placements now read the known width to within 0.002 UI.
+
+11 Model
+========
+
+Unequal edges close the eye more at a zero threshold
+----------------------------------------------------
+
+In the model's tests, a slow rising edge (tau = 0.5 UI) with a fast falling
+edge (0.3 UI) gave a worst-case opening of 331 mVppd against 292 mVppd for two
+slow edges, but the eye's middle moved 20 mV toward the low level, so at a zero
+threshold the height was 291 mVppd and the width 0.805 UI. Idle calibration
+trims the sampler to zero differential, not to the eye's middle, so the model
+takes the threshold's distance from the middle as its own voltage-budget line.
+
+Middle of the opening away from the best margin
+-----------------------------------------------
+
+On a first-order channel (tau = UI/2) the middle of the opening lay 47 ps
+before the time of the largest margin. Training puts the code at the middle of
+its error-free run, so the margin at the trained code is below the reported eye
+height. The model gives the margin of every code for the training model.

@@ -28,16 +28,36 @@ One wire and the shared clock path are shown.
 ## 2 Results
 
 Every figure below comes from ngspice on the hand-written schematic
-(transistors, no extracted layout) unless it says otherwise. No layout is drawn
-yet. Rows of the specification that are not met or not built stand in
-signoff/pending, which CI prints.
+(transistors, no extracted layout) or from Icarus on the RTL, as its source
+says. No layout is drawn yet. Rows of the specification that are not met or
+not built stand in signoff/pending, which CI prints.
 
-The table below gives the figures measured so far. Each names the bench and
-run that made it. The lane itself has not yet run to the end: its first run at
-every corner stopped in the deskew measurement, because the bias mirrors take
-longer to start from zero supplies than the bench waits (design failures,
-section 9). Bit errors, eye and energy of the lane are therefore not measured
-yet, and the rows that need them stand in signoff/pending.
+The lane runs the whole transistor slice of one wire with the forwarded clock,
+through pads and route, at one corner. The logic's words cross to and from the
+analog run through files at the 250 MHz boundary: the RTL 32:16 stage runs in
+Icarus and its halves drive the 16:2 tree as PWL through the kit's standard-cell
+buffers, timed from the transmit divider's phase, and the received 16-bit words
+are sampled at the receive word clock's simulated edges and replayed into the
+RTL FIFO, 16:32 stage and PRBS7 checker. Each run starts from ngspice's
+transient operating point. The deskew code comes from a short phase run of the
+same deck and a run of the deskew line alone, and the trims are at mid-scale.
+A short run proves no low error rate, so the table gives the count of bits
+compared.
+
+The table below gives the lane's figures at the typical corner.
+
+| Figure | Short route | Long route | Source |
+|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 279 | 0 / 311 | `make lane`, schematic |
+| Eye height at the sampler input (mVppd) | 343.8 | 271.8 | the same runs, 430 and 462 bits folded |
+| Eye width at the sampler input (UI) | 0.991 | 0.992 | the same runs |
+| Energy per bit, one eighth of the clock path, 8 mA (pJ) | 11.97 | 11.97 | the same runs |
+| Deskew code, step (ps) | 24, 10.4 | 24, 10.4 | the same runs |
+| Received words, setup / hold at the receive word clock (ps) | 1830 / 2121 | 1826 / 2113 | the same runs |
+| Clock path settled after the operating point (ns) | 4.0 | 0.0 | the same runs, supply current of the clock group within 2 % per word clock |
+| CPU seconds of the route, phase run included | 1622 | 2380 | the same runs, one thread each |
+
+The table below gives the block and logic figures.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -52,31 +72,37 @@ yet, and the rows that need them stand in signoff/pending.
 | CML divider latch swing per side (mV) | 525 | 625 | 449 | the same runs |
 | 16:2 tree and retimers, bits right of 128 | 128 | 128 | 128 | bench/blocks/tx_tree.sp, schematic, bench clocks |
 | 2:16 tree, bits right of 128 | 128 | 128 | 128 | bench/blocks/rx_tree.sp, schematic, bench clocks |
-| Sampler trim full scale, + / - (mV) | 96.1 / 94.6 | 91.1 / 90.5 | 106.5 / 104.1 | `tools/sampler_bench.py trim` on bench/blocks/sampler_trim.sp, schematic, no mismatch |
-| Sampler raw offset with mismatch, largest of 14 (mV) | 23.3 | 21.3 | 25.8 | `tools/sampler_bench.py mismatch`, two seeds of seven samplers, schematic |
+| Bias outputs settled after a 1 ns supply ramp from zero (ns) | 9.45 | 13.6 | 12.6 | `signoff sim signoff/lane.toml bias_startup`, schematic, whole slice as load |
+| Sampler residual offset after trim, worst of 12 samples (mV) | 1.86 | 2.25 | 1.44 | `signoff sim signoff/lane.toml sampler --samples 12`, schematic, mismatch |
+| Sampler trim range, smaller direction, worst of 12 samples (mV) | 74.9 | 77.5 | 73.2 | the same runs |
+| Sampler raw offset, largest of 12 samples (mV) | 24.5 | 23.6 | 26.2 | the same runs |
 | Sampler current, without its reference (mA) | 1.17 | 1.09 | 1.29 | bench/blocks/sampler.sp, schematic |
+| Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | `python3 bench/prbs.py`, RTL in Icarus |
+| Training of 8 wires on the behavioural PHY, word clocks | 2989 | | | `python3 bench/logic.py`, RTL in Icarus, 11 cases, 0 failures |
+| Outputs unknown after reset, of 458 | 0 | | | `python3 bench/reset.py`, RTL in Icarus |
 
-The deskew rows need the deskew bench, which is not built yet. The last
-clean-clone run of .ci/run ended with SIGNOFF OPEN: the project's own rows for
-the select's headroom, gate swing and data margin are met at ss and ff, and
-every other row stands in the pending list with its reason.
+The sampler figures were taken with the bias block as it stood before its
+start-up path was added, which changes the order in which ngspice draws the
+mismatch. The behavioural PHY of the logic bench states its offsets, steps,
+eyes and noise in its case lines. It is not the peak-distortion model, whose
+bench does not exist yet, so the model's training rows stay pending.
 
-The lane's CPU time is well above the plan's one second per bit. A 22 ns
-stretch of the short route at tt with the logic in d_cosim took 6,313 steps
-and about 6 CPU seconds per UI, against 2 CPU seconds per UI for the same deck
-driven by PWL sources. A whole route of about 600 UI would then take about an
-hour of CPU.
+The lane's CPU time is set by its transient. On the short route at tt the
+lane run of 512 UI took 1,208 CPU seconds of transient analysis (2.4 CPU s
+per UI) after a transient operating point of about 175 CPU seconds. The long
+route costs about twice as much per UI, because its neighbour pairs' PRBS
+edges set the time step, and stays above the plan's budget of 3 CPU s per UI
+and 30 CPU minutes per route.
 
 ## 3 Commands
 
 The project needs the `signoff` command, which judges every row of the
 specification; only its last line SIGNOFF PASS means signed off. It also needs
-ngspice 45 with XSPICE and the Icarus `ivlng` co-simulation library, Icarus
-Verilog, and the SKY130 kit under `$PDK_ROOT`.
+ngspice 45, Icarus Verilog 13, Yosys with read_slang, and the SKY130 kit under
+`$PDK_ROOT`.
 
-Run the lane at the typical corner. It prints the bit errors, bits compared,
-eye and energy per bit, and writes eye plots to build/lane/tt/. In the present
-state it stops in its deskew measurement, as section 2 explains:
+Run the lane at the typical corner on both routes. It prints the bit errors,
+bits compared, eye and energy per bit, and writes eye plots to build/lane/tt/:
 
     make lane
 
@@ -94,9 +120,10 @@ The table below lists where each part lives.
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block per file, and the levels tx_tree16, rx_tree16, tx_clock, tx_wire, tx_fwdclk, rx_clock, rx_wire |
-| rtl/ | ser_32to16, des_16to32, rx_fifo with Gray pointers, reset_sync |
-| bench/ | the lane bench (lane.py), its measurements, block benches and the bench-side PRBS7 logic |
+| rtl/ | ser_32to16, des_16to32, rx_fifo with Gray pointers, reset_sync, prbs7_gen, prbs7_chk, regs, train and the top foyer_logic |
+| bench/ | the lane bench (lane.py) with its measurements and the logic's replay, block benches, the logic, reset and PRBS benches, and the bench-side RTL |
+| model/ | the peak-distortion model: edge superposition, worst case, budgets and bathtub |
 | channel/ | the short and long routes as RLGC ladders, their fit and tests |
 | tools/ | gm/ID and delay tables, model headers per corner, the standalone deck runner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | review findings, design failures, the channel plot |
+| doc/ | review findings, design failures, register map, the channel plot |
