@@ -59,7 +59,7 @@ SOURCE_OHMS  = 50
 CLOCK_SWING  = 0.4         # bench clock, per side, below vdd
 CLOCK_EDGE   = 30e-12
 DRIVER_SWING = 0.4         # open-circuit drop of a select side: 8 mA into its 50 ohm back-termination
-DRIVER_EDGE  = 40e-12
+DRIVER_EDGE  = 40e-12       # 20-80 % of the neighbours' raised cosine, 47 ps at the pad
 SHARED       = {"clock"}   # supply groups shared by the slice's eight wires
 
 # The tree's first level samples its inputs only at the ck250 fall. The
@@ -125,25 +125,39 @@ def points_text(points):
 
 
 def pwl_pair(bits, vdd, swing, edge, start):
-    """Open-circuit side voltages of a select sending bits from start."""
-    high, low = vdd, vdd - swing
+    """Open-circuit side voltages of a select sending bits from start, as B-source expressions.
+
+    Each edge is a raised cosine whose 20-80 % time is edge, starting at
+    start + k UI. The cosine is taken of a ramp from a pwl() table, which
+    ngspice evaluates without breakpoints. A PWL voltage source sets one at
+    every corner, and on the long route those cut the lane's time step at
+    every neighbour edge.
+    """
+    length = edge * numpy.pi / (numpy.pi - 2 * numpy.arccos(0.6))
+    if not 0 < length < UI:
+        raise ValueError(f"a {edge * 1e12:g} ps edge does not fit in a bit")
     level = bits[0]
-    positive, negative = [(0.0, high if level else low)], [(0.0, low if level else high)]
+    ramp = [(0.0, level)]
     for index, bit in enumerate(bits):
         if bit == level:
             continue
         moment = start + index * UI
-        positive += [(moment, high if level else low), (moment + edge, high if bit else low)]
-        negative += [(moment, low if level else high), (moment + edge, low if bit else high)]
+        ramp += [(moment, level), (moment + length, bit)]
         level = bit
-    return points_text(positive), points_text(negative)
+
+    # pwl() extrapolates its last segment, so the table ends on a hold
+    ramp.append((max(ramp[-1][0], start + len(bits) * UI) + UI, level))
+    table = ", ".join(f"{moment:.7e}, {value}" for moment, value in ramp)
+    cosine = f"(1 - cos({numpy.pi:.9f} * pwl(time, {table})))"
+    return f"v={vdd - swing:.4f} + {swing / 2:.4f} * {cosine}", f"v={vdd:.4f} - {swing / 2:.4f} * {cosine}"
 
 
 def neighbour_drivers(prefix, seeds, vdd, bits, start, active):
     """Neighbour pairs a and b of a long route, driven like a select, loaded like a receiver.
 
-    Idle pairs sit at the select's idle level. Their PRBS edges nearly double
-    the cost of a step, and the phase run averages them out anyway.
+    Idle pairs sit at the select's idle level. Active pairs send their own
+    PRBS7 with raised-cosine edges of DRIVER_EDGE from 20 to 80 %, about the
+    select's own pad edge at tt.
     """
     lines = []
     for side, seed in zip("ab", seeds):
@@ -151,7 +165,7 @@ def neighbour_drivers(prefix, seeds, vdd, bits, start, active):
         if active:
             sequence = measure.prbs7(state=seed, length=bits)
             wave_p, wave_n = pwl_pair(sequence, vdd, DRIVER_SWING, DRIVER_EDGE, start)
-            sources = [f"v{name}p {name}sp 0 pwl({wave_p})", f"v{name}n {name}sn 0 pwl({wave_n})"]
+            sources = [f"b{name}p {name}sp 0 {wave_p}", f"b{name}n {name}sn 0 {wave_n}"]
         else:
             sources = [f"v{name}p {name}sp 0 {vdd - DRIVER_SWING / 2}", f"v{name}n {name}sn 0 {vdd - DRIVER_SWING / 2}"]
         lines += [

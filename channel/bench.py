@@ -30,7 +30,10 @@ def ports(prefixes, sides=("in", "out")):
 
 
 def circuit(route, sources, pads=False):
-    """Route (a name or a Part) between 50 ohm ports, sources keyed by input port."""
+    """Route (a name or a Part) between 50 ohm ports, sources keyed by input port.
+
+    A source given as a B-source expression (v=...) is written as one.
+    """
     path, name, prefixes = ROUTES[route] if isinstance(route, str) else route
     sources = dict(sources)
     lines = [f"* {name} between 50 ohm ports", f".include {path}"]
@@ -38,7 +41,8 @@ def circuit(route, sources, pads=False):
         lines.append(f".include {PADS}")
     lines.append("xroute " + " ".join(ports(prefixes)) + f" {name}")
     for port in ports(prefixes, ["in"]):
-        lines.append(f"v{port} s_{port} 0 {sources.pop(port, 'dc 0')}")
+        source = sources.pop(port, "dc 0")
+        lines.append(f"{'b' if source.startswith('v=') else 'v'}{port} s_{port} 0 {source}")
         lines.append(f"r{port} s_{port} {port} {SOURCE_OHMS}")
     for port in ports(prefixes, ["out"]):
         lines.append(f"r{port} {port} 0 {SOURCE_OHMS}")
@@ -99,13 +103,16 @@ def pulse(route, folder, bit, edge, start, stop, pads=False, step_ceiling=0.5e-1
 
 
 def cost(folder, stop, bit, edge, seeds, step_ceiling=None):
-    """Long route with every pair driven by its own PRBS7, ngspice rusage log."""
+    """Long route with every pair driven by its own PRBS7, ngspice rusage log.
+
+    edge is the 20-80 % time of the raised-cosine edges, as the lane bench
+    drives the neighbour pairs.
+    """
     sources = {}
     for prefix, seed in zip(ROUTES["long"][2], seeds):
         bits = prbs7(seed, int(np.ceil(stop / bit)) + 1)
-        points = pwl(bits, bit, edge, 0.2)
-        sources[f"{prefix}inp"] = "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-        sources[f"{prefix}inn"] = "pwl(" + " ".join(f"{t:.6e} {-v:g}" for t, v in points) + ")"
+        sources[f"{prefix}inp"] = raised_cosine(bits, bit, edge, 0.2)
+        sources[f"{prefix}inn"] = raised_cosine(bits, bit, edge, -0.2)
     deck = circuit("long", sources, pads=True)
     limit = f" 0 {step_ceiling:g}" if step_ceiling else ""
     deck += control([f"tran 1p {stop:g}{limit}", "rusage all", "wrdata tran.txt v(outp) v(outn)"])
@@ -128,11 +135,19 @@ def prbs7(seed, count):
     return bits
 
 
-def pwl(bits, bit, edge, amplitude):
-    """Corner points of an NRZ waveform, +-amplitude, with linear edges."""
-    points = [(0.0, amplitude if bits[0] else -amplitude)]
+def raised_cosine(bits, bit, edge, amplitude):
+    """B-source expression of an NRZ waveform, +-amplitude, with raised-cosine edges.
+
+    edge is the 20-80 % time. The cosine is taken of a ramp from a pwl()
+    table, which ngspice evaluates without breakpoints.
+    """
+    length = edge * np.pi / (np.pi - 2 * np.arccos(0.6))
+    if not 0 < length < bit:
+        raise ValueError(f"a {edge * 1e12:g} ps edge does not fit in a bit")
+    ramp = [(0.0, bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            level = amplitude if bits[k] else -amplitude
-            points += [(k * bit, -level), (k * bit + edge, level)]
-    return points
+            ramp += [(k * bit, bits[k - 1]), (k * bit + length, bits[k])]
+    ramp.append((max(ramp[-1][0], len(bits) * bit) + bit, bits[-1]))
+    table = ", ".join(f"{moment:.7e}, {value}" for moment, value in ramp)
+    return f"v={-amplitude:g} + {amplitude:g} * (1 - cos({np.pi:.9f} * pwl(time, {table})))"

@@ -27,16 +27,23 @@ FIT_GRID = np.concatenate(([1e7], np.arange(1, 81) * 1e8))
 FIT_INDEX = int(np.argmin(abs(FIT_GRID - ladder.FIT_FREQUENCY)))
 POINT_WEIGHT = 10.0
 ITERATIONS = 60
-DELAY_ROUNDS = 3
+RESTARTS = 3
 COUPLING_K = 0.1
 
-# A lossless line of a few ps holds ngspice's time step near its delay, which
-# made the lane's short route several times slower. The short ladder therefore
-# carries all of its delay, and only the long route has a lossless line.
+# Neither route has a lossless line, because ngspice's transient operating
+# point never advances a T element's history, so the line passed no DC into
+# the lane's start. The short ladder carries its whole target L and C. The
+# long ladder's share is fitted for the route's group delay at 2 GHz, and its
+# end groups are halved so that no coupling capacitor sits on a port. With
+# coupling on the port nodes, the lane's transient operating point under KLU
+# took 21 times the Newton iterations of the uncoupled ladder.
 ROUTES = {
-    "short": {"length_mm": 1.5, "loss_db": 1.0, "sections": 2, "fext_db": None, "share": 1.0},
-    "long":  {"length_mm": 8.0, "loss_db": 3.0, "sections": 4, "fext_db": -30.0, "share": ladder.LADDER_SHARE},
+    "short": {"length_mm": 1.5, "loss_db": 1.0, "sections": 2, "fext_db": None, "share": 1.0, "split_ends": False},
+    "long":  {"length_mm": 8.0, "loss_db": 3.0, "sections": 4, "fext_db": -30.0, "share": None, "split_ends": True},
 }
+SHARE_START = 0.9
+SHARE_ROUNDS = 6
+DELAY_TOLERANCE = 0.05e-12
 FIELDS = ["r0", "r1", "l1", "r2", "l2", "rd", "cd"]
 
 
@@ -109,19 +116,16 @@ def fext_db(route, drive):
 
 
 def fit_line(route, target):
-    """Fit the cell of an uncoupled route to the target loss, then set its delay."""
+    """Fit the cell of an uncoupled route to the target loss."""
 
     def residual(params):
         error = loss_db(ladder.differential_s21(with_values(route, params), FIT_GRID)) - target
         return np.append(error, POINT_WEIGHT * error[FIT_INDEX])
 
     params = np.log([getattr(route.cell, field) for field in FIELDS])
-    for _ in range(DELAY_ROUNDS):
-        params, cost = levenberg(residual, params, ITERATIONS)
-        route = with_values(route, params)
-        if route.delay > 0:
-            route.delay += ladder.route_delay(route.length_mm) - group_delay(route)
-    return route, cost
+    for _ in range(RESTARTS):
+        params, _ = levenberg(residual, params, ITERATIONS)
+    return with_values(route, params)
 
 
 def fit_coupling(route, loss_target, fext_target):
@@ -139,11 +143,9 @@ def fit_coupling(route, loss_target, fext_target):
         return np.array([loss - loss_target, fext_db(trial, "a_") - fext_target])
 
     params = np.log([1.0, 0.3 * base.c])
-    for _ in range(DELAY_ROUNDS):
+    for _ in range(RESTARTS):
         params, _ = levenberg(residual, params, ITERATIONS)
-        route = apply(params)
-        route.delay += ladder.route_delay(route.length_mm) - group_delay(route)
-    return route
+    return apply(params)
 
 
 def fit_coupled(route, target, fext_target):
@@ -159,25 +161,43 @@ def fit_coupled(route, target, fext_target):
         return np.append(error, POINT_WEIGHT * np.array([error[FIT_INDEX], crosstalk]))
 
     params = np.log([getattr(route.cell, field) for field in FIELDS] + [route.coupling_c])
-    for _ in range(DELAY_ROUNDS):
-        params, cost = levenberg(residual, params, ITERATIONS)
-        route = apply(params)
-        route.delay += ladder.route_delay(route.length_mm) - group_delay(route)
-    return route
+    for _ in range(RESTARTS):
+        params, _ = levenberg(residual, params, ITERATIONS)
+    return apply(params)
 
 
-def fit_route(name, spec):
+def fit_share(name, spec, share, r_dc, target):
+    """Ladder whose L and C are share times the target line's, fitted for loss and crosstalk."""
     length, sections = spec["length_mm"], spec["sections"]
-    r_dc = ladder.target_dc_resistance(length, spec["loss_db"])
-    target = loss_db(ladder.target_s21(FIT_GRID, length, r_dc))
-    delay = (1 - spec["share"]) * ladder.route_delay(length)
-    route = ladder.Route(name, length, sections, starting_cell(length, r_dc, sections, spec["share"]), delay)
-    route, cost = fit_line(route, target)
+    route = ladder.Route(name, length, sections, starting_cell(length, r_dc, sections, share), spec["split_ends"])
+    route = fit_line(route, target)
     if spec["fext_db"] is not None:
         route.coupling_k = COUPLING_K
         route = fit_coupling(route, spec["loss_db"], spec["fext_db"])
         route = fit_coupled(route, target, spec["fext_db"])
-    return route, r_dc, target
+    return route
+
+
+def fit_route(name, spec):
+    """Fitted route, its target R_dc and target loss.
+
+    Where the share is not given, the ladder is refitted with its share scaled
+    by the ratio of the route's delay to its group delay until they agree.
+    """
+    length = spec["length_mm"]
+    r_dc = ladder.target_dc_resistance(length, spec["loss_db"])
+    target = loss_db(ladder.target_s21(FIT_GRID, length, r_dc))
+    if spec["share"] is not None:
+        return fit_share(name, spec, spec["share"], r_dc, target), r_dc, target
+
+    share = SHARE_START
+    for _ in range(SHARE_ROUNDS):
+        route = fit_share(name, spec, share, r_dc, target)
+        delay = group_delay(route)
+        if abs(delay - ladder.route_delay(length)) < DELAY_TOLERANCE:
+            return route, r_dc, target
+        share *= ladder.route_delay(length) / delay
+    raise RuntimeError(f"{name}: group delay {delay * 1e12:.2f} ps after {SHARE_ROUNDS} rounds")
 
 
 # ---------------------------------------------------------------------------
@@ -192,8 +212,6 @@ def engineering(value):
 
 def element_line(element):
     kind, name, a, b, value = element
-    if kind == "T":
-        return f"{'T' + name:<8} {a:<7} 0       {b:<7} 0       z0={ladder.Z0:g} td={engineering(value)} rel=10"
     if kind == "K":
         return f"{'K' + name:<8} {a:<7} {b:<7} {value:g}"
     return f"{kind + name:<8} {a:<7} {b:<7} {engineering(value)}"
@@ -239,7 +257,8 @@ def main():
               f" worst {np.max(abs(error)):.4f} dB")
         print(f"  loss at 2 GHz {loss_db(s21[FIT_INDEX]):.4f} dB, at 8 GHz {loss_db(s21[-1]):.3f} dB"
               f" (target {target[-1]:.3f} dB)")
-        print(f"  group delay at 2 GHz {group_delay(route) * 1e12:.2f} ps, lossless line {route.delay * 1e12:.2f} ps")
+        share = route.cell.l * route.sections / (ladder.Z0 * ladder.route_delay(route.length_mm))
+        print(f"  group delay at 2 GHz {group_delay(route) * 1e12:.2f} ps, {share:.4f} of the target L and C")
         for field in FIELDS + ["l", "c"]:
             print(f"  {field:<4} {engineering(getattr(route.cell, field))}")
         if route.coupled:

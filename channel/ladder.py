@@ -9,7 +9,6 @@ Z0 = 50.0
 PICOSECONDS_PER_MM = 7.0
 LOSS_TANGENT = 0.1
 SKIN_CORNER = 1.5e9
-LADDER_SHARE = 0.5
 FIT_FREQUENCY = 2e9
 
 
@@ -35,13 +34,17 @@ class Route:
     length_mm: float
     sections: int
     cell: Section
-    delay: float
+    split_ends: bool = False
     coupling_c: float = 0.0
     coupling_k: float = 0.0
 
     @property
     def coupled(self):
         return self.coupling_c > 0
+
+    @property
+    def series_groups(self):
+        return self.sections + 1 if self.split_ends else self.sections
 
 
 def route_delay(length_mm):
@@ -87,51 +90,56 @@ def target_dc_resistance(length_mm, loss_db):
 # Netlist
 # ---------------------------------------------------------------------------
 PAIRS = {"": ("p", "n"), "a_": ("ap", "an"), "b_": ("bp", "bn")}
+PORTS = {line: f"{prefix}out{polarity}" for prefix, lines in PAIRS.items() for line, polarity in zip(lines, "pn")}
 TITLES = {"p": "line p", "n": "line n", "ap": "neighbour a, line p", "an": "neighbour a, line n",
           "bp": "neighbour b, line p", "bn": "neighbour b, line n"}
 EDGE_NOTE = ["The outer lines of the neighbour pairs take their coupling capacitance to",
              "ground, so every line of the route has about the same impedance."]
-DELAY_NOTE = ["The lossless lines carry the delay the ladder leaves out. rel=10 keeps their",
-              "breakpoints sparse in a long transient."]
 
 
-def line_elements(route, line, start, end=None):
+def series_node(route, line, i):
+    """Node after series group i of a line, the line's far-end port after the last group."""
+    return PORTS[line] if i == route.series_groups else f"{line}_{i}"
+
+
+def line_elements(route, line, start):
     """Ladder of one line from node start, as (kind, name, node, node, value).
 
-    One section is in -R0- a -(R1 || L1)- b -(R2 || L2)- c -L- out, with C and
-    the dielectric branch Rd-Cd from out to ground. The last section ends on
-    end where the route has no lossless line.
+    One series group is in -R0- a -(R1 || L1)- b -(R2 || L2)- c -L- out, and
+    C and the dielectric branch Rd-Cd lie from out to ground. With split ends
+    the first and last groups are halves and the last one ends on the port,
+    so that both ports see series elements first.
     """
     cell = route.cell
     elements = []
     node = start
-    for i in range(1, route.sections + 1):
-        tag, out = f"{line}{i}", f"{line}_{i}"
-        if end and i == route.sections:
-            out = end
+    for i in range(1, route.series_groups + 1):
+        scale = 0.5 if route.split_ends and i in (1, route.series_groups) else 1.0
+        tag, out = f"{line}{i}", series_node(route, line, i)
         elements += [
-            ("R", f"{tag}0", node, f"{out}a", cell.r0),
-            ("R", f"{tag}1", f"{out}a", f"{out}b", cell.r1),
-            ("L", f"{tag}1", f"{out}a", f"{out}b", cell.l1),
-            ("R", f"{tag}2", f"{out}b", f"{out}c", cell.r2),
-            ("L", f"{tag}2", f"{out}b", f"{out}c", cell.l2),
-            ("L", f"{tag}", f"{out}c", out, cell.l),
-            ("C", f"{tag}", out, "0", cell.c - route.coupling_c),
-            ("R", f"{tag}d", out, f"{out}d", cell.rd),
-            ("C", f"{tag}d", f"{out}d", "0", cell.cd),
+            ("R", f"{tag}0", node, f"{out}a", scale * cell.r0),
+            ("R", f"{tag}1", f"{out}a", f"{out}b", scale * cell.r1),
+            ("L", f"{tag}1", f"{out}a", f"{out}b", scale * cell.l1),
+            ("R", f"{tag}2", f"{out}b", f"{out}c", scale * cell.r2),
+            ("L", f"{tag}2", f"{out}b", f"{out}c", scale * cell.l2),
+            ("L", f"{tag}", f"{out}c", out, scale * cell.l),
         ]
+        if i <= route.sections:
+            elements += [
+                ("C", f"{tag}", out, "0", cell.c - route.coupling_c),
+                ("R", f"{tag}d", out, f"{out}d", cell.rd),
+                ("C", f"{tag}d", f"{out}d", "0", cell.cd),
+            ]
         node = out
     return elements
 
 
 def coupling_elements(route, first, second):
-    """Capacitance and mutual inductance between two lines, section by section."""
-    elements = []
-    for i in range(1, route.sections + 1):
-        elements += [
-            ("C", f"{first}{second}{i}", f"{first}_{i}", f"{second}_{i}", route.coupling_c),
-            ("K", f"{first}{second}{i}", f"L{first}{i}", f"L{second}{i}", route.coupling_k),
-        ]
+    """Capacitance between two lines at every shunt node, mutual inductance on every series L."""
+    elements = [("C", f"{first}{second}{i}", series_node(route, first, i), series_node(route, second, i),
+                 route.coupling_c) for i in range(1, route.sections + 1)]
+    elements += [("K", f"{first}{second}{i}", f"L{first}{i}", f"L{second}{i}", route.coupling_k)
+                 for i in range(1, route.series_groups + 1)]
     return elements
 
 
@@ -139,23 +147,15 @@ def route_groups(route):
     """Titled groups of elements of a whole route, neighbours included when coupled."""
     prefixes = ["a_", "", "b_"] if route.coupled else [""]
     groups = []
-    delays = []
     for prefix in prefixes:
         for line, polarity in zip(PAIRS[prefix], "pn"):
-            if route.delay > 0:
-                groups.append((TITLES[line], [], line_elements(route, line, f"{prefix}in{polarity}")))
-                delays.append(("T", line, f"{line}_{route.sections}", f"{prefix}out{polarity}", route.delay))
-            else:
-                groups.append((TITLES[line], [], line_elements(route, line, f"{prefix}in{polarity}",
-                                                               f"{prefix}out{polarity}")))
+            groups.append((TITLES[line], [], line_elements(route, line, f"{prefix}in{polarity}")))
     if route.coupled:
         mutual = coupling_elements(route, "an", "p") + coupling_elements(route, "n", "bp")
-        edges = [("C", f"{line}e{i}", f"{line}_{i}", "0", route.coupling_c)
+        edges = [("C", f"{line}e{i}", series_node(route, line, i), "0", route.coupling_c)
                  for line in ("ap", "bn") for i in range(1, route.sections + 1)]
         groups.append(("coupling between neighbouring lines", [], mutual))
         groups.append(("", EDGE_NOTE, edges))
-    if delays:
-        groups.append(("", DELAY_NOTE, delays))
     return groups
 
 
@@ -207,15 +207,8 @@ def solve_ac(elements, frequency, sources, probes):
             stamp((a, b), (a, b), 1 / value)
         elif kind == "C":
             stamp((a, b), (a, b), 1j * omega * value)
-        elif kind == "T":
-            theta = omega * value
-            self_y = -1j / (Z0 * np.tan(theta))
-            mutual_y = 1j / (Z0 * np.sin(theta))
-            i, j = nodes[a], nodes[b]
-            matrix[:, i, i] += self_y
-            matrix[:, j, j] += self_y
-            matrix[:, i, j] -= mutual_y
-            matrix[:, j, i] -= mutual_y
+        elif kind not in ("L", "K"):
+            raise ValueError(f"no AC stamp for an element of kind {kind}")
 
     rhs = np.zeros((len(frequency), len(nodes)), dtype=complex)
     for node in set(sources) | set(probes):

@@ -22,6 +22,7 @@ STEP_WIDTH = 5e-9
 COST_STOP = 160e-9
 COST_SEEDS = (1, 37, 101)
 COST_CEILINGS = (1e-12, 5e-12)
+COST_EDGE = 40e-12
 
 
 def step_figures(route, folder, pads):
@@ -76,7 +77,7 @@ def main():
     if args.skip_cost:
         return
     for ceiling in COST_CEILINGS:
-        log = bench.cost(args.run / f"cost_{ceiling:g}", COST_STOP, BIT, EDGE, COST_SEEDS, ceiling)
+        log = bench.cost(args.run / f"cost_{ceiling:g}", COST_STOP, BIT, COST_EDGE, COST_SEEDS, ceiling)
         figures = {}
         for line in log.splitlines():
             if "=" in line:
@@ -84,7 +85,7 @@ def main():
                 figures[name.strip()] = value.strip()
         print(f"long route, 3 pairs PRBS7, pads, 160 ns, step ceiling {ceiling * 1e12:g} ps:"
               f" {figures['Total analysis time (seconds)']} s CPU,"
-              f" {figures['Accepted timepoints']} time points")
+              f" {figures['Accepted timepoints']} time points, {figures['Rejected timepoints']} rejected")
 
 
 if __name__ == "__main__":

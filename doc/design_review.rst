@@ -166,7 +166,9 @@ each finding with its fix and the run that covers it.
      - serious
      - Every lane deck starts from ngspice's transient operating point
        (``optran``) with DC supplies, and falls back to a supply ramp with
-       ``uic`` where that is not found. The bias block gains a start-up path.
+       ``uic`` where that is not found. A start-up path in the bias block met
+       9.5 ns at tt but stopped the long-route lane in its timers and was
+       removed, so the start-up row is pending.
      - The lane bench measures the clock path's settling from its supply
        current and fails if it ends after the receive logic leaves reset
        (``settle_short_ns`` and ``settle_long_ns``), and ``prbs_typical``.
@@ -182,7 +184,9 @@ each finding with its fix and the run that covers it.
        received words and the margin of each half to the tree's first capture
        are printed.
      - The lane bench prints the CPU seconds of each route, recorded in the
-       README.
+       README. The long route's model carries its whole delay in the ladder
+       and its neighbours have raised-cosine edges, which brought it from 5.6
+       to 2.44 CPU s per UI at tt.
    * - L3
      - One 1 um2 reference sets the 79:1 select tail and the 26:1 pre-driver
        tail, so the gate swing spreads below 400 mV with mismatch at ff.

@@ -57,7 +57,50 @@ of the skin branches added delay on top of that, so the lossless line of the
 short route came out at 0.3 ps and carried almost none of the route's delay.
 The ladder now carries half of the target line's L and C, which leaves 2.8 ps
 of 10.5 ps on the short route's lossless line and 22.4 ps of 56 ps on the long
-route's.
+route's. Neither route has a lossless line now (see "Lossless lines started
+empty").
+
+Lossless lines started empty
+----------------------------
+
+The long route's ladder carried half of its delay and a lossless T line the
+rest. ngspice's transient operating point steps a time of its own and never
+advances the circuit's, so a T element's history stays at its start and the
+line passes no DC. One line between 50 ohm ports came out of it with its far
+end at 0 V, where the plain operating point gives 0.9 V. In the lane every line
+of both long routes started the transient away from its operating point, and
+the first nanosecond of an 8 ns run at tt took 650 to 730 accepted time points.
+The long ladder now carries the whole delay, with 0.887 of the target line's L
+and C fitted for 56 ps at 2 GHz, and its first nanosecond takes 130 to 150
+points.
+
+Coupling on the port nodes stalled KLU
+--------------------------------------
+
+The first ladder that carried the whole delay ended every line on a shunt
+node, so its last coupling capacitors sat on the far-end ports, where the
+receiver and the neighbours' far-end pads connect. Under KLU the lane's
+transient operating point then took 16,714 Newton iterations over its first
+2 ns, against 791 with those capacitors removed, and a 100 ns one had not
+finished after 36 CPU minutes. The first and last series groups of every line
+are now halves, so both ports see series elements and every coupling capacitor
+lies inside the line. The 100 ns transient operating point then took 11,430
+iterations (175 CPU s).
+
+Neighbour edges set the long route's time step
+----------------------------------------------
+
+The lane drove the long route's neighbour pairs from PWL voltage sources with
+40 ps linear edges, 26 ps from 20 to 80 % at the pad against the select's
+45 ps. Every corner is a breakpoint, after which ngspice cuts the step to a
+tenth, and with the neighbours driven the lane took 53 accepted time points per
+UI against 32 with them idle. The same edges as a raised cosine in four PWL
+segments per edge cost as much again in breakpoints. The neighbours are now
+B-sources whose edges are the cosine of a ramp read from a pwl() table, which
+sets no breakpoints. Their 20-80 % time is 40 ps at the source and 47 ps at the
+pad. The lane then takes 35 points per UI, and with the ladder that carries the
+whole delay an 8 ns run of the long route at tt fell from 5.6 to 2.4 CPU s per
+UI.
 
 Coupling fitted after the ladder
 --------------------------------
@@ -730,14 +773,14 @@ own mirror gate and hold capacitor (1.8 pF at the select's tail) is charged by
 lane. The lane decks now start from ngspice's transient operating point with DC
 supplies and fall back to a supply ramp with ``uic`` where it is not found.
 
-The bias block also starts itself now. A kick pulls its mirror lines and iref
-and boosts the select and sampler gates. While starting, a copy of the
-reference with four times its current drives the output gate lines, and
-replicas of the select's and the sampler's reference devices triple the
-conductance at their gates. In the start-up bench (the whole slice as load,
-supplies ramped from zero in 1 ns, ``uic``) every output current and both
-select tails are inside 1 % at 9.5 ns at tt, 13.6 ns at ss and 12.6 ns at ff,
-against 58 ns before.
+A start-up path was then added to the bias block. A kick pulled its mirror
+lines and iref and boosted the select and sampler gates, and while starting, a
+copy of the reference with four times its current drove the output gate lines,
+timed by two poly and MIM RC delays followed by inverters. In the start-up bench
+(the whole slice as load, supplies ramped from zero in 1 ns, ``uic``) every
+output current and both select tails were inside 1 % at 9.5 ns at tt, 13.6 ns at
+ss and 12.6 ns at ff, against 58 ns before. It was taken out again, because its
+timers stopped the lane (see "Start-up timers stopped the long route" below).
 
 Start-up copy pulled the reference off at release
 -------------------------------------------------
@@ -772,6 +815,33 @@ at the start-up path's time constants of about 2 ns, which sets the ss and ff
 settling (13.6 and 12.6 ns against 9.5 ns at tt). A timer charged by a pfet,
 meant to track the pull-downs, gave 15.6 to 19.3 ns at its best size. This is
 not solved, and the start-up row stands pending at ss and ff.
+
+Start-up timers stopped the long route
+--------------------------------------
+
+With the start-up path in the bias block, the whole lane on the long route at
+tt stopped with "Timestep too small" at 50 ns, at the node of the first
+inverter after the kick's RC delay, and its fallback from a supply ramp stopped
+the same way at 68 ns at the start-up switches' control node. The transient
+operating point does not advance the circuit's own time, so the RC timers were
+still charging when the lane began, and each slow input ramp met an inverter
+in the middle of the run. The short route had passed with the same block at tt.
+The start-up path was removed until its timers can be made safe inside a lane
+run, so the lane rests on the transient operating point alone, and the start-up
+row stands pending with the block's 58 ns.
+
+Odd stream late at ss
+---------------------
+
+The first lane run at ss (both routes, deskew code from the phase run) never
+locked its checker. In the received words every even serial position was
+right and about a third of the odd positions were wrong, and moving the odd
+stream by one of its own positions made 92 % of them agree, so the odd
+sampler's decisions at times reach the first demux stage a cycle late. The
+same lane is error-free at tt on both routes and at ff on the short route. This
+is not mended yet. The receive-path timing bench of the review's first finding,
+which measures the time from a change at the demux input to its capturing edge
+at ss and ff, is the next step.
 
 Transmit dividers started in another state
 ------------------------------------------

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_channel.py    route loss, crosstalk and pulse against inverse FFT
+# test_channel.py    routes, their benches and the lane's neighbour drivers
 # ---------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -9,7 +10,9 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
+import lane  # noqa: E402
 from channel import bench, measure  # noqa: E402
 
 CASES = ROOT / "tests/cases/channel"
@@ -21,6 +24,9 @@ BIT = 250e-12
 EDGE = 30e-12
 START = 100e-12
 STOP = 3e-9
+LONG_DELAY = 56e-12
+NEIGHBOUR_BITS = [1, 1, 0, 1, 0, 0, 1, 1]
+NEIGHBOUR_EDGE = 40e-12
 
 
 # ---------------------------------------------------------------------------
@@ -37,6 +43,13 @@ def rc_pulse(time):
 
     t = np.asarray(time) - START
     return RC_GAIN * (ramp(t) - ramp(t - EDGE) - ramp(t - BIT) + ramp(t - BIT - EDGE)) / EDGE
+
+
+def crossings(time, wave, level):
+    """Times where wave passes level, either way, interpolated."""
+    above = wave >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
 
 
 def grid(points=2000, step=50e6):
@@ -156,6 +169,21 @@ def test_cursors_and_crossing_on_known_waveform():
         measure.cursors(time, waveform, 1.9e-9, BIT)
 
 
+def test_raised_cosine_source_levels_and_edges(tmp_path):
+    bits = [0, 1, 1, 0, 1]
+    deck = ["* raised cosine", f"bx x 0 {bench.raised_cosine(bits, BIT, 40e-12, 0.2)}", "rx x 0 1k"]
+    deck += bench.control(["tran 0.5p 2n 0 0.5p", "wrdata tran.txt v(x)"])
+    (time, vectors), _ = bench.run(deck, tmp_path, "tran.txt")
+    wave = vectors["v(x)"]
+    held = (np.arange(len(bits)) + 0.9) * BIT
+    assert np.interp(held, time, wave) == pytest.approx(0.4 * np.array(bits) - 0.2, abs=1e-4)
+    assert np.interp(1.9e-9, time, wave) == pytest.approx(0.2, abs=1e-4)
+    low, high = crossings(time, wave, -0.12), crossings(time, wave, 0.12)
+    assert abs(high - low) == pytest.approx([40e-12] * 3, abs=0.3e-12)
+    with pytest.raises(ValueError):
+        bench.raised_cosine(bits, BIT, 110e-12, 0.2)
+
+
 def test_prbs7_period():
     bits = bench.prbs7(1, 254)
     assert bits[:127] == bits[127:]
@@ -210,3 +238,63 @@ def test_route_pulse_matches_inverse_fft(runs, name):
     expected_time, expected = measure.pulse_response(frequency, s21, BIT, EDGE, START)
     time, waveform, _ = bench.pulse(name, runs["folder"] / f"{name}_tran", BIT, EDGE, START, STOP)
     assert measure.mismatch(expected_time, expected, time, waveform) < 0.02
+
+
+@pytest.mark.parametrize("name", ["short", "long"])
+def test_route_has_no_lossless_line(name):
+    text = (ROOT / "channel" / f"{name}.spice").read_text()
+    assert not re.search(r"(?im)^t\S*\s", text)
+
+
+def test_long_route_couples_no_port():
+    text = (ROOT / "channel/long.spice").read_text()
+    ports = set(re.search(r"(?m)^\.subckt chan_long (.*)$", text)[1].split())
+    coupling = [line.split() for line in text.splitlines() if re.match(r"(?i)c\S*\s+\S+\s+\S+\s", line)]
+    coupling = [fields for fields in coupling if "0" not in fields[1:3]]
+    assert len(coupling) == 8
+    assert not [fields[0] for fields in coupling if ports & set(fields[1:3])]
+
+
+def test_long_route_group_delay_at_2ghz(runs):
+    frequency, s21 = runs["long"]
+    phase = np.unwrap(np.angle(s21))
+    k = int(np.argmin(abs(frequency - 2e9)))
+    delay = -(phase[k + 1] - phase[k - 1]) / (2 * np.pi * (frequency[k + 1] - frequency[k - 1]))
+    assert delay == pytest.approx(LONG_DELAY, abs=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Neighbour drivers of the lane bench
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def neighbour(tmp_path_factory):
+    wave_p, wave_n = lane.pwl_pair(NEIGHBOUR_BITS, 1.8, 0.4, NEIGHBOUR_EDGE, START)
+    deck = ["* neighbour driver", f"bp p 0 {wave_p}", f"bn n 0 {wave_n}", "rp p 0 1k", "rn n 0 1k"]
+    deck += bench.control(["tran 0.5p 3n 0 0.5p", "wrdata tran.txt v(p) v(n)"])
+    (time, vectors), _ = bench.run(deck, tmp_path_factory.mktemp("neighbour"), "tran.txt")
+    return time, vectors["v(p)"], vectors["v(n)"]
+
+
+def test_neighbour_levels_follow_the_bits(neighbour):
+    time, positive, negative = neighbour
+    held = START + (np.arange(len(NEIGHBOUR_BITS)) + 0.9) * BIT
+    expected = 1.4 + 0.4 * np.array(NEIGHBOUR_BITS)
+    assert np.interp(held, time, positive) == pytest.approx(expected, abs=1e-4)
+    assert np.max(abs(positive + negative - 3.2)) < 1e-6
+    assert np.interp(2.9e-9, time, positive) == pytest.approx(1.8, abs=1e-4)
+
+
+def test_neighbour_edges_have_the_given_20_80_time(neighbour):
+    time, positive, _ = neighbour
+    low, high = crossings(time, positive, 1.48), crossings(time, positive, 1.72)
+    edges = np.nonzero(np.diff(NEIGHBOUR_BITS))[0] + 1
+    assert len(low) == len(high) == len(edges)
+    assert abs(high - low) == pytest.approx(np.full(len(edges), NEIGHBOUR_EDGE), abs=0.3e-12)
+    length = NEIGHBOUR_EDGE * np.pi / (np.pi - 2 * np.arccos(0.6))
+    middle = crossings(time, positive, 1.6)
+    assert middle == pytest.approx(START + edges * BIT + length / 2, abs=0.3e-12)
+
+
+def test_neighbour_edge_longer_than_a_bit_is_refused():
+    with pytest.raises(ValueError):
+        lane.pwl_pair(NEIGHBOUR_BITS, 1.8, 0.4, 110e-12, START)

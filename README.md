@@ -44,11 +44,18 @@ same deck and a run of the deskew line alone, and the trims are at mid-scale.
 A short run proves no low error rate, so the table gives the count of bits
 compared.
 
-The table below gives the lane's figures at the typical corner.
+The table below gives the lane's figures at the typical corner, from a run of
+`make lane` at tt. That run had the long route's earlier model, with a lossless
+line behind its ladder and linear neighbour edges, and the halves timed from the
+phase run's ck250 rise. A clean-clone run of .ci/run on the previous revision,
+whose bias block had a start-up path, ran the lane error-free on the short
+route at tt and at ff (313 bits each), never locked its checker at ss on either
+route, and stopped in the start-up path's timers on the long route at tt
+(design failures, lane bench).
 
 | Figure | Short route | Long route | Source |
 |---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 279 | 0 / 311 | `make lane`, schematic |
+| PRBS7 bit errors / bits compared | 0 / 279 | 0 / 311 | `make lane` at tt, schematic |
 | Eye height at the sampler input (mVppd) | 343.8 | 271.8 | the same runs, 430 and 462 bits folded |
 | Eye width at the sampler input (UI) | 0.991 | 0.992 | the same runs |
 | Energy per bit, one eighth of the clock path, 8 mA (pJ) | 11.97 | 11.97 | the same runs |
@@ -72,7 +79,7 @@ The table below gives the block and logic figures.
 | CML divider latch swing per side (mV) | 525 | 625 | 449 | the same runs |
 | 16:2 tree and retimers, bits right of 128 | 128 | 128 | 128 | bench/blocks/tx_tree.sp, schematic, bench clocks |
 | 2:16 tree, bits right of 128 | 128 | 128 | 128 | bench/blocks/rx_tree.sp, schematic, bench clocks |
-| Bias outputs settled after a 1 ns supply ramp from zero (ns) | 9.45 | 13.6 | 12.6 | `signoff sim signoff/lane.toml bias_startup`, schematic, whole slice as load |
+| Bias outputs settled after a 1 ns supply ramp from zero (ns) | 58 | | | bench/blocks/bias_startup.sp through tools/sim.py, schematic, whole slice as load, block without a start-up path |
 | Sampler residual offset after trim, worst of 12 samples (mV) | 1.86 | 2.25 | 1.44 | `signoff sim signoff/lane.toml sampler --samples 12`, schematic, mismatch |
 | Sampler trim range, smaller direction, worst of 12 samples (mV) | 74.9 | 77.5 | 73.2 | the same runs |
 | Sampler raw offset, largest of 12 samples (mV) | 24.5 | 23.6 | 26.2 | the same runs |
@@ -81,18 +88,21 @@ The table below gives the block and logic figures.
 | Training of 8 wires on the behavioural PHY, word clocks | 2989 | | | `python3 bench/logic.py`, RTL in Icarus, 11 cases, 0 failures |
 | Outputs unknown after reset, of 458 | 0 | | | `python3 bench/reset.py`, RTL in Icarus |
 
-The sampler figures were taken with the bias block as it stood before its
-start-up path was added, which changes the order in which ngspice draws the
-mismatch. The behavioural PHY of the logic bench states its offsets, steps,
+The sampler figures were taken while the bias block carried a start-up path,
+since removed. Its devices change the order in which ngspice draws the
+mismatch, so the same seeds now give other samples. The behavioural PHY of the logic bench states its offsets, steps,
 eyes and noise in its case lines. It is not the peak-distortion model, whose
 bench does not exist yet, so the model's training rows stay pending.
 
 The lane's CPU time is set by its transient. On the short route at tt the
-lane run of 512 UI took 1,208 CPU seconds of transient analysis (2.4 CPU s
-per UI) after a transient operating point of about 175 CPU seconds. The long
-route costs about twice as much per UI, because its neighbour pairs' PRBS
-edges set the time step, and stays above the plan's budget of 3 CPU s per UI
-and 30 CPU minutes per route.
+lane run of 512 UI took 1,208 CPU seconds of transient analysis (2.4 CPU s per
+UI) after a transient operating point of about 175 CPU seconds. The long route
+first cost 5.6 CPU s per UI, because its neighbour pairs' PWL corners and its
+lossless lines set the time step. With the route model that carries the whole
+delay in its ladder and neighbours with raised-cosine edges, an 8 ns stretch of
+the long route at tt took 2.44 CPU s per UI (route model notes in
+doc/channel.rst). The whole long route at each corner has not yet been timed on
+this revision.
 
 ## 3 Commands
 
