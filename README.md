@@ -36,7 +36,7 @@ The lane runs the whole transistor slice of one wire with the forwarded clock,
 through pads and route, at one corner. The logic's words cross to and from the
 analog run through files at the 250 MHz boundary: the RTL 32:16 stage runs in
 Icarus and its halves drive the 16:2 tree as PWL through the kit's standard-cell
-buffers, timed from the transmit divider's phase, and the received 16-bit words
+buffers, changing between the tree's first-level capture points, and the received 16-bit words
 are sampled at the receive word clock's simulated edges and replayed into the
 RTL FIFO, 16:32 stage and PRBS7 checker. Each run starts from ngspice's
 transient operating point. The deskew code comes from a short phase run of the
@@ -44,25 +44,27 @@ same deck and a run of the deskew line alone, and the trims are at mid-scale.
 A short run proves no low error rate, so the table gives the count of bits
 compared.
 
-The table below gives the lane's figures at the typical corner, from a run of
-`make lane` at tt. That run had the long route's earlier model, with a lossless
-line behind its ladder and linear neighbour edges, and the halves timed from the
-phase run's ck250 rise. A clean-clone run of .ci/run on the previous revision,
-whose bias block had a start-up path, ran the lane error-free on the short
-route at tt and at ff (313 bits each), never locked its checker at ss on either
-route, and stopped in the start-up path's timers on the long route at tt
+The table below gives the lane's figures from the clean-clone run of .ci/run on
+this revision (`signoff run signoff/lane.toml`, bench lane), on the schematic.
+At ss the checker never locks on either route, so that corner gives no figure:
+every even serial position is right and about a third of the odd ones wrong
 (design failures, lane bench).
 
-| Figure | Short route | Long route | Source |
-|---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 279 | 0 / 311 | `make lane` at tt, schematic |
-| Eye height at the sampler input (mVppd) | 343.8 | 271.8 | the same runs, 430 and 462 bits folded |
-| Eye width at the sampler input (UI) | 0.991 | 0.992 | the same runs |
-| Energy per bit, one eighth of the clock path, 8 mA (pJ) | 11.97 | 11.97 | the same runs |
-| Deskew code, step (ps) | 24, 10.4 | 24, 10.4 | the same runs |
-| Received words, setup / hold at the receive word clock (ps) | 1830 / 2121 | 1826 / 2113 | the same runs |
-| Clock path settled after the operating point (ns) | 4.0 | 0.0 | the same runs, supply current of the clock group within 2 % per word clock |
-| CPU seconds of the route, phase run included | 1622 | 2380 | the same runs, one thread each |
+| Figure | tt short | tt long | ff short | ff long |
+|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 313 | 0 / 313 | 0 / 313 | 0 / 313 |
+| Eye height at the sampler input (mVppd) | 343.8 | 268.8 | 292.5 | 222.2 |
+| Eye width at the sampler input (UI) | 0.990 | 0.990 | 0.992 | 0.988 |
+| Energy per bit, one eighth of the clock path, 8 mA (pJ) | 11.97 | 11.97 | 13.15 | 13.14 |
+| Deskew code (step 10.4 ps at tt) | 24 | 23 | 46 | 45 |
+| CPU seconds of the route, phase run included | 1373 | 1716 | 1601 | 1842 |
+
+At tt the received words had 1,828 ps of setup and 2,119 ps of hold or more at
+the receive word clock, every half changed at least 275 ps from a first-level
+capture of the tree, and the clock path's supply current was within 2 % per
+word clock 4 ns after the operating point, before the receive logic left reset
+at 8 ns. The eye is folded over 462 bits of each run. doc/eye_long_tt.png is the
+long route's eye at tt from the same run, drawn by bench/lane.py.
 
 The table below gives the block and logic figures.
 
@@ -79,30 +81,26 @@ The table below gives the block and logic figures.
 | CML divider latch swing per side (mV) | 525 | 625 | 449 | the same runs |
 | 16:2 tree and retimers, bits right of 128 | 128 | 128 | 128 | bench/blocks/tx_tree.sp, schematic, bench clocks |
 | 2:16 tree, bits right of 128 | 128 | 128 | 128 | bench/blocks/rx_tree.sp, schematic, bench clocks |
-| Bias outputs settled after a 1 ns supply ramp from zero (ns) | 58 | | | bench/blocks/bias_startup.sp through tools/sim.py, schematic, whole slice as load, block without a start-up path |
-| Sampler residual offset after trim, worst of 12 samples (mV) | 1.86 | 2.25 | 1.44 | `signoff sim signoff/lane.toml sampler --samples 12`, schematic, mismatch |
-| Sampler trim range, smaller direction, worst of 12 samples (mV) | 74.9 | 77.5 | 73.2 | the same runs |
-| Sampler raw offset, largest of 12 samples (mV) | 24.5 | 23.6 | 26.2 | the same runs |
+| Bias outputs settled after a 1 ns supply ramp from zero (ns) | 58.0 | 61.5 | 54.7 | the clean-clone run, bench bias_startup, schematic, whole slice as load, block without a start-up path |
+| Sampler residual offset after trim, worst of 12 samples (mV) | 0.76 | 1.41 | 0.58 | the clean-clone run, bench sampler, schematic, mismatch |
+| Sampler trim range, smaller direction, worst of 12 samples (mV) | 78.8 | 80.0 | 77.4 | the same runs |
+| Sampler raw offset, largest of 12 samples (mV) | 24.5 | 23.6 | 26.2 | `signoff sim signoff/lane.toml sampler --samples 12` while the bias block had a start-up path |
 | Sampler current, without its reference (mA) | 1.17 | 1.09 | 1.29 | bench/blocks/sampler.sp, schematic |
 | Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | `python3 bench/prbs.py`, RTL in Icarus |
 | Training of 8 wires on the behavioural PHY, word clocks | 2989 | | | `python3 bench/logic.py`, RTL in Icarus, 11 cases, 0 failures |
 | Outputs unknown after reset, of 458 | 0 | | | `python3 bench/reset.py`, RTL in Icarus |
 
-The sampler figures were taken while the bias block carried a start-up path,
-since removed. Its devices change the order in which ngspice draws the
-mismatch, so the same seeds now give other samples. The behavioural PHY of the logic bench states its offsets, steps,
+The behavioural PHY of the logic bench states its offsets, steps,
 eyes and noise in its case lines. It is not the peak-distortion model, whose
 bench does not exist yet, so the model's training rows stay pending.
 
-The lane's CPU time is set by its transient. On the short route at tt the
-lane run of 512 UI took 1,208 CPU seconds of transient analysis (2.4 CPU s per
-UI) after a transient operating point of about 175 CPU seconds. The long route
-first cost 5.6 CPU s per UI, because its neighbour pairs' PWL corners and its
-lossless lines set the time step. With the route model that carries the whole
-delay in its ladder and neighbours with raised-cosine edges, an 8 ns stretch of
-the long route at tt took 2.44 CPU s per UI (route model notes in
-doc/channel.rst). The whole long route at each corner has not yet been timed on
-this revision.
+The lane's CPU time is set by its transient. In the clean-clone run each route
+took 23 to 31 CPU minutes with its phase run, on a machine running the three
+corners and the other benches at once. The long route first cost 5.6 CPU s per
+UI, because its neighbour pairs' PWL corners and its lossless lines set the
+time step. The route model now carries the whole delay in its ladder and the
+neighbours have raised-cosine edges, and an 8 ns stretch of the long route at tt
+took 2.44 CPU s per UI (route model notes in doc/channel.rst).
 
 ## 3 Commands
 
