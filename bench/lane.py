@@ -45,8 +45,10 @@ SKEW_RUN_UI  = 48          # clock-like pattern for the phase measurement
 SKEW_SKIP_UI = 16
 
 # A supply ramp with uic is the fallback start where the transient operating
-# point is not found. The converters' AC coupling then needs about 25 ns, and
-# the bias block's start-up path lets go near 53 ns at ss.
+# point is not found. The converters' AC coupling then needs about 25 ns, but
+# the bias block alone takes 55 to 62 ns (start-up bench), close to the 68 ns
+# at which the receive logic leaves reset, and the settling check stops the
+# run where it is not met. This path has not been run on the whole lane.
 RAMP            = 1e-9
 RAMP_SETTLE_UI  = 240
 OPTRAN          = "optran 0 0 0 50p 100n 0"
@@ -468,7 +470,7 @@ def wrap(value, period=UI):
 # Phase run and code choice
 # ---------------------------------------------------------------------------
 def skew(kind, header, netlist, vdd, folder):
-    """Sampling clock against the data eye's centre at code 0, and the transmit ck250 phase."""
+    """Sampling clock against the data eye's centre at code 0, and the ck250 fall's grid offset."""
     folder.mkdir(parents=True, exist_ok=True)
     start, vectors, log, cpu = run_started(kind, "skew", header, netlist, vdd, 0, SKEW_RUN_UI * UI, folder)
     source = folder if start == "optran" else folder / "ramp"

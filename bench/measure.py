@@ -52,8 +52,8 @@ def align_prbs(decisions, taps=(7, 6)):
 # ---------------------------------------------------------------------------
 # Sampled signals
 # ---------------------------------------------------------------------------
-def signal(time, value, start, stop):
-    """Checked float arrays of a simulator waveform that covers [start, stop]."""
+def arrays(time, value):
+    """Checked float arrays of a simulator waveform: equal, finite, time running forwards."""
     time = numpy.asarray(time, dtype=float)
     value = numpy.asarray(value, dtype=float)
     if time.ndim != 1 or time.size != value.size or time.size < 2:
@@ -61,6 +61,12 @@ def signal(time, value, start, stop):
     finite = numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))
     if not finite or numpy.any(numpy.diff(time) < 0):
         raise MeasureError("the signal has non-finite values or time runs backwards")
+    return time, value
+
+
+def signal(time, value, start, stop):
+    """Checked float arrays of a simulator waveform that covers [start, stop]."""
+    time, value = arrays(time, value)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the signal")
     return time, value
@@ -71,14 +77,9 @@ def signal(time, value, start, stop):
 # ---------------------------------------------------------------------------
 def crossings(time, signal, level, rising=True):
     """Times at which signal crosses level in one direction, by linear interpolation."""
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.size != signal.size or time.size < 2:
-        raise MeasureError("time and signal must be equal one-dimensional arrays")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal)) and numpy.isfinite(level)):
-        raise MeasureError("the signal or level has non-finite values")
-    if numpy.any(numpy.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    time, signal = arrays(time, signal)
+    if not numpy.isfinite(level):
+        raise MeasureError("the level is not finite")
     above = signal > level
     index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
