@@ -6,7 +6,7 @@ CORNER  ?= tt
 BUILD   := build
 LIMITS  := signoff/lane.limits.toml
 
-.PHONY: all corners tables rtl lane lane-all test signoff check clean
+.PHONY: all corners tables rtl lane model lane-all test signoff check clean
 
 all: corners tables rtl
 
@@ -25,12 +25,12 @@ tables: corners
 # ---------------------------------------------------------------------------
 # Logic images: the lane's words, its replay and the d_cosim demo
 # ---------------------------------------------------------------------------
-RTL_CORE := rtl/reset_sync.sv rtl/ser_32to16.sv rtl/des_16to32.sv rtl/rx_fifo.sv
-RTL_LANE := bench/rtl/lane_logic.sv bench/rtl/lane_tx_logic.sv bench/rtl/lane_rx_logic.sv \
-            bench/rtl/prbs7_source.sv bench/rtl/prbs7_check.sv $(RTL_CORE)
+RTL_CORE := rtl/reset_sync.sv rtl/ser_32to16.sv rtl/des_16to32.sv rtl/rx_fifo.sv \
+            rtl/prbs7_gen.sv rtl/prbs7_chk.sv
+RTL_LANE := bench/rtl/lane_logic.sv bench/rtl/lane_tx_logic.sv bench/rtl/lane_rx_logic.sv $(RTL_CORE)
 
-RTL_TX   := bench/rtl/lane_tx_words.sv bench/rtl/lane_tx_logic.sv bench/rtl/prbs7_source.sv $(RTL_CORE)
-RTL_RX   := bench/rtl/lane_rx_replay.sv bench/rtl/lane_rx_logic.sv bench/rtl/prbs7_check.sv $(RTL_CORE)
+RTL_TX   := bench/rtl/lane_tx_words.sv bench/rtl/lane_tx_logic.sv $(RTL_CORE)
+RTL_RX   := bench/rtl/lane_rx_replay.sv bench/rtl/lane_rx_logic.sv $(RTL_CORE)
 
 rtl: $(BUILD)/rtl/lane_logic.spice $(BUILD)/rtl/lane_tx_words.vvp $(BUILD)/rtl/lane_rx_replay.vvp
 
@@ -58,6 +58,9 @@ $(BUILD)/rtl/%.spice: $(BUILD)/rtl/%.vvp
 lane: corners rtl
 	$(PYTHON) bench/lane.py --corner $(CORNER) --out $(BUILD)/lane/$(CORNER)
 
+model: corners rtl
+	$(PYTHON) bench/model_bench.py --corner $(CORNER) --out $(BUILD)/model/$(CORNER)
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
@@ -70,6 +73,16 @@ signoff: corners rtl
 check: test signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Block benches at the crossed corners, outside sign-off
+# ---------------------------------------------------------------------------
+CROSSED_JOBS ?= 2
+CROSSED_DOC  ?= doc/crossed_corners.rst
+
+.PHONY: crossed
+crossed:
+	$(PYTHON) tools/crossed.py --out $(BUILD)/crossed --jobs $(CROSSED_JOBS) --doc $(CROSSED_DOC)
 
 clean:
 	rm -rf $(BUILD)

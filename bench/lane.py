@@ -36,19 +36,20 @@ LEVELS = ["tx_tree16", "rx_tree16", "tx_clock", "tx_wire", "tx_fwdclk", "rx_cloc
 # ---------------------------------------------------------------------------
 # From the transient operating point the clocks run from the first edge. The
 # first half reaches a whole receive word within about 80 UI, the FIFO then
-# holds four halves, the checker locks on 39 bits, and 254 bits are checked
-# with up to a word of alignment: 80 + 64 + 39 + 254 + 32 UI, rounded up.
+# holds four halves, the checker locks on 64 bits, and 254 bits are checked
+# with up to a word of alignment: 80 + 64 + 64 + 254 + 32 UI, rounded up.
 RUN_UI       = 512
 RESET_UI     = 32          # the receive logic leaves reset here, after the settling it measures
 EYE_SKIP_UI  = 48          # eye and energy window opens this long after the first half
 SKEW_RUN_UI  = 48          # clock-like pattern for the phase measurement
 SKEW_SKIP_UI = 16
+MODEL_TAIL   = 4 * UI      # end of the model's eye window before the run's end
 
 # A supply ramp with uic is the fallback start where the transient operating
-# point is not found. The converters' AC coupling then needs about 25 ns, but
-# the bias block alone takes 55 to 62 ns (start-up bench), close to the 68 ns
-# at which the receive logic leaves reset, and the settling check stops the
-# run where it is not met. This path has not been run on the whole lane.
+# point is not found. The converters' AC coupling then needs about 25 ns and
+# the bias block under 10 ns (start-up bench), well before the 68 ns at which
+# the receive logic leaves reset, and the settling check stops the run where
+# it is not met. This path has not been run on the whole lane.
 RAMP            = 1e-9
 RAMP_SETTLE_UI  = 240
 OPTRAN          = "optran 0 0 0 50p 100n 0"
@@ -60,9 +61,16 @@ MAX_STEP        = "10p"    # larger steps gained nothing, the error control bind
 SOURCE_OHMS  = 50
 CLOCK_SWING  = 0.4         # bench clock, per side, below vdd
 CLOCK_EDGE   = 30e-12
-DRIVER_SWING = 0.4         # open-circuit drop of a select side: 8 mA into its 50 ohm back-termination
-DRIVER_EDGE  = 40e-12       # 20-80 % of the neighbours' raised cosine, 47 ps at the pad
+DRIVER_SWING = 0.4         # open-circuit drop of a select side at tt: 8 mA into its 50 ohm back-termination
+DRIVER_EDGE  = 40e-12       # 20-80 % of the neighbours' raised cosine at tt, 47 ps at the pad
 SHARED       = {"clock"}   # supply groups shared by the slice's eight wires
+
+# Neighbour drive at the corner, from the select's operating point and pad
+# edge and a fit of the bench source's edge through the long route
+DRIVE_RUN_UI   = 16
+DRIVE_SKIP_UI  = 4
+DRIVE_CK_EDGE  = 40e-12    # bench edge at the clock pre-driver input, 0 to 100 %
+TRIAL_EDGES    = (10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 75e-12, 90e-12)
 
 # The tree's first level samples its inputs only at the ck250 fall. The
 # dividers can start in any state, so the fall lies on a 500 ps grid whose
@@ -154,32 +162,287 @@ def pwl_pair(bits, vdd, swing, edge, start):
     return f"v={vdd - swing:.4f} + {swing / 2:.4f} * {cosine}", f"v={vdd:.4f} - {swing / 2:.4f} * {cosine}"
 
 
-def neighbour_drivers(prefix, seeds, vdd, bits, start, active):
+def neighbour_drivers(prefix, seeds, vdd, bits, start, active, drive=None):
     """Neighbour pairs a and b of a long route, driven like a select, loaded like a receiver.
 
     Idle pairs sit at the select's idle level. Active pairs send their own
-    PRBS7 with raised-cosine edges of DRIVER_EDGE from 20 to 80 %, about the
-    select's own pad edge at tt.
+    PRBS7 with raised-cosine edges, the first starting at start. drive gives
+    the corner's swing, edge, source and termination (neighbour_drive());
+    without it the pairs take the tt values DRIVER_SWING, DRIVER_EDGE and
+    SOURCE_OHMS.
     """
+    drive = drive or {"swing": DRIVER_SWING, "edge": DRIVER_EDGE, "source": SOURCE_OHMS, "load": SOURCE_OHMS}
     lines = []
     for side, seed in zip("ab", seeds):
         name = f"{prefix}{side}"
         if active:
             sequence = measure.prbs7(state=seed, length=bits)
-            wave_p, wave_n = pwl_pair(sequence, vdd, DRIVER_SWING, DRIVER_EDGE, start)
+            wave_p, wave_n = pwl_pair(sequence, vdd, drive["swing"], drive["edge"], start)
             sources = [f"b{name}p {name}sp 0 {wave_p}", f"b{name}n {name}sn 0 {wave_n}"]
         else:
-            sources = [f"v{name}p {name}sp 0 {vdd - DRIVER_SWING / 2}", f"v{name}n {name}sn 0 {vdd - DRIVER_SWING / 2}"]
+            idle = vdd - drive["swing"] / 2
+            sources = [f"v{name}p {name}sp 0 {idle:.4f}", f"v{name}n {name}sn 0 {idle:.4f}"]
         lines += [
             *sources,
-            f"r{name}sp {name}sp {name}ip {SOURCE_OHMS}",
-            f"r{name}sn {name}sn {name}in {SOURCE_OHMS}",
+            f"r{name}sp {name}sp {name}ip {drive['source']:.3f}",
+            f"r{name}sn {name}sn {name}in {drive['source']:.3f}",
             f"x{name}pi {name}ip {name}in pad_cap",
             f"x{name}po {name}op {name}on pad_cap",
-            f"r{name}tp {name}op vbench {SOURCE_OHMS}",
-            f"r{name}tn {name}on vbench {SOURCE_OHMS}",
+            f"r{name}tp {name}op vbench {drive['load']:.3f}",
+            f"r{name}tn {name}on vbench {drive['load']:.3f}",
         ]
     return lines
+
+
+# ---------------------------------------------------------------------------
+# Neighbour drive at the corner
+# ---------------------------------------------------------------------------
+def select_deck(header, netlist, vdd, folder):
+    """Bias, pre-drivers and select sending 1010 from the clock path into the long route.
+
+    The data inputs hold d0 = 1 and d1 = 0 and a bench clock toggles the clock
+    pre-driver, so the pads change at every clock edge as in the slice. The
+    operating point holds one side fully on.
+    """
+    stop = DRIVE_RUN_UI * UI
+    high = 2 * UI - DRIVE_CK_EDGE
+    idle = " ".join(f"{wire}{side}" for wire in ("a", "b") for side in ("ip", "in", "op", "on"))
+    lines = [
+        "* foyer-span select drive",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'channel' / 'pads.spice'}",
+        f".include {ROOT / 'channel' / 'long.spice'}",
+        "",
+        "* supply, reference and bias, the select on ib7 as in the wire",
+        f"vdd vdd 0 {vdd}",
+        "iref vdd iref 100u",
+        "xbias iref " + " ".join(f"ib{i}" for i in range(16)) + " vdd 0 bias",
+        *[f"xsink{i} ib{i} ib{i} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.35" for i in (*range(4), *range(8, 16))],
+        "",
+        "* full-swing inputs of the pre-drivers",
+        f"vd0 d0 0 {vdd}",
+        "vd0b d0b 0 0",
+        "vd1 d1 0 0",
+        f"vd1b d1b 0 {vdd}",
+        f"vck ck 0 pulse(0 {vdd} {UI} {DRIVE_CK_EDGE} {DRIVE_CK_EDGE} {high} {4 * UI})",
+        f"vckb ckb 0 pulse({vdd} 0 {UI} {DRIVE_CK_EDGE} {DRIVE_CK_EDGE} {high} {4 * UI})",
+        "",
+        "* pre-drivers, gate pull-ups and select",
+        "xpd0 d0 d0b vdd g0p g0n ib4 vdd 0 tx_predrv",
+        "xpd1 d1 d1b vdd g1p g1n ib5 vdd 0 tx_predrv",
+        "xpdc ck ckb vdd gcp gcn ib6 vdd 0 tx_predrv",
+        "xterm g0p g0n g1p g1n gcp gcn vdd 0 tx_gate_term",
+        "vmsel vdd vsel 0",
+        "xsel g0p g0n g1p g1n gcp gcn sp sn ib7 vdd vsel 0 tx_select",
+        "",
+        "* long route into the receiver's termination, neighbour lines terminated",
+        "xpadn sp sn pad_cap",
+        f"xchan sp sn fp fn {idle} chan_long",
+        "xpadf fp fn pad_cap",
+        "vmfar vdd vfar 0",
+        "xfar fp fn vfar 0 rx_term",
+        *[f"r{wire}{side} {wire}{side} vdd {SOURCE_OHMS}" for wire in ("a", "b") for side in ("ip", "in", "op", "on")],
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(sp) v(sn) v(fp) v(fn) i(vmsel) i(vmfar)",
+        f"tran 1p {stop:.4e} 0 2p",
+        f"wrdata {folder}/wave.txt v(sp)-v(sn)",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "select.sp"
+    path.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return path
+
+
+def printed(log, names):
+    """Values that ngspice's print wrote as `name = value`, failing on any that is missing."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise LaneError(f"ngspice printed {name} {len(found)} times, not once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise LaneError(f"ngspice printed {name} as {found[0]!r}") from None
+        if not numpy.isfinite(values[name]):
+            raise LaneError(f"ngspice printed {name} as {found[0]!r}")
+    return values
+
+
+def select_drive(vdd, values):
+    """Tail current, source and termination resistances and open-circuit swing of the select.
+
+    values holds the operating point of select_deck(): the near (sp, sn) and
+    far (fp, fn) pad voltages and the currents into the select's own pull-ups
+    and into the receiver's termination, which between them carry the tail.
+    The open-circuit swing is the source resistance times the difference of
+    the two sides' drain currents.
+    """
+    near_p, near_n, far_p, far_n = (values[f"v({node})"] for node in ("sp", "sn", "fp", "fn"))
+    source_current, load_current = values["i(vmsel)"], values["i(vmfar)"]
+    if source_current <= 0 or load_current <= 0:
+        raise LaneError(f"the select draws {source_current * 1e3:.3f} mA through its pull-ups and "
+                        f"{load_current * 1e3:.3f} mA through the far termination")
+    source = (2 * vdd - near_p - near_n) / source_current
+    load = (2 * vdd - far_p - far_n) / load_current
+    drain_p = (vdd - near_p) / source + (vdd - far_p) / load
+    drain_n = (vdd - near_n) / source + (vdd - far_n) / load
+    if min(source, load) <= 0:
+        raise LaneError(f"resistances of {source:.1f} and {load:.1f} ohm from the operating point")
+    return {"tail": source_current + load_current, "source": source, "load": load,
+            "swing": source * abs(drain_p - drain_n)}
+
+
+def edge_time(time, voltage, start, stop):
+    """Mean 20-80 % time of the rising and falling edges of a waveform that alternates every UI.
+
+    The high and low levels are the 90th and 10th percentiles of the waveform,
+    resampled at 1 ps, and each edge runs from its 20 % to its 80 % crossing
+    around one crossing of the middle.
+    """
+    time, voltage = measure.signal(time, voltage, start, stop)
+    grid = numpy.arange(start, stop, 1e-12)
+    uniform = numpy.interp(grid, time, voltage)
+    low, high = numpy.percentile(uniform, [10, 90])
+    if not high - low > 0:
+        raise LaneError("the waveform has no swing to take an edge from")
+    edges = []
+    for rising in (True, False):
+        first, last = (0.2, 0.8) if rising else (0.8, 0.2)
+        middles = measure.crossings(grid, uniform, (low + high) / 2, rising)
+        begins = measure.crossings(grid, uniform, low + first * (high - low), rising)
+        ends = measure.crossings(grid, uniform, low + last * (high - low), rising)
+        found = []
+        for middle in middles:
+            before, after = begins[begins <= middle], ends[ends >= middle]
+            if len(before) and len(after) and after[0] - before[-1] < UI:
+                found.append(after[0] - before[-1])
+        if not found:
+            raise LaneError(f"no {'rising' if rising else 'falling'} edge between 20 and 80 %")
+        edges += found
+    return float(numpy.mean(edges))
+
+
+def trial_deck(drive, vdd, edges, folder):
+    """Bench neighbour pairs sending 1010 through the long route, one route per trial edge."""
+    bits = [index % 2 for index in range(DRIVE_RUN_UI + 2)]
+    lines = [
+        "* foyer-span neighbour edge trial",
+        f".include {ROOT / 'channel' / 'pads.spice'}",
+        f".include {ROOT / 'channel' / 'long.spice'}",
+        f"vdd vdd 0 {vdd}",
+    ]
+    vectors = []
+    for index, edge in enumerate(edges):
+        name = f"t{index}"
+        wave_p, wave_n = pwl_pair(bits, vdd, drive["swing"], edge, 0.0)
+        lines += [
+            f"b{name}p {name}sp 0 {wave_p}",
+            f"b{name}n {name}sn 0 {wave_n}",
+            f"r{name}sp {name}sp {name}ip {drive['source']:.3f}",
+            f"r{name}sn {name}sn {name}in {drive['source']:.3f}",
+            f"x{name}pi {name}ip {name}in pad_cap",
+            f"x{name}ch {name}vip {name}vin {name}vop {name}von {name}ip {name}in {name}op {name}on "
+            + " ".join(f"{name}b{side}" for side in ("ip", "in", "op", "on")) + " chan_long",
+            f"x{name}po {name}op {name}on pad_cap",
+            f"r{name}tp {name}op vdd {drive['load']:.3f}",
+            f"r{name}tn {name}on vdd {drive['load']:.3f}",
+            *[f"r{name}{wire}{side} {name}{wire}{side} vdd {drive['source' if side[0] == 'i' else 'load']:.3f}"
+              for wire in ("v", "b") for side in ("ip", "in", "op", "on")],
+        ]
+        vectors += [f"v({name}ip)-v({name}in)", f"v({name}op)-v({name}on)"]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {DRIVE_RUN_UI * UI:.4e} 0 2p",
+        f"wrdata {folder}/wave.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    path = folder / "trial.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, vectors
+
+
+def trial_edges(drive, vdd, edges, folder):
+    """Transmit-pad edge and far-pad delay of bench neighbours at each source edge.
+
+    The delay runs from a bit boundary of the source to the far pad's
+    crossing, modulo a UI.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    path, vectors = trial_deck(drive, vdd, edges, folder)
+    _, cpu = run(path)
+    time_axis, columns = waveform(folder, len(vectors))
+    start, stop = DRIVE_SKIP_UI * UI, time_axis[-1]
+    pads, delays = [], []
+    for index, edge in enumerate(edges):
+        near, far = columns[2 * index:2 * index + 2]
+        pads.append(edge_time(time_axis, near, start, stop))
+        keep = time_axis > start
+        crossings = numpy.concatenate([measure.crossings(time_axis[keep], far[keep], 0.0, rising)
+                                       for rising in (True, False)])
+        delays.append(phase(crossings, UI))
+    return numpy.array(pads), numpy.array(delays), cpu
+
+
+def match_edge(target, edges, pads):
+    """Source edge whose pad edge equals target, by interpolation over trial edges."""
+    edges, pads = numpy.asarray(edges, dtype=float), numpy.asarray(pads, dtype=float)
+    if edges.shape != pads.shape or len(edges) < 2 or not numpy.all(numpy.isfinite(pads)):
+        raise LaneError("trial edges and pad edges must be equal lists of two or more finite values")
+    if numpy.any(numpy.diff(edges) <= 0) or numpy.any(numpy.diff(pads) <= 0):
+        raise LaneError("the pad edge does not grow with the source edge")
+    if not pads[0] <= target <= pads[-1]:
+        raise LaneError(f"a {target * 1e12:.1f} ps pad edge lies outside the trials' "
+                        f"{pads[0] * 1e12:.1f} to {pads[-1] * 1e12:.1f} ps")
+    return float(numpy.interp(target, pads, edges))
+
+
+def neighbour_drive(header, netlist, vdd, folder, crossing, pad_edge=None):
+    """Swing, edge, resistances and start of the neighbour sources at this corner.
+
+    crossing is the victim's crossing phase at the receive pad, modulo a UI,
+    from the phase run. The neighbours start so that their own receive-pad
+    crossings fall on it, as the slice's wires are all launched by ck2g.
+    pad_edge is the victim's 20-80 % edge at its transmit pad in the phase
+    run; without it the select deck's edge, from a bench clock at the clock
+    pre-driver, is matched instead.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    log, cpu = run(select_deck(header, netlist, vdd, folder))
+    drive = select_drive(vdd, printed(log, ["v(sp)", "v(sn)", "v(fp)", "v(fn)", "i(vmsel)", "i(vmfar)"]))
+    time_axis, (select,) = waveform(folder, 1)
+    drive["bench_edge"] = edge_time(time_axis, select, DRIVE_SKIP_UI * UI, time_axis[-1])
+    drive["select_edge"] = drive["bench_edge"] if pad_edge is None else pad_edge
+
+    pads, _, trial_cpu = trial_edges(drive, vdd, TRIAL_EDGES, folder / "trial")
+    drive["edge"] = match_edge(drive["select_edge"], TRIAL_EDGES, pads)
+    (pad,), (delay,), check_cpu = trial_edges(drive, vdd, [drive["edge"]], folder / "check")
+    drive.update(pad_edge=pad, delay=delay, start=(crossing - delay) % UI, cpu=cpu + trial_cpu + check_cpu)
+    return drive
+
+
+def neighbour_phase(time, victim, neighbours, start, stop):
+    """Neighbours' crossing phase against the victim's, the one furthest from it, in seconds."""
+    def crossing_phase(wave):
+        wave_time, wave = measure.signal(time, wave, start, stop)
+        keep = (wave_time >= start) & (wave_time <= stop)
+        return phase(numpy.concatenate([measure.crossings(wave_time[keep], wave[keep], 0.0, rising)
+                                        for rising in (True, False)]), UI)
+
+    if not len(neighbours):
+        raise LaneError("no neighbour waveforms to take a phase from")
+    reference = crossing_phase(victim)
+    offsets = [wrap(crossing_phase(wave) - reference) for wave in neighbours]
+    return max(offsets, key=abs)
 
 
 def route(kind, name, near, far, prefix):
@@ -239,6 +502,13 @@ def code_bits(code, high):
     return [high if (code >> bit) & 1 else "0" for bit in range(6)]
 
 
+def trim_bits(value, high):
+    """Trim magnitude bits 0 to 5, then the sign, as supply or ground."""
+    if not 0 <= value < 128:
+        raise LaneError(f"trim code {value} is not a 7-bit code")
+    return [high if value >> bit & 1 else "0" for bit in range(7)]
+
+
 def start_lines(start, stop):
     """Control lines that start the transient from the operating point or from a supply ramp."""
     if start == "optran":
@@ -255,10 +525,16 @@ def supply_lines(names, vdd, start):
 # ---------------------------------------------------------------------------
 # Lane deck
 # ---------------------------------------------------------------------------
-def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=None, first=0.0):
-    """One ngspice deck: mode 'lane' sends the halves, mode 'skew' a clock-like pattern."""
+def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=None, first=0.0, neighbours=None,
+         trims=(0, 0)):
+    """One ngspice deck: mode 'lane' sends the halves, mode 'skew' a clock-like pattern.
+
+    neighbours is the long route's neighbour drive from neighbour_drive(),
+    with the tt bench values where it is not given. trims holds the even and
+    odd samplers' 7-bit trim codes (sign in bit 6).
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    trims = "0 0 0 0 0 0 0"
+    even, odd = (" ".join(trim_bits(value, "vrxd")) for value in trims)
     half = 250e-12 - CLOCK_EDGE
     lines = [
         f"* foyer-span lane, {kind} route, {mode}",
@@ -307,14 +583,15 @@ def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=Non
         "",
         "* receive",
         "xrxc crp crn rck rckb ib12 vclk 0 rx_clock",
-        "xrxw drp drn rck rckb " + " ".join(code_bits(code, "vrxd")) + f" {trims} {trims} "
+        "xrxw drp drn rck rckb " + " ".join(code_bits(code, "vrxd")) + f" {even} {odd} "
         + " ".join(f"q{i}" for i in range(16)) + " wck250 ib13 ib14 vrxd 0 rx_wire",
     ]
     bits = int(stop / UI) + 2
+    offset = neighbours["start"] if neighbours else 0.0
     if kind == "long":
         lines += ["", "* neighbour pairs with their own PRBS7 seeds, idle in the phase run"]
-        lines += neighbour_drivers("nd", (0x15, 0x2A), vdd, bits, 0.0, mode == "lane")
-        lines += neighbour_drivers("nc", (0x33, 0x4C), vdd, bits, 0.0, mode == "lane")
+        lines += neighbour_drivers("nd", (0x15, 0x2A), vdd, bits, offset, mode == "lane", neighbours)
+        lines += neighbour_drivers("nc", (0x33, 0x4C), vdd, bits, offset, mode == "lane", neighbours)
 
     lines += [""]
     if mode == "lane":
@@ -323,9 +600,14 @@ def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=Non
         vectors = ["v(drp)-v(drn)", "v(wck250)", "v(ck250)", "v(ck125)", "i(vtxd)", "i(vrxd)", "i(vclk)",
                    "v(xrxw.dck)", "v(d0)"]
         vectors += [f"v(q{i})" for i in range(16)]
+        if kind == "long":
+            vectors += [f"v({prefix}{side}op)-v({prefix}{side}on)" for prefix in ("nd", "nc") for side in "ab"]
+        vectors += ["v(dtp)-v(dtn)"]
+        if kind == "long":
+            vectors += [f"v(nd{side}ip)-v(nd{side}in)" for side in "ab"]
     else:
         lines += [f"rtie{i} d{i} {'vtxd' if i % 2 else '0'} 1" for i in range(16)]
-        vectors = ["v(drp)-v(drn)", "v(xrxw.dck)", "v(ck250)", "i(vclk)"]
+        vectors = ["v(drp)-v(drn)", "v(xrxw.dck)", "v(ck250)", "i(vclk)", "v(dtp)-v(dtn)"]
     saved = " ".join(sorted({part for vector in vectors for part in re.findall(r"[vi]\([\w.]+\)", vector)}))
     lines += [
         "",
@@ -474,7 +756,7 @@ def skew(kind, header, netlist, vdd, folder):
     folder.mkdir(parents=True, exist_ok=True)
     start, vectors, log, cpu = run_started(kind, "skew", header, netlist, vdd, 0, SKEW_RUN_UI * UI, folder)
     source = folder if start == "optran" else folder / "ramp"
-    time_axis, (data, clock, ck250, _) = waveform(source, len(vectors))
+    time_axis, (data, clock, ck250, _, launch) = waveform(source, len(vectors))
     skip = SKEW_SKIP_UI * UI + (RAMP_SETTLE_UI * UI if start == "ramp" else 0)
     keep = time_axis > skip
     data_edges = numpy.concatenate([measure.crossings(time_axis[keep], data[keep], 0.0, rising)
@@ -482,40 +764,11 @@ def skew(kind, header, netlist, vdd, folder):
     clock_edges = measure.crossings(time_axis[keep], clock[keep], vdd / 2, True)
     captures = measure.crossings(time_axis, ck250, vdd / 2, False)
     centre = phase(data_edges, UI) + UI / 2
-    return {"error": wrap(phase(clock_edges, UI) - centre), "capture": phase(captures, GRID),
-            "cpu": cpu, "start": start}
-
-
-def choose_code(kind, header, netlist, vdd, folder):
-    """Deskew code that puts the sampling edges at the eye's centre.
-
-    The phase run gives the clock's error at code 0, and a bench-edge run of the
-    line alone at both ends of its range gives the step. The lane run measures
-    what is left of the error at the chosen code.
-    """
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        phase_run = pool.submit(skew, kind, header, netlist, vdd, folder / "phase")
-        line_run = pool.submit(line_delays, header, netlist, vdd, (0, 63), folder / "line")
-        found, (ends, line_cpu) = phase_run.result(), line_run.result()
-    step = (ends[63] - ends[0]) / 63
-    found.update(code=pick_code(found["error"], step), step=step, cpu=found["cpu"] + line_cpu)
+    found = {"error": wrap(phase(clock_edges, UI) - centre), "capture": phase(captures, GRID),
+             "crossing": phase(data_edges, UI), "cpu": cpu, "start": start, "vectors": len(vectors)}
+    if kind == "long":
+        found["pad_edge"] = edge_time(time_axis, launch, skip, time_axis[-1])
     return found
-
-
-def pick_code(error, step, codes=64):
-    """Code that puts the sampling edge on an eye centre, the one nearest mid-range.
-
-    error is the sampling edge's lateness against the eye centre at code 0, and
-    each code delays the edge by step more. Every eye in range has one code
-    within half a step of its centre; where none has, the closest code is taken.
-    """
-    if step <= 0:
-        raise LaneError(f"deskew delay does not grow with code ({step * 1e12:.2f} ps per step)")
-    errors = [abs(wrap(error + code * step)) for code in range(codes)]
-    centred = [code for code, value in enumerate(errors) if value <= step / 2]
-    if not centred:
-        return int(numpy.argmin(errors))
-    return min(centred, key=lambda code: (abs(code - (codes - 1) / 2), code))
 
 
 # ---------------------------------------------------------------------------
@@ -535,9 +788,34 @@ def replay_events(time_axis, columns, vdd, reset_end, words):
     return sorted(events, key=lambda event: (round(event[0] * 1e12), order[event[1]]))
 
 
-def lane_run(kind, header, netlist, vdd, folder):
+def model_eye(found, time_axis, values, kind, first, window, end):
+    """The model's eye of this run, from the bits and launches at the run's own near-end pads.
+
+    The model's waveform ends a launch lead and a bit before the run does, so
+    its eye window closes MODEL_TAIL before the end instead of one UI.
+    """
+    import model_bench
+    near = values[-3] if kind == "long" else values[-1]
+    neighbours = dict(zip(model_bench.NEIGHBOURS, values[-2:])) if kind == "long" else {}
+    swing = found["neighbour_swing"] if kind == "long" else None
+    return model_bench.lane_prediction(found["inputs"], time_axis, near, neighbours, first, end, window,
+                                       end - MODEL_TAIL, neighbour_swing=swing)
+
+
+def trained_choice(characterised, kind):
+    """The route's phase run and the deskew and trim codes that the logic trained on the model."""
+    import model_bench
+    found = characterised["routes"][kind]
+    codes = model_bench.trained_codes(characterised, kind)
+    chosen = dict(found["phase"], code=codes["code"], trims=(codes["trims_even"], codes["trims_odd"]))
+    delays = characterised["blocks"]["line"]["delays"]
+    chosen["step"] = (delays[-1] - delays[0]) / (len(delays) - 1)
+    return chosen
+
+
+def lane_run(kind, header, netlist, vdd, folder, characterised):
     folder.mkdir(parents=True, exist_ok=True)
-    chosen = choose_code(kind, header, netlist, vdd, folder)
+    chosen = trained_choice(characterised, kind)
 
     first = chosen["capture"] + LAUNCH_DELAY
     while first < LAUNCH_FROM:
@@ -551,13 +829,18 @@ def lane_run(kind, header, netlist, vdd, folder):
     if len(halves) < count:
         raise LaneError(f"the serialiser gave {len(halves)} halves after its reset, not {count}")
     halves = halves[:count]
+    extra = {}
+    if kind == "long":
+        extra["neighbours"] = neighbour_drive(header, netlist, vdd, folder / "drive", chosen["crossing"],
+                                              chosen["pad_edge"])
     start, vectors, log, cpu = run_started(kind, "lane", header, netlist, vdd, chosen["code"], stop,
-                                           folder / "lane", halves=halves, first=first)
+                                           folder / "lane", halves=halves, first=first, trims=chosen["trims"],
+                                           **extra)
     source = folder / "lane" if start == "optran" else folder / "lane" / "ramp"
     shift = 0.0 if start == "optran" else RAMP_SETTLE_UI * UI
     time_axis, values = waveform(source, len(vectors))
     columns = dict(zip(["data", "wck250", "ck250", "ck125", "txd", "rxd", "clock", "dck", "d0"], values))
-    bits = values[9:]
+    bits = values[9:25]
     first += shift
     end = time_axis[-1]
 
@@ -585,28 +868,39 @@ def lane_run(kind, header, netlist, vdd, folder):
     residual = wrap(phase(sampling[sampling > window] - window, UI) - eye["phase"])
     currents = {group: -measure.mean(time_axis, columns[group], window, end) for group in ("txd", "rxd", "clock")}
     energy = measure.energy_per_bit(currents, vdd, SHARED)
-    return {"chosen": chosen, "checked": checked, "eye": eye, "energy": energy, "currents": currents,
-            "cpu": cpu + chosen["cpu"], "start": start, "settle": settle - shift, "reset": reset_end - shift,
-            "setup": words["setup"], "hold": words["hold"], "launch_margin": launch_margin,
-            "residual": residual}
+    predicted = model_eye(characterised["routes"][kind], time_axis, values, kind, first, window, end)
+    result = {"chosen": chosen, "checked": checked, "eye": eye, "energy": energy, "currents": currents,
+              "predicted": predicted,
+              "cpu": cpu + chosen["cpu"], "start": start, "settle": settle - shift, "reset": reset_end - shift,
+              "setup": words["setup"], "hold": words["hold"], "launch_margin": launch_margin,
+              "residual": residual}
+    if kind == "long":
+        drive = extra["neighbours"]
+        drive["phase"] = neighbour_phase(time_axis, columns["data"], values[25:29], window, end)
+        result.update(neighbours=drive, cpu=result["cpu"] + drive["cpu"])
+    return result
 
 
 # ---------------------------------------------------------------------------
 # Eye plot
 # ---------------------------------------------------------------------------
-def plot_eye(eye, path, title):
+def plot_eye(eye, path, title, model=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure_, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
-    offsets = eye["offsets"] * 1e12
-    for row in eye["folded"]:
-        axes.plot(offsets, row * 1e3, color="tab:blue", alpha=0.08, linewidth=0.8)
-    axes.set_xlabel("time in UI (ps)")
-    axes.set_ylabel("differential input (mV)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3)
+    panels = [("schematic transistors", eye)] + ([("peak-distortion model, same bits", model)] if model else [])
+    figure_, axes = pyplot.subplots(1, len(panels), figsize=(5 * len(panels), 3.6), dpi=100, sharey=True,
+                                    squeeze=False)
+    for axis, (name, found) in zip(axes[0], panels):
+        offsets = found["offsets"] * 1e12
+        for row in found["folded"]:
+            axis.plot(offsets, row * 1e3, color="tab:blue", alpha=0.08, linewidth=0.8)
+        axis.set_xlabel("time in UI (ps)")
+        axis.set_title(f"{name}: {found['height'] * 1e3:.0f} mVppd, {found['width']:.2f} UI", fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("differential input (mV)")
+    figure_.suptitle(title, fontsize=9)
     figure_.tight_layout()
     figure_.savefig(path)
     pyplot.close(figure_)
@@ -628,8 +922,12 @@ def main():
     header, netlist, vdd, corner = corner_files(args)
     routes = args.route or ROUTES
 
+    # the model is characterised and trained at this corner first, and its codes set the lane
+    import model_bench
+    characterised = model_bench.characterise(header, netlist, vdd, corner, args.out / "model", routes)
     with concurrent.futures.ThreadPoolExecutor(len(routes)) as pool:
-        futures = {kind: pool.submit(lane_run, kind, header, netlist, vdd, args.out / kind) for kind in routes}
+        futures = {kind: pool.submit(lane_run, kind, header, netlist, vdd, args.out / kind, characterised)
+                   for kind in routes}
         results = {kind: future.result() for kind, future in futures.items()}
 
     for kind, result in results.items():
@@ -652,9 +950,27 @@ def main():
         print(f"eye_width_{kind}_ui = {eye['width']:.3f}")
         print(f"eye_bits_{kind} = {eye['bits']}")
         print(f"energy_{kind}_pj = {result['energy'] * 1e12:.2f}")
+        if "neighbours" in result:
+            drive = result["neighbours"]
+            print(f"select_tail_{kind}_ma = {drive['tail'] * 1e3:.2f}")
+            print(f"neighbour_swing_{kind}_mv = {drive['swing'] * 1e3:.1f}")
+            print(f"neighbour_source_{kind}_ohm = {drive['source']:.1f}")
+            print(f"neighbour_load_{kind}_ohm = {drive['load']:.1f}")
+            print(f"select_pad_edge_{kind}_ps = {drive['select_edge'] * 1e12:.1f}")
+            print(f"select_bench_edge_{kind}_ps = {drive['bench_edge'] * 1e12:.1f}")
+            print(f"neighbour_edge_{kind}_ps = {drive['edge'] * 1e12:.1f}")
+            print(f"neighbour_pad_edge_{kind}_ps = {drive['pad_edge'] * 1e12:.1f}")
+            print(f"neighbour_phase_{kind}_ps = {drive['phase'] * 1e12:.1f}")
+        model_height, model_width = model_bench.agreement(result["predicted"], eye)
+        result["agreement"] = (model_height, model_width)
+        print(f"trims_{kind} = {chosen['trims'][0]} {chosen['trims'][1]}")
+        print(f"model_eye_height_{kind}_mv = {result['predicted']['eye']['height'] * 1e3:.1f}")
+        print(f"model_eye_width_{kind}_ui = {result['predicted']['eye']['width']:.3f}")
+        print(f"model_height_error_{kind}_pct = {model_height:.1f}")
+        print(f"model_width_error_{kind}_pct = {model_width:.1f}")
         print(f"cpu_seconds_{kind} = {result['cpu']:.0f}")
         plot_eye(eye, args.out / f"eye_{kind}.png",
-                 f"{kind} route, {corner}, schematic transistors, {eye['bits']} bits")
+                 f"{kind} route, {corner}, {eye['bits']} bits", result["predicted"]["eye"])
     print(f"errors = {sum(result['checked']['errors'] for result in results.values())}")
     print(f"bits = {min(result['checked']['bits'] for result in results.values())}")
     if "long" in results:
@@ -663,6 +979,9 @@ def main():
         print(f"energy_long_pj = {results['long']['energy'] * 1e12:.2f}")
     if "short" in results:
         print(f"energy_short_pj = {results['short']['energy'] * 1e12:.2f}")
+    print(f"model_height_error_pct = {max(result['agreement'][0] for result in results.values()):.1f}")
+    print(f"model_width_error_pct = {max(result['agreement'][1] for result in results.values()):.1f}")
+    print(f"model_cpu_seconds = {characterised['ngspice_cpu']:.0f}")
 
 
 if __name__ == "__main__":

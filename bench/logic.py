@@ -13,7 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 LOGIC   = ["rtl/reset_sync.sv", "rtl/prbs7_gen.sv", "rtl/prbs7_chk.sv", "rtl/regs.sv", "rtl/train.sv",
            "rtl/foyer_logic.sv"]
-BENCH   = ["bench/rtl/phy_model.sv", "bench/rtl/logic_bench.sv"]
+LINK    = ["rtl/ser_32to16.sv", "rtl/rx_fifo.sv", "rtl/des_16to32.sv"]
+BENCH   = LINK + ["bench/rtl/phy_model.sv", "bench/rtl/logic_bench.sv"]
 TOP     = "logic_bench"
 FIGURES = ["training_word_clocks", "wires_trained", "failures", "cases"]
 WIRES   = 8

@@ -31,8 +31,9 @@ pending list of the sign-off configuration.
      - serious
      - CML slave latch in every sampler, CMOS latch open on ck low on the even
        stream, so both streams change after the falling edge.
-     - rx_sampler and rx_latch in the lane (``prbs_typical``). The receive-path
-       timing bench at ss and ff over the deskew codes is pending.
+     - Rows ``receive_capture_margin`` and ``receive_hold_margin`` of bench
+       ``rx_timing`` (at least 100 ps at ss and ff, deskew codes 0, 32 and
+       63), and ``prbs_corners``.
    * - R2
      - A two-entry FIFO with synchronised pointers passes two words in five.
      - serious
@@ -135,11 +136,11 @@ was written. Each is listed with what the design does about it now.
      - Shared clock circuits simulated with one wire's load see eight times
        that load in the slice.
      - serious
-     - Still open. The shared clock drivers are sized for eight wires, and
-       the lane loads ck2g, the divided transmit clocks and the receive clock
+     - Closed. The shared clock drivers are sized for eight wires, and the
+       lane loads ck2g, the divided transmit clocks and the receive clock
        with copies of the other seven wires' clock gates and 300 um of wiring,
-       whose charge the clock path's energy includes. The lane has not yet run
-       to the end, and the deskew bench with the same loads is not built.
+       whose charge the clock path's energy includes. The deskew bench
+       carries the same loads on the clock receiver's outputs.
 
 3 Findings on the first transistor lane
 =======================================
@@ -164,14 +165,17 @@ each finding with its fix and the run that covers it.
        the select's tail reached 8 mA only near 60 ns and the lane stopped at
        every corner.
      - serious
-     - Every lane deck starts from ngspice's transient operating point
-       (``optran``) with DC supplies, and falls back to a supply ramp with
-       ``uic`` where that is not found. A start-up path in the bias block met
-       9.5 ns at tt but stopped the long-route lane in its timers and was
-       removed, so the start-up row is pending.
-     - The lane bench measures the clock path's settling from its supply
-       current and fails if it ends after the receive logic leaves reset
-       (``settle_short_ns`` and ``settle_long_ns``), and ``prbs_typical``.
+     - Every lane and model deck starts from ngspice's transient operating
+       point (``optran``) with DC supplies, and falls back to a supply ramp
+       with ``uic`` where that is not found. The bias block has a start-up
+       path with no timer or stored state: mirrored shortfalls of sense
+       devices pull the mirror lines and the select's pins and fade out as
+       they arrive. The earlier path with RC timers stopped the long-route
+       lane and was removed (design failures).
+     - Row ``bias_startup`` at every corner, and the lane's settling from the
+       clock path's supply current, which must end before the receive logic
+       leaves reset (``settle_short_ns``, ``settle_long_ns``); both routes of
+       the lane at every corner in the clean-clone run of CI.
    * - L2
      - With the logic in d_cosim the lane cost 4.7 to 8.7 CPU s per UI,
        because the bridges' events break the time step.
@@ -191,26 +195,38 @@ each finding with its fix and the run that covers it.
      - One 1 um2 reference sets the 79:1 select tail and the 26:1 pre-driver
        tail, so the gate swing spreads below 400 mV with mismatch at ff.
      - serious
-     - Pending: larger references at the same ratios.
-     - Pending: headroom and gate-swing rows with 12 mismatch samples.
+     - The references are 8/0.5 um (4 um2) at the same ratios, and the gate
+       pull-ups are 6 um wide, re-centred to 205 ohm at tt. The tail current
+       sigma over 12 samples is 1.5 % at ss and 2.1 % at ff in the select.
+     - The headroom and gate-swing rows of bench ``tx_headroom`` with
+       ``samples = 12`` at ss and ff (``signoff sim signoff/lane.toml
+       tx_headroom --samples 12``): worst gate swing 611 mV at ss and 416 mV
+       at ff.
    * - L4
      - The old data leaves the select's gates before the select lets go of
        it at ff (18 ps short), about 0.07 UI of data-dependent jitter.
      - moderate
-     - Pending: delay the data path against tx_clkrep by about 30 ps.
-     - Pending: a hold row of at least 15 ps in ``tx_timing``.
+     - Two inverters delay each retimer output, spending setup margin on
+       hold.
+     - Row ``select_data_hold`` of bench ``tx_timing``, at least 15 ps at ss
+       and ff: 65 ps and 24 ps, with setup 64 ps and 139 ps.
    * - L5
      - The long route's neighbour sources do not follow the corner and switch
        on the ideal bit grid rather than at the victim's launch.
      - moderate
-     - Pending: neighbours with the select's swing, edges and resistances at
-       each corner, launched at the victim's launch time.
-     - Pending: ``eye_height`` at ss with the neighbours' phase stated.
+     - The lane solves a small deck of the bias, pre-drivers, select and long
+       route at the corner for the tail current and both resistances, matches
+       the neighbours' edge to the victim's own pad edge in the phase run, and
+       starts them at the victim's launch time.
+     - The lane prints the neighbours' drive and ``neighbour_phase_long_ps``
+       (1.1 ps at tt on the long route); ``eye_height`` at ss.
    * - L6
      - The eye measurement folded from a fixed start and let the opening wrap
        around the window's end, so the long route read 0.164 UI.
      - serious
      - The fold is centred half a UI from the circular mean of the data
        crossings, and taken again on the middle of the opening.
-     - Measurement tests with a known eye and its crossing 0.2 UI and 0.8 UI
-       into the window, and ``eye_width`` at every corner.
+     - tests/test_measure.py, the known-offset and known-ISI eyes with the
+       crossing 0.2 UI and 0.8 UI into the window (same height and width
+       within 0.002 UI), and ``eye_width`` at every corner of the clean-clone
+       run of CI.

@@ -341,6 +341,29 @@ parentheses. A ``let`` that fails leaves the vector's old value, and each
 variables and removes the scratch vector before every new value. A stale
 value then ends the run with an error instead of a plausible number.
 
+Tail references spread the gate swing with mismatch
+---------------------------------------------------
+
+With one 4/0.25 um reference in each tail mirror and 3 um wide gate pull-ups,
+the select's gate swing at ff fell to 370 mV on one of 12 fixed-seed mismatch
+samples (423 mV nominal), below the 400 mV floor. At a fixed current a mirror's
+mismatch falls with its length, not its width, and the 3 um poly pull-ups
+carried 2.2 % mismatch each. The references are now 8/0.5 um (4 um2) at the
+same ratios and the pull-ups 6 um wide, re-centred to 205 ohm at tt, which
+gives 416 mV on the worst sample at ff.
+
+Old data left the select's gates early at ff
+--------------------------------------------
+
+At ff the old d0 and d1 fell below 90 % of their swing 18 ps before the select
+stopped looking at them. Two inverters now delay each retimer output, spending
+setup margin on hold (setup 64 ps at ss and 139 ps at ff, hold 65 ps and
+24 ps). With only the tail mirror changed, the tx_timing bench at ff stopped
+with "Timestep too small" at 7.98 ns, where the route line repeated a source
+corner one delay later onto a rounding error of another. A line delay of
+10.37 ps runs, but that value is not shown safe for every netlist.
+
+
 6 Receive clock path
 ====================
 
@@ -450,6 +473,32 @@ code5 loads came out 4 to 7 % above their binary weight. The step from code 31
 to code 32 was 18.2 ps at ss and 12.7 ps at ff against means of 12.8 ps and
 8.3 ps. The units on the one-unit stages (code0 to code2) are now 1.76 um, and
 the step from code 31 to 32 fell to 14.6 ps at ss and 10.1 ps at ff.
+
+Tag pulse disturbed the line it measured
+----------------------------------------
+
+The first deskew bench carried a 375 ps high phase in every code's run and
+paired the edges through it. At ss the line's delay depends on the width of the
+phases ahead of an edge, so the tag's falling edge left the line 88.7 ps later
+than its rising edge at code 37, against about 7 ps on the steady clock, and the
+width check stopped the sweep at code 38. At code 63 the pulses ahead of the tag
+merged into it. The bench now tags only the run at code 0 and takes every
+code's delay from the seventh cycle of a regular clock, pairing each edge
+through the previous code's delay. The line's sensitivity to the width of the
+phases ahead at ss and high codes stays, and no row looks at it yet.
+
+Forwarded-clock receiver stopped at slow and cold
+-------------------------------------------------
+
+At ss, 1.71 V and -40 C (a crossed corner) the receiver never toggled from
+250 mVppd, and both deskew benches failed there. The first inverter after the
+coupling capacitors sits at its own trip point, and with thresholds of 0.85 V
+and 0.88 V that add up to more than the supply it carried 2.6 uA there, too
+little to slew the next stage across its threshold before the cross-coupled
+pairs latched the chain. The first inverters and their trip-point replica are
+now lvt devices (27 uA at that point). The third stage is smaller and the
+output stage larger, so the duty-cycle error stays within 10 ps with the lane's
+clock load (it was -20 ps at slow and cold with the old output stage).
 
 7 Receive sampler
 =================
@@ -591,10 +640,10 @@ and the lane needs the same for all its wires. Each port of that top must be
 Checker line missing from the ngspice log
 -----------------------------------------
 
-prbs7_check prints its counts from a final block. In batch mode ngspice quit
-without removing the d_cosim instance, so Icarus never finished and the line
-never appeared. The deck now ends its control block with ``remcirc``, which
-ends the Icarus run and prints the line.
+The bench-side checker that the lane used then printed its counts from a final
+block. In batch mode ngspice quit without removing the d_cosim instance, so
+Icarus never finished and the line never appeared. The deck now ends its
+control block with ``remcirc``, which ends the Icarus run and prints the line.
 
 Demo judged failed by tools/sim.py
 ----------------------------------
@@ -710,9 +759,35 @@ $fatal still runs the final blocks
 ----------------------------------
 
 In Icarus 13, ``$fatal(1, ...)`` ends vvp with status 1, but before exiting it
-runs every ``final`` block, so prbs7_check prints a normal-looking checker
-line even when the replay stopped at a bad event. bench/replay.py tests the
-exit status before it reads any line.
+runs every ``final`` block, so the bench-side checker printed a normal-looking
+checker line even when the replay stopped at a bad event. bench/replay.py tests
+the exit status before it reads any line.
+
+Checker too slow in Icarus
+--------------------------
+
+The self-synchronising checker took about 68 s for 8 checkers over 50,000
+words, because its 32-bit search ran in procedural loops and in continuous
+logic that Icarus evaluated again on every input change. The word logic is now
+in automatic functions called from the clocked process, without loops, and the
+same run takes 11 s. Icarus refuses a function's part-select inside
+``always_comb``, and Yosys warns of a missing asynchronous load value for
+static function temporaries in a reset process, so the functions must be
+automatic.
+
+Deskew code counted clean with no bits checked
+----------------------------------------------
+
+The training sequencer took a code as error-free whenever the PRBS7 checker was
+locked with no errors, which included a checker that locked in the last words
+of the dwell and compared no bits (normal case, wire 3 at code 26, outside its
+eye). On its own such a code is rejected by the minimum run of 4, but next to a
+real run it lengthens the run by one and moves the chosen code by half a code.
+The checker's bit count, left unconnected before, now goes to the sequencer,
+and a code is good only after at least MIN_BITS compared bits (512 by default
+of the 960 that a clean code compares). The logic bench's late-lock case fails
+on the old logic.
+
 
 9 Lane bench
 ============
@@ -782,6 +857,59 @@ output current and both select tails were inside 1 % at 9.5 ns at tt, 13.6 ns at
 ss and 12.6 ns at ff, against 58 ns before. It was taken out again, because its
 timers stopped the lane (see "Start-up timers stopped the long route" below).
 
+Start-up timers stopped the long route
+--------------------------------------
+
+With the start-up path in the bias block, the whole lane on the long route at
+tt stopped with "Timestep too small" at 50 ns, at the node of the first
+inverter after the kick's RC delay, and its fallback from a supply ramp stopped
+the same way at 68 ns at the start-up switches' control node. The transient
+operating point does not advance the circuit's own time, so the RC timers were
+still charging when the lane began, and each slow input ramp met an inverter
+in the middle of the run. The short route had passed with the same block at tt.
+The start-up path was removed until its timers can be made safe inside a lane
+run, so the lane rests on the transient operating point alone, and the start-up
+row stands pending with the block's 58 ns.
+
+Start-up path without timers
+----------------------------
+
+The start-up path was built again with no timer, delay, logic gate or stored
+state. A sense unit of the output mirror is compared with a current from iref,
+and its shortfall is mirrored into pull-downs on pgate and pcasc, which fade
+out as the lines arrive and are off at the operating point. A follower from
+vdd, gated by pgate, charges iref while the lines are still high. Each select
+pin gets a sense device and a mirrored boost of its shortfall. The reference
+now runs at 200 uA (two units at the outputs' density), and each select pin
+gets a second output unit into a copy of the select's reference device, so
+both recover with twice the conductance and every DC value is unchanged. In
+the start-up bench the outputs and select tails then settled in 8.7, 10.7 and
+9.5 ns at tt, ss and ff, and the long-route lane at tt ran from its transient
+operating point with no time-step failure (0 errors in 313 bits). At ss the
+select tails still settled late, because the six pre-driver pins, 0.9 pF each
+since their references grew, were charged by 100 uA alone. The second output
+units must stay identical to the select's reference device: a first version
+copied the older 4/0.25 um device and the select's tail came out at 9.25 mA
+instead of 7.6 mA.
+
+Select boosts overshot their pins
+---------------------------------
+
+The select's boost mirrored its shortfall 36 times from a gate node of about
+50 fF that a few microamperes drive, so it went on after the pin passed its
+threshold and lifted the pin 20 to 27 mV past its level. The select's tail
+follows its pin at about 0.85 % per millivolt and needed 2 ns more to come back
+inside 1 %. A copy of that boost on the six pre-driver pins made it worse
+(11.8 ns at tt), and so did a capacitor from the pin to the boost's gate. Each
+boost now runs at three times the sense current through a 12:1 (select) or
+18:1 (pre-driver) mirror, which keeps the peak current and lets go within the
+pin's own settling, and the pre-driver pins are boosted too. The outputs and
+select tails settle in 6.4, 8.1 and 8.6 ns at tt, ss and ff, with every output
+current unchanged and 0.83 mA more standing current than the block without a
+start-up path. The pull-down ratio is sensitive (one unit more or less moves
+the settling by about 4 ns), so a change to the pre-driver or select mirrors
+needs the start-up bench again at every corner.
+
 Start-up copy pulled the reference off at release
 -------------------------------------------------
 
@@ -816,32 +944,31 @@ settling (13.6 and 12.6 ns against 9.5 ns at tt). A timer charged by a pfet,
 meant to track the pull-downs, gave 15.6 to 19.3 ns at its best size. This is
 not solved, and the start-up row stands pending at ss and ff.
 
-Start-up timers stopped the long route
---------------------------------------
+Even bits sent a pair late at ss
+--------------------------------
 
-With the start-up path in the bias block, the whole lane on the long route at
-tt stopped with "Timestep too small" at 50 ns, at the node of the first
-inverter after the kick's RC delay, and its fallback from a supply ramp stopped
-the same way at 68 ns at the start-up switches' control node. The transient
-operating point does not advance the circuit's own time, so the RC timers were
-still charging when the lane began, and each slow input ramp met an inverter
-in the middle of the run. The short route had passed with the same block at tt.
-The start-up path was removed until its timers can be made safe inside a lane
-run, so the lane rests on the transient operating point alone, and the start-up
-row stands pending with the block's 58 ns.
+The first lane run at ss never locked its checker on either route. Every even
+serial position was right and about a third of the odd ones wrong, and moving
+the odd stream by one of its own positions made 92 % of them agree. The receive
+timing bench (rx_timing) showed at least 216 ps from a change at the first
+demux stage to its capturing edge at every corner and deskew code, and a lane
+run at ss with the inner nodes saved showed the data at the receive pads
+already wrong. The model bench decoded the transmit pad at ss and found the
+halves 0xfffe and 0x0001 sent as 0xfffd and 0x0002, serial positions 0 and 1
+exchanged.
 
-Odd stream late at ss
----------------------
-
-The first lane run at ss (both routes, deskew code from the phase run) never
-locked its checker. In the received words every even serial position was
-right and about a third of the odd positions were wrong, and moving the odd
-stream by one of its own positions made 92 % of them agree, so the odd
-sampler's decisions at times reach the first demux stage a cycle late. The
-same lane is error-free at tt on both routes and at ff on the short route. This
-is not mended yet. The receive-path timing bench of the review's first finding,
-which measures the time from a change at the demux input to its capturing edge
-at ss and ff, is the next step.
+The even retimer, which captures the tree's last level at the ck2g fall, missed
+25 of 39 captures. With the slice's clock loads at ss, ck1g rose 72 ps after
+ck2g, the last tree level moved its output 44 to 106 ps after ck1g, and the ck2g
+fall came 241 ps after its rise, which left 71 ps of setup where the retimer
+needs about 120 ps with 95 ps clock edges. The block benches drove ck2g and ck1g
+from ideal 30 ps sources with ck1g a fixed 10 ps late, so none of them saw the
+path. Two inverter stages per phase now delay ck2g behind the 2 GHz converter
+(109 ps at ss, 83 ps at tt, 64 ps at ff), so ck1g leads ck2g and the even
+retimer has about 200 ps of setup at every corner, the odd retimer 12 to 24 ps
+of hold. ck2g, the retimers, the clock replica and the forwarded clock move
+together, so the select's alignment is unchanged. The tree bench now takes its
+clocks through the real clock path with the slice's loads.
 
 Transmit dividers started in another state
 ------------------------------------------
@@ -875,6 +1002,16 @@ the review's headroom case asks for, with 183 ohm pull-ups. The pull-ups are
 now 195 ohm, which gives 423 mV at ff and 584 mV at ss. The data and clock
 pairs keep 453 and 168 mV of headroom at ss, and the select's data margin at
 its gates is 115 ps at ss and 169 ps at ff.
+
+Neighbours launched half an edge late
+-------------------------------------
+
+The first run with the neighbour sources launched at the victim's own launch
+time put their crossings 46.5 ps after the victim's at the receive pad. The
+delay from a neighbour source to its far pad was measured from the source
+edge's midpoint but applied at the bit boundary. With the offset applied at the
+same point the long route at tt measured 1.1 ps.
+
 
 10 Lane measurements
 ====================

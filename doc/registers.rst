@@ -68,6 +68,7 @@ Address  Name            Access  Reset        Contents
 0x0A     TIMEOUT_DESKEW  R/W     3200         limit of the deskew sweep in word clocks, bits 15:0
 0x0B     TIMEOUT_SECOND  R/W     400          limit of the second offset pass in word clocks, bits 15:0
 0x0C     TX_IDLE         R/W     0xFF         bit w holds transmitter w in idle while training is not running
+0x0D     MIN_BITS        R/W     512          fewest bits checked for a clean deskew code, bits 15:0
 0x10+w   CODES_4MA       R/W     0x00200000   codes of wire w in mode 0 (4 mA), see table 4
 0x18+w   CODES_8MA       R/W     0x00200000   codes of wire w in mode 1 (8 mA), see table 4
 =======  ==============  ======  ===========  ===========================================================
@@ -131,13 +132,19 @@ sampler that keeps every bit never crossed its threshold within the trim range,
 so it is flagged and left at that end code.
 
 The deskew sweep sends PRBS7 on every wire and steps the deskew code from 0 to
-63. At each code the checker is held clear for 8 word clocks and then checks 31
-words. A code is bad when the checker has not locked or has counted an error on
-either sampler. The wire is set to the middle of the longest run of good codes
-that has a bad code on both sides, and the lower of the two middle codes when
-the run is even. Of two runs of equal length the one at lower codes is taken. A
-wire whose longest run is shorter than MIN_RUN, or which has no such run, is
-flagged and keeps the deskew code it had before the sweep.
+63. At each code the checker is held clear for 8 word clocks, and the sequencer
+then counts 31 words. The checker takes one word more before the code is
+judged, so on a clean stream it loads the first word, locks on the second and
+has checked 960 bits. A code is good when the checker has locked, has checked
+at least MIN_BITS bits and has counted no error on either sampler, and every
+other code is bad. The default of 512 accepts a lock up to the 16th word. The
+minimum is needed because a checker that locks in the last words of the dwell
+has checked few bits or none, and such a code would otherwise count as good and
+lengthen a neighbouring run. The wire is set to the middle of the longest run
+of good codes that has a bad code on both sides, and the lower of the two
+middle codes when the run is even. Of two runs of equal length the one at lower
+codes is taken. A wire whose longest run is shorter than MIN_RUN, or which has
+no such run, is flagged and keeps the deskew code it had before the sweep.
 
 The second offset pass repeats the first at the trained deskew codes, so the
 forwarded clock's crosstalk is trimmed at the phase used for data.
@@ -154,3 +161,55 @@ Training                                                 2,989
 ====================  =================================  ============
 
 The specification's limit for training is 20,000 word clocks.
+
+6 PRBS7 generator and checker
+=============================
+
+Each wire has a generator and a checker of the PRBS7 x^7 + x + 1, run as
+b[n] = b[n-6] xor b[n-7]. The generator sends its seed as the seven bits ahead
+of the first word, and an all-zero seed is sent as all ones.
+
+The checker synchronises itself on the received words. A received bit is good
+when it equals the xor of the received bits 6 and 7 before it and those seven
+bits are not all zero. The checker locks when a run of 32 good bits reaches the
+end of a word, so on a clean stream it loads the first word, locks on the
+second and counts from the third. From lock on it runs its own reference and
+counts each wrong bit once, even and odd serial positions apart. Its counters
+saturate, and a clear restarts the search. Training holds every checker clear
+while a deskew code settles.
+
+7 Benches
+=========
+
+The logic bench (bench/logic.py) runs foyer_logic in Icarus around a
+behavioural eight-wire PHY (bench/rtl/phy_model.sv) that models sampler offset,
+trim DAC, sensitivity, noise, clock crosstalk, idle mismatch and an eye per
+wire, or an error map per sampler in place of the eyes. It prints every case,
+every missed check, and the figures failures and cases. Its cases are listed
+below.
+
+==============  ===============================================================================
+Case            Checked
+==============  ===============================================================================
+normal          8 wires train, trims within one LSB and 3 sigma, deskew within one step
+offset_range    two offsets beyond the trim DAC are flagged at the end code, 6 wires train
+slow_half_ui    a 0.5 UI eye at the slow 16 ps step trains every wire with the 4-code minimum
+closed_eye      a wire with no eye and one with a 40 ps eye are flagged and keep code 32
+min_run         a minimum of 10 codes flags every 0.5 UI eye at the slow step
+second_pass     the second offset pass runs at the trained codes and moves the trims
+deskew_timeout  a deskew limit of 1,000 word clocks fires and flags every wire
+dead_receiver   with no received word every phase times out and every flag is set
+mode_change     each driver mode trains its own codes and a mode change reloads them
+registers       reset values, settings, sticky FIFO flags, code writes and idle ownership
+write_phase     the write clock of wire 0 stepped 1 ns and back through rx_fifo loses no word
+run_centre      deskew centre on error maps: ties, longer runs, unbounded runs, closed eyes
+run_minimum     runs of exactly four codes train and runs of three are flagged
+late_lock       late checker locks: codes with 0 and 480 bits checked are bad, 512 and 832 good
+==============  ===============================================================================
+
+The training of the model bench uses the same bench in its error-map mode
+through bench/training.py. Its input gives an error map and a raw offset for
+each sampler, the trim full scale, sensitivity, noise and seed, and it returns
+the training's word clocks, the wires trained, every code and every flag.
+Crosstalk and idle mismatch are zero unless given. A training that does not end
+within the bench's limit of 30,000 word clocks raises an error.

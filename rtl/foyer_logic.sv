@@ -40,6 +40,7 @@ module foyer_logic #(
     logic                               reset_local;
     logic                               start;
     logic [5:0]                         min_run;
+    logic [15:0]                        min_bits;
     logic [15:0]                        timeout_first, timeout_deskew, timeout_second;
     logic [WIRES-1:0]                   idle_setting;
     logic                               training_idle;
@@ -55,7 +56,7 @@ module foyer_logic #(
     logic [14*WIRES-1:0]                trim;
     logic [WIRES-1:0]                   checker_clear;
     logic [WIRES-1:0]                   checker_locked;
-    logic [COUNT_BITS*WIRES-1:0]        errors_even, errors_odd;
+    logic [COUNT_BITS*WIRES-1:0]        checker_bits, errors_even, errors_odd;
 
     reset_sync reset_release (.clock(clock), .reset(reset), .reset_out(reset_local));
 
@@ -72,6 +73,7 @@ module foyer_logic #(
         .read_data      (read_data),
         .start          (start),
         .min_run        (min_run),
+        .min_bits       (min_bits),
         .timeout_first  (timeout_first),
         .timeout_deskew (timeout_deskew),
         .timeout_second (timeout_second),
@@ -98,6 +100,7 @@ module foyer_logic #(
         .reset               (reset_local),
         .start               (start),
         .min_run             (min_run),
+        .min_bits            (min_bits),
         .timeout_first       (timeout_first),
         .timeout_deskew      (timeout_deskew),
         .timeout_second      (timeout_second),
@@ -105,6 +108,7 @@ module foyer_logic #(
         .rx_word             (rx_word),
         .rx_valid            (rx_valid),
         .checker_locked      (checker_locked),
+        .checker_bits        (checker_bits),
         .checker_errors_even (errors_even),
         .checker_errors_odd  (errors_odd),
         .checker_clear       (checker_clear),
@@ -147,7 +151,7 @@ module foyer_logic #(
             .valid       (rx_valid[w]),
             .word        (rx_word[32*w +: 32]),
             .locked      (checker_locked[w]),
-            .bits        (),
+            .bits        (checker_bits[COUNT_BITS*w +: COUNT_BITS]),
             .errors_even (errors_even[COUNT_BITS*w +: COUNT_BITS]),
             .errors_odd  (errors_odd[COUNT_BITS*w +: COUNT_BITS])
         );

@@ -20,84 +20,81 @@ module prbs7_chk #(
 
     localparam int RUN_BITS = $clog2(LOCK_BITS + 33);
 
-    // Offsets of each word bit
-    // Same recurrence as prbs7_gen, b[n] = b[n-6] ^ b[n-7], state[k] = b[n-7+k].
-    function automatic logic [7*32-1:0] offsets();
-        logic [7*39-1:0] taps;
-        taps = '0;
-        for (int k = 0; k < 7; k++) taps[7*k + k] = 1'b1;
-        for (int i = 7; i < 39; i++) taps[7*i +: 7] = taps[7*(i - 6) +: 7] ^ taps[7*(i - 7) +: 7];
-        return taps[7*39-1:7*7];
+    // The word logic sits in functions called from the clocked process, with
+    // no loops. Icarus then evaluates it once a word and only on the branch
+    // taken, where continuous logic ran on every input change, and the
+    // functions' temporaries stay automatic for synthesis.
+
+    // ------------------------------------------------------------------------
+    // Reference
+    // ------------------------------------------------------------------------
+    // With state[k] = b[n-7+k], the next 32 bits of b[n] = b[n-6] ^ b[n-7],
+    // seven at a time
+    function automatic logic [31:0] expected(input logic [6:0] state);
+        logic [34:0] ahead;
+        ahead[6:0]   = {state[6] ^ state[1] ^ state[0], state[6:1] ^ state[5:0]};
+        ahead[13:7]  = {ahead[6] ^ ahead[1] ^ ahead[0], ahead[6:1] ^ ahead[5:0]};
+        ahead[20:14] = {ahead[13] ^ ahead[8] ^ ahead[7], ahead[13:8] ^ ahead[12:7]};
+        ahead[27:21] = {ahead[20] ^ ahead[15] ^ ahead[14], ahead[20:15] ^ ahead[19:14]};
+        ahead[34:28] = {ahead[27] ^ ahead[22] ^ ahead[21], ahead[27:22] ^ ahead[26:21]};
+        return ahead[31:0];
     endfunction
 
-    localparam logic [7*32-1:0] TAPS = offsets();
+    // ------------------------------------------------------------------------
+    // Search on received bits
+    // ------------------------------------------------------------------------
+    // Bit j is good when it matches the received bits 6 and 7 before it and
+    // those seven bits are not all zero, since an all-zero history predicts
+    // zeros forever. The first word after reset or clear has no history below
+    // bit 7. Only a run that reaches the end of a word can lock, so the state
+    // kept at lock is seven checked bits, and a run broken inside a word
+    // starts again from the good bits above the highest bad one.
+    function automatic logic [RUN_BITS-1:0] run_after(input logic [31:0]         word,
+                                                      input logic [6:0]          state,
+                                                      input logic                loaded,
+                                                      input logic [RUN_BITS-1:0] run);
+        logic [38:0] stream;
+        logic [31:0] good, below;
+        logic [5:0]  tail;
+        stream = {word, state};
+        good   = ~(word ^ stream[32:1] ^ stream[31:0])
+               & (stream[31:0] | stream[32:1] | stream[33:2] | stream[34:3] | stream[35:4] | stream[36:5] | stream[37:6])
+               & (loaded ? 32'hffff_ffff : 32'hffff_ff80);
 
+        // Ones from the highest bad bit down
+        below = ~good;
+        below = below | (below >> 1);
+        below = below | (below >> 2);
+        below = below | (below >> 4);
+        below = below | (below >> 8);
+        below = below | (below >> 16);
+        tail  = 6'($countones(~below));
+        return (tail == 6'd32) ? run + RUN_BITS'(32) : RUN_BITS'(tail);
+    endfunction
+
+    // Saturating count of the ones of marked
+    function automatic logic [COUNT_BITS-1:0] add(input logic [COUNT_BITS-1:0] count, input logic [31:0] marked);
+        logic [COUNT_BITS:0] sum;
+        sum = {1'b0, count} + (COUNT_BITS + 1)'($countones(marked));
+        return sum[COUNT_BITS] ? '1 : sum[COUNT_BITS-1:0];
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
     // Before lock, state holds the last seven bits received. From lock on it
     // runs free as the reference, so one flipped bit counts as one error.
     logic [6:0]          state;
     logic                loaded;
     logic [RUN_BITS-1:0] run;
 
-    // Search on received bits
-    logic [38:0]         stream;
-    logic [31:0]         good;
-    logic [5:0]          tail;
-    logic [RUN_BITS-1:0] run_next;
-
-    assign stream = {word, state};
-
-    // A bit counts towards lock only when it follows seven received bits that
-    // are not all zero, since an all-zero history predicts zeros forever.
-    for (genvar j = 0; j < 32; j++) begin : search
-        assign good[j] = (word[j] == (stream[j + 1] ^ stream[j]))
-                       && (stream[j +: 7] != '0)
-                       && (loaded || j >= 7);
-    end
-
-    // Run of good bits to the end of the word
-    // Only a run that reaches the end of a word can lock, so the state kept at
-    // lock is seven checked bits. A run broken inside a word starts again.
-    always_comb begin
-        tail = 6'd32;
-        for (int j = 0; j < 32; j++)
-            if (!good[j]) tail = 6'(31 - j);
-    end
-
-    assign run_next = (tail == 6'd32) ? run + RUN_BITS'(32) : RUN_BITS'(tail);
-
-    // Comparison against the reference
-    logic [31:0] expected, wrong;
-    logic [4:0]  wrong_even, wrong_odd;
-
-    for (genvar j = 0; j < 32; j++) begin : reference
-        assign expected[j] = ^(state & TAPS[7*j +: 7]);
-    end
-
-    assign wrong = word ^ expected;
-
-    always_comb begin
-        wrong_even = '0;
-        wrong_odd  = '0;
-        for (int j = 0; j < 32; j += 2) begin
-            wrong_even = wrong_even + 5'(wrong[j]);
-            wrong_odd  = wrong_odd  + 5'(wrong[j + 1]);
-        end
-    end
-
-    // Saturating counters
-    function automatic logic [COUNT_BITS-1:0] add(input logic [COUNT_BITS-1:0] count,
-                                                   input logic [5:0]            amount);
-        logic [COUNT_BITS:0] sum;
-        sum = {1'b0, count} + (COUNT_BITS + 1)'(amount);
-        return sum[COUNT_BITS] ? '1 : sum[COUNT_BITS-1:0];
-    endfunction
+    assign locked = run >= RUN_BITS'(LOCK_BITS);
 
     always_ff @(posedge clock or posedge reset)
         if (reset) begin
             state       <= '0;
             loaded      <= 1'b0;
             run         <= '0;
-            locked      <= 1'b0;
             bits        <= '0;
             errors_even <= '0;
             errors_odd  <= '0;
@@ -105,21 +102,19 @@ module prbs7_chk #(
             state       <= '0;
             loaded      <= 1'b0;
             run         <= '0;
-            locked      <= 1'b0;
             bits        <= '0;
             errors_even <= '0;
             errors_odd  <= '0;
         end else if (valid) begin
             if (locked) begin
-                state       <= expected[31:25];
-                bits        <= add(bits, 6'd32);
-                errors_even <= add(errors_even, {1'b0, wrong_even});
-                errors_odd  <= add(errors_odd, {1'b0, wrong_odd});
+                state       <= 7'(expected(state) >> 25);
+                bits        <= add(bits, 32'hffff_ffff);
+                errors_even <= add(errors_even, (word ^ expected(state)) & 32'h5555_5555);
+                errors_odd  <= add(errors_odd, (word ^ expected(state)) & 32'haaaa_aaaa);
             end else begin
                 state  <= word[31:25];
                 loaded <= 1'b1;
-                run    <= run_next;
-                locked <= run_next >= RUN_BITS'(LOCK_BITS);
+                run    <= run_after(word, state, loaded, run);
             end
         end
 

@@ -19,6 +19,7 @@ module regs #(
     // Settings for training
     output logic                   start,
     output logic [5:0]             min_run,
+    output logic [15:0]            min_bits,
     output logic [15:0]            timeout_first,
     output logic [15:0]            timeout_deskew,
     output logic [15:0]            timeout_second,
@@ -62,10 +63,12 @@ module regs #(
     localparam logic [7:0] TIMEOUT_DESKEW = 8'h0a;
     localparam logic [7:0] TIMEOUT_SECOND = 8'h0b;
     localparam logic [7:0] TX_IDLE        = 8'h0c;
+    localparam logic [7:0] MIN_BITS       = 8'h0d;
     localparam logic [3:0] CODES          = 4'h1;
 
     // Defaults
     localparam logic [5:0]  MIN_RUN_RESET        = 6'd4;
+    localparam logic [15:0] MIN_BITS_RESET       = 16'd512;
     localparam logic [15:0] TIMEOUT_OFFSET_RESET = 16'd400;
     localparam logic [15:0] TIMEOUT_DESKEW_RESET = 16'd3200;
     localparam logic [5:0]  DESKEW_RESET         = 6'd32;
@@ -117,6 +120,7 @@ module regs #(
         if (reset) begin
             start          <= 1'b0;
             min_run        <= MIN_RUN_RESET;
+            min_bits       <= MIN_BITS_RESET;
             timeout_first  <= TIMEOUT_OFFSET_RESET;
             timeout_deskew <= TIMEOUT_DESKEW_RESET;
             timeout_second <= TIMEOUT_OFFSET_RESET;
@@ -136,6 +140,7 @@ module regs #(
                     TIMEOUT_DESKEW: timeout_deskew <= write_data[15:0];
                     TIMEOUT_SECOND: timeout_second <= write_data[15:0];
                     TX_IDLE:        idle           <= write_data[WIRES-1:0];
+                    MIN_BITS:       min_bits       <= write_data[15:0];
                     default: ;
                 endcase
 
@@ -215,6 +220,7 @@ module regs #(
             TIMEOUT_DESKEW: selected = 32'(timeout_deskew);
             TIMEOUT_SECOND: selected = 32'(timeout_second);
             TX_IDLE:        selected = 32'(idle);
+            MIN_BITS:       selected = 32'(min_bits);
             default:        selected = code_address ? code_word : 32'd0;
         endcase
 

@@ -14,6 +14,7 @@ module train #(
     input  logic                          reset,
     input  logic                          start,
     input  logic [5:0]                    min_run,
+    input  logic [15:0]                   min_bits,
     input  logic [15:0]                   timeout_first,
     input  logic [15:0]                   timeout_deskew,
     input  logic [15:0]                   timeout_second,
@@ -23,6 +24,7 @@ module train #(
     input  logic [32*WIRES-1:0]           rx_word,
     input  logic [WIRES-1:0]              rx_valid,
     input  logic [WIRES-1:0]              checker_locked,
+    input  logic [COUNT_BITS*WIRES-1:0]   checker_bits,
     input  logic [COUNT_BITS*WIRES-1:0]   checker_errors_even,
     input  logic [COUNT_BITS*WIRES-1:0]   checker_errors_odd,
     output logic [WIRES-1:0]              checker_clear,
@@ -114,8 +116,11 @@ module train #(
         assign word_ones[5*(2*w) +: 5]     = ones_of(rx_word[32*w +: 32], 1'b0);
         assign word_ones[5*(2*w + 1) +: 5] = ones_of(rx_word[32*w +: 32], 1'b1);
 
-        // A checker that has not locked counts nothing, so it marks the code bad
+        // A checker that has not locked counts nothing, so it marks the code
+        // bad. One that locked in the last words of the dwell has checked few
+        // or no bits, so a code also needs min_bits checked to count as clean.
         assign errored[w] = !checker_locked[w]
+                          || checker_bits[COUNT_BITS*w +: COUNT_BITS] < min_bits
                           || checker_errors_even[COUNT_BITS*w +: COUNT_BITS] != '0
                           || checker_errors_odd[COUNT_BITS*w +: COUNT_BITS] != '0;
 

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* tx_clkrep.spice    retimer clock-to-output replica, one inverter shorter
+* tx_clkrep.spice    retimer clock-to-output replica, three inverters shorter
 * ---------------------------------------------------------------------------
 .subckt tx_clkrep ck ckb outp outn vdd vss
 

@@ -13,9 +13,11 @@ XMinn  drainp  inn  common  vss  sky130_fd_pr__nfet_01v8_lvt  w=20  l=0.15  nf=4
 * ---------------------------------------------------------------------------
 * Tail mirror and idle switch
 * ---------------------------------------------------------------------------
-* 25 uA/um: Vdsat 0.21 V at ss (gmid table, lvt l=0.25), ratio 26 for 2.7 mA at tt
-XMref   ibias   ibias  foothold  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.25  nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMtail  common  ibias  foot      vss  sky130_fd_pr__nfet_01v8_lvt  w=104  l=0.25  nf=26  ad=14.56  as=15.76  pd=111.3  ps=119.9
+* 12.5 uA/um at l=0.5, ratio 26 for 2.6 mA at tt. The 4 um2 reference gives
+* a tail current sigma of 1.3 % at ss and 2.0 % at ff (12 mismatch samples).
+* A 1 um long mirror nearly halves that but leaves the tail in triode at ss.
+XMref   ibias   ibias  foothold  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5   nf=2   ad=2.32   as=2.32   pd=17.16  ps=17.16
+XMtail  common  ibias  foot      vss  sky130_fd_pr__nfet_01v8_lvt  w=208  l=0.5   nf=52  ad=29.12  as=31.52  pd=222.6  ps=239.8
 
 * 50 mV drop at tt, 70 mV at ss (operating point). The reference carries a copy
 * of the idle switch, held on, so the drop does not skew the ratio.

@@ -43,15 +43,30 @@ XMslave_comp_pdata   slave_comp_pmid   master    vdd               vdd  sky130_f
 * Two stages of fan-out about 3 into 30 fF: the pre-driver's input takes
 * about 20 fF of charge per swing, and the route below adds 4 fF.
 * tx_clkrep copies the slave and the last stage, so its edges lead q and qb
-* by the first stage's delay.
-XMdrive_true_a_n     drive_b           slave     vss               vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
-XMdrive_true_a_p     drive_b           slave     vdd               vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
-XMdrive_comp_a_n     drive             slave_b   vss               vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58
-XMdrive_comp_a_p     drive             slave_b   vdd               vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
-XMdrive_true_b_n     q                 drive_b   vss               vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.21    as=0.435   pd=1.78  ps=3.58  m=2
-XMdrive_true_b_p     q                 drive_b   vdd               vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.42    as=0.87    pd=3.28  ps=6.58  m=2
-XMdrive_comp_b_n     qb                drive     vss               vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.21    as=0.435   pd=1.78  ps=3.58  m=2
-XMdrive_comp_b_p     qb                drive     vdd               vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.42    as=0.87    pd=3.28  ps=6.58  m=2
+* by the delay pair's and the first stage's delay.
+
+* The delay pair holds the old data at the select's gates until the select
+* has let go of it, paid from the setup margin. In the tx_timing bench the
+* hold is 24 ps at ff and 65 ps at ss (-18 and 4 ps without the pair), and
+* the setup margin 139 ps and 64 ps. Its first inverter is small to unload
+* the slave.
+XMdelay_true_a_n     delay_true_a      slave         vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=0.55  l=0.15  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMdelay_true_a_p     delay_true_a      slave         vdd           vdd  sky130_fd_pr__pfet_01v8      w=1.1   l=0.15  ad=0.319  as=0.319  pd=2.78 ps=2.78
+XMdelay_true_b_n     delay_true        delay_true_a  vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdelay_true_b_p     delay_true        delay_true_a  vdd           vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdelay_comp_a_n     delay_comp_a      slave_b       vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=0.55  l=0.15  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMdelay_comp_a_p     delay_comp_a      slave_b       vdd           vdd  sky130_fd_pr__pfet_01v8      w=1.1   l=0.15  ad=0.319  as=0.319  pd=2.78 ps=2.78
+XMdelay_comp_b_n     delay_comp        delay_comp_a  vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdelay_comp_b_p     delay_comp        delay_comp_a  vdd           vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+XMdrive_true_a_n     drive_b           delay_true    vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMdrive_true_a_p     drive_b           delay_true    vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMdrive_comp_a_n     drive             delay_comp    vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMdrive_comp_a_p     drive             delay_comp    vdd           vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMdrive_true_b_n     q                 drive_b       vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.21   as=0.435  pd=1.78 ps=3.58 m=2
+XMdrive_true_b_p     q                 drive_b       vdd           vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.42   as=0.87   pd=3.28 ps=6.58 m=2
+XMdrive_comp_b_n     qb                drive         vss           vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5   l=0.15  ad=0.21   as=0.435  pd=1.78 ps=3.58 m=2
+XMdrive_comp_b_p     qb                drive         vdd           vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.42   as=0.87   pd=3.28 ps=6.58 m=2
 
 * ---------------------------------------------------------------------------
 * Wire loads

@@ -32,15 +32,24 @@ XMckn  s1  ckn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=200  l=0.15  nf=40  ad
 * ---------------------------------------------------------------------------
 * Tail mirror
 * ---------------------------------------------------------------------------
-* 25 uA/um: Vdsat 0.21 V at ss (gmid table, lvt l=0.25), ratio 79 for 8.0 mA at tt
+* 12.5 uA/um: Vdsat 0.23 V at ss (tx_headroom bench, lvt l=0.5), ratio 79, 7.8 mA at tt
+* The 4 um2 reference has a Vt sigma of 2.7 mV, and the tail current's sigma
+* is 1.5 % at ss and 2.1 % at ff (12 mismatch samples). A wider reference at
+* l=0.25 did not help (16/0.25 left the spread as it was): at a fixed current
+* the mirror's mismatch falls with its length, not its width.
 * The lvt tail carries a third of the drain capacitance of a regular device,
-* which the tail node charges at every clock crossing.
-XMref   ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.25  nf=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMtail  tail   ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.25  nf=79  ad=44.84  as=44.84  pd=342.4  ps=342.4
+* which the tail node charges at every clock crossing. The longer mirror
+* doubles the tail's width and drain capacitance, and the pad dip inside runs
+* of equal bits grew from 85 to 102 mV at tt (tx_driver bench).
+XMref   ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5   nf=2    ad=2.32   as=2.32   pd=17.16  ps=17.16
+XMtail  tail   ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=632  l=0.5   nf=158  ad=89.68  as=89.68  pd=684.8  ps=684.8
 
 * The tail node dips at every clock crossing and kicks the mirror gate through
 * Cgd, which drops the tail current for about 150 ps. Hold the gate with a MIM.
-XChold  ibias  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+* The long tail's own gate carries most of the hold. A 30 x 30 um MIM gave
+* the same pads at tt (tx_driver bench), but the bias outputs settled 14 ns
+* later at tt after a supply ramp from zero (bias_startup bench).
+XChold  ibias  vss  sky130_fd_pr__cap_mim_m3_1  w=15  l=15
 
 * The mode pin is not connected until the 4 mA tail is added.
 

@@ -36,9 +36,11 @@ xlevel2_3  level1_3  level1_7  ck500  ck500b  level2_3  vdd  vss  tx_mux2
 * ---------------------------------------------------------------------------
 * The ck pins take ck1gb, so level 3 captures at the ck1g rise. Level 2 moves a
 * divider delay and a mux delay after a ck1g rise, so the next rise leaves more
-* margin than the fall with the slice's clock loads. q0 and q1 move 20 to 75 ps
-* after a ck1g edge, so both ck1g edges must lie between 59 ps before and 85 ps
-* after a ck2g rise for the retimers to sample them (tx_retimer bench).
+* margin than the fall with the slice's clock loads. With the slice's clock
+* edges q0 and q1 move 28 to 106 ps after a ck1g edge over the corners, and
+* tx_clock delays ck2g so that this lands near a ck2g rise: over 200 ps ahead
+* of the even retimer's capture at the fall, and later than the odd retimer's
+* hold limit of about 40 ps before the rise (tx_tree and tx_retimer benches).
 xlevel3_0  level2_0  level2_2  ck1gb  ck1g  q0  vdd  vss  tx_mux2
 xlevel3_1  level2_1  level2_3  ck1gb  ck1g  q1  vdd  vss  tx_mux2
 

@@ -7,6 +7,7 @@ import sys
 
 import numpy
 import pytest
+import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 import lane  # noqa: E402
@@ -42,37 +43,33 @@ def test_wrap_keeps_sign_and_folds():
 
 
 # ---------------------------------------------------------------------------
-# Code choice
+# Trained trims
 # ---------------------------------------------------------------------------
-def test_code_cancels_a_late_edge():
-    # an edge 50 ps late needs 200 ps more delay: code 20 at 10 ps a step
-    assert lane.pick_code(50e-12, 10e-12) == 20
+def test_trim_bits_put_the_magnitude_low_and_the_sign_last():
+    # 0x45: magnitude 5 (bits 0 and 2) with the sign set
+    assert lane.trim_bits(0x45, "vdd") == ["vdd", "0", "vdd", "0", "0", "0", "vdd"]
+    assert lane.trim_bits(0x05, "vdd") == ["vdd", "0", "vdd", "0", "0", "0", "0"]
+    assert lane.trim_bits(0, "vdd") == ["0"] * 7
 
 
-def test_code_cancels_an_early_edge():
-    # an edge 50 ps early needs 50 ps more delay, or 300 ps: the choice nearer mid-range wins
-    assert lane.pick_code(-50e-12, 10e-12) == 30
+def test_trim_bits_refuse_a_code_outside_seven_bits():
+    for value in (-1, 128):
+        with pytest.raises(lane.LaneError):
+            lane.trim_bits(value, "vdd")
 
 
-def test_code_prefers_mid_range_of_two_eyes():
-    # 25 and 56.25 put the edge on an eye centre at 8 ps a step; 25 is nearer the middle
-    assert lane.pick_code(-200e-12, 8e-12) == 25
-    # 2 and 33 both lie within half a step, and 33 is taken, in either order of lateness
-    assert lane.pick_code(-16e-12, 8e-12) == 33
-    assert lane.pick_code(16e-12, 8e-12) == 29
-
-
-def test_code_without_a_centred_code_takes_the_closest():
-    # a 3-code line 10 ps a step cannot reach an edge 100 ps early
-    assert lane.pick_code(-100e-12, 10e-12, codes=3) == 2
-    assert lane.pick_code(100e-12, 10e-12, codes=3) == 0
-
-
-def test_code_needs_a_growing_line():
-    with pytest.raises(lane.LaneError):
-        lane.pick_code(0.0, 0.0)
-    with pytest.raises(lane.LaneError):
-        lane.pick_code(0.0, -1e-12)
+def test_deck_wires_even_and_odd_trims_apart(tmp_path):
+    config = tomllib.loads((lane.ROOT / "signoff/lane.toml").read_text())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((lane.ROOT / cell["schematic"]).read_text() for cell in config["cell"]))
+    path, _ = lane.deck("short", "skew", tmp_path / "header.spice", netlist, 1.8, 0,
+                        10e-9, tmp_path / "deck", "optran", trims=(0x41, 0x02))
+    line = next(line for line in path.read_text().splitlines() if line.startswith("xrxw"))
+    nodes = line.split()
+    # pads, clock pair and six code bits come first
+    even, odd = nodes[11:18], nodes[18:25]
+    assert even == ["vrxd", "0", "0", "0", "0", "0", "vrxd"]
+    assert odd == ["0", "vrxd", "0", "0", "0", "0", "0"]
 
 
 # ---------------------------------------------------------------------------
@@ -139,3 +136,223 @@ def test_replay_events_order_and_content():
     assert rises[0] == pytest.approx(0.3e-9, abs=3e-12)
     falls = [event[0] for event in events if event[1] == "ck125" and event[2] == 0]
     assert falls[0] == pytest.approx(4.5e-9, abs=3e-12)
+
+
+# ---------------------------------------------------------------------------
+# Neighbour drive
+# ---------------------------------------------------------------------------
+def alternating(time, rise, fall, low=-0.2, high=0.2, delay=30e-12):
+    """Raised-cosine 1010 waveform with the given 20-80 % rise and fall times."""
+    span = numpy.pi / (numpy.pi - 2 * numpy.arccos(0.6))
+    wave = numpy.full_like(time, low)
+    for index in range(int(time[-1] / UI) + 1):
+        moment = delay + index * UI
+        rising = index % 2 == 0
+        length = (rise if rising else fall) * span
+        ramp = numpy.clip((time - moment) / length, 0, 1)
+        shape = 0.5 * (1 - numpy.cos(numpy.pi * ramp))
+        before = low if rising else high
+        after = high if rising else low
+        wave = numpy.where(time >= moment, before + (after - before) * shape, wave)
+    return wave
+
+
+def test_edge_time_of_a_raised_cosine():
+    time = numpy.arange(0, 20 * UI, 1e-12)
+    assert lane.edge_time(time, alternating(time, 40e-12, 40e-12), 2 * UI, 18 * UI) == pytest.approx(40e-12, abs=0.5e-12)
+    assert lane.edge_time(time, alternating(time, 80e-12, 80e-12), 2 * UI, 18 * UI) == pytest.approx(80e-12, abs=0.5e-12)
+
+
+def test_edge_time_averages_rise_and_fall_in_either_order():
+    time = numpy.arange(0, 20 * UI, 1e-12)
+    slow_rise = lane.edge_time(time, alternating(time, 60e-12, 30e-12), 2 * UI, 18 * UI)
+    slow_fall = lane.edge_time(time, alternating(time, 30e-12, 60e-12), 2 * UI, 18 * UI)
+    assert slow_rise == pytest.approx(45e-12, abs=1e-12)
+    assert slow_fall == pytest.approx(45e-12, abs=1e-12)
+
+
+def test_edge_time_of_an_inverted_wave_is_the_same():
+    time = numpy.arange(0, 20 * UI, 1e-12)
+    wave = alternating(time, 40e-12, 40e-12)
+    assert lane.edge_time(time, -wave, 2 * UI, 18 * UI) == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_edge_time_of_a_ramp_counts_20_to_80():
+    # 50 ps linear ramps give 30 ps from 20 to 80 %
+    time = numpy.arange(0, 20 * UI, 1e-12)
+    wave = numpy.clip(((time % (2 * UI)) - 20e-12) / 50e-12, 0, 1)
+    wave = numpy.where((time % (2 * UI)) < UI, wave, 1 - numpy.clip(((time % (2 * UI)) - UI - 20e-12) / 50e-12, 0, 1))
+    assert lane.edge_time(time, wave, 2 * UI, 18 * UI) == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_edge_time_fails_without_edges_or_on_bad_input():
+    time = numpy.arange(0, 20 * UI, 1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.edge_time(time, numpy.zeros_like(time), 2 * UI, 18 * UI)
+    with pytest.raises(lane.LaneError):
+        lane.edge_time(time, numpy.where(time > 10 * UI, 0.2, -0.2), 2 * UI, 18 * UI)
+    wave = alternating(time, 40e-12, 40e-12)
+    wave[500] = numpy.nan
+    with pytest.raises(lane.measure.MeasureError):
+        lane.edge_time(time, wave, 2 * UI, 18 * UI)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.edge_time(time, alternating(time, 40e-12, 40e-12), 2 * UI, 30 * UI)
+
+
+def operating_point(vdd, source, load, channel, drain_p, drain_n):
+    """Pad voltages and pull-up currents of a select with drain currents into a resistive route."""
+    values = {}
+    for side, drain in (("p", drain_p), ("n", drain_n)):
+        # the drain current splits between the source pull-up and the channel plus far termination
+        near_drop = drain * source * (channel + load) / (source + channel + load)
+        far_current = near_drop / (channel + load)
+        values[f"v(s{side})"] = vdd - near_drop
+        values[f"v(f{side})"] = vdd - far_current * load
+        values[f"near{side}"] = near_drop / source
+        values[f"far{side}"] = far_current
+    values["i(vmsel)"] = values.pop("nearp") + values.pop("nearn")
+    values["i(vmfar)"] = values.pop("farp") + values.pop("farn")
+    return values
+
+
+def test_select_drive_at_full_steering():
+    drive = lane.select_drive(1.8, operating_point(1.8, 50.0, 50.0, 0.0, 8e-3, 0.0))
+    assert drive["tail"] == pytest.approx(8e-3)
+    assert drive["source"] == pytest.approx(50.0)
+    assert drive["load"] == pytest.approx(50.0)
+    assert drive["swing"] == pytest.approx(0.4)
+
+
+def test_select_drive_through_a_resistive_route():
+    # ss-like values: 61 ohm source, 60.6 ohm far end, 22.7 ohm of line, 7.4 mA tail
+    drive = lane.select_drive(1.71, operating_point(1.71, 61.0, 60.6, 22.7, 0.0, 7.4e-3))
+    assert drive["tail"] == pytest.approx(7.4e-3)
+    assert drive["source"] == pytest.approx(61.0)
+    assert drive["load"] == pytest.approx(60.6)
+    assert drive["swing"] == pytest.approx(61.0 * 7.4e-3)
+
+
+def test_select_drive_of_a_partly_steered_tail_in_either_order():
+    one = lane.select_drive(1.8, operating_point(1.8, 50.0, 50.0, 10.0, 5e-3, 3e-3))
+    other = lane.select_drive(1.8, operating_point(1.8, 50.0, 50.0, 10.0, 3e-3, 5e-3))
+    assert one["swing"] == pytest.approx(0.1)
+    assert other["swing"] == pytest.approx(0.1)
+    assert one["tail"] == pytest.approx(8e-3)
+
+
+def test_select_drive_fails_without_current():
+    values = operating_point(1.8, 50.0, 50.0, 0.0, 8e-3, 0.0)
+    values["i(vmfar)"] = 0.0
+    with pytest.raises(lane.LaneError):
+        lane.select_drive(1.8, values)
+    values = operating_point(1.8, 50.0, 50.0, 0.0, 8e-3, 0.0)
+    values["i(vmsel)"] = -values["i(vmsel)"]
+    with pytest.raises(lane.LaneError):
+        lane.select_drive(1.8, values)
+    with pytest.raises(KeyError):
+        lane.select_drive(1.8, {"i(vmsel)": 1e-3, "i(vmfar)": 1e-3})
+
+
+def test_printed_values_are_read_once_each():
+    log = "Circuit: x\nv(sp) = 1.573869e+00\ni(vmsel) = 4.490633e-03\n"
+    assert lane.printed(log, ["v(sp)", "i(vmsel)"]) == {"v(sp)": 1.573869, "i(vmsel)": 4.490633e-03}
+
+
+def test_printed_values_fail_when_missing_repeated_or_garbled():
+    with pytest.raises(lane.LaneError):
+        lane.printed("v(sp) = 1.5\n", ["v(sp)", "v(sn)"])
+    with pytest.raises(lane.LaneError):
+        lane.printed("v(sp) = 1.5\nv(sp) = 1.6\n", ["v(sp)"])
+    with pytest.raises(lane.LaneError):
+        lane.printed("v(sp) = 1.5e+0x\n", ["v(sp)"])
+    with pytest.raises(lane.LaneError):
+        lane.printed("v(sp) = nan\n", ["v(sp)"])
+
+
+def test_match_edge_inverts_the_pad_response():
+    edges = numpy.arange(10e-12, 95e-12, 5e-12)
+    pads = numpy.sqrt(edges ** 2 + (20e-12) ** 2)
+    assert lane.match_edge(numpy.sqrt(40e-12 ** 2 + 20e-12 ** 2), edges, pads) == pytest.approx(40e-12, abs=0.3e-12)
+    assert lane.match_edge(numpy.sqrt(80e-12 ** 2 + 20e-12 ** 2), edges, pads) == pytest.approx(80e-12, abs=0.3e-12)
+
+
+def test_match_edge_fails_out_of_range_or_on_bad_trials():
+    edges = [10e-12, 20e-12, 30e-12]
+    with pytest.raises(lane.LaneError):
+        lane.match_edge(5e-12, edges, [15e-12, 22e-12, 31e-12])
+    with pytest.raises(lane.LaneError):
+        lane.match_edge(40e-12, edges, [15e-12, 22e-12, 31e-12])
+    with pytest.raises(lane.LaneError):
+        lane.match_edge(20e-12, edges, [15e-12, 31e-12, 22e-12])
+    with pytest.raises(lane.LaneError):
+        lane.match_edge(20e-12, edges, [15e-12, 22e-12])
+    with pytest.raises(lane.LaneError):
+        lane.match_edge(20e-12, edges, [15e-12, numpy.nan, 31e-12])
+
+
+def test_neighbour_phase_against_the_victim():
+    time = numpy.arange(0, 40 * UI, 1e-12)
+    victim = alternating(time, 40e-12, 40e-12, delay=30e-12)
+    late = alternating(time, 40e-12, 40e-12, delay=75e-12)
+    early = alternating(time, 40e-12, 40e-12, delay=10e-12)
+    assert lane.neighbour_phase(time, victim, [late], 4 * UI, 36 * UI) == pytest.approx(45e-12, abs=0.5e-12)
+    assert lane.neighbour_phase(time, victim, [early], 4 * UI, 36 * UI) == pytest.approx(-20e-12, abs=0.5e-12)
+
+
+def test_neighbour_phase_takes_the_furthest_in_either_order():
+    time = numpy.arange(0, 40 * UI, 1e-12)
+    victim = alternating(time, 40e-12, 40e-12, delay=30e-12)
+    near = alternating(time, 40e-12, 40e-12, delay=40e-12)
+    far = alternating(time, 40e-12, 40e-12, delay=-10e-12)
+    assert lane.neighbour_phase(time, victim, [near, far], 4 * UI, 36 * UI) == pytest.approx(-40e-12, abs=0.5e-12)
+    assert lane.neighbour_phase(time, victim, [far, near], 4 * UI, 36 * UI) == pytest.approx(-40e-12, abs=0.5e-12)
+
+
+def test_neighbour_phase_fails_without_crossings_or_neighbours():
+    time = numpy.arange(0, 40 * UI, 1e-12)
+    victim = alternating(time, 40e-12, 40e-12)
+    with pytest.raises(lane.LaneError):
+        lane.neighbour_phase(time, victim, [], 4 * UI, 36 * UI)
+    with pytest.raises(lane.LaneError):
+        lane.neighbour_phase(time, victim, [numpy.full_like(time, 0.1)], 4 * UI, 36 * UI)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.neighbour_phase(time, victim, [victim[:-5]], 4 * UI, 36 * UI)
+
+
+def source_values(line):
+    """Offset, half swing and ramp table of one side of a neighbour B-source."""
+    offset, half, table = re.search(r"v=([\d.]+) [-+] ([\d.]+) \* \(1 - cos\([\d.]+ \* pwl\(time, (.*)\)\)\)", line).groups()
+    numbers = [float(value) for value in table.split(",")]
+    return float(offset), float(half), numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+
+
+def test_neighbour_drivers_take_the_corner_drive_and_start():
+    drive = {"swing": 0.454, "edge": 53e-12, "source": 61.0, "load": 60.6}
+    lines = lane.neighbour_drivers("nd", (0x15, 0x2A), 1.71, 40, 175e-12, True, drive)
+    true_side = next(line for line in lines if line.startswith("bndap "))
+    offset, half, times, ramp = source_values(true_side)
+    assert offset == pytest.approx(1.71 - 0.454)
+    assert half == pytest.approx(0.227)
+    # every change starts on the shifted bit grid and lasts the raised cosine of a 53 ps edge
+    starts = times[1:-1:2]
+    assert numpy.allclose(((starts - 175e-12) / UI + 0.5) % 1, 0.5, atol=1e-6)
+    assert numpy.allclose(times[2:-1:2] - starts, 53e-12 * numpy.pi / (numpy.pi - 2 * numpy.arccos(0.6)), atol=1e-15)
+    assert "rndasp ndasp ndaip 61.000" in lines
+    assert "rndatn ndaon vbench 60.600" in lines
+
+
+def test_neighbour_drivers_default_to_the_tt_bench_values():
+    lines = lane.neighbour_drivers("nc", (0x33, 0x4C), 1.8, 40, 0.0, False)
+    assert f"vncap ncasp 0 {1.8 - lane.DRIVER_SWING / 2:.4f}" in lines
+    assert f"rncbsn ncbsn ncbin {lane.SOURCE_OHMS:.3f}" in lines
+    assert f"rncbtp ncbop vbench {lane.SOURCE_OHMS:.3f}" in lines
+
+
+def test_trial_deck_gives_each_edge_its_own_route(tmp_path):
+    drive = {"swing": 0.383, "source": 50.4, "load": 50.0}
+    path, vectors = lane.trial_deck(drive, 1.8, [20e-12, 40e-12], tmp_path)
+    text = path.read_text()
+    assert len(re.findall(r"(?m)^x\w+ .* chan_long$", text)) == 2
+    assert "rt1sp t1sp t1ip 50.400" in text
+    assert "rt1tn t1on vdd 50.000" in text
+    assert vectors == ["v(t0ip)-v(t0in)", "v(t0op)-v(t0on)", "v(t1ip)-v(t1in)", "v(t1op)-v(t1on)"]

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_logic.py    logic and reset benches, run-centre rule, synthesis
+# test_logic.py    logic, training and reset benches, run-centre rule, synthesis
 # ---------------------------------------------------------------------------
 import json
 import os
@@ -14,13 +14,17 @@ sys.path.insert(0, str(ROOT / "bench"))
 import logic  # noqa: E402
 import prbs  # noqa: E402
 import reset  # noqa: E402
+import training  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_training  # noqa: E402
 
 # Training length from the sequencer's parameters: settle 8, 16 words per
 # offset step, 31 words per deskew code, and two clocks to decide each step
 OFFSET_PASS = 7 * (8 + 16 + 2)
 DESKEW      = 64 * (8 + 31 + 2) + 1
 TRAINING    = 2 * OFFSET_PASS + DESKEW
-CASES       = 11
+CASES       = 14
 
 
 def run_script(script, folder, env=None):
@@ -175,6 +179,291 @@ def test_map_bench_fails_without_maps(tmp_path):
     image, _ = prbs.build(tmp_path, logic.TOP, logic.LOGIC + logic.BENCH)
     with pytest.raises(prbs.BenchError, match="failed"):
         prbs.simulate(image, ["+maps", "+map_even0=0"])
+
+
+def test_logic_bench_write_phase(logic_run):
+    done, _ = logic_run
+    line = next(line for line in done.stdout.splitlines() if line.startswith("result write_phase:"))
+    assert line == ("result write_phase: 288 words, 0 lost, 9408 bits checked, 0 errors, "
+                    "overflow 0 underflow 0")
+
+
+def test_logic_bench_late_lock(logic_run):
+    done, _ = logic_run
+    text = done.stdout[done.stdout.index("case late_lock:"):]
+    assert logic.read_maps(text) == [(23, False), (23, False), (32, True), (25, False), (20, False),
+                                     (33, False), (8, False), (32, True)]
+    assert "result late_lock: 0, 512 and 832 bits checked at a late code of wires 0, 3 and 5" in text
+
+
+# ---------------------------------------------------------------------------
+# Training closed around the error maps
+# ---------------------------------------------------------------------------
+# Runs per wire on both samplers and the deskew code each must give
+RUNS  = [(20, 29), (40, 44), None, (10, 13), (5, 9), (30, 50), (1, 62), (33, 33)]
+CODES = [24, 42, 32, 11, 7, 40, 31, 32]
+
+# Raw offsets with a 1 mV LSB; 80 and -70 mV lie beyond the 63 mV range
+OFFSETS = [10.0, -20.0, 80.0, -5.3, 0.4, 30.0, -31.0, 2.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -70.0]
+
+
+def known_phy():
+    maps = []
+    for run in RUNS:
+        value = bad_except(run) if run else ERRORS
+        maps += [value, value]
+    return {"error_maps": maps, "offset_mv": list(OFFSETS), "full_scale_mv": 63.0,
+            "sensitivity_mv": 2.0, "noise_mv": 0.5, "seed": 7}
+
+
+@pytest.fixture(scope="module")
+def trained(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("training")
+    return training.train(known_phy(), folder), folder
+
+
+def test_training_known_answer(trained):
+    result, folder = trained
+    assert result["word_clocks"] == TRAINING
+    assert result["codes"] == CODES
+    assert result["wires_trained"] == 5
+    assert result["flags"] == ["wire 1 even offset", "wire 2 deskew", "wire 7 odd offset", "wire 7 deskew"]
+    assert (folder / "training.log").exists()
+
+
+def test_training_trims_within_one_lsb(trained):
+    result, _ = trained
+    trims = [code for pair in zip(result["trims_even"], result["trims_odd"]) for code in pair]
+    for sampler, (code, offset) in enumerate(zip(trims, OFFSETS)):
+        if abs(offset) > 63:
+            assert code == (0x7F if offset > 0 else 0x3F), sampler
+            continue
+        residual = offset - (1 if code & 0x40 else -1) * (code & 0x3F)
+        assert abs(residual) <= 1.5, (sampler, code, offset)
+        if abs(offset) >= 2:
+            assert bool(code & 0x40) == (offset > 0), (sampler, code, offset)
+
+
+def test_training_limit_raises(tmp_path):
+    with pytest.raises(prbs.BenchError, match="failed"):
+        training.train(known_phy(), tmp_path, limit=1000)
+
+
+def test_training_needs_simulator(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(prbs.BenchError, match="not installed"):
+        training.train(known_phy(), tmp_path)
+
+
+def changed(**figures):
+    phy = known_phy()
+    for key, value in figures.items():
+        if value is KeyError:
+            del phy[key]
+        else:
+            phy[key] = value
+    return phy
+
+
+@pytest.mark.parametrize("phy, message", [
+    (changed(seed=KeyError), "missing"),
+    (changed(extra=1), "unknown"),
+    (changed(error_maps=[0] * 15), "16 maps"),
+    (changed(error_maps=[1 << 64] + [0] * 15), "64-bit"),
+    (changed(error_maps=[-1] + [0] * 15), "64-bit"),
+    (changed(error_maps=[1.0] + [0] * 15), "64-bit"),
+    (changed(offset_mv=[0.0] * 17), "16 values"),
+    (changed(offset_mv=[float("nan")] + [0.0] * 15), "finite"),
+    (changed(offset_mv=["1"] + [0.0] * 15), "finite"),
+    (changed(full_scale_mv=0.0), "positive"),
+    (changed(noise_mv=-1.0), "below"),
+    (changed(sensitivity_mv=None), "finite"),
+    (changed(seed=-1), "seed"),
+    (changed(seed=True), "seed"),
+    (changed(mode=2), "mode"),
+    (changed(idle_mv=[0.0] * 7), "8 values"),
+    ([], "not a dict"),
+])
+def test_training_rejects_bad_phy(tmp_path, phy, message):
+    with pytest.raises(prbs.BenchError, match=message):
+        training.train(phy, tmp_path)
+
+
+TRAIN_TEXT = ("train clocks 2989\ntrain timeouts 010\n"
+              + "".join(f"train wire {wire} code {wire + 20} even {64 + wire} odd {wire} trained {int(wire != 3)} "
+                        f"deskew_flag {int(wire == 3)} even_flag 0 odd_flag 0\n" for wire in range(8))
+              + "train end\n")
+
+
+def test_training_read_known_answer():
+    result = training.read(TRAIN_TEXT)
+    assert result == {"word_clocks": 2989, "wires_trained": 7, "codes": list(range(20, 28)),
+                      "trims_even": list(range(64, 72)), "trims_odd": list(range(8)),
+                      "flags": ["deskew time-out", "wire 3 deskew"]}
+
+
+@pytest.mark.parametrize("text, message", [
+    (TRAIN_TEXT.replace("train end\n", ""), "no end line"),
+    (TRAIN_TEXT.replace("train clocks 2989\n", ""), "0 train clocks"),
+    (TRAIN_TEXT.replace("train timeouts 010", "train timeouts 0x0"), "0 train timeouts"),
+    (TRAIN_TEXT.replace("train wire 5 ", "train wire 4 "), "twice"),
+    (TRAIN_TEXT.replace("train wire 6 code", "train wire 6 kode"), "wires"),
+    (TRAIN_TEXT.replace("code 21 ", "code 64 "), "out of range"),
+    (TRAIN_TEXT.replace("trained 0", "trained 1"), "disagrees"),
+    ("", "no end line"),
+])
+def test_training_read_rejects_bad_output(text, message):
+    with pytest.raises(prbs.BenchError, match=message):
+        training.read(text)
+
+
+# ---------------------------------------------------------------------------
+# Training trace
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def traced(tmp_path_factory):
+    return training.train(known_phy(), tmp_path_factory.mktemp("trace"), trace=True)
+
+
+def test_trace_leaves_the_result_alone(trained, traced):
+    result, folder = trained
+    assert {key: value for key, value in traced.items() if key != "trace"} == result
+    assert "trace" not in result
+    assert not any(line.startswith("trace") for line in (folder / "training.log").read_text().splitlines())
+
+
+def test_trace_phases_known_answer(traced):
+    phases = [(event["clock"], event["phase"]) for event in traced["trace"]["phases"]]
+    assert phases == [(0, 0), (0, 1), (OFFSET_PASS, 2), (OFFSET_PASS + DESKEW, 3), (TRAINING, 4)]
+
+
+def test_trace_offset_search_known_answer(traced):
+    # Wire 0 has +10 mV on even and -20 mV on odd with a 1 mV LSB: sign from
+    # the zero code, then one magnitude bit a step from 32 down
+    codes = traced["trace"]["codes"][0]
+    first = [(code["even"], code["odd"]) for code in codes if code["clock"] < OFFSET_PASS]
+    assert first == [(0, 0), (64 + 32, 32), (64 + 16, 16), (64 + 8, 24), (64 + 12, 20), (64 + 10, 22),
+                     (64 + 11, 21)]
+    sweep = [code for code in codes if OFFSET_PASS <= code["clock"] < OFFSET_PASS + DESKEW]
+    assert (sweep[0]["even"], sweep[0]["odd"], sweep[0]["deskew"]) == (64 + 10, 20, 0)
+    assert [code["deskew"] for code in sweep] == list(range(64))
+    assert abs(codes[-1]["even"] - (64 + 10)) <= 1 and abs(codes[-1]["odd"] - 20) <= 1
+    assert codes[-1]["deskew"] == CODES[0]
+
+
+# A clean code loads one word, locks on the next and checks the other 30
+CLEAN_BITS = 30 * 32
+
+
+def test_trace_sweep_known_answer(traced):
+    for wire, (run, code) in enumerate(zip(RUNS, CODES)):
+        sweep = traced["trace"]["sweep"][wire]
+        assert [entry["code"] for entry in sweep] == list(range(64))
+        assert training.error_free_run(sweep) == run, wire
+        if run:
+            assert all(sweep[clean]["bits"] == CLEAN_BITS for clean in range(run[0], run[1] + 1)), wire
+        if run and run[1] - run[0] >= 3:
+            assert run[0] + (run[1] - run[0]) // 2 == code, wire
+            assert sweep[run[0] - 1]["errors_even"] > 0 and sweep[run[1] + 1]["errors_odd"] > 0, wire
+
+
+def entry(code, locked=True, errors=0, bits=CLEAN_BITS):
+    return {"clock": 0, "code": code, "locked": locked, "bits": bits, "errors_even": errors, "errors_odd": 0}
+
+
+def sweep_of(*clean):
+    """Sweep of 64 codes, clean on the runs (first, last) and erring elsewhere."""
+    good = {code for first, last in clean for code in range(first, last + 1)}
+    return [entry(code, errors=0 if code in good else 3) for code in range(64)]
+
+
+@pytest.mark.parametrize("sweep, run", [
+    (sweep_of((10, 14), (30, 39)), (30, 39)),
+    (sweep_of((10, 19), (30, 34)), (10, 19)),
+    (sweep_of((10, 14), (30, 34)), (10, 14)),
+    (sweep_of((0, 20), (30, 33)), (30, 33)),
+    (sweep_of((5, 8), (40, 63)), (5, 8)),
+    (sweep_of((0, 63)), None),
+    (sweep_of(), None),
+    ([entry(code, locked=code != 12, errors=0 if 5 <= code <= 20 else 1) for code in range(64)], (13, 20)),
+    ([entry(code, bits=0 if code == 21 else CLEAN_BITS, errors=0 if 10 <= code <= 21 else 1)
+      for code in range(64)], (10, 20)),
+    ([entry(code, bits={9: 511, 20: 512}.get(code, CLEAN_BITS), errors=0 if 9 <= code <= 20 else 1)
+      for code in range(64)], (10, 20)),
+])
+def test_error_free_run_known_answer(sweep, run):
+    assert training.error_free_run(sweep) == run
+
+
+def test_error_free_run_minimum_bits():
+    sweep = [entry(code, bits=100 if code == 30 else CLEAN_BITS, errors=0 if 10 <= code <= 30 else 1)
+             for code in range(64)]
+    assert training.error_free_run(sweep) == (10, 29)
+    assert training.error_free_run(sweep, min_bits=100) == (10, 30)
+    assert training.error_free_run(sweep, min_bits=0) == (10, 30)
+
+
+TRACE_TEXT = ("trace clock 0 phase 0\ntrace clock 0 phase 1\n"
+              + "".join(f"trace clock 0 wire {wire} even 0 odd 0 deskew 32\n" for wire in range(8))
+              + "trace clock 28 wire 3 even 96 odd 32 deskew 32\ntrace clock 182 phase 2\n"
+              + "".join(f"trace clock {222 + 41 * code} wire {wire} sweep {code} locked {int(code != 1)} "
+                        f"bits {960 - 32 * code} errors_even {wire if code == 2 else 0} errors_odd {code}\n"
+                        for code in range(3) for wire in range(8))
+              + "trace clock 320 wire 3 even 70 odd 5 deskew 1\ntrace clock 320 phase 3\ntrace clock 330 phase 4\n"
+              + "train end\n")
+
+
+def test_read_trace_known_answer():
+    events = training.read_trace(TRACE_TEXT)
+    assert events["phases"] == [{"clock": clock, "phase": phase}
+                                for clock, phase in ((0, 0), (0, 1), (182, 2), (320, 3), (330, 4))]
+    assert events["codes"][3] == [{"clock": 0, "even": 0, "odd": 0, "deskew": 32},
+                                  {"clock": 28, "even": 96, "odd": 32, "deskew": 32},
+                                  {"clock": 320, "even": 70, "odd": 5, "deskew": 1}]
+    assert events["codes"][5] == [{"clock": 0, "even": 0, "odd": 0, "deskew": 32}]
+    assert events["sweep"][6] == [
+        {"clock": 222, "code": 0, "locked": True, "bits": 960, "errors_even": 0, "errors_odd": 0},
+        {"clock": 263, "code": 1, "locked": False, "bits": 928, "errors_even": 0, "errors_odd": 1},
+        {"clock": 304, "code": 2, "locked": True, "bits": 896, "errors_even": 6, "errors_odd": 2}]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("wire 3 even 96", "wire 3 evn 96", "unreadable"),
+    ("phase 4", "phase 5", "unreadable"),
+    ("trace clock 28 ", "trace clock -28 ", "unreadable"),
+    ("trace clock 320 phase 3", "trace clock 30 phase 3", "goes back"),
+    ("wire 3 even 96", "wire 8 even 96", "wire 8"),
+    ("even 70 odd 5 deskew 1", "even 70 odd 5 deskew 64", "out of range"),
+    ("even 96 odd 32", "even 96 odd 128", "out of range"),
+    ("wire 4 sweep 1", "wire 4 sweep 2", "out of order"),
+    ("locked 1 bits 896 errors_even 7", "locked 1 errors_even 7", "unreadable"),
+    ("locked 1 bits 896 errors_even 7", "locked 1 bits -896 errors_even 7", "unreadable"),
+    ("trace clock 330 phase 4\n", "", "in order to the end"),
+    ("trace clock 0 wire 7 even 0 odd 0 deskew 32\n", "", "no codes"),
+    ("trace clock 304 wire 7 sweep 2 locked 1 bits 896 errors_even 7 errors_odd 2\n", "", "unequal"),
+    (TRACE_TEXT, "train end\n", "in order to the end"),
+])
+def test_read_trace_rejects_bad_output(old, new, message):
+    assert old in TRACE_TEXT
+    with pytest.raises(prbs.BenchError, match=message):
+        training.read_trace(TRACE_TEXT.replace(old, new))
+
+
+def test_normal_phy_maps_follow_the_eye():
+    # Wire 0 samples 212 ps early at code 0 with 8 ps steps and a 162.5 ps eye
+    phy = plot_training.normal_phy()
+    erring = [code for code in range(64) if phy["error_maps"][0] >> code & 1]
+    assert erring == list(range(6, 17)) + list(range(37, 48))
+    assert phy["error_maps"][0] == phy["error_maps"][1]
+    assert training.plusargs(phy)[:3] == ["+train", "+seed=101", "+mode=1"]
+
+
+def test_plot_writes_a_png(tmp_path):
+    result = training.read(TRAIN_TEXT)
+    result["trace"] = training.read_trace(TRACE_TEXT)
+    path = tmp_path / "trace.png"
+    plot_training.plot(result, 3, path, "caption")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 # ---------------------------------------------------------------------------

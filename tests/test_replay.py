@@ -25,9 +25,10 @@ WINDOWS     = math.ceil((END - FIRST_WRITE) / PERIOD) + 8
 # Window 3 is written at 34 ns plus the phase and seen by the reader two ck250
 # rises later, so the reader starts at 46 ns. The first pair (windows 2 and 3)
 # leaves des_16to32 at 54 ns and the checker takes it at the ck125 rise at
-# 58.2 ns. It spends 7 bits loading and 32 matching before it locks.
+# 58.2 ns. It loads with the first word and locks on the second, whose 32
+# bits extend a run from the first, and counts from the third word on.
 FIRST_CHECK = 58.2e-9
-LOCK_BITS   = 39
+LOCK_BITS   = 64
 
 
 # ---------------------------------------------------------------------------

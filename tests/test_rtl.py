@@ -10,8 +10,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl"
 PRODUCT = ["rtl/reset_sync.sv", "rtl/ser_32to16.sv", "rtl/des_16to32.sv", "rtl/rx_fifo.sv"]
-SOURCE = "bench/rtl/prbs7_source.sv"
-CHECK = "bench/rtl/prbs7_check.sv"
+SOURCE = "rtl/prbs7_gen.sv"
+CHECK = "rtl/prbs7_chk.sv"
 
 BENCHES = {
     "tb_source":   [SOURCE, "tests/rtl/tb_source.sv"],

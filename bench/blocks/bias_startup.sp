@@ -30,7 +30,8 @@
 * Parameters
 * ---------------------------------------------------------------------------
 * ramp: supply rise from zero. stop: end of the run, where the final values
-* are read. It lies well past the start-up path's release (about 53 ns at ss).
+* are read. It lies well past the point where the start-up path has let go,
+* which is before 15 ns at every corner.
 * quiet: the stretch before stop over which every current must already hold
 * within 0.2 % of its final value.
 .param ramp=1n
@@ -105,11 +106,12 @@ Xrxw  dtp dtn rck rckb low low low low low low
 * settle_ns is the latest time at which any of the sixteen output currents or
 * either select tail (data wire and forwarded clock) lay outside 1 % of its
 * value at stop. An output current is its output cascode's. The select's tail
-* stands for every block's own mirror gate, and for the start-up devices that
-* reach pins 7 and 11: its 1.8 pF hold and 4 um reference make it the slowest
-* load but the samplers, which sampler_settle_ns reports on their own. No meas
-* is used, so no stale value can be printed. A missing vector leaves the
-* figures undefined, and every failed check ends the run with an error.
+* stands for every block's own mirror gate, for the start-up boosts at the
+* pre-driver and select pins, and for the second units at pins 7 and 11. It
+* is the slowest load but the samplers, which sampler_settle_ns reports on
+* their own. No meas is used, so no stale value can be printed. A missing
+* vector leaves the figures undefined, and every failed check ends the run
+* with an error.
 .control
 set num_threads=1
 

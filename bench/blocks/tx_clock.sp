@@ -6,6 +6,8 @@
 .include spice/tx_clkbuf.spice
 .include spice/tx_cml_div2.spice
 .include spice/cml2cmos.spice
+.include spice/cmos_div2.spice
+.include spice/tx_clock.spice
 
 .param period = 500p
 .param edge   = 30p
@@ -64,7 +66,8 @@ Rckn      sckn      ckn       50
 * ---------------------------------------------------------------------------
 Xbias     iref ibbuf ibdiv ib2g ib1g ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15  vbias  0  bias
 Xbuf      ckp       ckn       bufp      bufn      ibbuf     vbuf      0         tx_clkbuf
-X2g       bufp      bufn      ck2g      ck2gb     ib2g      v2g       0         cml2cmos
+X2g       bufp      bufn      early     earlyb    ib2g      v2g       0         cml2cmos
+Xdly      early     earlyb    ck2g      ck2gb     v2g       0         tx_clock_delay
 Xdiv      bufp      bufn      divp      divn      ibdiv     vdiv      0         tx_cml_div2
 X1g       divp      divn      ck1g      ck1gb     ib1g      v1g       0         cml2cmos
 

@@ -70,6 +70,9 @@ unlet value
 let value = 1000 * @m.xsel.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set tail_vdsat_mv = $&value
 unlet value
+let value = 1000 * @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[id]
+set predrv_ma = $&value
+unlet value
 let value = @m.xsel.xmd0p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsel.xmd0p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set data1 = $&value
 unlet value
@@ -87,6 +90,15 @@ set cswing1 = $&value
 unlet value
 let value = v(padp) - v(padn)
 set pad1 = $&value
+unlet value
+let value = @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd01 = $&value
+unlet value
+let value = @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd11 = $&value
+unlet value
+let value = @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pck1 = $&value
 
 * clock high, d0 = 0: d0n, ckp and tail conduct
 alter vd0p dc = 0
@@ -110,6 +122,15 @@ set cswing2 = $&value
 unlet value
 let value = v(padp) - v(padn)
 set pad2 = $&value
+unlet value
+let value = @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd02 = $&value
+unlet value
+let value = @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd12 = $&value
+unlet value
+let value = @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pck2 = $&value
 
 * clock low, d1 = 1: d1p, ckn and tail conduct
 alter vckp dc = 0
@@ -135,6 +156,15 @@ set cswing3 = $&value
 unlet value
 let value = v(padp) - v(padn)
 set pad3 = $&value
+unlet value
+let value = @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd03 = $&value
+unlet value
+let value = @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd13 = $&value
+unlet value
+let value = @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pck3 = $&value
 
 * clock low, d1 = 0: d1n, ckn and tail conduct
 alter vd1p dc = 0
@@ -158,6 +188,15 @@ set cswing4 = $&value
 unlet value
 let value = v(padp) - v(padn)
 set pad4 = $&value
+unlet value
+let value = @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd0.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd04 = $&value
+unlet value
+let value = @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpd1.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pd14 = $&value
+unlet value
+let value = @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpck.xmtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set pck4 = $&value
 
 * electrical idle: data pre-driver tails off, both data pairs split the tail
 alter ven dc = 0
@@ -177,22 +216,27 @@ compose clock values ($clock1) ($clock2) ($clock3) ($clock4)
 compose tail values ($tail1) ($tail2) ($tail3) ($tail4)
 compose swing values ($dswing1) ($dswing2) ($dswing3) ($dswing4) ($cswing1) ($cswing2) ($cswing3) ($cswing4)
 compose pad values ($pad1) ($pad2) ($pad3) ($pad4)
-let headroom_data_mv  = 1000 * vecmin(data)
-let headroom_clock_mv = 1000 * vecmin(clock)
-let headroom_tail_mv  = 1000 * vecmin(tail)
-let gate_swing_mv     = 1000 * vecmin(swing)
-let pad_swing_mvppd   = 1000 * (vecmax(pad) - vecmin(pad))
-let tail_ma           = $tail_ma
-let tail_vdsat_mv     = $tail_vdsat_mv
-let idle_pad_mv       = $idle_pad_mv
-let idle_gate_mv      = $idle_gate_mv
+compose predrv values ($pd01) ($pd11) ($pck1) ($pd02) ($pd12) ($pck2) ($pd03) ($pd13) ($pck3) ($pd04) ($pd14) ($pck4)
+let headroom_data_mv   = 1000 * vecmin(data)
+let headroom_clock_mv  = 1000 * vecmin(clock)
+let headroom_tail_mv   = 1000 * vecmin(tail)
+let gate_swing_mv      = 1000 * vecmin(swing)
+let pad_swing_mvppd    = 1000 * (vecmax(pad) - vecmin(pad))
+let headroom_predrv_mv = 1000 * vecmin(predrv)
+let tail_ma            = $tail_ma
+let tail_vdsat_mv      = $tail_vdsat_mv
+let predrv_ma          = $predrv_ma
+let idle_pad_mv        = $idle_pad_mv
+let idle_gate_mv       = $idle_gate_mv
 print headroom_data_mv
 print headroom_clock_mv
 print headroom_tail_mv
 print gate_swing_mv
 print pad_swing_mvppd
+print headroom_predrv_mv
 print tail_ma
 print tail_vdsat_mv
+print predrv_ma
 print idle_pad_mv
 print idle_gate_mv
 .endc

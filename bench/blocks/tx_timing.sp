@@ -159,14 +159,15 @@ Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  vdd  vdd  vss  tx_select
 * ---------------------------------------------------------------------------
 * Pads, 10 ps of lossless 50 ohm route, far-end termination
 * ---------------------------------------------------------------------------
-* The route delay is 10.3 ps, not 10 ps. The line repeats each source corner
-* one delay later, and on the 10 ps grid of the sources a repeated corner
-* landed a rounding error from another one and stopped the run (time step
-* too small, 1.25e-24 s).
+* The route delay is 10.37 ps, not 10 ps. The line repeats each source
+* corner one delay later, and a repeated corner that lands a rounding error
+* from another one stops the run (time step too small, 1.25e-24 s). That
+* happened at 10 ps on the sources' grid, and at 10.3 ps at ff with one
+* version of the select's tail mirror.
 Cpadp    padp   vss  200f
 Cpadn    padn   vss  200f
-Troutep  padp   0    farp   0  z0=50  td=10.3p
-Trouten  padn   0    farn   0  z0=50  td=10.3p
+Troutep  padp   0    farp   0  z0=50  td=10.37p
+Trouten  padn   0    farn   0  z0=50  td=10.37p
 Cfarp    farp   vss  200f
 Cfarn    farn   vss  200f
 XRfarp   vdd    farp  sky130_fd_pr__res_generic_po  w=12  l=10.2  r=9.2
@@ -187,8 +188,9 @@ linearize v(d0p) v(d0n) v(d1p) v(d1n) v(ckp) v(ckn)
 * that span that the differential gate voltage spends past 90 % of its swing,
 * which runs from minus to plus the final value read 125 ps after the
 * selecting edge (0.8 of the final value). The hold time runs from the
-* release to the data leaving 90 % of its old value. A window that does not hold exactly one release and one selecting
-* edge, or data that did not reach the new value, is an error.
+* release to the data leaving 90 % of its old value. A window that does not
+* hold exactly one release and one selecting edge, data that did not start
+* from its old value or did not reach the new one, is an error.
 let bad = 0
 let count = 0
 let setup_min = 1000
@@ -215,6 +217,7 @@ while k lt length(launch0)
   let final = sense0[k] * data[at]
   let bad = bad + (final lt 0.1)
   let w = sense0[k] * data[$&start,$&look]
+  let bad = bad + (w[0] gt -0.8 * final)
   let settled = mean(w ge 0.8 * final) * length(w)
   let held = start + mean(w le -0.8 * final) * length(w) - release
   let setup_min = setup_min + (settled - setup_min) * (settled lt setup_min)
@@ -251,6 +254,7 @@ while k lt length(launch1)
   let final = sense1[k] * data[at]
   let bad = bad + (final lt 0.1)
   let w = sense1[k] * data[$&start,$&look]
+  let bad = bad + (w[0] gt -0.8 * final)
   let settled = mean(w ge 0.8 * final) * length(w)
   let held = start + mean(w le -0.8 * final) * length(w) - release
   let setup_min = setup_min + (settled - setup_min) * (settled lt setup_min)
@@ -265,12 +269,14 @@ if bad gt 0
   echo "Error: a clock window or a data change was not as expected"
 end
 let timing_margin_ps = timing_margin_d0_ps + (timing_margin_d1_ps - timing_margin_d0_ps) * (timing_margin_d1_ps lt timing_margin_d0_ps)
-let hold_margin_ps = hold_d0_ps + (hold_d1_ps - hold_d0_ps) * (hold_d1_ps lt hold_d0_ps)
+let hold_ps = hold_d0_ps + (hold_d1_ps - hold_d0_ps) * (hold_d1_ps lt hold_d0_ps)
 let changes_measured = count
 print timing_margin_ps
 print timing_margin_d0_ps
 print timing_margin_d1_ps
-print hold_margin_ps
+print hold_ps
+print hold_d0_ps
+print hold_d1_ps
 print changes_measured
 .endc
 .end

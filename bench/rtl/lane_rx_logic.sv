@@ -23,7 +23,7 @@ module lane_rx_logic #(
     logic        half_valid;
     logic [31:0] word;
     logic        word_valid;
-    logic [31:0] bits, errors;
+    logic [31:0] bits, errors_even, errors_odd, errors;
 
     rx_fifo fifo (
         .write_clock  (write_clock),
@@ -47,19 +47,26 @@ module lane_rx_logic #(
         .word_valid (word_valid)
     );
 
-    prbs7_check #(.NAME(NAME)) check (
-        .clock  (clk125),
-        .reset  (reset),
-        .word   (word),
-        .valid  (word_valid),
-        .locked (locked),
-        .bits   (bits),
-        .errors (errors)
+    prbs7_chk check (
+        .clock       (clk125),
+        .reset       (reset),
+        .clear       (1'b0),
+        .valid       (word_valid),
+        .word        (word),
+        .locked      (locked),
+        .bits        (bits),
+        .errors_even (errors_even),
+        .errors_odd  (errors_odd)
     );
 
+    assign errors  = errors_even + errors_odd;
     assign errored = errors != 0;
 
     // a transistor run may end once this many bits are compared
     assign enough  = bits >= ENOUGH;
+
+    // Printed at the end of every run, a failed one too, so callers must
+    // test the simulator's exit status
+    final $display("%0s bits=%0d errors=%0d locked=%0d", NAME, bits, errors, locked);
 
 endmodule

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// lane_tx_logic.sv    PRBS7 source and serialiser for d_cosim
+// lane_tx_logic.sv    PRBS7 generator and serialiser for d_cosim
 // ---------------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -14,10 +14,12 @@ module lane_tx_logic #(
 
     logic [31:0] word;
 
-    prbs7_source #(.SEED(SEED)) source (
-        .clock (clk125),
-        .reset (reset),
-        .word  (word)
+    prbs7_gen source (
+        .clock  (clk125),
+        .reset  (reset),
+        .enable (1'b1),
+        .seed   (SEED),
+        .word   (word)
     );
 
     ser_32to16 serialiser (

@@ -21,6 +21,7 @@ module logic_bench;
     localparam logic [7:0] TIMEOUT_DESKEW = 8'h0a;
     localparam logic [7:0] TIMEOUT_SECOND = 8'h0b;
     localparam logic [7:0] TX_IDLE        = 8'h0c;
+    localparam logic [7:0] MIN_BITS       = 8'h0d;
     localparam logic [7:0] CODES          = 8'h10;
 
     logic                   clock = 1'b0, reset = 1'b1, mode = 1'b1;
@@ -29,17 +30,102 @@ module logic_bench;
     logic                   write_enable = 1'b0;
     logic [31:0]            read_data;
     logic                   busy, done;
-    logic [32*WIRES-1:0]    tx_word, rx_word;
+    logic [32*WIRES-1:0]    tx_word, rx_word, rx_word_seen;
     logic [WIRES-1:0]       tx_idle, rx_valid, fifo_overflow, fifo_underflow;
     logic [7*WIRES-1:0]     trim_even, trim_odd;
     logic [6*WIRES-1:0]     deskew;
 
-    foyer_logic dut (.*);
+    foyer_logic dut (.*, .rx_word(rx_word_seen));
     phy_model   phy (.*);
 
     always #4000 clock = ~clock;
 
+    // ------------------------------------------------------------------------
+    // Receive path of wire 0 for the write clock case
+    // ------------------------------------------------------------------------
+    // clk250 rises 200 ps ahead of every clock edge, as after the divider.
+    // The half and its write clock share one delay, and the write clock
+    // rises in the middle of the half, so moving the delay moves the write
+    // clock's phase against the read clock and nothing else.
+    logic        clk250 = 1'b1, write_clock = 1'b0, link_on = 1'b0, link_reset;
+    logic [15:0] sent_half, link_half = '0, read_half;
+    logic        read_valid, link_overflow, link_underflow;
+    logic [31:0] link_word;
+    logic        link_valid, link_locked;
+    logic [31:0] link_bits, link_errors_even, link_errors_odd;
+    int          link_delay = 1000;
+
+    initial begin
+        #1800;
+        forever #2000 clk250 = ~clk250;
+    end
+
+    assign link_reset = reset || !link_on;
+
+    ser_32to16 link_serialiser (.clk250(clk250), .clk125(clock), .reset(link_reset), .word(tx_word[31:0]),
+                                .half(sent_half));
+
+    always @(sent_half) link_half   <= #(link_delay) sent_half;
+    always @(clk250)    write_clock <= #(link_delay + 2000) clk250;
+
+    rx_fifo link_fifo (.write_clock(write_clock), .write_enable(1'b1), .write_data(link_half),
+                       .read_clock(clk250), .reset(link_reset), .read_data(read_half), .read_valid(read_valid),
+                       .overflow(link_overflow), .underflow(link_underflow));
+
+    des_16to32 link_deserialiser (.clk250(clk250), .clk125(clock), .reset(link_reset), .half(read_half),
+                                  .half_valid(read_valid), .word(link_word), .word_valid(link_valid));
+
+    prbs7_chk link_check (.clock(clock), .reset(link_reset), .clear(1'b0), .valid(link_valid), .word(link_word),
+                          .locked(link_locked), .bits(link_bits), .errors_even(link_errors_even),
+                          .errors_odd(link_errors_odd));
+
+    // FIFO flags reach the registers as the PHY's would
+    always @(posedge clock) if (link_on) begin
+        phy.fifo_overflow[0]  = link_overflow;
+        phy.fifo_underflow[0] = link_underflow;
+    end
+
+    // ------------------------------------------------------------------------
+    // Late lock
+    // ------------------------------------------------------------------------
+    // The bench inverts the first late_words of a deskew code's dwell on a
+    // wire. Every bit of an inverted PRBS7 word breaks the recurrence, so the
+    // checker locks exactly two words after the last inverted one and checks
+    // fewer bits at that code. The phase, stage and word count widths copy
+    // the sequencer's own.
+    localparam logic [2:0] SWEEP_PHASE = 3'd2;
+    localparam logic [1:0] COUNT_STAGE = 2'd1;
+    localparam logic [1:0] JUDGE_STAGE = 2'd2;
+    localparam int         WORD_BITS   = 5;
+
+    logic [32*WIRES-1:0] late_mask = '0;
+    logic [16*WIRES-1:0] checked_bits;
+    int                  late_words   [0:WIRES-1][0:63];
+    int                  judged_bits  [0:WIRES-1][0:63];
+
+    assign rx_word_seen = rx_word ^ late_mask;
+
+    for (genvar w = 0; w < WIRES; w++) begin : probe
+        assign checked_bits[16*w +: 16] = dut.data_wire[w].check.bits;
+    end
+
+    initial
+        for (int w = 0; w < WIRES; w++)
+            for (int c = 0; c < 64; c++) late_words[w][c] = 0;
+
+    // Set for the word taken on the next rising edge, and the checker's
+    // bits kept as the sequencer judges them
+    always @(negedge clock)
+        for (int w = 0; w < WIRES; w++) begin
+            late_mask[32*w +: 32] = {32{dut.phase === SWEEP_PHASE && dut.sequencer.stage === COUNT_STAGE
+                                        && int'(dut.sequencer.words[WORD_BITS*w +: WORD_BITS])
+                                           < late_words[w][dut.sequencer.code]}};
+            if (dut.phase === SWEEP_PHASE && dut.sequencer.stage === JUDGE_STAGE)
+                judged_bits[w][dut.sequencer.code] = checked_bits[16*w +: 16];
+        end
+
     int failures = 0, checks = 0, cases = 0;
+    int word_clock_limit = WATCHDOG;
     int normal_clocks = -1, normal_trained = -1;
 
     // ------------------------------------------------------------------------
@@ -88,11 +174,11 @@ module logic_bench;
         end
         check(busy === 1'b1, "training did not start");
         waited = 0;
-        while (!(done === 1'b1) && waited < WATCHDOG) begin
+        while (!(done === 1'b1) && waited < word_clock_limit) begin
             @(negedge clock);
             waited++;
         end
-        check(done === 1'b1, $sformatf("training did not end within %0d word clocks", WATCHDOG));
+        check(done === 1'b1, $sformatf("training did not end within %0d word clocks", word_clock_limit));
         read_register(TRAIN_CLOCKS, clocks);
     endtask
 
@@ -389,6 +475,7 @@ module logic_bench;
         read_register(TIMEOUT_DESKEW, value); check(value === 32'd3200, $sformatf("registers: deskew time-out %0d", value));
         read_register(TIMEOUT_SECOND, value); check(value === 32'd400,  $sformatf("registers: second time-out %0d", value));
         read_register(TX_IDLE, value);        check(value === 32'hff,   $sformatf("registers: idle %h", value));
+        read_register(MIN_BITS, value);       check(value === 32'd512,  $sformatf("registers: minimum bits %0d", value));
         read_register(STATUS, value);         check(value === 32'h10000, $sformatf("registers: status %h", value));
         check(tx_idle === 8'hff, "registers: transmitters not idle after reset");
         for (int w = 0; w < WIRES; w++) begin
@@ -400,6 +487,9 @@ module logic_bench;
         write_register(TIMEOUT_SECOND, 32'h1234_abcd);
         read_register(TIMEOUT_SECOND, value);
         check(value === 32'habcd, $sformatf("registers: second time-out reads %h", value));
+        write_register(MIN_BITS, 32'h1234_0300);
+        read_register(MIN_BITS, value);
+        check(value === 32'h0300, $sformatf("registers: minimum bits reads %h", value));
         write_register(TX_IDLE, 32'h0f);
         repeat (2) @(negedge clock);
         check(tx_idle === 8'h0f, $sformatf("registers: tx_idle %h after writing 0f", tx_idle));
@@ -436,6 +526,53 @@ module logic_bench;
         read_register(CODES + 8 + 3, value);
         check(value[21:16] === 6'd17, $sformatf("registers: code write during training was taken, %h", value));
         $display("result registers: %0d failures in %0d checks so far", failures, checks);
+    endtask
+
+    // The write clock of wire 0 steps 1 ns later in 125 ps steps, 16 words
+    // apart, and back, while PRBS7 flows through the FIFO
+    task automatic write_phase();
+        int          words, lost, waited;
+        logic [31:0] value;
+        phy.defaults(112);
+        cases++;
+        $display("case write_phase: wire 0 through ser_32to16, rx_fifo and des_16to32, write clock 1000 ps after");
+        $display("  clk250, stepped to 2000 ps and back by 125 ps every 16 words");
+        link_delay = 1000;
+        link_on    = 1'b1;
+        restart();
+        waited = 0;
+        while (!link_locked && waited < 64) begin
+            @(negedge clock);
+            waited++;
+        end
+        check(link_locked === 1'b1, "write_phase: checker not locked within 64 word clocks");
+
+        words = 0;
+        lost  = 0;
+        for (int step = 0; step < 18; step++) begin
+            if (step >= 1 && step <= 8)  link_delay += 125;
+            if (step >= 9 && step <= 16) link_delay -= 125;
+            repeat (16) begin
+                @(negedge clock);
+                if (link_valid === 1'b1) words++;
+                else                     lost++;
+            end
+        end
+        repeat (4) @(negedge clock);
+        read_register(FIFO_FLAGS, value);
+
+        check(lost == 0, $sformatf("write_phase: %0d word clocks without a word", lost));
+        check(link_errors_even == 0 && link_errors_odd == 0,
+              $sformatf("write_phase: %0d even and %0d odd errors", link_errors_even, link_errors_odd));
+        check(link_overflow === 1'b0 && link_underflow === 1'b0,
+              $sformatf("write_phase: FIFO overflow %b underflow %b", link_overflow, link_underflow));
+        check(value === 32'h0, $sformatf("write_phase: FIFO_FLAGS reads %h", value));
+        check(link_bits >= 32 * words, $sformatf("write_phase: %0d bits checked for %0d words", link_bits, words));
+        $display("result write_phase: %0d words, %0d lost, %0d bits checked, %0d errors, overflow %b underflow %b",
+                 words, lost, link_bits, link_errors_even + link_errors_odd, link_overflow, link_underflow);
+        link_on = 1'b0;
+        phy.fifo_overflow  = '0;
+        phy.fifo_underflow = '0;
     endtask
 
     // Handmade error maps, one rule per wire. An expected code of -1 means a
@@ -495,6 +632,60 @@ module logic_bench;
         run_centre(1'b1, "run_centre");
     endtask
 
+    // Runs at the default minimum of four codes and one code short of it
+    task automatic run_minimum();
+        even_map[0] = open_codes(20, 23);                       expected[0] = 21;   // four codes
+        even_map[1] = open_codes(20, 22);                       expected[1] = -1;   // three codes
+        even_map[2] = open_codes(10, 13) & open_codes(40, 42);  expected[2] = 11;   // four beat three
+        even_map[3] = open_codes(20, 23);                       expected[3] = 21;   // four on even, wider odd
+        even_map[4] = open_codes(40, 44);                       expected[4] = 42;   // five codes
+        even_map[5] = open_codes(1, 4);                         expected[5] = 2;    // four codes after code 0
+        even_map[6] = open_codes(59, 62);                       expected[6] = 60;   // four codes before code 63
+        even_map[7] = open_codes(30, 32);                       expected[7] = -1;   // three on even, four odd
+        for (int w = 0; w < WIRES; w++) odd_map[w] = even_map[w];
+        odd_map[3] = open_codes(18, 30);
+        odd_map[7] = open_codes(30, 33);
+        run_centre(1'b1, "run_minimum");
+    endtask
+
+    // Clean codes where the checker locks late. LAST leaves no word to check
+    // after the lock, and EXACT and SHORT check 512 and 480 bits, the default
+    // MIN_BITS and one word under it.
+    localparam int LAST  = 30;
+    localparam int EXACT = 14;
+    localparam int SHORT = 15;
+    localparam int EARLY = 4;
+
+    task automatic late_lock();
+        int wanted;
+        even_map[0] = open_codes(20, 28);   expected[0] = 23;   late_words[0][28] = LAST;    // right edge
+        even_map[1] = open_codes(19, 26);   expected[1] = 23;   late_words[1][19] = LAST;    // left edge
+        even_map[2] = open_codes(40, 45);   expected[2] = -1;                                // every code
+        even_map[3] = open_codes(20, 29);   expected[3] = 25;   late_words[3][20] = SHORT;   // under and at
+        even_map[4] = open_codes(10, 25);   expected[4] = 20;   late_words[4][14] = LAST;    // splits the run
+        even_map[5] = open_codes(30, 37);   expected[5] = 33;                                // early enough
+        even_map[6] = open_codes(5, 12);    expected[6] = 8;                                 // no late lock
+        even_map[7] = open_codes(50, 53);   expected[7] = -1;   late_words[7][53] = LAST;    // three real codes
+        late_words[3][29] = EXACT;
+        for (int c = 40; c <= 45; c++) late_words[2][c] = LAST;
+        for (int c = 30; c <= 37; c++) late_words[5][c] = EARLY;
+        for (int w = 0; w < WIRES; w++) odd_map[w] = even_map[w];
+        run_centre(1'b1, "late_lock");
+
+        // The inverted words must have left the bits intended
+        for (int w = 0; w < WIRES; w++)
+            for (int c = 0; c < 64; c++)
+                if (late_words[w][c] != 0) begin
+                    wanted = 32 * (LAST - late_words[w][c]);
+                    check(judged_bits[w][c] == wanted,
+                          $sformatf("late_lock: wire %0d code %0d checked %0d bits, expected %0d",
+                                    w, c, judged_bits[w][c], wanted));
+                    late_words[w][c] = 0;
+                end
+        $display("result late_lock: %0d, %0d and %0d bits checked at a late code of wires 0, 3 and 5",
+                 judged_bits[0][28], judged_bits[3][29], judged_bits[5][30]);
+    endtask
+
     // Maps from plusargs, map_even<w> and map_odd<w> in hex
     task automatic run_centre_plusargs();
         logic [63:0] even, odd;
@@ -510,6 +701,101 @@ module logic_bench;
     endtask
 
     // ------------------------------------------------------------------------
+    // Training trace
+    // ------------------------------------------------------------------------
+    // With +trace the training mode prints every code change at the PHY and,
+    // for every deskew code, the checker state that the sequencer takes on
+    // the next rising edge. All are sampled on the falling edge and carry the
+    // training's word clock count. The phase and stage codes below copy the
+    // sequencer's own and must follow any change there.
+    localparam logic [2:0] TRACE_DESKEW = 3'd2;
+    localparam logic [1:0] TRACE_DECIDE = 2'd2;
+
+    logic               tracing = 1'b0;
+    logic [2:0]         traced_phase;
+    logic [7*WIRES-1:0] traced_even, traced_odd;
+    logic [6*WIRES-1:0] traced_deskew;
+
+    always @(negedge clock) if (tracing) begin
+        if (dut.phase !== traced_phase)
+            $display("trace clock %0d phase %0d", dut.clocks, dut.phase);
+        for (int w = 0; w < WIRES; w++)
+            if ({trim_even[7*w +: 7], trim_odd[7*w +: 7], deskew[6*w +: 6]}
+                !== {traced_even[7*w +: 7], traced_odd[7*w +: 7], traced_deskew[6*w +: 6]})
+                $display("trace clock %0d wire %0d even %0d odd %0d deskew %0d",
+                         dut.clocks, w, trim_even[7*w +: 7], trim_odd[7*w +: 7], deskew[6*w +: 6]);
+        if (dut.phase === TRACE_DESKEW && dut.sequencer.stage === TRACE_DECIDE)
+            for (int w = 0; w < WIRES; w++)
+                $display("trace clock %0d wire %0d sweep %0d locked %0d bits %0d errors_even %0d errors_odd %0d",
+                         dut.clocks, w, deskew[6*w +: 6], dut.checker_locked[w], checked_bits[16*w +: 16],
+                         dut.errors_even[16*w +: 16], dut.errors_odd[16*w +: 16]);
+        traced_phase  = dut.phase;
+        traced_even   = trim_even;
+        traced_odd    = trim_odd;
+        traced_deskew = deskew;
+    end
+
+    // ------------------------------------------------------------------------
+    // Training on figures from plusargs
+    // ------------------------------------------------------------------------
+    // Error maps in place of the eyes, with the caller's raw offsets, trim
+    // full scale, sensitivity, noise and seed. Clock crosstalk and the idle
+    // mismatch are zero unless given, and +watchdog lowers the bench's own
+    // limit. Each result is printed on a train line.
+    function automatic real real_plusarg(input string name, input logic needed, input real fallback);
+        real value;
+        if ($value$plusargs({name, "=%f"}, value)) return value;
+        if (needed) $fatal(1, "+%0s missing", name);
+        return fallback;
+    endfunction
+
+    task automatic train_plusargs();
+        int          seed, clocks, watchdog;
+        logic [63:0] map;
+        logic [31:0] status, samplers, wires, trained, value;
+        if (!$value$plusargs("seed=%d", seed)) $fatal(1, "+seed missing");
+        if (!$value$plusargs("mode=%d", value)) value = 1;
+        phy.defaults(seed);
+        mode               = value[0];
+        phy.use_map        = 1'b1;
+        phy.full_scale_mv  = real_plusarg("full_scale_mv", 1'b1, 0.0);
+        phy.sensitivity_mv = real_plusarg("sensitivity_mv", 1'b1, 0.0);
+        phy.noise_mv       = real_plusarg("noise_mv", 1'b1, 0.0);
+        phy.crosstalk_mv   = real_plusarg("crosstalk_mv", 1'b0, 0.0);
+        for (int s = 0; s < 16; s++) begin
+            phy.offset_mv[s] = real_plusarg($sformatf("offset_mv%0d", s), 1'b1, 0.0);
+            if (!$value$plusargs($sformatf("error_map%0d=%%h", s), map)) $fatal(1, "+error_map%0d missing", s);
+            phy.error_map[s] = map;
+        end
+        for (int w = 0; w < WIRES; w++) begin
+            phy.idle_mv[w]     = real_plusarg($sformatf("idle_mv%0d", w), 1'b0, 0.0);
+            phy.idle_mv[8 + w] = phy.idle_mv[w];
+        end
+        phy.refresh();
+        if ($value$plusargs("watchdog=%d", watchdog)) word_clock_limit = watchdog;
+        $display("train seed %0d, %0s, error maps, trim full scale %0.3f mV, sensitivity %0.3f mV, noise %0.3f mV rms,",
+                 seed, mode ? "8 mA" : "4 mA", phy.full_scale_mv, phy.sensitivity_mv, phy.noise_mv);
+        $display("train clock crosstalk %0.3f mV peak, limit %0d word clocks", phy.crosstalk_mv, word_clock_limit);
+
+        restart();
+        tracing = $test$plusargs("trace");
+        run_training(clocks);
+        if (failures != 0) $fatal(1, "training did not run to its end within %0d word clocks", word_clock_limit);
+        read_register(STATUS, status);
+        read_register(SAMPLER_FAIL, samplers);
+        read_register(WIRE_FAIL, wires);
+        read_register(TRAINED, trained);
+        tracing = 1'b0;
+        $display("train clocks %0d", clocks);
+        $display("train timeouts %b", status[4:2]);
+        for (int w = 0; w < WIRES; w++)
+            $display("train wire %0d code %0d even %0d odd %0d trained %0d deskew_flag %0d even_flag %0d odd_flag %0d",
+                     w, deskew[6*w +: 6], trim_even[7*w +: 7], trim_odd[7*w +: 7], trained[w], wires[w],
+                     samplers[2*w], samplers[2*w + 1]);
+        $display("train end");
+    endtask
+
+    // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
     // +case=NAME runs one case alone
@@ -521,7 +807,9 @@ module logic_bench;
 
     initial begin
         repeat (2) @(negedge clock);
-        if ($test$plusargs("maps")) begin
+        if ($test$plusargs("train")) begin
+            train_plusargs();
+        end else if ($test$plusargs("maps")) begin
             run_centre_plusargs();
         end else begin
             if (chosen("normal"))         normal();
@@ -534,7 +822,10 @@ module logic_bench;
             if (chosen("dead_receiver"))  dead_receiver();
             if (chosen("mode_change"))    mode_change();
             if (chosen("registers"))      registers();
+            if (chosen("write_phase"))    write_phase();
             if (chosen("run_centre"))     run_centre_default();
+            if (chosen("run_minimum"))    run_minimum();
+            if (chosen("late_lock"))      late_lock();
             if (normal_clocks >= 0) begin
                 $display("training_word_clocks = %0d", normal_clocks);
                 $display("wires_trained = %0d", normal_trained);

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_check.sv    prbs7_check on clean, flipped and foreign streams
+// tb_check.sv    prbs7_chk on clean, flipped and foreign streams
 // ---------------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -26,7 +26,7 @@ module stream_case #(
     logic        pattern [0:WORDS * 32 + 63];
     logic [31:0] word;
     logic        valid, locked;
-    logic [31:0] bits, errors;
+    logic [31:0] bits, errors_even, errors_odd;
     int          index = 0, cycle = 0;
 
     initial begin : make_pattern
@@ -82,8 +82,10 @@ module stream_case #(
             end
         end
 
-    prbs7_check #(.NAME(NAME)) check (.clock(clk125), .reset(reset), .word(word), .valid(valid),
-                                      .locked(locked), .bits(bits), .errors(errors));
+    prbs7_chk check (.clock(clk125), .reset(reset), .clear(1'b0), .valid(valid), .word(word),
+                     .locked(locked), .bits(bits), .errors_even(errors_even), .errors_odd(errors_odd));
+
+    final $display("%0s bits=%0d errors=%0d locked=%0d", NAME, bits, errors_even + errors_odd, locked);
 
 endmodule
 

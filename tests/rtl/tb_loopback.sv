@@ -86,9 +86,9 @@ module tb_loopback;
     logic [31:0] prbs_word, prbs_out;
     logic [15:0] prbs_half, prbs_link, prbs_retimed;
     logic        prbs_valid, prbs_out_valid, prbs_unused, prbs_locked;
-    logic [31:0] prbs_bits, prbs_errors;
+    logic [31:0] prbs_bits, prbs_errors, prbs_errors_even, prbs_errors_odd;
 
-    prbs7_source #(.SEED(SEED)) prbs_source (.clock(clk125), .reset(reset), .word(prbs_word));
+    prbs7_gen prbs_source (.clock(clk125), .reset(reset), .enable(1'b1), .seed(SEED), .word(prbs_word));
 
     ser_32to16 prbs_ser (.clk250(clk250), .clk125(clk125), .reset(reset),
                          .word(prbs_word), .half(prbs_half));
@@ -104,9 +104,11 @@ module tb_loopback;
                          .half(prbs_retimed), .half_valid(prbs_valid),
                          .word(prbs_out), .word_valid(prbs_out_valid));
 
-    prbs7_check #(.NAME("prbs_check path=direct")) prbs_check (
-        .clock(clk125), .reset(reset), .word(prbs_out), .valid(prbs_out_valid),
-        .locked(prbs_locked), .bits(prbs_bits), .errors(prbs_errors));
+    prbs7_chk prbs_check (
+        .clock(clk125), .reset(reset), .clear(1'b0), .valid(prbs_out_valid), .word(prbs_out),
+        .locked(prbs_locked), .bits(prbs_bits), .errors_even(prbs_errors_even), .errors_odd(prbs_errors_odd));
+
+    assign prbs_errors = prbs_errors_even + prbs_errors_odd;
 
     // Serial comparison against a reference PRBS7 at the offset of the first
     // nonzero window, so a swapped half or reversed bit order shows up here
@@ -144,7 +146,7 @@ module tb_loopback;
     // ------------------------------------------------------------------------
     logic [15:0] fifo_half, fifo_link, fifo_read;
     logic        fifo_write_clock, fifo_read_valid, fifo_overflow, fifo_underflow;
-    logic [31:0] fifo_out, fifo_bits, fifo_errors;
+    logic [31:0] fifo_out, fifo_bits, fifo_errors, fifo_errors_even, fifo_errors_odd;
     logic        fifo_out_valid, fifo_locked;
 
     ser_32to16 fifo_ser (.clk250(clk250), .clk125(clk125), .reset(reset),
@@ -161,9 +163,11 @@ module tb_loopback;
                          .half(fifo_read), .half_valid(fifo_read_valid),
                          .word(fifo_out), .word_valid(fifo_out_valid));
 
-    prbs7_check #(.NAME("prbs_check path=fifo")) fifo_check (
-        .clock(clk125), .reset(reset), .word(fifo_out), .valid(fifo_out_valid),
-        .locked(fifo_locked), .bits(fifo_bits), .errors(fifo_errors));
+    prbs7_chk fifo_check (
+        .clock(clk125), .reset(reset), .clear(1'b0), .valid(fifo_out_valid), .word(fifo_out),
+        .locked(fifo_locked), .bits(fifo_bits), .errors_even(fifo_errors_even), .errors_odd(fifo_errors_odd));
+
+    assign fifo_errors = fifo_errors_even + fifo_errors_odd;
 
     // ------------------------------------------------------------------------
     // Known outputs after reset
@@ -190,6 +194,8 @@ module tb_loopback;
                  prbs_offset, prbs_compared, prbs_mismatches);
         $display("loopback path=fifo overflow=%0d underflow=%0d", fifo_overflow, fifo_underflow);
         $display("loopback path=reset unknown_outputs=%0d", unknown_outputs);
+        $display("prbs_check path=direct bits=%0d errors=%0d locked=%0d", prbs_bits, prbs_errors, prbs_locked);
+        $display("prbs_check path=fifo bits=%0d errors=%0d locked=%0d", fifo_bits, fifo_errors, fifo_locked);
     end
 
 endmodule

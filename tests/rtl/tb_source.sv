@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_source.sv    prbs7_source against a serial PRBS7 reference
+// tb_source.sv    prbs7_gen against a serial PRBS7 reference
 // ---------------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -18,7 +18,7 @@ module source_case #(
     logic        serial [0:253];
     int          words = 0, compared = 0, mismatches = 0, ones = 0, period = 0;
 
-    prbs7_source #(.SEED(SEED)) source (.clock(clk125), .reset(reset), .word(word));
+    prbs7_gen source (.clock(clk125), .reset(reset), .enable(1'b1), .seed(SEED), .word(word));
 
     // Serial reference, one bit at a time, b[n] = b[n-6] ^ b[n-7]
     initial reference = SEED;
