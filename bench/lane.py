@@ -72,15 +72,16 @@ DRIVE_SKIP_UI  = 4
 DRIVE_CK_EDGE  = 40e-12    # bench edge at the clock pre-driver input, 0 to 100 %
 TRIAL_EDGES    = (10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 60e-12, 75e-12, 90e-12)
 
-# The tree's first level samples its inputs only at the ck250 fall. The
-# dividers can start in any state, so the fall lies on a 500 ps grid whose
-# offset alone the phase run fixes. Halves change between two grid points, so
-# every start state captures each half once, a word earlier or later.
+# The tree's first level captures its inputs at the ck250 fall, and its d0
+# latches are open while ck250 is high, so a half must change in the low phase.
+# The dividers can start in any state, so the fall lies on a 500 ps grid whose
+# offset the phase run fixes, but its place in the word clock is known only
+# from the run itself, which checks it and runs once more where it is wrong.
 GRID         = 500e-12
 LAUNCH_DELAY = 150e-12     # PWL start after a grid point; the kit's buffer adds its own delay
 HALF_EDGE    = 100e-12
 LAUNCH_FROM  = 2e-9        # earliest half change
-CAPTURE_MIN  = 100e-12     # half change at the tree input to the nearest first-level capture
+CAPTURE_MIN  = 100e-12     # half change at the tree input inside the low phase of ck250
 STDCELLS     = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Settling is judged on the clock group's supply current, averaged per word
@@ -802,6 +803,30 @@ def model_eye(found, time_axis, values, kind, first, window, end):
                                        end - MODEL_TAIL, neighbour_swing=swing)
 
 
+def launch_margin(time_axis, ck250, d0, vdd):
+    """Least distance (s) of a change at the tree's input inside the low phase of ck250, and the falls.
+
+    The tree's first level captures at the ck250 fall and its d0 latches are
+    open while ck250 is high, so a half must change while ck250 is low. A
+    change in the high phase gives a negative margin.
+    """
+    falls = measure.crossings(time_axis, ck250, vdd / 2, False)
+    rises = measure.crossings(time_axis, ck250, vdd / 2, True)
+    changes = numpy.concatenate([measure.crossings(time_axis, d0, vdd / 2, rising) for rising in (True, False)])
+    if not falls.size or not rises.size or not changes.size:
+        raise LaneError("the tree's input d0 or ck250 never switches")
+    margins = []
+    for change in changes:
+        before, after = falls[falls <= change], rises[rises > change]
+        if not before.size or not after.size:
+            continue
+        low = rises[(rises > before[-1]) & (rises <= change)]
+        margins.append(-1.0 if low.size else min(change - before[-1], after[0] - change))
+    if not margins:
+        raise LaneError("no change at the tree's input lies between two ck250 edges")
+    return float(min(margins)), falls
+
+
 def trained_choice(characterised, kind):
     """The route's phase run and the deskew and trim codes that the logic trained on the model."""
     import model_bench
@@ -817,42 +842,47 @@ def lane_run(kind, header, netlist, vdd, folder, characterised):
     folder.mkdir(parents=True, exist_ok=True)
     chosen = trained_choice(characterised, kind)
 
-    first = chosen["capture"] + LAUNCH_DELAY
-    while first < LAUNCH_FROM:
-        first += GRID
-    stop = first + RUN_UI * UI
-    # the serialiser sends zeros until its reset has passed, and the eye window must hold PRBS7 only
-    count = int(numpy.ceil((stop - first) / WORD_CLOCK)) + 1
-    halves = replay.tx_halves(count + 8)
-    while halves and halves[0] == 0:
-        halves.pop(0)
-    if len(halves) < count:
-        raise LaneError(f"the serialiser gave {len(halves)} halves after its reset, not {count}")
-    halves = halves[:count]
     extra = {}
     if kind == "long":
         extra["neighbours"] = neighbour_drive(header, netlist, vdd, folder / "drive", chosen["crossing"],
                                               chosen["pad_edge"])
-    start, vectors, log, cpu = run_started(kind, "lane", header, netlist, vdd, chosen["code"], stop,
-                                           folder / "lane", halves=halves, first=first, trims=chosen["trims"],
-                                           **extra)
-    source = folder / "lane" if start == "optran" else folder / "lane" / "ramp"
-    shift = 0.0 if start == "optran" else RAMP_SETTLE_UI * UI
-    time_axis, values = waveform(source, len(vectors))
-    columns = dict(zip(["data", "wck250", "ck250", "ck125", "txd", "rxd", "clock", "dck", "d0"], values))
+
+    # The lane deck's dividers can start in another state than the phase run's.
+    # Every change at the tree's input must lie in the low phase of ck250, and
+    # where one does not the deck runs once more with the halves timed from its
+    # own falls, which the same transient operating point reproduces.
+    capture, period, spent = chosen["capture"], GRID, 0.0
+    for attempt in range(2):
+        first = capture + LAUNCH_DELAY
+        while first < LAUNCH_FROM:
+            first += period
+        stop = first + RUN_UI * UI
+        # the serialiser sends zeros until its reset has passed, and the eye window must hold PRBS7 only
+        count = int(numpy.ceil((stop - first) / WORD_CLOCK)) + 1
+        halves = replay.tx_halves(count + 8)
+        while halves and halves[0] == 0:
+            halves.pop(0)
+        if len(halves) < count:
+            raise LaneError(f"the serialiser gave {len(halves)} halves after its reset, not {count}")
+        halves = halves[:count]
+        start, vectors, log, cpu = run_started(kind, "lane", header, netlist, vdd, chosen["code"], stop,
+                                               folder / f"lane{attempt}", halves=halves, first=first,
+                                               trims=chosen["trims"], **extra)
+        spent += cpu
+        source = folder / f"lane{attempt}" if start == "optran" else folder / f"lane{attempt}" / "ramp"
+        shift = 0.0 if start == "optran" else RAMP_SETTLE_UI * UI
+        time_axis, values = waveform(source, len(vectors))
+        columns = dict(zip(["data", "wck250", "ck250", "ck125", "txd", "rxd", "clock", "dck", "d0"], values))
+        margin, falls = launch_margin(time_axis, columns["ck250"], columns["d0"], vdd)
+        if margin >= CAPTURE_MIN:
+            break
+        capture, period = phase(falls, WORD_CLOCK) - shift, WORD_CLOCK
+    else:
+        raise LaneError(f"a half changes {margin * 1e12:.0f} ps inside the low phase of ck250")
+    cpu = spent
     bits = values[9:25]
     first += shift
     end = time_axis[-1]
-
-    # every change at the tree's inputs must keep clear of the first level's captures
-    captures = measure.crossings(time_axis, columns["ck250"], vdd / 2, False)
-    changes = numpy.concatenate([measure.crossings(time_axis, columns["d0"], vdd / 2, rising)
-                                 for rising in (True, False)])
-    if not len(changes) or not len(captures):
-        raise LaneError("the tree's input d0 or ck250 never switches")
-    launch_margin = numpy.min(numpy.abs(changes[:, None] - captures[None, :]))
-    if launch_margin < CAPTURE_MIN:
-        raise LaneError(f"a half changes {launch_margin * 1e12:.0f} ps from a first-level capture")
 
     reset_end = RESET_UI * UI + shift
     settle = measure.settle_time(time_axis, -columns["clock"], time_axis[0], end, SETTLE_SPAN, SETTLE_TOLERANCE)
@@ -872,7 +902,7 @@ def lane_run(kind, header, netlist, vdd, folder, characterised):
     result = {"chosen": chosen, "checked": checked, "eye": eye, "energy": energy, "currents": currents,
               "predicted": predicted,
               "cpu": cpu + chosen["cpu"], "start": start, "settle": settle - shift, "reset": reset_end - shift,
-              "setup": words["setup"], "hold": words["hold"], "launch_margin": launch_margin,
+              "setup": words["setup"], "hold": words["hold"], "launch_margin": margin,
               "residual": residual}
     if kind == "long":
         drive = extra["neighbours"]

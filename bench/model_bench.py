@@ -91,7 +91,7 @@ STATIC       = {"ck2g": 0, "ck2gb": 1, "ck1g": 0, "ck1gb": 1, "ck500": 0, "ck500
 NEIGHBOUR_PREFIX = "nd"
 NEIGHBOUR_SEEDS  = (0x15, 0x2A)
 NEIGHBOURS       = ("a", "b")
-NEIGHBOUR_START  = 2e-9      # clear of the settling after the operating point
+NEIGHBOUR_START  = 8e-9      # clear of the victim's settling after the operating point, -38 mV at 1 ns at ff
 
 # ---------------------------------------------------------------------------
 # Sampler run
@@ -368,7 +368,7 @@ def edge_deck(kind, header, netlist, vdd, halves, first, stop, folder, start):
         lines += neighbour_lines(vdd, {})
     lines += ["", "* halves through the kit's buffers"]
     lines += lane.half_sources(halves, first, vdd)
-    vectors = ["v(dtp)-v(dtn)", "v(drp)-v(drn)"]
+    vectors = ["v(dtp)-v(dtn)", "v(drp)-v(drn)", "v(ck250)", "v(d0)"]
     lines += control(vectors, folder, stop, start)
     path = folder / f"{kind}_edges.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -415,18 +415,33 @@ def crosstalk_deck(header, netlist, vdd, stop, folder, start):
 
 
 def edge_run(kind, header, netlist, vdd, capture, folder):
-    """Victim edges of one route; capture is the ck250 fall's offset on its 500 ps grid."""
-    first = capture + lane.LAUNCH_DELAY
-    while first < lane.LAUNCH_FROM:
-        first += lane.GRID
-    stop = first + EDGE_LAST * WORD_CLOCK + EDGE_TAIL
-    # At ff the DC operating point fails and ngspice's own fallback ran for
-    # over ten CPU minutes, so the wire starts as the lane does.
-    time_axis, (near, far), cpu, start = run_deck(
-        lambda where, start: edge_deck(kind, header, netlist, vdd, EDGE_HALVES, first, stop, where, start),
-        folder, ("optran",))
+    """Victim edges of one route; capture is the ck250 fall's offset on its 500 ps grid.
+
+    The edge deck's dividers can start in another state than the phase run's,
+    so each half's change at the tree's input is checked to lie in the low
+    phase of ck250. Where it does not, the deck runs once more with the halves
+    timed from its own falls, which the same operating point reproduces.
+    """
+    period = lane.GRID
+    for attempt in range(2):
+        first = capture + lane.LAUNCH_DELAY
+        while first < lane.LAUNCH_FROM:
+            first += period
+        stop = first + EDGE_LAST * WORD_CLOCK + EDGE_TAIL
+        # At ff the DC operating point fails and ngspice's own fallback ran for
+        # over ten CPU minutes, so the wire starts as the lane does.
+        time_axis, (near, far, ck250, d0), spent, start = run_deck(
+            lambda where, start: edge_deck(kind, header, netlist, vdd, EDGE_HALVES, first, stop, where, start),
+            folder / f"try{attempt}", ("optran",))
+        cpu = spent if attempt == 0 else cpu + spent
+        margin, falls = lane.launch_margin(time_axis, ck250, d0, vdd)
+        if margin >= lane.CAPTURE_MIN:
+            break
+        capture, period = lane.phase(falls, WORD_CLOCK), WORD_CLOCK
+    else:
+        raise ModelBenchError(f"a half changes {margin * 1e12:.0f} ps inside the low phase of ck250 in the edge run")
     edges, duty, swing = victim_edges(time_axis, near, far, first + EDGE_FROM * WORD_CLOCK)
-    return {"edges": edges, "duty": duty, "swing": swing, "cpu": cpu, "start": start}
+    return {"edges": edges, "duty": duty, "swing": swing, "cpu": cpu, "start": start, "launch_margin": margin}
 
 
 def crosstalk_run(header, netlist, vdd, folder):

@@ -181,16 +181,17 @@ each finding with its fix and the run that covers it.
        because the bridges' events break the time step.
      - serious
      - The RTL runs in Icarus before and after the analog run. The
-       serialiser's halves enter as PWL through the kit's buffers, timed from
-       the transmit divider's measured phase, and the received words are
-       sampled at the receive word clock's simulated edges and replayed into
-       the FIFO, the deserialiser and the checker. Setup and hold of the
-       received words and the margin of each half to the tree's first capture
-       are printed.
-     - The lane bench prints the CPU seconds of each route, recorded in the
-       README. The long route's model carries its whole delay in the ladder
-       and its neighbours have raised-cosine edges, which brought it from 5.6
-       to 2.44 CPU s per UI at tt.
+       serialiser's halves enter as PWL through the kit's buffers between the
+       tree's first-level captures, and the received words are sampled at the
+       receive word clock's simulated edges and replayed into the FIFO, the
+       deserialiser and the checker. Setup and hold of the received words and
+       the margin of each half to the tree's first capture are printed. The
+       long route's model carries its whole delay in the ladder and its
+       neighbours have raised-cosine edges.
+     - The lane bench prints the CPU seconds of each route
+       (``cpu_seconds_short``, ``cpu_seconds_long``) and of the model's block
+       runs; the README records them from the clean-clone run of CI,
+       @@L2_FIGURES@@
    * - L3
      - One 1 um2 reference sets the 79:1 select tail and the 26:1 pre-driver
        tail, so the gate swing spreads below 400 mV with mismatch at ff.

@@ -442,3 +442,53 @@ def test_noise_follows_the_corner():
     assert bench.noise_mv("tt") == 1.0
     assert bench.noise_mv("ss") == bench.NOISE_WORST_MV
     assert math.isfinite(bench.noise_mv("ff"))
+
+
+# ---------------------------------------------------------------------------
+# Halves against the tree's first-level capture
+# ---------------------------------------------------------------------------
+def clock_wave(time, period, fall, vdd=1.8):
+    """A clock of period that falls at fall and rises half a period later, between 0 and vdd."""
+    phase = numpy.mod(time - fall, period)
+    return numpy.where(phase < period / 2, 0.0, vdd)
+
+
+def change_wave(time, moments, vdd=1.8):
+    """A signal that changes level at each moment, starting low."""
+    count = numpy.searchsorted(numpy.sort(moments), time, side="right")
+    return numpy.where(count % 2, vdd, 0.0)
+
+
+def test_launch_margin_of_changes_in_the_low_phase():
+    time = numpy.arange(0, 40e-9, 1e-12)
+    ck250 = clock_wave(time, 4e-9, 2.5e-9)
+    # changes 300 ps after each fall: 300 ps to the fall, 1.7 ns to the rise
+    d0 = change_wave(time, 2.8e-9 + numpy.arange(8) * 4e-9)
+    margin, falls = bench.lane.launch_margin(time, ck250, d0, 1.8)
+    assert margin == pytest.approx(300e-12, abs=2e-12)
+    assert bench.lane.phase(falls, 4e-9) == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_launch_margin_near_the_rise_counts_from_the_rise():
+    time = numpy.arange(0, 40e-9, 1e-12)
+    ck250 = clock_wave(time, 4e-9, 2.5e-9)
+    d0 = change_wave(time, 4.3e-9 + numpy.arange(8) * 4e-9)      # 200 ps before each rise
+    margin, _ = bench.lane.launch_margin(time, ck250, d0, 1.8)
+    assert margin == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_launch_margin_of_a_change_in_the_high_phase_is_negative():
+    time = numpy.arange(0, 40e-9, 1e-12)
+    ck250 = clock_wave(time, 4e-9, 2.5e-9)
+    # 227 ps before each fall, inside the high phase, as the edge deck once placed them
+    d0 = change_wave(time, 2.273e-9 + numpy.arange(1, 8) * 4e-9)
+    margin, _ = bench.lane.launch_margin(time, ck250, d0, 1.8)
+    assert margin < 0
+
+
+def test_launch_margin_needs_switching_inputs():
+    time = numpy.arange(0, 40e-9, 1e-12)
+    with pytest.raises(bench.lane.LaneError):
+        bench.lane.launch_margin(time, clock_wave(time, 4e-9, 2.5e-9), numpy.zeros_like(time), 1.8)
+    with pytest.raises(bench.lane.LaneError):
+        bench.lane.launch_margin(time, numpy.zeros_like(time), change_wave(time, [5e-9, 9e-9]), 1.8)
