@@ -159,11 +159,12 @@ prints these figures.
 -----------------
 
 The lane bench drives the long route's neighbour pairs with their own PRBS7
-through 50 ohm per side from B-source expressions. Each edge is a raised
-cosine with a 20-80 % time of 40 ps at the source, which gives 47 ps at the
-neighbour's pad. The select's own pad edges at tt measured 45 ps (20-80 %,
-differential) in the same run. The cosine is taken of a ramp read from a
-pwl() table, which sets no breakpoints. A PWL voltage source sets a
+from B-source expressions, with the select's swing, source and termination
+resistances and pad edge at the corner (lane bench, neighbour drive). Each
+edge is a raised cosine. When the table below was measured the source edge
+was a fixed 40 ps (20-80 %), which gave 47 ps at the neighbour's pad against
+45 ps for the select's own pad edges at tt. The cosine is taken of a ramp read
+from a pwl() table, which sets no breakpoints. A PWL voltage source sets a
 breakpoint at every corner, and ngspice cuts the step after each one to a
 tenth of the step before it.
 

@@ -39,17 +39,17 @@ pending list of the sign-off configuration.
      - serious
      - Eight entries with Gray pointers, reading from four words, overflow and
        underflow flags.
-     - RTL test of the FIFO with the write clock stepped through 1 ns, and the
-       lane. The register block that reports the flags is pending.
+     - RTL test of the FIFO with the write clock stepped through 1 ns, the
+       logic bench's write-phase case (no lost word, no flag, flags in the
+       register block), and the lane's FIFO flags.
    * - R3
      - The select clocked from the CML clock loses alignment with the data
        retimed by ck2g at ss, costing 0.2 to 0.6 UI.
      - serious
      - Select clock from ck2g through tx_clkrep and the clock pre-driver.
-     - Transmit timing bench ``tx_timing`` at ss and ff (row of the project's
-       own, met: 115 ps at ss, 169 ps at ff), and ``eye_width`` at ss, pending
-       with the lane. The same bench shows the old data held only 4 ps at ss
-       and 18 ps short at ff after the select lets go, which no row holds yet.
+     - Transmit timing bench ``tx_timing`` at ss and ff (rows
+       ``select_data_margin`` and ``select_data_hold`` of the project's own),
+       and ``eye_width`` at ss in the lane.
    * - R4
      - A 400 UI lane run compares fewer than 254 bits.
      - serious
@@ -60,37 +60,40 @@ pending list of the sign-off configuration.
        specification at ss.
      - serious
      - Minimum run held in a register, 4 codes by default.
-     - Pending with the training logic.
+     - Logic bench cases on a 0.5 UI eye at the ss step, a closed eye, and
+       runs of exactly the minimum (``logic_failures``), and the logic fault
+       that compares the run with ``>``.
    * - R6
      - Headroom was planned with a Vgs below threshold at ss, and without the
        poly resistor's temperature coefficient.
      - serious
      - Levels at 0.2 V overdrive with resistors at 1.24 x and 0.82 x, tail
        saturation at most 0.25 V, pre-driver sized for 400 mV at ff.
-     - Headroom bench ``tx_headroom`` at ss and ff (rows of the project's own,
-       met after the gate pull-ups were raised to 195 ohm: 423 mV of gate swing
-       at ff).
+     - Headroom bench ``tx_headroom`` at ss and ff with 12 mismatch samples
+       (rows of the project's own).
    * - R7
      - Offset calibration in electrical idle trims out the transmit pair's
        mismatch and samples the clock's crosstalk at an untrained phase.
      - moderate
      - Second offset pass at the trained codes, transmit pair term in the
        voltage budget.
-     - Pending with the model and the training logic.
+     - The logic bench's second-pass case, and the model's voltage budget,
+       which carries the 7 mV idle offset as a line.
    * - R8
      - The crosstalk line used the bit amplitude, not the pattern's
        fundamental.
      - moderate
      - 32 mVppd from worst-case superposition of the neighbours' edges.
-     - Pending with the model. The long route's neighbours are driven in the
-       lane.
+     - The model bench's crosstalk line from worst-case superposition of both
+       neighbours' measured edges (``crosstalk_mv``), and the lane's long route
+       with the neighbours driven.
    * - R9
      - The trim range was the specification's limit at tt, not a figure from
        the DAC, which falls as 1/gm at ff.
      - moderate
      - DAC full scale sized at ff, at least 50 mV there.
-     - ``trim_range`` and ``offset_residual`` over the mismatch run, pending
-       with the sampler bench.
+     - ``trim_range`` and ``offset_residual`` over the 12-sample mismatch run
+       at every corner (bench ``sampler``).
 
 2 Second set of cases
 =====================
@@ -191,7 +194,7 @@ each finding with its fix and the run that covers it.
      - The lane bench prints the CPU seconds of each route
        (``cpu_seconds_short``, ``cpu_seconds_long``) and of the model's block
        runs; the README records them from the clean-clone run of CI,
-       @@L2_FIGURES@@
+       route CPU tt 1047 / 1260 s, ss - / - s, ff 1220 / 1324 s (short / long), at most 2.59 CPU s per UI.
    * - L3
      - One 1 um2 reference sets the 79:1 select tail and the 26:1 pre-driver
        tail, so the gate swing spreads below 400 mV with mismatch at ff.

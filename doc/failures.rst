@@ -985,6 +985,22 @@ change halfway between two grid points, so each half is captured once in any
 state, and the lane run measures the distance from every change at the tree's
 input to the nearest capture and stops below 100 ps.
 
+Halves changed while the tree's first latches were open
+-------------------------------------------------------
+
+After the ck2g delay went in, the model bench's edge run on the long route at
+tt read 24 ones where its 0xffff half should give 16, and at every later half
+8 of the 16 bits came from the next one. The halves changed 227 ps before a
+ck250 fall, inside its high phase, where the first level's d0 latches are
+open, so their half of the bits left a word early. The old check took only the
+distance to the nearest fall (more than 100 ps), and the 500 ps grid of the
+phase run fixes where a fall can lie but not which of the eight grid points in
+a word clock it takes, which the operating point of each deck decides. The
+edge run and the lane run now check that every change lies in the low phase of
+ck250 with 100 ps to spare, and where one does not they run the deck once more
+with the halves timed from its own falls. The edge run at tt took that second
+run and then gave the expected edges.
+
 Transient operating point cut short
 -----------------------------------
 
@@ -1050,3 +1066,29 @@ On a first-order channel (tau = UI/2) the middle of the opening lay 47 ps
 before the time of the largest margin. Training puts the code at the middle of
 its error-free run, so the margin at the trained code is below the reported eye
 height. The model gives the margin of every code for the training model.
+
+Settling after the operating point in the crosstalk run
+-------------------------------------------------------
+
+The model bench's crosstalk run at ff stopped with "a's rising edge ends at
+0.01364 V, not at the other edge's starting level". The victim's far end,
+idle from its DC operating point, dipped by 38 mV at 1 ns and was still 10 mV
+away at 1.9 ns, and the first neighbour's edge started at 2 ns. The
+neighbours now start at 8 ns, where the victim is within 0.5 mV and moves less
+than 0.3 mV over the records.
+
+Edge runs without a DC operating point at ff
+--------------------------------------------
+
+The model bench's edge decks first started from their DC operating point. At ff
+it failed and ngspice's own fallback ran for more than ten CPU minutes before
+it was stopped. The edge decks now start from the transient operating point,
+as the lane does.
+
+Idle data pair kicked the record's start
+----------------------------------------
+
+The edge records first opened half a UI before the driving pair's crossing. The
+select's idle data pair moves a UI before its turn and kicks the pads, which put
+a step at the end of the previous record, and the long route failed the 2 %
+settling check of its records. Records now open 1.5 UI before the crossing.

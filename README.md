@@ -51,12 +51,34 @@ launch times at the run's own near-end pads, and its error against the
 transistor eye is printed. A short run proves no low error rate, so the table
 gives the count of bits compared.
 
-The table below gives the lane's figures from the clean-clone run of .ci/run on
-this revision (`signoff run signoff/lane.toml`, bench lane), on the schematic.
+The table below gives the lane's figures from a clean-clone run of .ci/run on
+commit 6b03c5b, whose circuits, benches and logic this revision keeps
+(`signoff run signoff/lane.toml`, bench lane), on the schematic.
 
-@@LANE_TABLE@@
+| Figure | tt short | tt long | ss short | ss long | ff short | ff long |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 | - / - | - / - | 0 / 288 | 0 / 288 |
+| Eye height at the sampler input (mVppd) | 352.2 | 286.0 | - | - | 297.1 | 237.8 |
+| Eye width at the sampler input (UI) | 0.986 | 0.949 | - | - | 0.992 | 0.950 |
+| Model eye height, same bits (mVppd) | 347.2 | 270.4 | - | - | 291.4 | 222.3 |
+| Model eye width, same bits (UI) | 0.897 | 0.881 | - | - | 0.930 | 0.896 |
+| Model error, height / width (%) | 1.4 / 9.1 | 5.5 / 7.2 | - / - | - / - | 1.9 / 6.2 | 6.5 / 5.7 |
+| Energy per bit, one eighth of the clock path, 8 mA (pJ) | 12.28 | 12.27 | - | - | 13.21 | 13.20 |
+| Deskew code trained on the model | 25 | 24 | - | - | 17 | 16 |
+| Trim codes trained on the model, even / odd | 0x00 / 0x40 | 0x00 / 0x40 | - | - | 0x00 / 0x40 | 0x00 / 0x40 |
+| CPU seconds of the route, phase run included | 1047 | 1260 | - | - | 1220 | 1324 |
+| CPU seconds per UI of the route (512 UI) | 2.04 | 2.46 | - | - | 2.38 | 2.59 |
 
-@@LANE_TEXT@@
+At ss the long route's run found a half changing inside the high phase of
+ck250 and ran again with the halves retimed, and that run had not ended when
+this table was written, so the ss columns are empty here. The earlier
+clean-clone run on commit c5cf062 (the same circuits except the ck2g spine
+driver's 4 um pfet, and without the retry) gave 0 errors in 288 bits on both
+routes at ss, 434.1 mVppd and 0.986 UI on the short route, 345.6 mVppd and
+0.953 UI on the long route, model errors of 2.0 % in height and 14.7 % in
+width, and 963 and 1023 CPU s for the routes.
+
+The model's block runs before the routes took 1149 (tt), - (ss), 1014 (ff) CPU s. The clock path's supply current was within 2 % per word clock by 4.00 ns on every route, before the receive logic left reset at 8 ns. Every half changed at least 260 ps inside the low phase of ck250 at the tree's input, the received words had at least 1830 ps of setup and 2092 ps of hold at the receive word clock on the short route, and the neighbours' crossings at the receive pad lay 1.7 ps (tt), - ps (ss), 1.0 ps (ff) from the victim's. The eye is folded over 462 bits of each run. The worst model errors were 6.5 % in height and 9.1 % in width.
 
 ### 2.2 Model and training
 
@@ -70,13 +92,26 @@ eye rows use worst-case superposition of the edges. Noise of 1 mV rms at tt and
 1.5 mV rms at ss and ff, random jitter of 1 ps rms, an idle offset of 7 mV and a
 sampler aperture of 0.08 UI are stated, not simulated, so the timing margin at
 1e-15 is an estimate. Wires 1 to 7 take stated skews and offsets from a fixed
-seed. The table below gives its figures from the same clean-clone run.
+seed. The table below gives its figures from the same clean-clone run (bench
+model).
 
-@@MODEL_TABLE@@
+| Figure (long route, 8 mA, model) | tt | ss | ff |
+|---|---|---|---|
+| Eye height at the sampler input, worst case (mVppd) | 248.5 | 330.4 | 203.5 |
+| Eye width at the sampler input, worst case (UI) | 0.842 | 0.796 | 0.872 |
+| Timing margin at 1e-15, estimate (UI) | 0.644 | 0.567 | 0.673 |
+| Crosstalk of both neighbours, worst case (mVppd) | 3.8 | 7.3 | 2.7 |
+| Training of 8 wires on the model (word clocks) | 2989 | 2989 | 2989 |
+| Wires trained without a failure flag | 8 | 8 | 8 |
+| Deskew code of wire 0 | 24 | 17 | 16 |
+| Noise assumed (mV rms) | 1 | 1.5 | 1.5 |
+| Random jitter assumed (ps rms) | 1 | 1 | 1 |
+| CPU seconds of the bench | 838 | 580 | 718 |
 
 doc/eye_long_ss.png is the long route's eye at ss, transistors beside the
-model's prediction of the same bits, and doc/bathtub_long_ss.png the model's
-bathtub there, both from the same run. doc/training_trace.png is a training
+model's prediction of the same bits, from the run on commit c5cf062, and
+doc/bathtub_long_ss.png the model's bathtub at ss from the run on commit
+6b03c5b. doc/training_trace.png is a training
 trace of wire 0 made by tools/plot_training.py, the RTL on the behavioural PHY
 in error-map mode with the logic bench's normal-case figures (seed 101, 8 mA,
 104 mV trim full scale, 8 ps deskew step, 0.65 UI eyes), 2989 word clocks in
@@ -85,9 +120,31 @@ sampler's errors and bits compared at every deskew code.
 
 ### 2.3 Blocks and logic
 
-The table below gives the block and logic figures.
+The table below gives the block and logic figures. "The clean-clone run" is
+the same run of .ci/run on commit 6b03c5b.
 
-@@BLOCK_TABLE@@
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Route loss at 2 GHz, short / long (dB) | 1.000 / 3.000 | | | channel/short.spice and long.spice, ngspice AC, route model |
+| Far-end crosstalk at 2 GHz, each neighbour (dB) | -30.0 | | | the same AC run |
+| Gate swing at the select, worst of 12 samples (mV) |  | 611 | 416 | the clean-clone run, bench tx_headroom, schematic, mismatch |
+| Select headroom, data / clock / tail pair, worst of 12 samples (mV) |  | 441 / 152 / 190 | 536 / 179 / 599 | the same runs |
+| Static pad swing, 8 mA, worst of 12 samples (mVppd) |  | 447 | 321 | the same runs |
+| Data at the select's gates ahead of the selecting edge (ps) |  | 64 | 139 | the clean-clone run, bench tx_timing, schematic |
+| Old data held after the select lets go (ps) |  | 65 | 24 | the same runs |
+| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | the clean-clone run, bench tx_tree, schematic |
+| Even retimer setup / odd retimer hold (ps) | 224 / 0.9 | 224 / 2.7 | 220 / 0.2 | the same runs |
+| ck2g duty-cycle error (ps) | 5.73 | 5.65 | 4.62 | `python3 tools/sim.py bench/blocks/tx_clock.sp --corner C`, schematic |
+| Forwarded-clock receiver duty-cycle error / phase, worst (ps) | 0.3 / 0.0 | 4.1 / 0.2 | 0.3 / 0.0 | the clean-clone run, bench rx_clock, schematic, 400 and 250 mVppd |
+| Deskew step, largest / range (ps) | 12.1 / 652 | 14.6 / 803 | 10.2 / 524 | the clean-clone run, bench deskew, schematic, 64 codes, shared clock loads |
+| Receive capture / hold margin at the first demux stage (ps) |  | 217 / 245 | 218 / 218 | the clean-clone run, bench rx_timing, schematic, codes 0, 32, 63 |
+| Bias outputs and select tails settled after a 1 ns supply ramp (ns) | 6.45 | 8.10 | 8.65 | the clean-clone run, bench bias_startup, schematic, whole slice as load |
+| Sampler residual offset after trim, worst of 12 samples (mV) | 1.78 | 1.59 | 1.11 | the clean-clone run, bench sampler, schematic, mismatch |
+| Sampler trim range, smaller direction, worst of 12 samples (mV) | 78.9 | 80.6 | 77.8 | the same runs |
+| Sampler raw offset, largest of 12 samples (mV) | 13.0 | 10.7 | 15.8 | the same runs |
+| Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | the clean-clone run, bench prbs, RTL in Icarus |
+| Logic bench: cases / failures / word clocks of the normal training | 14 / 0 / 2989 | | | the clean-clone run, bench logic, RTL in Icarus on the behavioural PHY |
+| Outputs unknown after reset, of 458 | 0 | | | the clean-clone run, bench reset, RTL in Icarus |
 
 ## 3 Commands
 
@@ -105,8 +162,10 @@ Run the tests and the sign-off, then print the pending list:
 
     make check
 
-`make lane CORNER=ss` runs another corner. `make tables` writes the gm/ID and
-delay tables that the size comments cite.
+`make lane CORNER=ss` runs another corner, `make model CORNER=ss` the model
+bench alone, and `make crossed` each block's shortest bench at the crossed
+corners (doc/crossed_corners.rst). `make tables` writes the gm/ID and delay
+tables that the size comments cite.
 
 ## 4 Layout of the repository
 
@@ -116,9 +175,9 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | one leaf block per file, and the levels tx_tree16, rx_tree16, tx_clock, tx_wire, tx_fwdclk, rx_clock, rx_wire |
 | rtl/ | ser_32to16, des_16to32, rx_fifo with Gray pointers, reset_sync, prbs7_gen, prbs7_chk, regs, train and the top foyer_logic |
-| bench/ | the lane bench (lane.py) with its measurements and the logic's replay, block benches, the logic, reset and PRBS benches, and the bench-side RTL |
+| bench/ | the lane bench (lane.py) with its measurements and the logic's replay, the model bench (model_bench.py) and the training on the model (training.py), block benches, the logic, reset and PRBS benches, and the bench-side RTL |
 | model/ | the peak-distortion model: edge superposition, worst case, budgets and bathtub |
 | channel/ | the short and long routes as RLGC ladders, their fit and tests |
-| tools/ | gm/ID and delay tables, model headers per corner, the standalone deck runner |
+| tools/ | gm/ID and delay tables, model headers per corner, the standalone deck runner, the crossed-corner runs, the training trace plot |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | review findings, design failures, register map, the channel plot |
+| doc/ | review findings, design failures, register map, crossed corners, the channel, eye, bathtub and training plots |
