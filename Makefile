@@ -9,7 +9,7 @@ LIMITS  := signoff/lane.limits.toml
 TOOLS   := ngspice iverilog magic netgen yosys signoff
 KIT     := $(or $(PDK_ROOT),/opt/pdk)/sky130A
 
-.PHONY: all setup corners tables rtl layout select-rc layout-plot lane model test signoff check clean
+.PHONY: all setup corners tables rtl layout select-rc layout-plot block-diagram lane model flow test signoff check clean
 
 all: corners tables rtl layout
 
@@ -90,6 +90,11 @@ select-rc: corners $(BUILD)/layout/tx_select.gds
 
 layout-plot: doc/select_layout.png
 
+block-diagram: doc/block_diagram.png
+
+doc/block_diagram.png: tools/block_diagram.py
+	$(PYTHON) tools/block_diagram.py --out $@
+
 doc/select_layout.png: $(BUILD)/layout/tx_select.gds tools/layout_plot.py
 	$(PYTHON) tools/layout_plot.py $< $@
 
@@ -101,6 +106,12 @@ lane: setup corners rtl layout
 
 model: setup corners rtl layout
 	$(PYTHON) bench/model_bench.py --corner $(CORNER) --out $(BUILD)/model/$(CORNER)
+
+# ---------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, slow and fast corners
+# ---------------------------------------------------------------------------
+flow: setup
+	SIGNOFF_DIR=$(abspath $(BUILD))/flow $(PYTHON) flow/flow.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

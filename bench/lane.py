@@ -7,7 +7,7 @@
 Under signoff the corner comes from $SIGNOFF_HEADER and the blocks from
 $SIGNOFF_NETLIST. Standalone, `--corner tt` takes build/corners/tt.spice and
 the blocks listed in signoff/lane.toml, a block's extracted netlist where it
-names one.
+names one, and `--schematic` every block's schematic.
 """
 
 import concurrent.futures
@@ -31,15 +31,40 @@ ROUTES     = decks.ROUTES
 # ---------------------------------------------------------------------------
 # Run lengths, in UI
 # ---------------------------------------------------------------------------
-# From the transient operating point the clocks run from the first edge. The
-# first half reaches a whole receive word within about 80 UI, the FIFO then
-# holds four halves, the checker locks on 64 bits, and 254 bits are checked
-# with up to a word of alignment: 80 + 64 + 64 + 254 + 32 UI, rounded up.
-RUN_UI      = 512
+# From the transient operating point the clocks run from the first edge, and
+# the first half reaches a whole receive word within about 80 UI. The receive
+# logic then needs CHECK_SPAN from the end of its reset to the run's end for
+# 254 bits compared: its FIFO starts, the checker locks on two words and
+# counts each word two word clocks after comparing it, and the last words
+# are still inside when the run ends. Replays of three earlier runs through
+# this logic reached 256 bits once 122 to 132 ns followed the end of reset,
+# depending on the word clock's phase. A run starts its halves at LAUNCH_FROM at
+# the earliest.
+CHECK_SPAN  = 140e-9
+RUN_UI      = 584
 RESET_UI    = 32           # the receive logic leaves reset here, after the settling it measures
 EYE_SKIP_UI = 48           # eye and energy window opens this long after the first half
 MODEL_TAIL  = 4 * UI       # end of the model's eye window before the run's end
 SHARED      = {"clock"}    # supply groups shared by the slice's eight wires
+
+# ---------------------------------------------------------------------------
+# Mode change
+# ---------------------------------------------------------------------------
+# The short route's run starts at 8 mA with the codes trained for that mode
+# and switches to its own 4 mA mode and codes SWITCH_UI after the first half,
+# while its first bits cross the pads. The receive logic stays in reset for
+# SWITCH_SETTLE_UI more, which must cover the transmit pads' settling, so
+# every bit compared and the eye and energy windows lie after the switch.
+SWITCH_FROM      = {"short": 8}
+SWITCH_UI        = 56
+SWITCH_SETTLE_UI = 16      # also the model's record ahead of the eye window, whose bits it reads from a UI earlier
+SWITCH_RUN_UI    = SWITCH_UI + SWITCH_SETTLE_UI + int(round(CHECK_SPAN / UI))
+
+# The pads' common-mode drop follows the tail current, so its ratio across
+# the switch shows that the mode pin acted. A tail that does not halve fails.
+# The drop settles in spans of MODE_SPAN, each judged by its median.
+TAIL_RATIO = (0.4, 0.6)
+MODE_SPAN  = 4 * UI
 
 # Neighbour drive at the corner, from the select's operating point and pad
 # edge and a fit of the bench source's edge through the long route
@@ -59,13 +84,15 @@ SETTLE_TOLERANCE = 0.02
 # ---------------------------------------------------------------------------
 # Neighbour drive at the corner
 # ---------------------------------------------------------------------------
-def select_deck(header, netlist, vdd, folder):
+def select_deck(header, netlist, vdd, folder, tail_ma=None):
     """Bias, pre-drivers and select sending 1010 from the clock path into the long route.
 
     The data inputs hold d0 = 1 and d1 = 0 and a bench clock toggles the clock
     pre-driver, so the pads change at every clock edge as in the slice. The
-    operating point holds one side fully on.
+    operating point holds one side fully on. tail_ma sets the mode pin, the
+    long route's mode where it is not given.
     """
+    tail_ma = decks.ROUTE_MA["long"] if tail_ma is None else tail_ma
     stop = DRIVE_RUN_UI * UI
     high = 2 * UI - DRIVE_CK_EDGE
     idle = " ".join(f"{wire}{side}" for wire in ("a", "b") for side in ("ip", "in", "op", "on"))
@@ -75,9 +102,12 @@ def select_deck(header, netlist, vdd, folder):
         f".include {netlist}",
         f".include {decks.ROOT / 'channel' / 'pads.spice'}",
         f".include {decks.ROOT / 'channel' / 'long.spice'}",
+        f".include {decks.STDCELLS}",
         "",
         "* supply, reference and bias, the select on ib7 as in the wire",
         f"vdd vdd 0 {vdd}",
+        *decks.supply_lines(("logic",), vdd),
+        "vsslogic vss_logic 0 0",
         "iref vdd iref 100u",
         decks.BIAS.format(supply="vdd"),
         *[f"xsink{i} ib{i} ib{i} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.35" for i in (*range(4), *range(8, 16))],
@@ -90,13 +120,16 @@ def select_deck(header, netlist, vdd, folder):
         f"vck ck 0 pulse(0 {vdd} {UI} {DRIVE_CK_EDGE} {DRIVE_CK_EDGE} {high} {4 * UI})",
         f"vckb ckb 0 pulse({vdd} 0 {UI} {DRIVE_CK_EDGE} {DRIVE_CK_EDGE} {high} {4 * UI})",
         "",
+        "* mode pin",
+        *decks.mode_lines(tail_ma, vdd),
+        "",
         "* pre-drivers, gate pull-ups and select",
         "xpd0 d0 d0b vdd g0p g0n ib4 vdd 0 tx_predrv",
         "xpd1 d1 d1b vdd g1p g1n ib5 vdd 0 tx_predrv",
         "xpdc ck ckb vdd gcp gcn ib6 vdd 0 tx_predrv",
         "xterm g0p g0n g1p g1n gcp gcn vdd 0 tx_gate_term",
         "vmsel vdd vsel 0",
-        "xsel g0p g0n g1p g1n gcp gcn sp sn ib7 vdd vsel 0 tx_select",
+        "xsel g0p g0n g1p g1n gcp gcn sp sn ib7 mode vsel 0 tx_select",
         "",
         "* long route into the receiver's termination, neighbour lines terminated",
         "xpadn sp sn pad_cap",
@@ -274,13 +307,73 @@ def model_eye(found, time_axis, waves, kind, first, window, end):
 
 
 def trained_choice(characterised, kind):
-    """The route's phase run and the deskew and trim codes that the logic trained on the model."""
+    """The route's phase run and the deskew and trim codes that the logic trained on the model, in its own mode.
+
+    A route that starts in another mode (SWITCH_FROM) also gets that mode's
+    codes as 'from', and the CPU seconds of both phase runs.
+    """
     found = characterised["routes"][kind]
     codes = model_bench.trained_codes(characterised, kind)
-    chosen = dict(found["phase"], code=codes["code"], trims=(codes["trims_even"], codes["trims_odd"]))
+    chosen = dict(found["phase"], code=codes["code"], trims=(codes["trims_even"], codes["trims_odd"]),
+                  tail_ma=decks.ROUTE_MA[kind])
+    if kind in SWITCH_FROM:
+        name = model_bench.case_name(kind, SWITCH_FROM[kind])
+        if name not in characterised["routes"]:
+            raise LaneError(f"the {kind} route starts at {SWITCH_FROM[kind]} mA, but the model has no {name} case")
+        codes = model_bench.trained_codes(characterised, name)
+        chosen["from"] = {"code": codes["code"], "trims": (codes["trims_even"], codes["trims_odd"]),
+                          "tail_ma": SWITCH_FROM[kind]}
+        chosen["cpu"] += characterised["routes"][name]["phase"]["cpu"]
     delays = characterised["blocks"]["line"]["delays"]
     chosen["step"] = (delays[-1] - delays[0]) / (len(delays) - 1)
     return chosen
+
+
+def run_settings(chosen, first):
+    """Codes, mode and switch of a lane deck whose first half leaves at first, for lane_decks.deck().
+
+    A route with a 'from' set starts in that mode with its codes and switches
+    to its own SWITCH_UI after first.
+    """
+    own = {"code": chosen["code"], "trims": chosen["trims"], "tail_ma": chosen["tail_ma"]}
+    if "from" not in chosen:
+        return dict(own, switch=None)
+    return dict(chosen["from"], switch=dict(own, time=first + SWITCH_UI * UI))
+
+
+def common_drop(time_axis, common, vdd, start, stop):
+    """Drop (V) of the pads' common mode below vdd over [start, stop], the median of the sum of both pads.
+
+    The median passes over the select's dips at the bit boundaries and
+    gives the level between them.
+    """
+    drop = vdd - measure.median(time_axis, common, start, stop) / 2
+    if not drop > 0:
+        raise LaneError(f"the transmit pads sit {-drop * 1e3:.1f} mV above vdd, so no tail current flows")
+    return drop
+
+
+def mode_change(time_axis, common, vdd, moment, reset_end, end):
+    """Settling, common-mode drops and tail ratio of a run whose select switches mode at moment.
+
+    common is the sum of both transmit pads. The drop before is that of the
+    last word clock ahead of moment, and the drop after that from reset_end to
+    end. Settling is the first MODE_SPAN from moment on from which every
+    span's drop lies within SETTLE_TOLERANCE of the last one's, and it must
+    come before reset_end. A ratio outside TAIL_RATIO fails.
+    """
+    before = common_drop(time_axis, common, vdd, moment - WORD_CLOCK, moment)
+    after = common_drop(time_axis, common, vdd, reset_end, end)
+    drop = vdd - numpy.asarray(common, dtype=float) / 2
+    settle = measure.settle_time(time_axis, drop, moment, end, MODE_SPAN, SETTLE_TOLERANCE, measure.median)
+    if settle > reset_end:
+        raise LaneError(f"the transmit pads settle {(settle - moment) * 1e9:.1f} ns after the mode change,"
+                        f" after the receive logic leaves reset")
+    ratio = after / before
+    if not TAIL_RATIO[0] <= ratio <= TAIL_RATIO[1]:
+        raise LaneError(f"the pads' common-mode drop goes from {before * 1e3:.1f} to {after * 1e3:.1f} mV across"
+                        f" the mode change, a ratio of {ratio:.3f}, so the select's tail did not halve")
+    return {"settle": settle - moment, "before": before, "after": after, "ratio": ratio}
 
 
 def serial_halves(count):
@@ -305,14 +398,21 @@ def lane_run(kind, header, netlist, vdd, folder, characterised):
         extra["neighbours"] = neighbour_drive(header, netlist, vdd, folder / "drive", chosen["crossing"],
                                               chosen["pad_edge"])
 
+    switched = "from" in chosen
+    run_ui = SWITCH_RUN_UI if switched else RUN_UI
+
+    # The probe carries the switch too, SWITCH_UI after its own zero and so
+    # past its stop, which keeps it the run's deck up to that stop.
     def attempt(first):
         if first is None:
             stop, halves, first, where = decks.PROBE_STOP, [], 0.0, folder / "probe"
         else:
-            stop, where = first + RUN_UI * UI, folder / "lane"
+            stop, where = first + run_ui * UI, folder / "lane"
             halves = serial_halves(int(numpy.ceil((stop - first) / WORD_CLOCK)) + 1)
-        start, vectors, source, _, cpu = decks.run_started(kind, "lane", header, netlist, vdd, chosen["code"], stop,
-                                                           where, halves=halves, first=first, trims=chosen["trims"],
+        settings = run_settings(chosen, first)
+        start, vectors, source, _, cpu = decks.run_started(kind, "lane", header, netlist, vdd, settings["code"], stop,
+                                                           where, halves=halves, first=first, trims=settings["trims"],
+                                                           tail_ma=settings["tail_ma"], switch=settings["switch"],
                                                            **extra)
         time_axis, waves = decks.waveform(source, vectors)
         columns = dict(zip(decks.LANE_COLUMNS, decks.named_vectors(waves, decks.LANE_COLUMNS.values())))
@@ -326,22 +426,42 @@ def lane_run(kind, header, netlist, vdd, folder, characterised):
     end = time_axis[-1]
 
     reset_end = RESET_UI * UI + shift
-    settle = measure.settle_time(time_axis, -columns["clock"], time_axis[0], end, SETTLE_SPAN, SETTLE_TOLERANCE)
-    if settle > reset_end:
-        raise LaneError(f"the clock path settles at {settle * 1e9:.1f} ns, after reset ends")
+    bits_from, window = first, first + EYE_SKIP_UI * UI
+    changed = None
+    if not switched:
+        settle = measure.settle_time(time_axis, -columns["clock"], time_axis[0], end, SETTLE_SPAN, SETTLE_TOLERANCE)
+        if settle > reset_end:
+            raise LaneError(f"the clock path settles at {settle * 1e9:.1f} ns, after reset ends")
+    else:
+        # The forwarded clock's select draws from the clock group, so that
+        # group settles once from the start and once more after the switch.
+        moment = first + SWITCH_UI * UI
+        reset_end = window = moment + SWITCH_SETTLE_UI * UI
+        bits_from = moment - UI
+        settle = measure.settle_time(time_axis, -columns["clock"], time_axis[0], moment, SETTLE_SPAN,
+                                     SETTLE_TOLERANCE)
+        if settle > RESET_UI * UI + shift:
+            raise LaneError(f"the clock path settles at {settle * 1e9:.1f} ns, later than"
+                            f" {RESET_UI * UI * 1e9:.0f} ns after the start")
+        (common,) = decks.named_vectors(waves, [decks.COMMON_MODE])
+        changed = dict(mode_change(time_axis, common, vdd, moment, reset_end, end), moment=moment - shift)
+        clock = measure.settle_time(time_axis, -columns["clock"], moment, end, SETTLE_SPAN, SETTLE_TOLERANCE)
+        if clock > reset_end:
+            raise LaneError(f"the clock path settles {(clock - moment) * 1e9:.1f} ns after the mode change,"
+                            f" after the receive logic leaves reset")
+        changed["clock_settle"] = clock - moment
 
     words = measure.sample_words(time_axis, bits, columns["wck250"], vdd / 2, reset_end, end)
     checked = replay.rx_check(replay_events(time_axis, columns, vdd, reset_end, words), folder / "replay")
 
-    window = first + EYE_SKIP_UI * UI
     eye = measure.eye(time_axis, columns["data"], window, end - UI)
     sampling = measure.crossings(time_axis, columns["dck"], vdd / 2, True)
     residual = decks.wrap(decks.phase(sampling[sampling > window] - window, UI) - eye["phase"])
     currents = {group: -measure.mean(time_axis, columns[group], window, end) for group in ("txd", "rxd", "clock")}
     energy = measure.energy_per_bit(currents, vdd, SHARED)
-    predicted = model_eye(characterised["routes"][kind], time_axis, waves, kind, first, window, end)
+    predicted = model_eye(characterised["routes"][kind], time_axis, waves, kind, bits_from, window, end)
     result = {"chosen": chosen, "checked": checked, "eye": eye, "energy": energy, "currents": currents,
-              "predicted": predicted,
+              "predicted": predicted, "changed": changed,
               "cpu": timed["cpu"] + chosen["cpu"], "start": timed["start"], "settle": settle - shift,
               "reset": reset_end - shift,
               "setup": words["setup"], "hold": words["hold"], "launch_margin": timed["margin"],
@@ -398,7 +518,8 @@ def main():
     routes = args.route
 
     # the model is characterised and trained at this corner first, and its codes set the lane
-    characterised = model_bench.characterise(header, netlist, vdd, corner, args.out / "model", routes)
+    characterised = model_bench.characterise(header, netlist, vdd, corner, args.out / "model", routes, SWITCH_FROM,
+                                             args.jobs)
     with concurrent.futures.ThreadPoolExecutor(len(routes)) as pool:
         futures = {kind: pool.submit(lane_run, kind, header, netlist, vdd, args.out / kind, characterised)
                    for kind in routes}
@@ -410,6 +531,18 @@ def main():
         if not checked["locked"]:
             raise LaneError(f"the checker never locked on the {kind} route")
         print(f"start_{kind} = {0 if result['start'] == 'optran' else 1}")
+        print(f"tail_{kind}_ma = {chosen['tail_ma']}")
+        if result["changed"]:
+            changed, before = result["changed"], chosen["from"]
+            print(f"switch_{kind}_ns = {changed['moment'] * 1e9:.2f}")
+            print(f"switch_from_{kind}_ma = {before['tail_ma']}")
+            print(f"deskew_code_from_{kind} = {before['code']}")
+            print(f"trims_from_{kind} = {before['trims'][0]} {before['trims'][1]}")
+            print(f"mode_settle_{kind}_ns = {changed['settle'] * 1e9:.2f}")
+            print(f"mode_clock_settle_{kind}_ns = {changed['clock_settle'] * 1e9:.2f}")
+            print(f"common_drop_from_{kind}_mv = {changed['before'] * 1e3:.1f}")
+            print(f"common_drop_{kind}_mv = {changed['after'] * 1e3:.1f}")
+            print(f"tail_ratio_{kind} = {changed['ratio']:.3f}")
         print(f"settle_{kind}_ns = {result['settle'] * 1e9:.2f}")
         print(f"reset_{kind}_ns = {result['reset'] * 1e9:.2f}")
         print(f"deskew_code_{kind} = {chosen['code']}")
@@ -425,6 +558,8 @@ def main():
         print(f"eye_width_{kind}_ui = {eye['width']:.3f}")
         print(f"eye_bits_{kind} = {eye['bits']}")
         print(f"energy_{kind}_pj = {result['energy'] * 1e12:.2f}")
+        for group, current in result["currents"].items():
+            print(f"current_{group}_{kind}_ma = {current * 1e3:.2f}")
         if "neighbours" in result:
             drive = result["neighbours"]
             print(f"select_tail_{kind}_ma = {drive['tail'] * 1e3:.2f}")
@@ -444,8 +579,10 @@ def main():
         print(f"model_height_error_{kind}_pct = {model_height:.1f}")
         print(f"model_width_error_{kind}_pct = {model_width:.1f}")
         print(f"cpu_seconds_{kind} = {result['cpu']:.0f}")
+        mode = f"{chosen['tail_ma']} mA" + (f" after a switch from {chosen['from']['tail_ma']} mA"
+                                            if result["changed"] else "")
         plot_eye(eye, args.out / f"eye_{kind}.png",
-                 f"{kind} route, {corner}, {eye['bits']} bits", result["predicted"]["eye"], label)
+                 f"{kind} route, {mode}, {corner}, {eye['bits']} bits", result["predicted"]["eye"], label)
     print(f"errors = {sum(result['checked']['errors'] for result in results.values())}")
     print(f"bits = {min(result['checked']['bits'] for result in results.values())}")
     if "long" in results:

@@ -85,6 +85,17 @@ CAPTURE_MIN  = 100e-12     # half change at the tree input inside the low phase 
 STDCELLS     = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
                 / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
+# ---------------------------------------------------------------------------
+# Select modes
+# ---------------------------------------------------------------------------
+# The mode pin selects the select's tail: high for 8 mA, low for 4 mA. Each
+# route runs in its own mode. The pin and any register bit that a run moves
+# come from the logic, so they are driven through one of the kit's buffers
+# on the logic supply, as the halves are.
+MODE_LEVELS = {8: 1, 4: 0}
+ROUTE_MA    = {"short": 4, "long": 8}
+REGISTER    = "sky130_fd_sc_hd__buf_2"
+
 # Deskew line delays from a bench edge, for the code choice. The line's code
 # 63 delay is about 2.2 ns at tt and twice that at ss. The run stops once
 # every output has passed LINE_DONE of its swing, since the error control
@@ -99,7 +110,7 @@ LINE_GROUP = 3
 # Corner and blocks
 # ---------------------------------------------------------------------------
 def bench_args(default_folder, arguments=None):
-    """Corner, routes and output folder of a bench run, the folder under default_folder unless given.
+    """Corner, routes, process count and output folder of a bench run, the folder under default_folder unless given.
 
     Under signoff $SIGNOFF_DIR is the output folder. The folder is made
     absolute, since every deck runs in a folder of its own.
@@ -108,7 +119,11 @@ def bench_args(default_folder, arguments=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=pathlib.Path, default=None)
     parser.add_argument("--route", choices=ROUTES, action="append")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once in the block runs")
+    parser.add_argument("--schematic", action="store_true", help="every cell as its schematic, standalone only")
     args = parser.parse_args(arguments)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     args.out = args.out or ROOT / default_folder / args.corner
     if os.environ.get("SIGNOFF_DIR"):
         args.out = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -118,12 +133,12 @@ def bench_args(default_folder, arguments=None):
     return args
 
 
-def cells_text(config_path=None):
-    """The leaf blocks of the configuration, each as its extracted netlist where it has one."""
+def cells_text(config_path=None, schematic=False):
+    """The leaf blocks of the configuration, each as its extracted netlist where it has one unless schematic."""
     config = tomllib.loads((config_path or CONFIG).read_text())
     texts = []
     for cell in config["cell"]:
-        if "extracted" in cell:
+        if "extracted" in cell and not schematic:
             path = ROOT / cell["extracted"]
             if not path.is_file():
                 raise LaneError(f"{cell['extracted']} of cell {cell['name']} is missing: run make layout")
@@ -136,6 +151,8 @@ def cells_text(config_path=None):
 def corner_files(args):
     """Model header, block netlist, supply voltage and corner name of this run, as absolute paths."""
     if os.environ.get("SIGNOFF_HEADER"):
+        if args.schematic:
+            raise LaneError("under signoff the configuration names the netlists, so --schematic does not apply")
         return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                 pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                 float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
@@ -144,7 +161,7 @@ def corner_files(args):
         raise LaneError(f"{header} is missing: run make corners")
     netlist = pathlib.Path(args.out).resolve() / "cells.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(cells_text())
+    netlist.write_text(cells_text(schematic=args.schematic))
     vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", header.read_text())[1])
     return header.resolve(), netlist, vdd, args.corner
 
@@ -307,6 +324,58 @@ def supply_lines(names, vdd, start="optran"):
 BIAS = "xbias iref " + " ".join(f"ib{i}" for i in range(16)) + " {supply} 0 bias"
 
 
+def mode_level(tail_ma):
+    """Level (0 or 1) of the select's mode pin for a tail of tail_ma."""
+    if tail_ma not in MODE_LEVELS:
+        raise LaneError(f"the select has no {tail_ma!r} mA mode, only {sorted(MODE_LEVELS)} mA")
+    return MODE_LEVELS[tail_ma]
+
+
+def register_lines(node, schedule, vdd):
+    """A register bit of the logic at node: a PWL into the kit's buffer, one level per (time, bit) of schedule.
+
+    The first entry holds from time zero, and each later one takes over at
+    its time with a HALF_EDGE ramp at the buffer's input.
+    """
+    if not schedule or schedule[0][0] != 0.0:
+        raise LaneError(f"register {node} has no level at time zero")
+    if any(bit not in (0, 1) for _, bit in schedule):
+        raise LaneError(f"register {node} takes levels 0 and 1, not {[bit for _, bit in schedule]}")
+    if any(later <= earlier for (earlier, _), (later, _) in zip(schedule, schedule[1:])):
+        raise LaneError(f"register {node} changes out of time order")
+    level = schedule[0][1]
+    points = [(0.0, level * vdd)]
+    for moment, bit in schedule[1:]:
+        if bit != level:
+            points += [(moment, level * vdd), (moment + HALF_EDGE, bit * vdd)]
+            level = bit
+    return [f"v{node} {node}_a 0 pwl({points_text(points)})",
+            f"x{node} {node}_a vss_logic vss_logic vlogic vlogic {node} {REGISTER}"]
+
+
+def mode_lines(tail_ma, vdd, switch=None):
+    """The mode pin at node mode for tail_ma, moving to switch['tail_ma'] at switch['time'] where given."""
+    schedule = [(0.0, mode_level(tail_ma))]
+    if switch:
+        schedule.append((switch["time"], mode_level(switch["tail_ma"])))
+    return register_lines("mode", schedule, vdd)
+
+
+def register_bits(name, before, after, moment, high, vdd):
+    """Nodes of a register's bits, tied to high or ground where they hold and driven where they move at moment."""
+    if len(before) != len(after):
+        raise LaneError(f"register {name} has {len(before)} bits before and {len(after)} after")
+    nodes, lines = [], []
+    for bit, (old, new) in enumerate(zip(before, after)):
+        if old == new:
+            nodes.append(high if old else "0")
+            continue
+        node = f"{name}{bit}"
+        nodes.append(node)
+        lines += register_lines(node, [(0.0, old), (moment, new)], vdd)
+    return nodes, lines
+
+
 def bench_clock(vdd):
     """The bench's 2 GHz clock into the transmit clock path through 50 ohm, and the divider's start."""
     half = UI - CLOCK_EDGE
@@ -446,9 +515,35 @@ def code_bits(code, high):
 
 def trim_bits(value, high):
     """Trim magnitude bits 0 to 5, then the sign, as supply or ground."""
+    return [high if bit else "0" for bit in trim_levels(value)]
+
+
+def code_levels(code):
+    if not 0 <= code < 64:
+        raise LaneError(f"deskew code {code} is not a 6-bit code")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def trim_levels(value):
     if not 0 <= value < 128:
         raise LaneError(f"trim code {value} is not a 7-bit code")
-    return [high if value >> bit & 1 else "0" for bit in range(7)]
+    return [(value >> bit) & 1 for bit in range(7)]
+
+
+def receive_codes(code, trims, vdd, switch=None):
+    """Nodes of the deskew code and both trims at rx_wire, and the lines that drive the bits a switch moves.
+
+    Without a switch every bit is tied to the receive supply or ground.
+    """
+    after = switch or {"code": code, "trims": trims, "time": 0.0}
+    nodes, lines = [], []
+    for name, before_bits, after_bits in (("dsk", code_levels(code), code_levels(after["code"])),
+                                          ("tre", trim_levels(trims[0]), trim_levels(after["trims"][0])),
+                                          ("tro", trim_levels(trims[1]), trim_levels(after["trims"][1]))):
+        found, driven = register_bits(name, before_bits, after_bits, after["time"], "vrxd", vdd)
+        nodes += found
+        lines += driven
+    return nodes, lines
 
 
 # ---------------------------------------------------------------------------
@@ -461,9 +556,10 @@ PHASE_VECTORS = ["v(drp)-v(drn)", "v(xrxw.dck)", "v(dtp)-v(dtn)"]
 NEAR_VECTORS  = [f"v(nd{side}ip)-v(nd{side}in)" for side in "ab"]
 FAR_VECTORS   = [f"v({prefix}{side}op)-v({prefix}{side}on)" for prefix in ("nd", "nc") for side in "ab"]
 NEIGHBOUR_SEEDS = {"nd": (0x15, 0x2A), "nc": (0x33, 0x4C)}
+COMMON_MODE     = "v(dtp)+v(dtn)"     # transmit pads' common mode, read across a mode change
 
 
-def lane_vectors(kind, mode):
+def lane_vectors(kind, mode, switched=False):
     """Vectors that a lane deck writes and its run reads, by name."""
     if mode == "skew":
         return list(PHASE_VECTORS)
@@ -473,20 +569,29 @@ def lane_vectors(kind, mode):
     vectors += ["v(dtp)-v(dtn)"]
     if kind == "long":
         vectors += NEAR_VECTORS
+    if switched:
+        vectors += [COMMON_MODE]
     return vectors
 
 
 def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=None, first=0.0, neighbours=None,
-         trims=(0, 0)):
+         trims=(0, 0), tail_ma=None, switch=None):
     """One ngspice deck: mode 'lane' sends the halves from first, mode 'skew' a clock-like pattern.
 
     neighbours is the long route's neighbour drive from lane.neighbour_drive(),
     with the tt bench values where it is not given. trims holds the even and
-    odd samplers' 7-bit trim codes (sign in bit 6).
+    odd samplers' 7-bit trim codes (sign in bit 6). tail_ma sets the mode pin
+    of the data wire's and the forwarded clock's selects. A switch (time,
+    tail_ma, code, trims) moves the mode pin and the receive codes together
+    at its time, as the logic's registers reload them for the new mode.
     """
+    if tail_ma is None:
+        raise LaneError(f"the {kind} route's {mode} deck has no select mode")
+    if switch and mode != "lane":
+        raise LaneError("only a lane deck switches mode")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    even, odd = (" ".join(trim_bits(value, "vrxd")) for value in trims)
+    receive, registers = receive_codes(code, trims, vdd, switch)
     lines = [
         f"* foyer-span lane, {kind} route, {mode}",
         f".include {header}",
@@ -495,6 +600,7 @@ def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=Non
         f".include {ROOT / 'channel' / 'pads.spice'}",
         f".include {ROOT / 'channel' / (kind + '.spice')}",
         f".include {bench_loads(netlist, folder)}",
+        f".include {STDCELLS}",
         "",
         "* supply groups",
         *supply_lines(("txd", "rxd", "clk", "bench", "logic"), vdd, start),
@@ -508,11 +614,15 @@ def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=Non
         BIAS.format(supply="vclk"),
         "xspare ib15 0 bias_sink",
         "",
+        "* mode pin of both selects and the receive register bits that a switch moves",
+        *mode_lines(tail_ma, vdd, switch),
+        *registers,
+        "",
         "* transmit",
         "xtxc ckinp ckinn ck2g ck2gb ck1g ck1gb ck500 ck500b ck250 ck250b ck125 ck125b ib0 ib1 ib2 ib3 vclk 0 tx_clock",
         "xtxw " + " ".join(f"d{i}" for i in range(16)) + " ck2g ck2gb ck1g ck1gb ck500 ck500b ck250 ck250b"
-        " dtp dtn ib4 ib5 ib6 ib7 vtxd vtxd vtxd 0 tx_wire",
-        "xtxf ck2g ck2gb ctp ctn ib8 ib9 ib10 ib11 vclk vclk vclk 0 tx_fwdclk",
+        " dtp dtn ib4 ib5 ib6 ib7 vtxd mode vtxd 0 tx_wire",
+        "xtxf ck2g ck2gb ctp ctn ib8 ib9 ib10 ib11 vclk mode vclk 0 tx_fwdclk",
         "xload " + " ".join(SHARED_TX) + " rck rckb vclk 0 slice_loads",
         "",
         "* pads and routes",
@@ -525,7 +635,7 @@ def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=Non
         "",
         "* receive",
         "xrxc crp crn rck rckb ib12 vclk 0 rx_clock",
-        "xrxw drp drn rck rckb " + " ".join(code_bits(code, "vrxd")) + f" {even} {odd} "
+        "xrxw drp drn rck rckb " + " ".join(receive) + " "
         + " ".join(f"q{i}" for i in range(16)) + " wck250 ib13 ib14 vrxd 0 rx_wire",
     ]
     bits = int(stop / UI) + 2
@@ -537,11 +647,11 @@ def deck(kind, mode, header, netlist, vdd, code, stop, folder, start, halves=Non
 
     lines += [""]
     if mode == "lane":
-        lines += ["* halves from the serialiser, through the kit's buffers", f".include {STDCELLS}"]
+        lines += ["* halves from the serialiser, through the kit's buffers"]
         lines += half_sources(halves, first, vdd)
     else:
         lines += [f"rtie{i} d{i} {'vtxd' if i % 2 else '0'} 1" for i in range(16)]
-    vectors = lane_vectors(kind, mode)
+    vectors = lane_vectors(kind, mode, bool(switch))
     lines += control(vectors, folder, ["* KLU halves the time of a step here", *transient(stop, start),
                                        "rusage totiter traniter tranpoints trantime"])
     return write_deck(lines, folder, f"{kind}_{mode}.sp"), vectors
@@ -562,6 +672,8 @@ def run_started(kind, mode, header, netlist, vdd, code, stop, folder, **extra):
     shift = RAMP_SETTLE_UI * UI
     if "first" in extra:
         extra = dict(extra, first=extra["first"] + shift)
+    if extra.get("switch"):
+        extra = dict(extra, switch=dict(extra["switch"], time=extra["switch"]["time"] + shift))
     path, vectors = deck(kind, mode, header, netlist, vdd, code, stop + shift, folder, "ramp", **extra)
     log, cpu = run(path)
     return "ramp", vectors, path.parent, log, cpu

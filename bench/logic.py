@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# logic.py    training bench of the logic around the PHY model
+# logic.py    logic benches, one instance and a trained pair
 # ---------------------------------------------------------------------------
 import os
 import pathlib
@@ -11,29 +11,47 @@ from prbs import BenchError, build, figures, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-LOGIC   = ["rtl/reset_sync.sv", "rtl/prbs7_gen.sv", "rtl/prbs7_chk.sv", "rtl/regs.sv", "rtl/train.sv",
-           "rtl/foyer_logic.sv"]
-LINK    = ["rtl/ser_32to16.sv", "rtl/rx_fifo.sv", "rtl/des_16to32.sv"]
-BENCH   = LINK + ["bench/rtl/phy_model.sv", "bench/rtl/logic_bench.sv"]
-TOP     = "logic_bench"
-FIGURES = ["training_word_clocks", "wires_trained", "failures", "cases"]
-WIRES   = 8
+LOGIC    = ["rtl/reset_sync.sv", "rtl/prbs7_gen.sv", "rtl/prbs7_chk.sv", "rtl/marker_word.sv", "rtl/align_wire.sv",
+            "rtl/sideband.sv", "rtl/regs.sv", "rtl/train.sv", "rtl/foyer_logic.sv"]
+LINK     = ["rtl/ser_32to16.sv", "rtl/rx_fifo.sv", "rtl/des_16to32.sv"]
+BENCH    = LINK + ["bench/rtl/phy_model.sv", "bench/rtl/logic_bench.sv"]
+PAIR     = ["bench/rtl/pair_phy.sv", "bench/rtl/pair_bench.sv"]
+TOP      = "logic_bench"
+PAIR_TOP = "pair_bench"
+FIGURES  = ["training_word_clocks", "wires_trained", "failures", "cases"]
+TOTALS   = ["failures", "cases", "checks"]
+WIRES    = 8
 
 
 # ---------------------------------------------------------------------------
 # Reading the bench
 # ---------------------------------------------------------------------------
-def read(text):
-    """Figures of a whole run, checked against the case lines printed."""
-    found = figures(text, FIGURES + ["checks"])
+def totals(text):
+    """Failures, cases and checks of one bench, checked against the case lines printed."""
+    found = figures(text, TOTALS)
     described = sum(1 for line in text.splitlines() if line.startswith("case "))
     if described != found["cases"]:
         raise BenchError(f"{found['cases']} cases counted but {described} described")
     if found["cases"] == 0 or found["checks"] == 0:
         raise BenchError("the bench ran no case")
+    return found
+
+
+def read(text):
+    """Figures of a whole run of the single-instance bench."""
+    found = {**totals(text), **figures(text, ["training_word_clocks", "wires_trained"])}
     if found["training_word_clocks"] <= 0:
         raise BenchError(f"no training time from the normal case: {found['training_word_clocks']}")
     return {name: found[name] for name in FIGURES}
+
+
+def combine(single, pair):
+    """Figures of both benches: failures and cases summed, training from the single bench's normal case."""
+    found = read(single)
+    paired = totals(pair)
+    found["failures"] += paired["failures"]
+    found["cases"] += paired["cases"]
+    return found
 
 
 def read_maps(text):
@@ -70,15 +88,19 @@ def map_plusargs(even, odd):
 # ---------------------------------------------------------------------------
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    image, warnings = build(folder, TOP, LOGIC + BENCH)
-    if warnings:
-        print(warnings, file=sys.stderr, end="")
-    output = simulate(image)
-    (folder / f"{TOP}.log").write_text(output)
-    found = read(output)
-    for line in output.splitlines():
-        if re.match(r"(case |result |map |  )", line):
-            print(line)
+    outputs = []
+    for top, sources in ((TOP, LOGIC + BENCH), (PAIR_TOP, LOGIC + PAIR)):
+        image, warnings = build(folder, top, sources)
+        if warnings:
+            print(warnings, file=sys.stderr, end="")
+        output = simulate(image)
+        (folder / f"{top}.log").write_text(output)
+        outputs.append(output)
+    found = combine(*outputs)
+    for output in outputs:
+        for line in output.splitlines():
+            if re.match(r"(case |result |map |  )", line):
+                print(line)
     for name, value in found.items():
         print(f"{name} = {value}")
 

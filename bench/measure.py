@@ -248,11 +248,22 @@ def mean(time, value, start, stop):
 # ---------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------
-def settle_time(time, value, start, stop, span, tolerance):
+def median(time, value, start, stop, step=1e-12):
+    """Median of value over [start, stop], resampled on a uniform step so dense simulator steps weigh no more."""
+    time, value = signal(time, value, start, stop)
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+    grid = numpy.linspace(start, stop, max(int(round((stop - start) / step)), 1) + 1)
+    return float(numpy.median(numpy.interp(grid, time, value)))
+
+
+def settle_time(time, value, start, stop, span, tolerance, statistic=None):
     """Start (s) of the earliest window from which every later window's mean is settled.
 
     Windows of length span run from start. final is the mean of the last whole
     window before stop, and a mean is settled within tolerance * |final| of it.
+    statistic(time, value, start, stop) replaces the mean where given, for
+    example median(), which passes over short dips that a mean would count.
     """
     time, value = signal(time, value, start, stop)
     if not (span > 0 and tolerance > 0):
@@ -261,7 +272,8 @@ def settle_time(time, value, start, stop, span, tolerance):
     if count < 2:
         raise MeasureError(f"the window holds {count} spans, fewer than two")
 
-    means = numpy.array([mean(time, value, start + index * span, min(start + (index + 1) * span, stop))
+    statistic = statistic or mean
+    means = numpy.array([statistic(time, value, start + index * span, min(start + (index + 1) * span, stop))
                          for index in range(count)])
     final = means[-1]
     if final == 0 or not numpy.isfinite(final):

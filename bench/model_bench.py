@@ -7,7 +7,8 @@
 Prints its figures as `name = value`. Under signoff the corner comes from
 $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST. Standalone, `--corner tt`
 takes build/corners/tt.spice and the blocks listed in signoff/lane.toml, a
-block's extracted netlist where it names one.
+block's extracted netlist where it names one, and `--schematic` every block's
+schematic. Each route runs in its own select mode (8 mA long, 4 mA short).
 
 Every time base starts at a launch, which lies LEAD ahead of the driving
 pair's zero crossing at its near-end pad, on the bit grid of that pair. The
@@ -111,7 +112,6 @@ ALTERNATE_MV = (6.0, 0.25, 0.25)         # from, to, step
 # threshold inside it.
 TRIM_RAMP_MV = [*numpy.arange(0.0, 60.0, 10.0), *numpy.arange(60.0, 140.0, 1.5), *numpy.arange(140.0, 400.1, 10.0)]
 SETTLE       = 6
-TAIL_MA      = 8.0
 SAMPLER_VECTORS = ["v(ck)", "v(padp)-v(padn)", "v(qe)", "v(qo)"]
 
 # ---------------------------------------------------------------------------
@@ -295,13 +295,16 @@ def neighbour_lines(vdd, steps):
     return lines
 
 
-def edge_deck(kind, header, netlist, vdd, halves, first, stop, folder, start):
+def edge_deck(kind, header, netlist, vdd, halves, first, stop, folder, start, tail_ma=None):
     """The transmit wire with its clock path, sending halves, through pads and route into the receive load.
 
     The forwarded clock's driver is left out, so ck2g carries the wire and
     the other wires' gate loads but not the forwarded copy. The samplers'
-    clock is held, the even one tracking and the odd one latching.
+    clock is held, the even one tracking and the odd one latching. tail_ma
+    sets the select's mode pin.
     """
+    if tail_ma is None:
+        raise ModelBenchError(f"the {kind} route's edge deck has no select mode")
     folder = pathlib.Path(folder).resolve()
     lines = [
         f"* foyer-span model bench, {kind} route edges",
@@ -323,10 +326,13 @@ def edge_deck(kind, header, netlist, vdd, halves, first, stop, folder, start):
         decks.BIAS.format(supply="vclk"),
         *[f"xsink{i} ib{i} 0 bias_sink" for i in (8, 9, 10, 11, 12, 15)],
         "",
+        "* mode pin",
+        *decks.mode_lines(tail_ma, vdd),
+        "",
         "* transmit wire and the other wires' clock loads",
         "xtxc ckinp ckinn ck2g ck2gb ck1g ck1gb ck500 ck500b ck250 ck250b ck125 ck125b ib0 ib1 ib2 ib3 vclk 0 tx_clock",
         "xtxw " + " ".join(f"d{i}" for i in range(16)) + " ck2g ck2gb ck1g ck1gb ck500 ck500b ck250 ck250b"
-        " dtp dtn ib4 ib5 ib6 ib7 vtxd vtxd vtxd 0 tx_wire",
+        " dtp dtn ib4 ib5 ib6 ib7 vtxd mode vtxd 0 tx_wire",
         "xload " + " ".join(decks.SHARED_TX) + " 0 0 vclk 0 slice_loads",
         "",
         "* pads, route and receive load",
@@ -345,7 +351,10 @@ def edge_deck(kind, header, netlist, vdd, halves, first, stop, folder, start):
 
 
 def crosstalk_deck(header, netlist, vdd, stop, folder, start):
-    """The long route with the victim's transmit wire in electrical idle and each neighbour stepping in turn."""
+    """The long route with the victim's transmit wire in electrical idle and each neighbour stepping in turn.
+
+    The victim's select is in the long route's mode.
+    """
     steps = {side: int(round(NEIGHBOUR_START / UI)) + 2 * index * RECORD_UI for index, side in enumerate(NEIGHBOURS)}
     folder = pathlib.Path(folder).resolve()
     lines = [
@@ -356,17 +365,22 @@ def crosstalk_deck(header, netlist, vdd, stop, folder, start):
         f".include {ROOT / 'channel' / 'pads.spice'}",
         f".include {ROOT / 'channel' / 'long.spice'}",
         f".include {decks.bench_loads(netlist, folder)}",
+        f".include {decks.STDCELLS}",
         "",
         "* supplies and reference",
-        *decks.supply_lines(("txd", "rxd", "clk", "bench"), vdd),
+        *decks.supply_lines(("txd", "rxd", "clk", "bench", "logic"), vdd),
+        "vsslogic vss_logic 0 0",
         "iref vclk iref 100u",
         decks.BIAS.format(supply="vclk"),
         *[f"xsink{i} ib{i} 0 bias_sink" for i in (0, 1, 2, 3, 8, 9, 10, 11, 12, 15)],
         "",
+        "* mode pin",
+        *decks.mode_lines(decks.ROUTE_MA["long"], vdd),
+        "",
         "* victim wire in electrical idle, its clocks stopped",
         *[f"v{net} {net} 0 {level * vdd}" for net, level in STATIC.items()],
         "xtxw " + " ".join("0" for _ in range(16)) + " " + " ".join(STATIC)
-        + " dtp dtn ib4 ib5 ib6 ib7 0 vtxd vtxd 0 tx_wire",
+        + " dtp dtn ib4 ib5 ib6 ib7 0 mode vtxd 0 tx_wire",
         "",
         "* pads, route and receive load",
         "xpdt dtp dtn pad_cap",
@@ -382,8 +396,8 @@ def crosstalk_deck(header, netlist, vdd, stop, folder, start):
     return decks.write_deck(lines, folder, "crosstalk.sp"), vectors
 
 
-def edge_run(kind, header, netlist, vdd, folder):
-    """Victim edges of one route, with the halves timed from a probe of the same deck."""
+def edge_run(kind, header, netlist, vdd, folder, tail_ma):
+    """Victim edges of one route in one mode, with the halves timed from a probe of the same deck."""
     def attempt(first):
         if first is None:
             stop, halves, first, where = decks.PROBE_STOP, [], 0.0, folder / "probe"
@@ -392,7 +406,7 @@ def edge_run(kind, header, netlist, vdd, folder):
         # At ff the DC operating point fails and ngspice's own fallback ran for
         # over ten CPU minutes, so the wire starts as the lane does.
         time_axis, waves, spent, start = run_deck(
-            lambda where, start: edge_deck(kind, header, netlist, vdd, halves, first, stop, where, start),
+            lambda where, start: edge_deck(kind, header, netlist, vdd, halves, first, stop, where, start, tail_ma),
             where, ("optran",))
         near, far, ck250, d0 = decks.named_vectors(waves, EDGE_VECTORS)
         return {"time": time_axis, "near": near, "far": far, "ck250": ck250, "d0": d0, "cpu": spent,
@@ -458,8 +472,15 @@ def held(values, edge):
     return points
 
 
-def sampler_deck(header, netlist, vdd, schedule, folder, start):
-    """Both samplers on one termination, an input held per cycle, the trim register stepping."""
+def sampler_deck(header, netlist, vdd, schedule, folder, start, tail_ma=None):
+    """Both samplers on one termination, an input held per cycle, the trim register stepping.
+
+    The idle transmitter draws half of tail_ma from each pad, which sets the
+    samplers' common mode.
+    """
+    if tail_ma is None:
+        raise ModelBenchError("the sampler deck has no select mode")
+    decks.mode_level(tail_ma)
     values = [value for value, _, _ in schedule]
     codes = [code for _, code, _ in schedule]
     stop = CLOCK_START + CHANGE + len(schedule) * CYCLE
@@ -478,8 +499,8 @@ def sampler_deck(header, netlist, vdd, schedule, folder, start):
         "* idle transmitter and receive pads, as in the sampler bench",
         "xbackp vdd padp sky130_fd_pr__res_generic_po w=12 l=10.2 r=9.2",
         "xbackn vdd padn sky130_fd_pr__res_generic_po w=12 l=10.2 r=9.2",
-        f"ipadp padp 0 {TAIL_MA / 2}m",
-        f"ipadn padn 0 {TAIL_MA / 2}m",
+        f"ipadp padp 0 {tail_ma / 2:g}m",
+        f"ipadn padn 0 {tail_ma / 2:g}m",
         "* idiff moves current between the pads: 50 ohm per side in parallel gives -50 ohm differential",
         "idiff padp padn " + pwl([(moment, -value / 50) for moment, value in held(values, INPUT_EDGE)]),
         "cpadp padp 0 200f",
@@ -558,10 +579,10 @@ def sampler_figures(time_axis, clock, differential, even, odd, schedule, vdd):
     return found
 
 
-def sampler_run(header, netlist, vdd, folder):
+def sampler_run(header, netlist, vdd, folder, tail_ma):
     schedule = sampler_schedule()
     time_axis, waves, cpu, start = run_deck(
-        lambda where, start: sampler_deck(header, netlist, vdd, schedule, where, start), folder)
+        lambda where, start: sampler_deck(header, netlist, vdd, schedule, where, start, tail_ma), folder)
     clock, differential, even, odd = decks.named_vectors(waves, SAMPLER_VECTORS)
     found = sampler_figures(time_axis, clock, differential, even, odd, schedule, vdd)
     full_scale = numpy.mean([found[name][side] for name in found for side in ("plus", "minus")])
@@ -616,14 +637,14 @@ def falling_lateness(time_axis, clock, vdd, skip):
     return float(decks.wrap(decks.phase(falls, UI) - decks.phase(rises, UI)))
 
 
-def skew_run(kind, header, netlist, vdd, folder):
-    """The lane's phase run at code 0: the sampling clock against the data eye's centre.
+def skew_run(kind, header, netlist, vdd, folder, tail_ma):
+    """The lane's phase run at code 0 in one mode: the sampling clock against the data eye's centre.
 
     Returns the sampling error, the data's crossing phase at the receive pad,
     the odd sampler's lateness and, on the long route, the transmit pad's edge.
     """
     start, vectors, source, _, cpu = decks.run_started(kind, "skew", header, netlist, vdd, 0,
-                                                       decks.SKEW_RUN_UI * UI, folder)
+                                                       decks.SKEW_RUN_UI * UI, folder, tail_ma=tail_ma)
     time_axis, waves = decks.waveform(source, vectors)
     data, clock, launch = decks.named_vectors(waves, decks.PHASE_VECTORS)
     shift = decks.start_shift(start)
@@ -775,8 +796,12 @@ def allowances(duty, odd_lateness):
             "Sampler aperture": APERTURE_UI}
 
 
-def route_model(kind, edges, crosstalk, sampler, line, phase, corner, folder):
-    """Inputs, training and budgets of one route; the model's eye uses wire 0's trained trims."""
+def route_model(kind, edges, crosstalk, sampler, line, phase, corner, folder, name=None):
+    """Inputs, training and budgets of one route; the model's eye uses wire 0's trained trims.
+
+    name labels the files written, the route's name by default.
+    """
+    name = name or kind
     folder.mkdir(parents=True, exist_ok=True)
     neighbours = {}
     if kind == "long":
@@ -803,9 +828,9 @@ def route_model(kind, edges, crosstalk, sampler, line, phase, corner, folder):
     at_code = min(float(margin(sampling_times(inputs, phase["odd"], 0.0, parity)[code], 1e-3 * (threshold + move)))
                   for parity, threshold in enumerate(residual) for move in (IDLE_OFFSET_MV, -IDLE_OFFSET_MV))
 
-    save(folder / f"inputs_{kind}.txt", inputs)
-    (folder / f"budget_{kind}.txt").write_text(budget.budget_text(result, corner))
-    (folder / f"phy_{kind}.txt").write_text(
+    save(folder / f"inputs_{name}.txt", inputs)
+    (folder / f"budget_{name}.txt").write_text(budget.budget_text(result, corner))
+    (folder / f"phy_{name}.txt").write_text(
         "".join(f"wire {wire} skew_ps {skews[wire] * 1e12:.1f} even_threshold_mv {-phy['offset_mv'][2 * wire]:+.2f}"
                 f" odd_threshold_mv {-phy['offset_mv'][2 * wire + 1]:+.2f} even_map {phy['error_maps'][2 * wire]:016x}"
                 f" odd_map {phy['error_maps'][2 * wire + 1]:016x} code {trained['codes'][wire]}\n"
@@ -819,35 +844,64 @@ def route_model(kind, edges, crosstalk, sampler, line, phase, corner, folder):
 # ---------------------------------------------------------------------------
 # Whole characterisation
 # ---------------------------------------------------------------------------
-def characterise(header, netlist, vdd, corner, folder, routes=ROUTES):
-    """Block runs at one corner, then the model and the training of each route.
+def case_name(kind, tail_ma):
+    """Name of a route characterised in a mode: the route's own name in its own mode."""
+    decks.mode_level(tail_ma)
+    return kind if tail_ma == decks.ROUTE_MA[kind] else f"{kind}_{tail_ma}ma"
 
-    At most three ngspice processes run at once. Returns the results of each
-    route and of the shared blocks.
+
+def route_cases(routes, starts=None):
+    """Cases to characterise: each route in its own mode, and in the mode of starts[route] where given.
+
+    A lane run that starts in another mode and switches to the route's own
+    needs that mode's codes too.
+    """
+    cases = {kind: (kind, decks.ROUTE_MA[kind]) for kind in routes}
+    for kind, tail_ma in (starts or {}).items():
+        if kind in routes:
+            cases[case_name(kind, tail_ma)] = (kind, tail_ma)
+    return cases
+
+
+def characterise(header, netlist, vdd, corner, folder, routes=ROUTES, starts=None, jobs=3):
+    """Block runs at one corner, then the model and the training of each route in each mode it needs.
+
+    At most jobs ngspice processes run at once. The routes' own modes come
+    from decks.ROUTE_MA, and starts adds a route in another mode (see
+    route_cases()). Returns the results of each case by name and of the
+    shared blocks, with one sampler run for each tail current.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        phases = {kind: pool.submit(skew_run, kind, header, netlist, vdd, folder / kind / "phase") for kind in routes}
+    cases = route_cases(routes, starts)
+    tails = sorted({tail_ma for _, tail_ma in cases.values()}, reverse=True)
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        phases = {name: pool.submit(skew_run, kind, header, netlist, vdd, folder / name / "phase", tail_ma)
+                  for name, (kind, tail_ma) in cases.items()}
         line = pool.submit(line_run, header, netlist, vdd, folder / "line")
-        sampler = pool.submit(sampler_run, header, netlist, vdd, folder / "sampler")
+        samplers = {tail_ma: pool.submit(sampler_run, header, netlist, vdd, folder / f"sampler_{tail_ma}ma", tail_ma)
+                    for tail_ma in tails}
         crosstalk = pool.submit(crosstalk_run, header, netlist, vdd, folder / "crosstalk") if "long" in routes else None
-        edges = {kind: pool.submit(edge_run, kind, header, netlist, vdd, folder / kind / "edges") for kind in routes}
-        blocks = {"line": line.result(), "sampler": sampler.result(),
+        edges = {name: pool.submit(edge_run, kind, header, netlist, vdd, folder / name / "edges", tail_ma)
+                 for name, (kind, tail_ma) in cases.items()}
+        blocks = {"line": line.result(), "samplers": {tail_ma: future.result() for tail_ma, future in samplers.items()},
                   "crosstalk": crosstalk.result() if crosstalk else None}
-        edges = {kind: future.result() for kind, future in edges.items()}
-        phases = {kind: future.result() for kind, future in phases.items()}
+        edges = {name: future.result() for name, future in edges.items()}
+        phases = {name: future.result() for name, future in phases.items()}
 
-    with concurrent.futures.ThreadPoolExecutor(len(routes)) as pool:
-        futures = {kind: pool.submit(route_model, kind, edges[kind], blocks["crosstalk"], blocks["sampler"],
-                                     blocks["line"], phases[kind], corner, folder / kind) for kind in routes}
-        results = {kind: future.result() for kind, future in futures.items()}
+    with concurrent.futures.ThreadPoolExecutor(len(cases)) as pool:
+        futures = {name: pool.submit(route_model, kind, edges[name], blocks["crosstalk"], blocks["samplers"][tail_ma],
+                                     blocks["line"], phases[name], corner, folder / name, name)
+                   for name, (kind, tail_ma) in cases.items()}
+        results = {name: dict(future.result(), tail_ma=cases[name][1]) for name, future in futures.items()}
 
     # pyplot is not thread-safe, so the plots follow the threads
-    for kind, result in results.items():
-        budget.plot_bathtub(result["budget"], folder / kind / f"bathtub_{kind}.png",
-                            f"{kind} route, {corner}, peak-distortion model from schematic block runs")
-    spent = sum(item["cpu"] for item in (blocks["line"], blocks["sampler"], *edges.values(), *phases.values()))
+    for name, result in results.items():
+        budget.plot_bathtub(result["budget"], folder / name / f"bathtub_{name}.png",
+                            f"{cases[name][0]} route, {cases[name][1]} mA, {corner}, peak-distortion model from"
+                            " block runs")
+    spent = sum(item["cpu"] for item in (blocks["line"], *blocks["samplers"].values(), *edges.values(),
+                                         *phases.values()))
     if blocks["crosstalk"]:
         spent += blocks["crosstalk"]["cpu"]
     return {"routes": results, "blocks": blocks, "edges": edges, "ngspice_cpu": spent}
@@ -936,18 +990,23 @@ def main():
     header, netlist, vdd, corner = decks.corner_files(args)
     routes = args.route
 
-    found = characterise(header, netlist, vdd, corner, args.out, routes)
-    sampler, line = found["blocks"]["sampler"], found["blocks"]["line"]
+    found = characterise(header, netlist, vdd, corner, args.out, routes, jobs=args.jobs)
+    line = found["blocks"]["line"]
     steps = numpy.diff(line["delays"])
-    print(f"sampler_offset_even_mv = {sampler['offset_mv'][0]:.2f}")
-    print(f"sampler_offset_odd_mv = {sampler['offset_mv'][1]:.2f}")
-    print(f"sampler_sensitivity_mv = {sampler['sensitivity_mv']:.2f}")
-    print(f"trim_full_scale_mv = {sampler['full_scale_mv']:.1f}")
+
+    # the samplers' figures at 8 mA keep their plain names
+    for tail_ma, sampler in found["blocks"]["samplers"].items():
+        mode = "" if tail_ma == decks.ROUTE_MA["long"] else f"_{tail_ma}ma"
+        print(f"sampler_offset_even{mode}_mv = {sampler['offset_mv'][0]:.2f}")
+        print(f"sampler_offset_odd{mode}_mv = {sampler['offset_mv'][1]:.2f}")
+        print(f"sampler_sensitivity{mode}_mv = {sampler['sensitivity_mv']:.2f}")
+        print(f"trim_full_scale{mode}_mv = {sampler['full_scale_mv']:.1f}")
     print(f"deskew_step_ps = {steps.max() * 1e12:.2f}")
     print(f"deskew_range_ps = {(line['delays'][-1] - line['delays'][0]) * 1e12:.1f}")
     for kind in routes:
         result = found["routes"][kind]
         figures, trained = result["budget"]["figures"], result["training"]
+        print(f"tail_{kind}_ma = {result['tail_ma']}")
         print(f"swing_{kind}_mv = {result['budget']['eye']['swing'] * 1e3:.1f}")
         print(f"eye_height_{kind}_mv = {figures['eye_height_mv']:.1f}")
         print(f"eye_width_{kind}_ui = {figures['eye_width_ui']:.3f}")
@@ -972,7 +1031,7 @@ def main():
         print(f"training_word_clocks = {trained['word_clocks']}")
         print(f"wires_trained = {trained['wires_trained']}")
     print(f"cpu_line_s = {line['cpu']:.0f}")
-    print(f"cpu_sampler_s = {sampler['cpu']:.0f}")
+    print(f"cpu_sampler_s = {sum(sampler['cpu'] for sampler in found['blocks']['samplers'].values()):.0f}")
     if found["blocks"]["crosstalk"]:
         print(f"cpu_crosstalk_s = {found['blocks']['crosstalk']['cpu']:.0f}")
     for kind in routes:

@@ -17,15 +17,16 @@ REQUIRED = ("error_maps", "offset_mv", "full_scale_mv", "sensitivity_mv", "noise
 OPTIONAL = ("crosstalk_mv", "idle_mv", "mode")
 
 CLOCKS_LINE   = re.compile(r"train clocks (\d+)")
-TIMEOUTS_LINE = re.compile(r"train timeouts ([01]{3})")
+TIMEOUTS_LINE = re.compile(r"train timeouts ([01]{4})")
 WIRE_LINE     = re.compile(r"train wire (\d+) code (\d+) even (\d+) odd (\d+) trained ([01]) "
-                           r"deskew_flag ([01]) even_flag ([01]) odd_flag ([01])")
+                           r"deskew_flag ([01]) even_flag ([01]) odd_flag ([01]) align_flag ([01])")
 
-# Status bits 4:2, printed with the second offset pass first
-TIMEOUTS = ("second offset pass time-out", "deskew time-out", "first offset pass time-out")
+# Status bits 5:2, printed with the alignment first
+TIMEOUTS = ("alignment time-out", "second offset pass time-out", "deskew time-out", "first offset pass time-out")
 
-# Trace lines of +trace
-PHASE_LINE = re.compile(r"trace clock (\d+) phase ([0-4])")
+# Trace lines of +trace, phase 6 being the end
+PHASE_LINE = re.compile(r"trace clock (\d+) phase ([0-6])")
+DONE_PHASE = 6
 CODE_LINE  = re.compile(r"trace clock (\d+) wire (\d+) even (\d+) odd (\d+) deskew (\d+)")
 SWEEP_LINE = re.compile(r"trace clock (\d+) wire (\d+) sweep (\d+) locked ([01]) bits (\d+) "
                         r"errors_even (\d+) errors_odd (\d+)")
@@ -117,17 +118,18 @@ def read(text):
     result = {"word_clocks": clocks, "wires_trained": 0, "codes": [], "trims_even": [], "trims_odd": [],
               "flags": [name for name, bit in zip(TIMEOUTS, timeouts) if bit == "1"]}
     for wire in range(WIRES):
-        code, even, odd, trained, deskew_flag, even_flag, odd_flag = wires[wire]
+        code, even, odd, trained, deskew_flag, even_flag, odd_flag, align_flag = wires[wire]
         if code > 63 or even > 127 or odd > 127:
             raise BenchError(f"wire {wire} codes out of range: {code}, {even}, {odd}")
-        if trained != (not (deskew_flag or even_flag or odd_flag)):
+        if trained != (not (deskew_flag or even_flag or odd_flag or align_flag)):
             raise BenchError(f"wire {wire} trained flag {trained} disagrees with its failure flags")
         result["codes"].append(code)
         result["trims_even"].append(even)
         result["trims_odd"].append(odd)
         result["wires_trained"] += trained
         result["flags"] += [f"wire {wire} {name}" for name, bit in
-                            (("even offset", even_flag), ("odd offset", odd_flag), ("deskew", deskew_flag)) if bit]
+                            (("even offset", even_flag), ("odd offset", odd_flag), ("deskew", deskew_flag),
+                             ("alignment", align_flag)) if bit]
     return result
 
 
@@ -174,7 +176,7 @@ def read_trace(text):
                                           "errors_even": errors_even, "errors_odd": errors_odd})
 
     phases = [event["phase"] for event in events["phases"]]
-    if not phases or phases[-1] != 4 or phases != sorted(phases):
+    if not phases or phases[-1] != DONE_PHASE or phases != sorted(phases):
         raise BenchError(f"trace phases {phases} do not run in order to the end")
     if any(not codes for codes in events["codes"]):
         raise BenchError("trace has no codes for some wires")

@@ -1274,3 +1274,98 @@ tt ck250 first fell at 1.51 ns in the phase run, 2.51 ns in the lane deck and
 change it. Each deck keeps its own probe, shortened to one word clock and one
 UI past 2 ns, and the operating point runs over 30 ns instead of 100 ns,
 which moved the phase figures by at most 0.4 ps at tt, ss and ff.
+
+14 Logic closure, driver modes and handshake
+============================================
+
+Split tail slowed the start-up
+------------------------------
+
+With the tail split in two halves and a pass of 4 um, row bias_startup at tt
+on the schematic rose from 6.35 to 10.66 ns. The bias block boosts the
+select's pin only until ibias passes its threshold. tailb followed ibias
+through the pass up to 69 mV behind, so once the boost let go the switched
+half's gates were charged by the steady mirror current alone. The pass is now
+32 um wide, which holds the lag to 10.5 mV and gives 6.12 ns (``signoff sim
+signoff/lane.toml bias_startup --schematic --corner tt``). A 16 um pass gave
+7.10 ns.
+
+First drawing of the mode devices failed DRC
+--------------------------------------------
+
+The first drawing of the pass, the clamp and the inverter failed DRC on 10
+rules. The met3 of the stack that takes ibias to the hold capacitor sat
+0.31 um from the capacitor's bottom plate, where capm.2b_a needs 1.2 um and
+capm.11 0.5 um. The inverter's gate contact lay nearer both diffusions than
+licon.14 and licon.9 allow (0.19 um, and 0.235 um to the p diffusion with its
+psdm). The li of a gate contact came 0.12 um diagonally from the strips' li
+islands (li.3), and a via1 sat in a met1 strip 0.23 um wide (via.4a). The
+stack now keeps 1.2 um clear of the plate, the inverter's gate contact is
+given a 1.15 um gap, the gate bars run 0.25 um off the diffusion, and every
+via1 lands on a met1 pad 0.26 um wide. LVS matched at
+every step.
+
+Wider pass crowded the capacitor
+--------------------------------
+
+Widening the pass from two fingers of 2 um to eight of 4 um, for the start-up
+above, failed DRC again. The capacitor's spacing to other met3 (capm.11) broke
+at 1.34 um, the clamp came within the nsdm spacing of the pass (0.38 um), and a
+notch was left in met1 (met1.2). The stack is now placed from the capacitor's
+edge, 1.35 um clear of it, and the clamp and the inverter are spaced from the
+pass by the nsdm and n-well rules.
+
+Runs without the project's ngspice settings
+-------------------------------------------
+
+ngspice run without the project's .spiceinit, which sets ngbehavior=hsa,
+gives other figures. On the schematic at tt it gave 7.93 ns for bias_startup
+against 6.35 ns, and a dip of 108.5 mV in bench tx_driver against 102.9 mV.
+Only figures from ``signoff sim`` or tools/sim.py are compared.
+
+Far reset taken for a mode change
+---------------------------------
+
+The far report and the far driver mode were first synchronised apart. A far
+reset drops both lines at once, so the mode change could be accepted one clock
+before the report read off, and training then aborted where it should have
+restarted. The report and the mode are now accepted together as one 3-bit
+code, and after reset the report is held at off until the mode's synchroniser
+has filled. The pair bench's case sideband drops the two lines up to 3 ns
+apart at 16 phases.
+
+Word-delay choice in one chain
+------------------------------
+
+The first choice of the word delays took the largest of eight differences in
+one chain of logic, and after placement it missed the 8 ns word clock by
+8.5 ns in the stock flow. It now forms a thermometer OR across the wires and a
+registered compare, and tries one target per word clock.
+
+Checker counts behind their words
+---------------------------------
+
+Once the checker was pipelined, its counts lagged the words. A code would
+have been judged on incomplete counts, and a checker left running would have
+counted words after the dwell. Each wire now takes exactly the dwell's words
+into registered counts, two flush clocks follow, and the figures are
+registered before they are judged.
+
+Decision paths after repair
+---------------------------
+
+Paths from the sequencer's phase through the take, the search select and the
+limit compare still failed by up to 0.85 ns after repair in the stock flow.
+Those signals and the handshake decisions are now registered.
+
+Wait ended on the previous phase's match
+----------------------------------------
+
+With the report match registered, a wait could end on the match left from the
+phase before. Every wait now ignores its first clock.
+
+Far generators without a reset
+------------------------------
+
+In the logic bench's PHY model the far PRBS7 generators had no reset, so their
+words stayed unknown and no checker locked. They now start from a reset.

@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. select.rst    drawn output select, extraction and edge
+.. select.rst    drawn output select, modes, extraction and edge
 .. ---------------------------------------------------------------------------
 
 Drawn output select
@@ -19,8 +19,10 @@ netlist of section 3 in place of the schematic.
 The cell is 36.97 x 82.05 um (3033.2 um2). From the top down it holds the vdd
 rail, the two back-termination resistors over the padn and padp straps, the d0
 data row, the clock row, the d1 data row, four tail rows with the reference
-unit in the middle of the second, and the hold capacitor at the bottom. A p+
-tap ladder runs between every two rows and around the cell, tied to vss.
+unit in the middle of the third row from the top, and the hold capacitor at
+the bottom. The mode devices of section 7 sit in the bottom right corner
+beside the hold capacitor. A p+ tap ladder runs between every two rows and
+around the cell, tied to vss.
 doc/select_layout.png shows the drawn cell with each device group named
 (``make layout-plot``).
 
@@ -35,12 +37,22 @@ d0p/d0n, d1p/d1n  one row per pair, 40 two-finger units,       common centroid, 
                   ABBA x5 then BAAB x5                         the pair, as the pad columns do
 ckp/ckn           one row between the data rows, same units    each gate contacted on the other pair's side,
                                                                which halves its coupling to its own source node
-tail, reference   four rows of 4/0.5 um units in pairs that    the tail's own units are the reference's dummies
-                  share one tail band, the reference unit in
-                  the middle of the second row
+XMtaila, XMtailb  four rows of 4/0.5 um units in pairs that    both halves on nearly the same centroid
+                  share one tail band, each row's gate bar
+                  cut in two at its middle, 79 fingers a
+                  half, ibias and tailb changing sides from
+                  row to row
+XMref             the middle of the third row from the top,    the tail's own units are the reference's dummies
+                  among the always-on half's units
 Rtermp, Rtermn    res_generic_po 12 x 10.25 um side by side    three licon rows a head keep the heads and their
                   under the vdd rail                           landing near 9 ohm (section 3)
 Chold             cap_mim_m3_1 15 x 15 um under the tail       gate hold of the tail mirror
+XMpass            8 fingers of 4 um beside the hold            short ibias path to the capacitor's top plate
+                  capacitor, below its top plate's strap
+XMclamp           1 um, right of the pass on the same tailb    short tailb path
+                  run
+XMinvp, XMinvn    over the clamp, the p device in its own n    the output strip drops straight onto the clamp's
+                  well with an n tap above                     gate
 ================  ==========================================  ==================================================
 
 The finger strips carry no met2, and the common sources s0 and s1 leave the
@@ -48,6 +60,20 @@ data rows in met1 and met2 bands that face the clock row. Each licon of a
 drain strip sits in its own li island, halfway between the licons of the
 neighbouring source strips. These choices set the pad nets' wiring, as
 section 3 shows.
+
+The tail gates are fed from met2 spines at both ends of the tail rows, ibias
+on the outside and tailb on the inside. Each row's two half buses leave in
+met1, and the one that meets the other net's spine first passes under it to
+its own. A met1 link under the hold capacitor joins the two tailb spines, and
+the right one continues down to a met2 run under the mode devices. The pass's
+five ibias strips rise into a met1 bar, which a stack from met1 to met4, kept
+1.35 um clear of the capacitor, joins to the met4 strap of the top plate. Its
+four tailb strips and the clamp's strip drop into the met2 run. The mode pin's
+met3 stub at the left edge feeds a met2 line under the capacitor to the gates
+of the pass and the inverter. The inverter takes vdd from a met2 line that
+runs down the right edge from the vdd rail. The nets tailb and moden are
+labelled in the drawing, so the extracted netlist keeps their names, which
+benches tx_headroom and bias_startup probe.
 
 Each resistor head holds three rows of 35 licons under one li plate, 99 mcons,
 met1 and met2 with 111 via1 between, and a met3 and met4 plate above. The
@@ -198,20 +224,24 @@ select stands for the pad, its ESD and the strap to it.
 ========  ==========================  ========================================  =========
 Net       Extracted wiring (fF)       Largest parts (fF)                        Estimate
 ========  ==========================  ========================================  =========
-padp      99.5                        padn 30.5, s1 22.1, s0 21.2, vss 11.5     20
-padn      102.2                       padp 30.5, s0 22.5, s1 20.8, vss 12.4     20
-ibias     155.2                       vss 127.0, tail 27.8                      30
-s0        91.2                        tail 29.9, padn 22.5, padp 21.2           none
-s1        93.8                        tail 33.2, padp 22.1, padn 20.8           none
-tail      164.6                       vss 60.1, s1 33.2, s0 29.9, ibias 27.8    none
+padp      99.7                        padn 30.5, s1 22.1, s0 21.2, vss 11.3     20
+padn      102.2                       padp 30.5, s0 22.5, s1 20.8, vss 12.3     20
+ibias     113.8                       vss 80.6, tail 14.0, tailb 13.8           30
+tailb     82.4                        vss 53.5, tail 14.0, ibias 13.8           none
+s0        91.3                        tail 29.9, padn 22.5, padp 21.2           none
+s1        94.0                        tail 33.2, padp 22.1, padn 20.8           none
+tail      164.9                       vss 60.0, s1 33.2, s0 29.9, tailb 14.0    none
 ckp, ckn  15.0, 14.8                  vss 3.9, the other s 3.9, own s 2.9       none
-all       554.6                                                                 70
+mode      8.4                         vss 6.1, ibias 1.3, tailb 0.6             none
+moden     0.9                         vss 0.4, vdd 0.2                          none
+all       601.5                                                                 70
 ========  ==========================  ========================================  =========
 
-Most of a pad's wiring is the side coupling of the minimum-pitch drain and
-source strips along every finger, which the layout cannot avoid. The heads of
-three licon rows, their plates, the taller band landings and the wider jogs
-added 8.3 fF between the pads and 17.7 fF in all.
+Splitting the tail gate moved part of ibias's wiring onto tailb. Most of a
+pad's wiring is the side coupling of the minimum-pitch drain and source strips
+along every finger, which the layout cannot avoid. The heads of three licon
+rows, their plates, the taller band landings and the wider jogs added 8.3 fF
+between the pads and 17.7 fF in all.
 
 4 Edge
 ------
@@ -221,24 +251,27 @@ pre-drivers and gate terminations as schematics, fed by the bias block, with
 PRBS7 at 4 Gb/s, into 200 fF and 50 ohm to vdd per pad. bench/edge.py measures
 the 20-80 % time of every edge of the differential pad voltage over one
 PRBS7 period (64 edges) and prints the worst. The table below gives the row
-select_edge (at most 70 ps) from ``signoff run signoff/select.toml`` on the
-extracted netlist with the heads of section 3, and from the schematic without
-wire loads (``signoff sim signoff/select.toml select --schematic``).
+select_edge (at most 70 ps) at 8 mA on the merged extraction of the drawing
+with the mode devices and the heads of section 3 (``signoff sim
+signoff/select.toml select --corner C``), and on the schematic without wire
+loads (the same command with ``--schematic``).
 
 =======================================  =======  =======  =======
 Figure                                   tt       ss       ff
 =======================================  =======  =======  =======
-Worst edge, extracted (ps)               46.19    64.81    36.31
-Worst edge, schematic (ps)               40.75    58.53    32.02
-Pad swing, extracted (mVppd)             409.8    461.5    375.7
+Worst edge, extracted (ps)               46.28    64.88    TBD
+Worst edge, schematic (ps)               40.53    58.33    31.86
+Pad swing, extracted (mVppd)             410.1    462.3    TBD
 =======================================  =======  =======  =======
 
-The first drawing of the select gave 71.42 ps at ss with 843.5 fF of wiring
+The drawing before the mode devices gave 46.19 ps at tt and 64.81 ps at ss,
+and the first drawing of the select 71.42 ps at ss with 843.5 fF of wiring
 (the design failures, section 12). The edge moves little with the
-termination. At ss, with each head's ``r`` raised to 50 ohm (105 ohm in all),
-it moved from 64.81 to 66.33 ps, and with 80 fF more on each pad to 65.49 ps
-(``signoff sim signoff/select.toml select --corner ss`` on copies of the
-configuration that name altered copies of the extracted netlist).
+termination. On the drawing before the mode devices at ss, with each head's
+``r`` raised to 50 ohm (105 ohm in all), it moved from 64.81 to 66.33 ps, and
+with 80 fF more on each pad to 65.49 ps (``signoff sim signoff/select.toml
+select --corner ss`` on copies of the configuration that name altered copies
+of the extracted netlist).
 
 5 Lane at ss before and after extraction
 ----------------------------------------
@@ -248,8 +281,9 @@ table below compares the long route at ss on the schematic with its estimated
 wire loads (``python3 bench/lane.py --corner ss --route long`` on commit
 b15b4bc), on the first drawing's extraction with one device per finger and no
 heads (the clean-clone run of .ci/run on commit 423f72b), and on the merged
-extraction of the present drawing with its heads (the clean-clone run on
-commit a464675, ``signoff run signoff/lane.toml``, bench lane). The first
+extraction of the drawing before the mode devices, with its heads (the
+clean-clone run on commit a464675, ``signoff run signoff/lane.toml``, bench
+lane). The first
 extraction's eye was 10 % lower than the schematic's because its termination
 lacked the heads (41.1 ohm in place of 50.4 at tt). With the heads the eye is
 within 1.2 % of the schematic's, and the route costs 1239 CPU s in place of
@@ -287,9 +321,141 @@ No fault is planted against select_edge. A resistor body drawn at half width
 fails LVS, which compares the bodies' w and l within 1 %, and section 4 shows
 how little the edge moves with the termination and the pad capacitance.
 
-7 Not drawn
------------
+7 Modes
+-------
 
-The mode pin has a labelled met2 and met3 stub with no device, because the
-schematic does not use it yet. The 4 mA mode will need a second tail and its
-switch in the tail rows.
+The mode pin sets the tail current, 8 mA with mode high for the long route and
+4 mA with mode low for the short route. The tail mirror is split into two equal
+halves of 79 fingers. The first half takes its gate from ibias and is always
+on. The second half's gate (tailb) is joined to ibias by a pass device while
+mode is high and held at vss by a clamp while mode is low. An inverter inside
+the cell drives the clamp's gate (moden) from the mode pin. The half's gate is
+switched rather than its source, so no switch carries DC current or sits in
+the tail's path. In the 4 mA mode the first half alone runs at the current
+density, saturation voltage and headroom of the whole tail at 8 mA, and the
+mirror ratio is 39.5. The data and clock pairs are the same in both modes. The
+mode devices are listed below.
+
+==============  ===================  ======================  ====================  =============================
+Device          Drain, gate, source  Model (sky130_fd_pr)    w / l (um), fingers   Function
+==============  ===================  ======================  ====================  =============================
+XMtaila         tail, ibias, vss     nfet_01v8_lvt           316 / 0.5, 79         always-on half of the tail
+XMtailb         tail, tailb, vss     nfet_01v8_lvt           316 / 0.5, 79         switched half of the tail
+XMpass          ibias, mode, tailb   nfet_01v8               32 / 0.15, 8          joins tailb to ibias at 8 mA
+XMclamp         tailb, moden, vss    nfet_01v8               1 / 0.15, 1           holds tailb at vss at 4 mA
+XMinvp, XMinvn  moden, mode, rail    pfet_01v8, nfet_01v8    1 / 0.15, 0.5 / 0.15  mode inverter
+==============  ===================  ======================  ====================  =============================
+
+The tail node dips at every clock crossing and kicks the tail's gates through
+their drain overlap. The switched half's own gate capacitance carries nearly
+all of its hold at 8 mA, so the pass's width hardly matters there. Bench
+tx_driver on the schematic at tt (``python3 tools/sim.py
+bench/blocks/tx_driver.sp --corner tt``) gives a pad dip inside runs of equal
+bits of 102.89 mV, against 102.91 mV with the unsplit tail. Its pad swing,
+sampled late in each bit, is 0.4 % lower at tt and 0.5 % lower at ss than
+with the unsplit tail, while the static swing of bench tx_headroom is
+unchanged.
+
+The pass is sized for start-up instead. The bias block's boost on the select
+pin lets go once ibias passes its threshold, so tailb must follow ibias closely
+until then. The table below gives row bias_startup at tt for several pass
+widths (bench bias_startup on copies of the schematic) and for the unsplit
+tail.
+
+==========================  ============  ====================  ==========
+Tail                        tailb's lag   Select tails settle   Row (ns)
+                            (mV, most)    (ns)
+==========================  ============  ====================  ==========
+Unsplit                     none          6.35                  6.35
+Split, 4 um pass            69.3          10.66                 10.66
+Split, 16 um pass           20.5          7.10                  7.10
+Split, 32 um pass           10.5          5.85                  6.12
+Split, 64 um pass           5.2           5.85                  6.14
+==========================  ============  ====================  ==========
+
+With 32 um the select tails settle before the slowest bias output, and the row
+gives 6.12 ns (``signoff sim signoff/lane.toml bias_startup --schematic
+--corner tt``). In the 4 mA mode the clamp holds tailb within 20 mV of vss
+against the kicks (bench tx_driver with ``--param mode=0`` at tt, ss and ff),
+and the switched half's replica in bench tx_headroom carries 5.7 nA at ss.
+
+The table below gives the static levels of bench tx_headroom in both modes,
+from ``signoff sim signoff/lane.toml tx_headroom --schematic --samples 0``,
+and the worst of its 12 mismatch samples at ss and ff (the same command
+without ``--samples 0``). Each headroom is Vds less Vdsat in the worst of the
+four static states, and the tail current is that of both halves.
+
+=====================================  =========  =========  =========  ================
+Figure (schematic)                     tt         ss         ff         Worst sample
+=====================================  =========  =========  =========  ================
+Tail current at 8 mA (mA)              7.766      7.590      7.897      7.385 at ss
+Tail current at 4 mA (mA)              3.918      3.846      3.979      3.738 at ss
+4 mA current over 8 mA (%)             50.45      50.66      50.39      50.26 to 50.89
+Data pair headroom, 8 / 4 mA (mV)      511 / 572  454 / 535  548 / 593  447 / 531 at ss
+Clock pair headroom, 8 / 4 mA (mV)     189 / 217  177 / 217  201 / 220  156 / 195 at ss
+Tail headroom, 8 / 4 mA (mV)           412 / 476  201 / 273  609 / 665  191 / 263 at ss
+Static pad swing, 8 / 4 mA (mVppd)     391 / 197  463 / 235  336 / 169  324 / 163 at ff
+=====================================  =========  =========  =========  ================
+
+Every headroom is larger at 4 mA, because the lower current lowers each
+device's Vgs and the pad's IR drop. The tail current's spread over the 12
+mismatch samples is the same in both modes, 1.6 % at ss and 2.2 to 2.3 % at
+ff (one sigma), because the reference sets it.
+
+Bench select runs PRBS7 in each mode and then moves the mode pin once the
+pattern has ended, with the clock still running. bench/edge.py with
+``--modes`` measures the edges of both runs and the switch time, which is the
+time from the mode pin's 50 % crossing until the select's ground current (tail
+and reference), averaged over each whole clock period, stays within 1 % of its
+final value. The table below gives its figures on the schematic
+(``signoff sim signoff/select.toml select --schematic --corner C``) and on the
+merged extraction of the drawing (``signoff sim signoff/select.toml select
+--corner C``), both with ``python3 bench/edge.py --start 5e-9 --modes`` as the
+post command. The extraction was run at tt and ss.
+
+=================================  =========  =========  =========  =========  =========
+Figure (bench select)              Schematic  Schematic  Schematic  Extracted  Extracted
+                                   tt         ss         ff         tt         ss
+=================================  =========  =========  =========  =========  =========
+Worst edge at 8 mA (ps)            40.53      58.33      31.86      46.28      64.88
+Worst edge at 4 mA (ps)            51.01      71.36      38.88      59.47      81.25
+Pad swing at 8 mA (mVppd)          405.5      458.0      370.0      410.1      462.3
+Pad swing at 4 mA (mVppd)          206.5      237.9      186.5      210.9      243.5
+Ground current at 8 mA (mA)        7.778      7.542      7.908      7.769      7.475
+Ground current at 4 mA (mA)        3.990      3.919      4.052      3.988      3.888
+Switch time, 8 to 4 mA (ns)        0.5        1.5        2.0        3.0        1.5
+Switch time, 4 to 8 mA (ns)        6.0        7.5        4.5        6.5        8.5
+=================================  =========  =========  =========  =========  =========
+
+The switch time is resolved to one clock period (0.5 ns). The change to 8 mA
+is the slower one on the schematic and on the extraction. The switched half's gate takes its charge from ibias, which
+drops by 179 mV at tt (a copy of bench select that saves ibias), and the
+reference current from the bias block then recharges both gates. The change
+to 4 mA discharges tailb through the clamp, and the pass's channel charge
+pulls ibias down as it turns off, so the current undershoots its final value
+by 1.7 % at ff for about 1 ns on the schematic.
+
+On the extraction the change to 4 mA takes 3.0 ns at tt, against 0.5 ns on
+the schematic. In the tt run of the table, the ground current's mean over one
+clock period dips 2.2 % below its final value in the period that starts 1.5 ns
+after the mode pin's crossing, and stays within 1 % of it from 3.0 ns. A likely
+cause, which no run has tested, is the wiring's coupling of ibias to tailb
+(13.8 fF) and to mode (1.3 fF), which section 3 gives.
+
+The specification sets no limit on the edge at 4 mA, which on the extraction
+reaches 81.25 ps at ss. Row select_edge (at most 70 ps) applies to the 8 mA
+edge only. The 4 mA edge is slower because the data and clock pairs keep
+their 8 mA size, so their source nodes recharge at every clock crossing with
+half the current. Bench tx_driver shows the same in its mean 10-90 % edge, and
+every bit of its pattern is right in both modes at tt, ss and ff. The table
+below gives it from ``python3 tools/sim.py bench/blocks/tx_driver.sp --corner
+C --param mode=M`` on the schematic.
+
+=========================================  =========  =========  =========
+Figure (schematic, bench tx_driver)        tt         ss         ff
+=========================================  =========  =========  =========
+Pad swing in each bit, 8 / 4 mA (mVppd)    406 / 209  518 / 281  340 / 170
+Mean 10-90 % edge, 8 / 4 mA (ps)           66 / 73    96 / 109   50 / 53
+Dip inside runs, 8 / 4 mA (mV)             103 / 60   142 / 89   86 / 50
+Forwarded clock swing, 8 / 4 mA (mVppd)    407 / 210  519 / 281  338 / 168
+=========================================  =========  =========  =========

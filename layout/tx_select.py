@@ -15,6 +15,7 @@ import gdstk
 # GDS layer/purpose pairs (calma table of the kit's sky130A.tech)
 # ---------------------------------------------------------------------------
 LAYER = {
+    "nwell":   (64, 20),
     "diff":    (65, 20),
     "tap":     (65, 44),
     "nsdm":    (93, 44),
@@ -39,6 +40,8 @@ LAYER = {
     "met2pin": (69, 16),
     "met3pin": (70, 16),
     "met5pin": (72, 16),
+    "met1txt": (68, 5),
+    "met2txt": (69, 5),
     "met3txt": (70, 5),
 }
 
@@ -92,6 +95,13 @@ CENTER      = DATA_WIDTH // 2
 TAIL_UNITS  = (19, 20, 21, 20)
 TAIL_GATES  = ("top", "bottom", "top", "bottom")
 TAIL_REF    = (None, None, 10, None)
+
+# Each gate bar is cut at the row's middle finger into a left and a right
+# half. The always-on half (ibias) and the switched half (tailb), 79 fingers
+# each, change sides from row to row, so both have the same centroid. The
+# reference sits in an ibias half, so the cut in its row lies right of it.
+TAIL_SPLIT  = (19, 20, 22, 20)      # first finger of the right half
+TAIL_LEFT   = ("ibias", "tailb", "ibias", "tailb")
 
 # ---------------------------------------------------------------------------
 # Straps, bands and columns
@@ -227,9 +237,9 @@ def pin(metal, box, name):
                          layer=layer_num, texttype=purpose))
 
 
-def net_text(x, y, name):
-    """Name an inner net on met3, for readable extraction."""
-    layer_num, purpose = LAYER["met3txt"]
+def net_text(x, y, name, metal="met3"):
+    """Name an inner net, for readable extraction."""
+    layer_num, purpose = LAYER[metal + "txt"]
     cell.add(gdstk.Label(name, (x / 1000, y / 1000), layer=layer_num, texttype=purpose))
 
 
@@ -429,12 +439,13 @@ def switch_row(y0, source, devices, spec, source_side, sinks, load):
 
 
 # ---------------------------------------------------------------------------
-# Tail mirror row: w=4 l=0.5 units, gates joined by a poly bar
+# Tail mirror row: w=4 l=0.5 units, gates joined by two poly bars
 # ---------------------------------------------------------------------------
-def tail_row(y0, units, ref_unit, gate_side):
+def tail_row(y0, units, ref_unit, gate_side, split):
     """Drain strips run out of the far edge into a tail band; source strips
-    climb to met2 and cross the gate bus to the vss band. Returns the row's x
-    extent, the gate bus, the drain strips' x and the edge they cross."""
+    climb to met2 and cross the gate bus to the vss band; the gate bar is cut
+    before finger split. Returns the row's x extent, the gate bus, the drain
+    strips' x, the edge they cross and the two gate bars' x extents."""
     pitch = L_TAIL + SD
     width = 2 * SD_END + 2 * units * L_TAIL + (2 * units - 1) * SD
     x0 = snap(CENTER - width // 2)
@@ -473,14 +484,52 @@ def tail_row(y0, units, ref_unit, gate_side):
         gx = x0 + SD_END + k * pitch
         rect("poly", gx, fingers[0], gx + L_TAIL, fingers[1])
     gx0, gx1 = x0 + SD_END, x0 + width - SD_END
+    cut = x0 + SD_END + split * pitch
+    bars = ((gx0, cut - SD), (cut, gx1))
     bar, contact = span(150, 420), span(200, 370)
-    rect("poly", gx0, bar[0], gx1, bar[1])
     npc = span(100, 470)
     rect("npc", gx0 - 100, npc[0], gx1 + 100, npc[1])
-    cuts("licon", gx0 + 80, contact[0], gx1 - 80, contact[1])
-    rect("li", gx0, contact[0], gx1, contact[1])
-    cuts("mcon", gx0 + 60, contact[0], gx1 - 60, contact[1])
-    return (x0, x0 + width), bus, drains, far_edge
+    for bx0, bx1 in bars:
+        rect("poly", bx0, bar[0], bx1, bar[1])
+        cuts("licon", bx0 + 80, contact[0], bx1 - 80, contact[1])
+        rect("li", bx0, contact[0], bx1, contact[1])
+        cuts("mcon", bx0 + 60, contact[0], bx1 - 60, contact[1])
+    return (x0, x0 + width), bus, drains, far_edge, bars
+
+
+# ---------------------------------------------------------------------------
+# Small devices: the mode switches and inverter, l=0.15
+# ---------------------------------------------------------------------------
+def device(x0, y0, width, fingers, nets, kind):
+    """Diffusion, implant, gate fingers and source/drain strips; the gate
+    bars and wiring are the caller's. Returns net -> strips' x."""
+    length = 2 * SD_END + fingers * L_DATA + (fingers - 1) * SD
+    rect("diff", x0, y0, x0 + length, y0 + width)
+    rect("nsdm" if kind == "n" else "psdm", x0 - 125, y0 - 125, x0 + length + 125, y0 + width + 125)
+    for k in range(fingers):
+        gx = x0 + SD_END + k * (L_DATA + SD)
+        rect("poly", gx, y0 - 130, gx + L_DATA, y0 + width + 250)
+    strips = {}
+    for k, net in enumerate(nets):
+        cx = x0 + 150 + k * (L_DATA + SD)
+        sd_strip(cx, y0, width)
+        strips.setdefault(net, []).append(cx)
+    return strips
+
+
+def gate_contact(cx, bar, width=320):
+    """Licon, li, mcon and a met1 pad with one via1 on a poly bar. Returns
+    the via's centre."""
+    middle = snap((bar[0] + bar[1]) // 2)
+    contact = (middle - 85, middle + 85)
+    rect("licon", cx - 85, contact[0], cx + 85, contact[1])
+    rect("npc", cx - 185, contact[0] - 100, cx + 185, contact[1] + 100)
+    rect("li", cx - 165, contact[0], cx + 165, contact[1])
+    rect("mcon", cx - 85, contact[0], cx + 85, contact[1])
+    rect("met1", cx - width // 2, contact[0] - 60, cx + width // 2, contact[1] + 60)
+    rect("via1", cx - 75, middle - 75, cx + 75, middle + 75)
+    rect("met2", cx - 150, middle - 160, cx + 150, middle + 160)
+    return cx, middle
 
 
 # ---------------------------------------------------------------------------
@@ -565,7 +614,7 @@ if r_body + R_L + VDD_GAP + TAP > top:
 # ---------------------------------------------------------------------------
 # Tail mirror and reference
 # ---------------------------------------------------------------------------
-tails = [tail_row(tail_y[r], TAIL_UNITS[r], TAIL_REF[r], TAIL_GATES[r]) for r in range(4)]
+tails = [tail_row(tail_y[r], TAIL_UNITS[r], TAIL_REF[r], TAIL_GATES[r], TAIL_SPLIT[r]) for r in range(4)]
 block = (min(t[0][0] for t in tails) - 100, max(t[0][1] for t in tails) + 100)
 
 # tail bands between rows 0/1 and 2/3, clear of the poly end caps; vss bands
@@ -588,7 +637,7 @@ for r, edge, reach in ((0, tail_y[0] + FINGER_TAIL, VSS_END), (1, tail_y[1], VSS
     sign = 1 if TAIL_GATES[r] == "top" else -1
     lo, hi = spanner(edge, sign)(620, 620 + TAP)
     rungs.append(lo)
-    band = (block[0], (lo + hi) // 2 - VSS_BAND // 2, block[1], (lo + hi) // 2 + VSS_BAND // 2)
+    band = (block[0] + 110, (lo + hi) // 2 - VSS_BAND // 2, block[1] - 110, (lo + hi) // 2 + VSS_BAND // 2)
     rect("met2", *band)
     cuts("via1", band[0] + 200, lo + 85, band[2] - 200, hi - 85)
     wide = (block[0], (lo + hi) // 2 - reach // 2, block[1], (lo + hi) // 2 + reach // 2)
@@ -596,14 +645,26 @@ for r, edge, reach in ((0, tail_y[0] + FINGER_TAIL, VSS_END), (1, tail_y[1], VSS
     between("via2", band, wide)
     vss_bands.append(band)
 
-# ibias spines at both row ends, joined to every row's gate bus
+# gate spines at both row ends, ibias outside and tailb inside; each row's
+# half bus runs under the other spine to its own
 spines = ((-300, 200), (DATA_WIDTH - 200, DATA_WIDTH + 300))
+inner = ((340, 690), (DATA_WIDTH - 690, DATA_WIDTH - 340))
 spine_lo = mim_y + MIM // 2 - 1000
+SWITCH_RUN = (600, 1000)        # met2 tailb run under the switch row
+TAILB_LINK = (11000, 11500)     # met1 tailb link under the MIM
+spine_hi = max(t[1][1] for t in tails)
 for sx0, sx1 in spines:
-    rect("met2", sx0, spine_lo, sx1, max(t[1][1] for t in tails))
-for _, (glo, ghi), _, _ in tails:
-    rect("met1", spines[0][0], glo, spines[1][1], ghi)
-    for sx0, sx1 in spines:
+    rect("met2", sx0, spine_lo, sx1, spine_hi)
+rect("met2", inner[0][0], TAILB_LINK[0], inner[0][1], spine_hi)
+rect("met2", inner[1][0], SWITCH_RUN[0], inner[1][1], spine_hi)
+rect("met1", inner[0][0], TAILB_LINK[0], inner[1][1], TAILB_LINK[1])
+for sx0, sx1 in inner:
+    cuts("via1", sx0 + 85, TAILB_LINK[0] + 85, sx1 - 85, TAILB_LINK[1] - 85)
+for r, (_, (glo, ghi), _, _, bars) in enumerate(tails):
+    ends = [spines[0], inner[1]] if TAIL_LEFT[r] == "ibias" else [inner[0], spines[1]]
+    rect("met1", ends[0][0], glo, bars[0][1], ghi)
+    rect("met1", bars[1][0], glo, ends[1][1], ghi)
+    for sx0, sx1 in ends:
         cuts("via1", sx0 + 85, glo + 85, sx1 - 85, ghi - 85)
 
 # ---------------------------------------------------------------------------
@@ -619,12 +680,12 @@ link = (mim_x - 140, mim_top, mim_x + MIM + 140, vss_bands[-1][3])
 rect("met3", *link)
 net_text(CENTER, mim_top + 700, "vss")
 
-# top plate out to both spines
+# top plate out to both ibias spines and to the pass switch
 strap = (mim_y + MIM // 2 - 1000, mim_y + MIM // 2 + 1000)
 rect("met4", spines[0][0] - 150, strap[0], mim_x, strap[1])
-rect("met4", mim_x + MIM, strap[0], spines[1][1] + 150, strap[1])
-for sx0, sx1 in spines:
-    stack((sx0 - 150, strap[0], sx1 + 150, strap[1]), "met2", "met4")
+rect("met4", mim_x + MIM, strap[0], spines[1][1], strap[1])
+stack((spines[0][0] - 150, strap[0], spines[0][1] + 150, strap[1]), "met2", "met4")
+stack((spines[1][0], strap[0], spines[1][1], strap[1]), "met2", "met4")
 
 # ---------------------------------------------------------------------------
 # Switching rows: d1 gates below, clock gates split, d0 gates above; s0 and
@@ -797,13 +858,106 @@ for lo, hi in zip(rungs, rungs[1:]):
     tap_strip(right - TAP, lo + TAP, right, hi)
 
 # ---------------------------------------------------------------------------
+# Mode switches and inverter, right of the MIM
+# ---------------------------------------------------------------------------
+# The pass (eight fingers) and the clamp sit in one row with their gates up.
+# The inverter stands over the clamp, shifted so that its output strip drops
+# straight onto the clamp's gate contact. The clamp keeps 0.38 um of nsdm
+# spacing from the pass, and the inverter's n well 0.34 um.
+mode = (left, spine_lo - 2000, left + 1200, spine_lo - 1400)
+PASS_FINGERS, PASS_WIDTH = 8, 4000
+pass_x, clamp_x, row_y = 27400, 31780, 1200
+inverter_x = clamp_x + 215
+invn_y, invp_y = 3100, 4250
+ntap_y = invp_y + 1000 + 350
+
+passes = device(pass_x, row_y, PASS_WIDTH, PASS_FINGERS, ("ibias", "tailb") * (PASS_FINGERS // 2) + ("ibias",), "n")
+clamp = device(clamp_x, row_y, 1000, 1, ("tailb", "vss"), "n")
+invn = device(inverter_x, invn_y, 500, 1, ("moden", "vss"), "n")
+invp = device(inverter_x, invp_y, 1000, 1, ("moden", "vdd"), "p")
+
+# pass: gate bar over all fingers, contacted over a middle tailb strip
+pass_top = row_y + PASS_WIDTH
+bar = (pass_top + 250, pass_top + 520)
+rect("poly", pass_x + SD_END, bar[0], pass_x + SD_END + PASS_FINGERS * L_DATA + (PASS_FINGERS - 1) * SD, bar[1])
+pass_gate = gate_contact(passes["tailb"][PASS_FINGERS // 4], bar)
+
+# clamp: one gate with its own contact pad
+clamp_top = row_y + 1000
+bar = (clamp_top + 250, clamp_top + 520)
+gate_x = clamp_x + SD_END + L_DATA // 2
+rect("poly", gate_x - 165, bar[0], gate_x + 165, bar[1])
+clamp_gate = gate_contact(gate_x, bar)
+
+# inverter: one gate through both devices, contacted between them on the right
+gate = (inverter_x + SD_END, inverter_x + SD_END + L_DATA)
+rect("poly", gate[0], invn_y - 130, gate[1], invp_y + 1000 + 130)
+bar = (invn_y + 500 + 120, invn_y + 500 + 450)
+rect("poly", gate[0], bar[0], gate[1] + 410, bar[1])
+inverter_gate = gate_contact(gate[1] + 245, bar)
+
+# p device: n well with its vdd tap above
+rect("nwell", inverter_x - 400, invn_y + 500 + 340, inverter_x + 730 + 400, ntap_y + TAP + 400)
+rect("tap", inverter_x, ntap_y, inverter_x + 730, ntap_y + TAP)
+rect("nsdm", inverter_x - 125, ntap_y - 125, inverter_x + 730 + 125, ntap_y + TAP + 125)
+cuts("licon", inverter_x + 120, ntap_y + 120, inverter_x + 730 - 120, ntap_y + TAP - 120)
+rect("li", inverter_x + 120, ntap_y + 120, inverter_x + 730 - 120, ntap_y + TAP - 120)
+cuts("mcon", inverter_x + 120, ntap_y + 120, inverter_x + 730 - 120, ntap_y + TAP - 120)
+vdd_tap = (inverter_x, ntap_y, inverter_x + 1800, ntap_y + TAP)
+rect("met1", *vdd_tap)
+rect("met1", invp["vdd"][0] - STRIP // 2, invp_y + 500, invp["vdd"][0] + STRIP // 2, ntap_y + 10)
+
+# vss strips down to the bottom ring
+rect("met1", clamp["vss"][0] - STRIP // 2, 200, clamp["vss"][0] + STRIP // 2, row_y + 500)
+rect("met1", invn["vss"][0] - STRIP // 2, 200, invn["vss"][0] + STRIP // 2, invn_y + 250)
+
+# moden: the inverter's drains and the clamp's gate in one met1 line
+moden = invn["moden"][0]
+rect("met1", moden - STRIP // 2, clamp_gate[1], moden + STRIP // 2, invp_y + 500)
+net_text(moden, (clamp_gate[1] + invn_y) // 2, "moden", "met1")
+
+# tailb: strips down to a met2 run out to the tailb spine
+for strip in passes["tailb"] + clamp["tailb"]:
+    rect("met1", strip - STRIP // 2, SWITCH_RUN[1], strip + STRIP // 2, row_y + 500)
+    rect("met1", strip - 130, SWITCH_RUN[0], strip + 130, SWITCH_RUN[1])
+    cuts("via1", strip - 75, SWITCH_RUN[0] + 85, strip + 75, SWITCH_RUN[1] - 85)
+rect("met2", passes["tailb"][0] - 200, SWITCH_RUN[0], inner[1][1], SWITCH_RUN[1])
+net_text((clamp["tailb"][0] + inner[1][0]) // 2, (SWITCH_RUN[0] + SWITCH_RUN[1]) // 2, "tailb", "met2")
+
+# ibias: strips up to a met1 bar, a stack to met4 and the MIM's top plate
+ibias_bar = (mim_x + MIM + 1350, pass_top + 700, passes["ibias"][-1] + STRIP // 2, pass_top + 1000)
+rect("met1", *ibias_bar)
+for strip in passes["ibias"]:
+    rect("met1", strip - STRIP // 2, pass_top - 500, strip + STRIP // 2, ibias_bar[3])
+# The stack keeps 1.35 um off the MIM (capm to other met3), and its met2
+# stays 0.2 um under the mode line.
+ibias_stack = (ibias_bar[0], ibias_bar[3] - 1000, ibias_bar[0] + 1000, ibias_bar[3])
+stack(ibias_stack, "met1", "met4")
+rect("met4", ibias_stack[0], ibias_stack[1], ibias_stack[2], strap[1])
+
+# mode: the stub's met2 along under the MIM, legs down to both gates
+rect("met2", mode[0], mode[1], inverter_gate[0] + 150, mode[3])
+for x, y in (pass_gate, inverter_gate):
+    rect("met2", x - 150, y - 160, x + 150, mode[3])
+
+# vdd: met2 down the right edge from the rail, met3 across the tailb spine
+vdd_line = (spines[1][1] + 140, vdd_tap[1], right - 110, top - RAIL + 1000)
+rect("met2", *vdd_line)
+stack((spines[1][1] - 820, top - RAIL + 100, right - 110, top - 100), "met2", "met4")
+between("via4", (spines[1][1] - 820, top - RAIL + 100, right - 110, top - 100), (left, top - RAIL, right, top))
+turn = (vdd_tap[2] - 600, vdd_tap[1], vdd_tap[2], vdd_tap[3])
+rect("met2", *turn)
+cuts("via1", turn[0] + 85, turn[1] + 85, turn[2] - 85, turn[3] - 85)
+rect("met3", turn[0], turn[1], vdd_line[2], turn[3])
+between("via2", turn, turn)
+between("via2", vdd_line, (vdd_line[0], turn[1], vdd_line[2], turn[3]))
+
+# ---------------------------------------------------------------------------
 # ibias and mode ports
 # ---------------------------------------------------------------------------
 rect("met2", left, spine_lo, spines[0][1], spine_lo + BUS)
 pin("met2", (left, spine_lo, left + 400, spine_lo + BUS), "ibias")
 
-# mode: a stub for the later 4 mA tail, connected to no device yet
-mode = (left, spine_lo - 2000, left + 1200, spine_lo - 1400)
 rect("met2", *mode)
 rect("met3", *mode)
 cuts("via2", mode[0] + 85, mode[1] + 85, mode[2] - 85, mode[3] - 85)

@@ -14,6 +14,8 @@ module des_16to32 (
 );
 
     logic        reset_local;
+    logic        word_toggle;
+    logic        toggle_seen;
     logic        phase;
     logic [15:0] earlier;
     logic        earlier_valid;
@@ -21,12 +23,17 @@ module des_16to32 (
     reset_sync release_250 (.clock(clk250), .reset(reset), .reset_out(reset_local));
 
     // Word clock phase
-    // Sampled on the falling edge of clk250 for the same reason as in
-    // ser_32to16. word changes at the clk250 edge in the middle of the word
-    // period, so it is stable for 4 ns either side of the clk125 rising edge.
-    always_ff @(negedge clk250 or posedge reset_local)
-        if (reset_local) phase <= 1'b0;
-        else             phase <= clk125;
+    // Built as in ser_32to16. word changes at the clk250 rise in the middle of
+    // the word period, so it is stable for 4 ns either side of the clk125 rise.
+    always_ff @(posedge clk125 or posedge reset_local)
+        if (reset_local) word_toggle <= 1'b0;
+        else             word_toggle <= ~word_toggle;
+
+    always_ff @(posedge clk250 or posedge reset_local)
+        if (reset_local) toggle_seen <= 1'b0;
+        else             toggle_seen <= word_toggle;
+
+    assign phase = word_toggle ^ toggle_seen;
 
     // Pairing, earlier half in bits 0..15
     always_ff @(posedge clk250 or posedge reset_local)

@@ -72,10 +72,10 @@ module prbs7_chk #(
         return (tail == 6'd32) ? run + RUN_BITS'(32) : RUN_BITS'(tail);
     endfunction
 
-    // Saturating count of the ones of marked
-    function automatic logic [COUNT_BITS-1:0] add(input logic [COUNT_BITS-1:0] count, input logic [31:0] marked);
+    // Saturating sum
+    function automatic logic [COUNT_BITS-1:0] add(input logic [COUNT_BITS-1:0] count, input logic [5:0] amount);
         logic [COUNT_BITS:0] sum;
-        sum = {1'b0, count} + (COUNT_BITS + 1)'($countones(marked));
+        sum = {1'b0, count} + (COUNT_BITS + 1)'(amount);
         return sum[COUNT_BITS] ? '1 : sum[COUNT_BITS-1:0];
     endfunction
 
@@ -83,18 +83,34 @@ module prbs7_chk #(
     // State
     // ------------------------------------------------------------------------
     // Before lock, state holds the last seven bits received. From lock on it
-    // runs free as the reference, so one flipped bit counts as one error.
+    // runs free as the reference, so one flipped bit counts as one error. The
+    // error mask is registered, its ones are counted a word clock later and
+    // added to the counters the clock after, to keep the reference, the
+    // count and the sum out of one path. The counters trail the words by two
+    // word clocks.
     logic [6:0]          state;
     logic                loaded;
     logic [RUN_BITS-1:0] run;
+    logic [31:0]         difference;
+    logic [5:0]          flipped_even, flipped_odd;
+    logic                checking, counting;
 
     assign locked = run >= RUN_BITS'(LOCK_BITS);
+
+    // Mask and counts are data only, used while checking and counting are set
+    always_ff @(posedge clock) begin
+        if (valid && locked) difference <= word ^ expected(state);
+        flipped_even <= 6'($countones(difference & 32'h5555_5555));
+        flipped_odd  <= 6'($countones(difference & 32'haaaa_aaaa));
+    end
 
     always_ff @(posedge clock or posedge reset)
         if (reset) begin
             state       <= '0;
             loaded      <= 1'b0;
             run         <= '0;
+            checking    <= 1'b0;
+            counting    <= 1'b0;
             bits        <= '0;
             errors_even <= '0;
             errors_odd  <= '0;
@@ -102,19 +118,26 @@ module prbs7_chk #(
             state       <= '0;
             loaded      <= 1'b0;
             run         <= '0;
+            checking    <= 1'b0;
+            counting    <= 1'b0;
             bits        <= '0;
             errors_even <= '0;
             errors_odd  <= '0;
-        end else if (valid) begin
-            if (locked) begin
-                state       <= 7'(expected(state) >> 25);
-                bits        <= add(bits, 32'hffff_ffff);
-                errors_even <= add(errors_even, (word ^ expected(state)) & 32'h5555_5555);
-                errors_odd  <= add(errors_odd, (word ^ expected(state)) & 32'haaaa_aaaa);
-            end else begin
+        end else begin
+            checking <= valid && locked;
+            counting <= checking;
+            if (valid && locked) begin
+                state <= 7'(expected(state) >> 25);
+            end else if (valid) begin
                 state  <= word[31:25];
                 loaded <= 1'b1;
                 run    <= run_after(word, state, loaded, run);
+            end
+
+            if (counting) begin
+                bits        <= add(bits, 6'd32);
+                errors_even <= add(errors_even, flipped_even);
+                errors_odd  <= add(errors_odd, flipped_odd);
             end
         end
 

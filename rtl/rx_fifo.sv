@@ -17,8 +17,9 @@ module rx_fifo (
 
     // The two-flop synchroniser hides the last two words written, so a count
     // of two seen by the reader means four words are held at the first read.
-    // That centres the fill at four, two words clear of both ends.
-    localparam logic [3:0] START_SEEN = 4'd2;
+    // That centres the fill at four, two words clear of both ends. The counts
+    // of two and more are the Gray codes with any of bits 3 to 1 set.
+    localparam logic [3:0] START_MASK = 4'b1110;
 
     logic [15:0] memory [0:7];
 
@@ -27,20 +28,13 @@ module rx_fifo (
     logic [3:0]  write_gray,      read_gray;
     logic [3:0]  write_gray_meta, read_gray_meta;
     logic [3:0]  write_gray_seen, read_gray_seen;
-    logic [3:0]  count_seen;
+    logic        empty_seen, start_seen, reading;
     logic        full;
     logic        started;
     logic        overflow_write,  overflow_meta;
 
     function automatic logic [3:0] to_gray(input logic [3:0] binary);
         return binary ^ (binary >> 1);
-    endfunction
-
-    function automatic logic [3:0] to_binary(input logic [3:0] gray);
-        logic [3:0] binary;
-        binary[3] = gray[3];
-        for (int i = 2; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
-        return binary;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -84,7 +78,12 @@ module rx_fifo (
         else            {write_gray_seen, write_gray_meta} <= {write_gray_meta, write_gray};
 
     // Fill as seen, and read
-    assign count_seen = to_binary(write_gray_seen) - read_binary;
+    // Equal Gray pointers mean equal counts, and read_binary stays at zero
+    // until the first read, so both tests avoid a subtraction in the 4 ns
+    // read cycle.
+    assign empty_seen = write_gray_seen == read_gray;
+    assign start_seen = |(write_gray_seen & START_MASK);
+    assign reading    = started || start_seen;
 
     always_ff @(posedge read_clock or posedge read_reset)
         if (read_reset) begin
@@ -94,9 +93,9 @@ module rx_fifo (
             read_valid  <= 1'b0;
             started     <= 1'b0;
             underflow   <= 1'b0;
-        end else if (started || count_seen >= START_SEEN) begin
+        end else if (reading) begin
             started <= 1'b1;
-            if (count_seen == 4'd0) begin
+            if (empty_seen) begin
                 read_valid <= 1'b0;
                 underflow  <= 1'b1;
             end else begin

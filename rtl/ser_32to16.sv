@@ -12,20 +12,27 @@ module ser_32to16 (
 );
 
     logic        reset_local;
+    logic        word_toggle;
+    logic        toggle_seen;
     logic        phase;
     logic [15:0] upper;
 
     reset_sync release_250 (.clock(clk250), .reset(reset), .reset_out(reset_local));
 
     // Word clock phase
-    // clk125 is sampled on the falling edge of clk250, half a cycle away from
-    // the edges the two clocks share, so a divider delay or bridge skew of up
-    // to 2 ns between them is harmless. phase is then high at the clk250
-    // rising edge in the middle of the word period, where word is taken 4 ns
-    // from either of its changes.
-    always_ff @(negedge clk250 or posedge reset_local)
-        if (reset_local) phase <= 1'b0;
-        else             phase <= clk125;
+    // word_toggle turns at every clk125 rise and toggle_seen follows it at the
+    // next clk250 rise, so the two differ only at the clk250 rise in the
+    // middle of the word period. Both clocks come from one divider chain, so
+    // every path here is a full 4 ns cycle of clk250 between rising edges.
+    always_ff @(posedge clk125 or posedge reset_local)
+        if (reset_local) word_toggle <= 1'b0;
+        else             word_toggle <= ~word_toggle;
+
+    always_ff @(posedge clk250 or posedge reset_local)
+        if (reset_local) toggle_seen <= 1'b0;
+        else             toggle_seen <= word_toggle;
+
+    assign phase = word_toggle ^ toggle_seen;
 
     // Halves, bits 0..15 first
     always_ff @(posedge clk250 or posedge reset_local)

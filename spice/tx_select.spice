@@ -34,6 +34,8 @@ XMckn  s1  ckn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=200  l=0.15  nf=40  ad
 * Tail mirror
 * ---------------------------------------------------------------------------
 * 12.5 uA/um: Vdsat 0.23 V at ss (tx_headroom bench, lvt l=0.5), ratio 79, 7.8 mA at tt
+* Two equal halves of 79 fingers. Half b is switched off in the 4 mA mode, so
+* half a alone keeps the same density, Vdsat and headroom at ratio 39.5.
 * The 4 um2 reference has a Vt sigma of 2.7 mV, and the tail current's sigma
 * is 1.5 % at ss and 2.1 % at ff (12 mismatch samples). A wider reference at
 * l=0.25 did not help (16/0.25 left the spread as it was): at a fixed current
@@ -42,8 +44,9 @@ XMckn  s1  ckn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=200  l=0.15  nf=40  ad
 * which the tail node charges at every clock crossing. The longer mirror
 * doubles the tail's width and drain capacitance, and the pad dip inside runs
 * of equal bits grew from 85 to 102 mV at tt (tx_driver bench).
-XMref   ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5   nf=2    ad=2.32   as=2.32   pd=17.16  ps=17.16
-XMtail  tail   ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=632  l=0.5   nf=158  ad=89.68  as=89.68  pd=684.8  ps=684.8
+XMref    ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5   nf=2    ad=2.32   as=2.32   pd=17.16  ps=17.16
+XMtaila  tail   ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5   nf=79   ad=44.84  as=44.84  pd=342.4  ps=342.4
+XMtailb  tail   tailb  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5   nf=79   ad=44.84  as=44.84  pd=342.4  ps=342.4
 
 * The tail node dips at every clock crossing and kicks the mirror gate through
 * Cgd, which drops the tail current for about 150 ps. Hold the gate with a MIM.
@@ -52,6 +55,24 @@ XMtail  tail   ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=632  l=0.5   nf=1
 * later at tt after a supply ramp from zero (bias_startup bench).
 XChold  ibias  vss  sky130_fd_pr__cap_mim_m3_1  w=15  l=15
 
-* The mode pin is not connected until the 4 mA tail is added.
+* ---------------------------------------------------------------------------
+* Mode switch: 8 mA with mode high, 4 mA with mode low
+* ---------------------------------------------------------------------------
+* Half b's gate is switched rather than its source, so no switch sits in the
+* 8 mA path. Its own gate capacitance holds it against the tail's kicks, and
+* the dip inside runs stays within 0.1 mV of the unsplit tail's whatever the
+* pass (tx_driver bench, tt).
+* The pass is sized for start-up instead. The bias block's boost lets go once
+* ibias passes its threshold, so tailb must follow ibias closely until then.
+* At tt the tails settled in 10.7, 7.1 and 5.8 ns with a pass of 4, 16 and
+* 32 um, against 6.4 ns before the split (bias_startup bench).
+* A 1 um clamp holds tailb within 20 mV of vss against the same kicks in the
+* 4 mA mode (tx_driver bench with mode low, tt, ss and ff). The inverter only
+* drives the clamp's gate. No switch carries DC current, so all four are
+* regular devices at minimum length.
+XMpass   ibias  mode   tailb  vss  sky130_fd_pr__nfet_01v8  w=32   l=0.15  nf=8  ad=9.28   as=9.28   pd=68.64  ps=68.64
+XMclamp  tailb  moden  vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMinvp   moden  mode   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMinvn   moden  mode   vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 .ends tx_select

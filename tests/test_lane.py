@@ -65,7 +65,7 @@ def test_deck_wires_even_and_odd_trims_apart(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((decks.ROOT / cell["schematic"]).read_text() for cell in config["cell"]))
     path, _ = decks.deck("short", "skew", tmp_path / "header.spice", netlist, 1.8, 0,
-                        10e-9, tmp_path / "deck", "optran", trims=(0x41, 0x02))
+                        10e-9, tmp_path / "deck", "optran", trims=(0x41, 0x02), tail_ma=4)
     line = next(line for line in path.read_text().splitlines() if line.startswith("xrxw"))
     nodes = line.split()
     # pads, clock pair and six code bits come first
@@ -506,7 +506,7 @@ def slice_netlist(folder):
 
 def test_phase_run_deck_writes_what_the_phase_run_reads(tmp_path):
     path, vectors = decks.deck("long", "skew", tmp_path / "header.spice", slice_netlist(tmp_path), 1.8, 0, 10e-9,
-                               tmp_path / "deck", "optran")
+                               tmp_path / "deck", "optran", tail_ma=8)
     written = next(line for line in path.read_text().splitlines() if line.startswith("wrdata")).split()[2:]
     assert written == vectors
     waves = dict.fromkeys(written, numpy.zeros(1))
@@ -525,7 +525,7 @@ def test_probe_deck_is_the_run_deck_until_the_first_half(tmp_path):
     written = {}
     for name, stop, halves in (("probe", decks.PROBE_STOP, []), ("lane", first + lane.RUN_UI * UI, [0x1234, 0x8001])):
         path, _ = decks.deck("long", "lane", header, netlist, 1.8, 17, stop, tmp_path / name, "optran", halves=halves,
-                             first=first if halves else 0.0, neighbours=drive, trims=(64, 64))
+                             first=first if halves else 0.0, neighbours=drive, trims=(64, 64), tail_ma=8)
         written[name] = path.read_text().replace(str(tmp_path / name), "FOLDER").splitlines()
     assert len(written["probe"]) == len(written["lane"])
     grid = numpy.arange(0, decks.PROBE_STOP, 1e-12)
@@ -550,7 +550,7 @@ def test_lane_deck_writes_every_vector_the_run_reads(tmp_path, kind):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((decks.ROOT / cell["schematic"]).read_text() for cell in config["cell"]))
     path, vectors = decks.deck(kind, "lane", tmp_path / "header.spice", netlist, 1.8, 0, 10e-9, tmp_path / "deck",
-                              "optran", halves=[0x1234, 0x5678], first=2e-9)
+                              "optran", halves=[0x1234, 0x5678], first=2e-9, tail_ma=decks.ROUTE_MA[kind])
     written = next(line for line in path.read_text().splitlines() if line.startswith("wrdata")).split()[2:]
     assert written == vectors
     waves = dict.fromkeys(written, numpy.zeros(1))
@@ -586,3 +586,152 @@ def test_schematic_netlist_has_no_extracted_cells():
     text = ".subckt tx_select a b\n* extracted by Magic\n.ends tx_select\n"
     assert lane.extracted_cells(text) == []
     assert lane.transistor_label(text) == "schematic transistors"
+
+
+# ---------------------------------------------------------------------------
+# Mode change
+# ---------------------------------------------------------------------------
+def characterised_with(names):
+    routes = {}
+    for index, name in enumerate(names):
+        routes[name] = {"code": 20 + index, "trims": (index, 64 + index), "neighbour_swing": 0.4,
+                        "phase": {"error": 1e-12, "crossing": 30e-12, "odd": 0.0, "cpu": 100.0 + index}}
+    return {"routes": routes, "blocks": {"line": {"delays": numpy.linspace(1e-9, 1.63e-9, 64)}}}
+
+
+def test_short_route_starts_at_8_ma_with_that_modes_codes():
+    chosen = lane.trained_choice(characterised_with(["short", "short_8ma"]), "short")
+    assert (chosen["code"], chosen["trims"], chosen["tail_ma"]) == (20, (0, 64), 4)
+    assert chosen["from"] == {"code": 21, "trims": (1, 65), "tail_ma": 8}
+    assert chosen["cpu"] == 201.0
+    settings = lane.run_settings(chosen, 2.2e-9)
+    assert (settings["code"], settings["trims"], settings["tail_ma"]) == (21, (1, 65), 8)
+    assert settings["switch"] == {"code": 20, "trims": (0, 64), "tail_ma": 4,
+                                  "time": pytest.approx(2.2e-9 + lane.SWITCH_UI * UI)}
+
+
+def test_long_route_runs_in_its_own_mode_throughout():
+    chosen = lane.trained_choice(characterised_with(["long"]), "long")
+    assert "from" not in chosen and chosen["cpu"] == 100.0
+    settings = lane.run_settings(chosen, 2.2e-9)
+    assert settings == {"code": 20, "trims": (0, 64), "tail_ma": 8, "switch": None}
+
+
+def test_short_route_without_its_8_ma_codes_fails():
+    with pytest.raises(decks.LaneError, match="short_8ma"):
+        lane.trained_choice(characterised_with(["short"]), "short")
+
+
+def test_every_run_leaves_the_check_span_after_reset():
+    assert decks.LAUNCH_FROM + (lane.RUN_UI - lane.RESET_UI) * UI >= lane.CHECK_SPAN - 1e-15
+    assert (lane.SWITCH_RUN_UI - lane.SWITCH_UI - lane.SWITCH_SETTLE_UI) * UI >= lane.CHECK_SPAN - 1e-15
+    # 254 bits take 63.5 ns, and the logic's start and its last words in flight at least two word clocks more
+    assert lane.CHECK_SPAN >= 254 * UI + 4 * WORD
+    assert lane.SWITCH_SETTLE_UI * UI >= 16 * UI
+
+
+def common_wave(before, after, tau=1e-9, moment=30e-9, stop=80e-9, vdd=1.8, dips=0.03, seed=3):
+    """Sum of both pads: a common-mode drop that moves from before to after at moment with time constant tau.
+
+    Each bit boundary of a random pattern where the bit repeats carries a
+    40 ps dip of the drop, as the select's tail does at its clock crossings.
+    """
+    time = numpy.arange(0, stop + 1e-12, 2e-12)
+    drop = numpy.where(time < moment, before, after + (before - after) * numpy.exp(-(time - moment) / tau))
+    bits = numpy.random.default_rng(seed).integers(0, 2, int(stop / UI) + 1)
+    repeat = numpy.repeat(bits[1:] == bits[:-1], int(round(UI / 2e-12)))[:time.size]
+    dip = (time % UI) < 40e-12
+    drop = numpy.where(dip & numpy.resize(repeat, time.size), drop - dips, drop)
+    return time, 2 * (vdd - drop)
+
+
+@pytest.mark.parametrize("before, after", [(0.104, 0.052), (0.090, 0.050)])
+def test_mode_change_gives_the_drops_ratio_and_settling(before, after):
+    time, common = common_wave(before, after)
+    found = lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9)
+    assert found["before"] == pytest.approx(before, rel=1e-3)
+    assert found["after"] == pytest.approx(after, rel=2e-3)
+    assert found["ratio"] == pytest.approx(after / before, rel=3e-3)
+    # with tau 1 ns the median of the nanosecond from 3 ns lies 3 % off, and that from 4 ns 1.1 %
+    assert found["settle"] == pytest.approx(4e-9, abs=1e-15)
+
+
+def test_mode_change_settling_late_fails():
+    time, common = common_wave(0.104, 0.052, tau=2e-9)
+    with pytest.raises(decks.LaneError, match="after the receive logic leaves reset"):
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9)
+    # the same settling passes with the reset held long enough: 2.3 % off from 7 ns, 1.4 % from 8 ns
+    assert lane.mode_change(time, common, 1.8, 30e-9, 46e-9, 80e-9)["settle"] == pytest.approx(8e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("after", [0.104, 0.026, 0.070])
+def test_mode_change_whose_tail_does_not_halve_fails(after):
+    time, common = common_wave(0.104, after)
+    with pytest.raises(decks.LaneError, match="did not halve"):
+        lane.mode_change(time, common, 1.8, 30e-9, 40e-9, 80e-9)
+
+
+def test_mode_change_fails_on_pads_above_vdd_or_a_garbled_wave():
+    time, common = common_wave(0.104, 0.052)
+    with pytest.raises(decks.LaneError, match="above vdd"):
+        lane.mode_change(time, common + 0.3, 1.8, 30e-9, 34e-9, 80e-9)
+    common[20000] = numpy.nan
+    with pytest.raises(decks.measure.MeasureError):
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9)
+    with pytest.raises(decks.measure.MeasureError):
+        lane.mode_change(time[:-10000], common[:-10000], 1.8, 30e-9, 34e-9, 80e-9)
+
+
+def test_median_weighs_time_not_simulator_steps():
+    # a level of 1 for 80 % of the time and 0 in one dense 20 % stretch
+    time = numpy.concatenate([numpy.linspace(0, 8e-9, 9), numpy.linspace(8.001e-9, 10e-9, 2000)])
+    value = numpy.where(time < 8e-9 + 1e-15, 1.0, 0.0)
+    assert decks.measure.median(time, value, 0.0, 10e-9) == 1.0
+    assert decks.measure.median(time, value, 8.5e-9, 10e-9) == 0.0
+    with pytest.raises(decks.measure.MeasureError):
+        decks.measure.median(time, value, 0.0, 11e-9)
+
+
+def test_settle_time_with_the_median_passes_over_dips():
+    time = numpy.arange(0, 100e-9 + 1e-12, 5e-12)
+    value = 1.0 - numpy.exp(-time / 5e-9)
+    value = numpy.where((time % 4e-9) < 0.5e-9, value - 0.2, value)
+    plain = decks.measure.settle_time(time, value, 0.0, 100e-9, 4e-9, 0.01)
+    median = decks.measure.settle_time(time, value, 0.0, 100e-9, 4e-9, 0.01, decks.measure.median)
+    # 1 % of the exponential is reached at 23 ns, inside the sixth span
+    assert median == pytest.approx(24e-9)
+    assert plain == median
+    time_dense = numpy.arange(0, 100e-9 + 1e-12, 5e-12)
+    varying = numpy.where(((time_dense % 4e-9) < 0.5e-9) & ((time_dense // 4e-9) % 3 == 0), 0.8, 1.0)
+    assert decks.measure.settle_time(time_dense, varying, 0.0, 100e-9, 4e-9, 0.01, decks.measure.median) == 0.0
+    with pytest.raises(decks.measure.MeasureError):
+        decks.measure.settle_time(time_dense, varying, 0.0, 100e-9, 4e-9, 0.01)
+
+
+def test_switched_probe_is_the_run_deck_until_the_probe_stops(tmp_path):
+    netlist, header = slice_netlist(tmp_path), tmp_path / "header.spice"
+    chosen = {"code": 25, "trims": (0, 64), "tail_ma": 4, "from": {"code": 22, "trims": (64, 0), "tail_ma": 8}}
+    first = 2.65e-9
+    written = {}
+    for name, stop, halves, start in (("probe", decks.PROBE_STOP, [], 0.0),
+                                      ("lane", first + lane.SWITCH_RUN_UI * UI, [0x1234, 0x8001], first)):
+        settings = lane.run_settings(chosen, start)
+        path, _ = decks.deck("short", "lane", header, netlist, 1.8, settings["code"], stop, tmp_path / name, "optran",
+                             halves=halves, first=start, trims=settings["trims"], tail_ma=settings["tail_ma"],
+                             switch=settings["switch"])
+        written[name] = path.read_text().replace(str(tmp_path / name), "FOLDER").splitlines()
+    assert len(written["probe"]) == len(written["lane"])
+    grid = numpy.arange(0, decks.PROBE_STOP, 1e-12)
+    registers = 0
+    for probe, run in zip(written["probe"], written["lane"]):
+        if probe == run:
+            continue
+        name = probe.split()[0]
+        if name.startswith("vd") and not name.startswith("vdsk"):
+            assert probe.endswith("pwl(0.0000000e+00 0.0000)")
+        elif name in ("vmode", "vdsk0", "vdsk1", "vdsk2", "vdsk3", "vtre6", "vtro6"):
+            registers += 1
+            assert numpy.array_equal(numpy.interp(grid, *pwl_points(probe)), numpy.interp(grid, *pwl_points(run)))
+        else:
+            assert name in ("tran", "wrdata"), name
+    assert registers == 1 + 4 + 2

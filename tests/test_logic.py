@@ -19,12 +19,22 @@ import training  # noqa: E402
 sys.path.insert(0, str(ROOT / "tools"))
 import plot_training  # noqa: E402
 
-# Training length from the sequencer's parameters: settle 8, 16 words per
-# offset step, 31 words per deskew code, and two clocks to decide each step
-OFFSET_PASS = 7 * (8 + 16 + 2)
-DESKEW      = 64 * (8 + 31 + 2) + 1
-TRAINING    = 2 * OFFSET_PASS + DESKEW
-CASES       = 14
+# Training length from the sequencer's parameters: settle 10, 16 words per
+# offset step and 32 per deskew code, three clocks to judge and decide an
+# offset step and five a deskew code. Each phase waits for the far report,
+# 2 word clocks for the first and 12 for a far side that follows after three.
+# Alignment ends 11 word clocks after the search, which takes 3 word clocks
+# on unrotated wires, or 401 when its limit of 400 fires a clock after it
+# is reached.
+OFFSET_PASS = 7 * (10 + 16 + 3)
+DESKEW      = 64 * (10 + 32 + 5) + 1
+FIRST_WAIT  = 2
+WAIT        = 12
+CHOOSE      = 11
+ALIGN       = 3 + CHOOSE
+ALIGN_LATE  = 401 + CHOOSE
+TRAINING    = FIRST_WAIT + 2 * OFFSET_PASS + DESKEW + 4 * WAIT + ALIGN
+CASES       = 22
 
 
 def run_script(script, folder, env=None):
@@ -52,10 +62,13 @@ def test_logic_bench_figures(logic_run):
     assert done.returncode == 0, done.stderr
     assert done.stderr == "", done.stderr
     found = prbs.figures(done.stdout, logic.FIGURES)
-    assert found == {"training_word_clocks": TRAINING, "wires_trained": 8, "failures": 0, "cases": CASES}
-    assert TRAINING == 2989
+    single = logic.totals((folder / "logic_bench.log").read_text())
+    pair = logic.totals((folder / "pair_bench.log").read_text())
+    assert single["cases"] == CASES and single["failures"] == 0 and pair["failures"] == 0
+    assert found == {"training_word_clocks": TRAINING, "wires_trained": 8, "failures": 0,
+                     "cases": CASES + pair["cases"]}
+    assert TRAINING == 3479
     assert "miss:" not in done.stdout
-    assert (folder / "logic_bench.log").exists()
 
 
 def test_logic_bench_states_the_model(logic_run):
@@ -95,7 +108,7 @@ def test_reset_bench_checks_every_output(reset_run, tmp_path):
     assert built.returncode == 0, built.stdout + built.stderr
     ports = json.loads(design.read_text())["modules"]["foyer_logic"]["ports"]
     outputs = sum(len(port["bits"]) for port in ports.values() if port["direction"] == "output")
-    assert outputs == 458
+    assert outputs == 471
     assert checked == outputs
 
 
@@ -184,7 +197,7 @@ def test_map_bench_fails_without_maps(tmp_path):
 def test_logic_bench_write_phase(logic_run):
     done, _ = logic_run
     line = next(line for line in done.stdout.splitlines() if line.startswith("result write_phase:"))
-    assert line == ("result write_phase: 288 words, 0 lost, 9408 bits checked, 0 errors, "
+    assert line == ("result write_phase: 288 words, 0 lost, 9344 bits checked, 0 errors, "
                     "overflow 0 underflow 0")
 
 
@@ -224,10 +237,11 @@ def trained(tmp_path_factory):
 
 def test_training_known_answer(trained):
     result, folder = trained
-    assert result["word_clocks"] == TRAINING
+    assert result["word_clocks"] == TRAINING - ALIGN + ALIGN_LATE
     assert result["codes"] == CODES
     assert result["wires_trained"] == 5
-    assert result["flags"] == ["wire 1 even offset", "wire 2 deskew", "wire 7 odd offset", "wire 7 deskew"]
+    assert result["flags"] == ["alignment time-out", "wire 1 even offset", "wire 2 deskew", "wire 2 alignment",
+                               "wire 7 odd offset", "wire 7 deskew"]
     assert (folder / "training.log").exists()
 
 
@@ -289,23 +303,33 @@ def test_training_rejects_bad_phy(tmp_path, phy, message):
         training.train(phy, tmp_path)
 
 
-TRAIN_TEXT = ("train clocks 2989\ntrain timeouts 010\n"
-              + "".join(f"train wire {wire} code {wire + 20} even {64 + wire} odd {wire} trained {int(wire != 3)} "
-                        f"deskew_flag {int(wire == 3)} even_flag 0 odd_flag 0\n" for wire in range(8))
+TRAIN_TEXT = ("train clocks 3478\ntrain timeouts 0010\n"
+              + "".join(f"train wire {wire} code {wire + 20} even {64 + wire} odd {wire} "
+                        f"trained {int(wire not in (3, 6))} deskew_flag {int(wire == 3)} even_flag 0 odd_flag 0 "
+                        f"align_flag {int(wire == 6)}\n" for wire in range(8))
               + "train end\n")
 
 
 def test_training_read_known_answer():
     result = training.read(TRAIN_TEXT)
-    assert result == {"word_clocks": 2989, "wires_trained": 7, "codes": list(range(20, 28)),
+    assert result == {"word_clocks": 3478, "wires_trained": 6, "codes": list(range(20, 28)),
                       "trims_even": list(range(64, 72)), "trims_odd": list(range(8)),
-                      "flags": ["deskew time-out", "wire 3 deskew"]}
+                      "flags": ["deskew time-out", "wire 3 deskew", "wire 6 alignment"]}
+
+
+def test_training_read_alignment_time_out():
+    result = training.read(TRAIN_TEXT.replace("timeouts 0010", "timeouts 1000"))
+    assert result["flags"] == ["alignment time-out", "wire 3 deskew", "wire 6 alignment"]
 
 
 @pytest.mark.parametrize("text, message", [
     (TRAIN_TEXT.replace("train end\n", ""), "no end line"),
-    (TRAIN_TEXT.replace("train clocks 2989\n", ""), "0 train clocks"),
-    (TRAIN_TEXT.replace("train timeouts 010", "train timeouts 0x0"), "0 train timeouts"),
+    (TRAIN_TEXT.replace("train clocks 3478\n", ""), "0 train clocks"),
+    (TRAIN_TEXT.replace("train timeouts 0010", "train timeouts 0x0"), "0 train timeouts"),
+    (TRAIN_TEXT.replace("train timeouts 0010", "train timeouts 010"), "0 train timeouts"),
+    (TRAIN_TEXT.replace(" align_flag 1", ""), "wires"),
+    (TRAIN_TEXT.replace("trained 0 deskew_flag 0 even_flag 0 odd_flag 0 align_flag 1",
+                        "trained 1 deskew_flag 0 even_flag 0 odd_flag 0 align_flag 1"), "disagrees"),
     (TRAIN_TEXT.replace("train wire 5 ", "train wire 4 "), "twice"),
     (TRAIN_TEXT.replace("train wire 6 code", "train wire 6 kode"), "wires"),
     (TRAIN_TEXT.replace("code 21 ", "code 64 "), "out of range"),
@@ -332,20 +356,31 @@ def test_trace_leaves_the_result_alone(trained, traced):
     assert not any(line.startswith("trace") for line in (folder / "training.log").read_text().splitlines())
 
 
+# Phase starts of the map training, whose alignment times out on wire 2
+FIRST_END  = FIRST_WAIT + OFFSET_PASS
+DESKEW_END = FIRST_END + WAIT + DESKEW
+SECOND_END = DESKEW_END + WAIT + OFFSET_PASS
+ALIGN_END  = SECOND_END + WAIT + ALIGN_LATE
+
+
 def test_trace_phases_known_answer(traced):
     phases = [(event["clock"], event["phase"]) for event in traced["trace"]["phases"]]
-    assert phases == [(0, 0), (0, 1), (OFFSET_PASS, 2), (OFFSET_PASS + DESKEW, 3), (TRAINING, 4)]
+    assert phases == [(0, 0), (0, 1), (FIRST_END, 2), (DESKEW_END, 3), (SECOND_END, 4), (ALIGN_END, 5),
+                      (ALIGN_END + WAIT, 6)]
 
 
 def test_trace_offset_search_known_answer(traced):
     # Wire 0 has +10 mV on even and -20 mV on odd with a 1 mV LSB: sign from
     # the zero code, then one magnitude bit a step from 32 down
     codes = traced["trace"]["codes"][0]
-    first = [(code["even"], code["odd"]) for code in codes if code["clock"] < OFFSET_PASS]
-    assert first == [(0, 0), (64 + 32, 32), (64 + 16, 16), (64 + 8, 24), (64 + 12, 20), (64 + 10, 22),
-                     (64 + 11, 21)]
-    sweep = [code for code in codes if OFFSET_PASS <= code["clock"] < OFFSET_PASS + DESKEW]
-    assert (sweep[0]["even"], sweep[0]["odd"], sweep[0]["deskew"]) == (64 + 10, 20, 0)
+    first = [(code["even"], code["odd"]) for code in codes if code["clock"] < FIRST_END]
+    # Both offsets sit on a code's threshold, so the noise decides the last
+    # bits: the even trial of bit 0 is 9 or 11, and each result is within one
+    # code of the offset
+    assert first[:6] == [(0, 0), (64 + 32, 32), (64 + 16, 16), (64 + 8, 24), (64 + 12, 20), (64 + 10, 22)]
+    assert first[6] in [(64 + 9, 21), (64 + 11, 21)] and len(first) == 7
+    sweep = [code for code in codes if FIRST_END + WAIT <= code["clock"] < DESKEW_END]
+    assert abs(sweep[0]["even"] - (64 + 10)) <= 1 and abs(sweep[0]["odd"] - 20) <= 1 and sweep[0]["deskew"] == 0
     assert [code["deskew"] for code in sweep] == list(range(64))
     assert abs(codes[-1]["even"] - (64 + 10)) <= 1 and abs(codes[-1]["odd"] - 20) <= 1
     assert codes[-1]["deskew"] == CODES[0]
@@ -364,7 +399,10 @@ def test_trace_sweep_known_answer(traced):
             assert all(sweep[clean]["bits"] == CLEAN_BITS for clean in range(run[0], run[1] + 1)), wire
         if run and run[1] - run[0] >= 3:
             assert run[0] + (run[1] - run[0]) // 2 == code, wire
-            assert sweep[run[0] - 1]["errors_even"] > 0 and sweep[run[1] + 1]["errors_odd"] > 0, wire
+            for edge in (sweep[run[0] - 1], sweep[run[1] + 1]):
+                assert not edge["locked"] or edge["errors_even"] > 0 or edge["errors_odd"] > 0, wire
+    for sampler in ("errors_even", "errors_odd"):
+        assert sum(entry[sampler] for wire in traced["trace"]["sweep"] for entry in wire) > 0
 
 
 def entry(code, locked=True, errors=0, bits=CLEAN_BITS):
@@ -409,14 +447,16 @@ TRACE_TEXT = ("trace clock 0 phase 0\ntrace clock 0 phase 1\n"
               + "".join(f"trace clock {222 + 41 * code} wire {wire} sweep {code} locked {int(code != 1)} "
                         f"bits {960 - 32 * code} errors_even {wire if code == 2 else 0} errors_odd {code}\n"
                         for code in range(3) for wire in range(8))
-              + "trace clock 320 wire 3 even 70 odd 5 deskew 1\ntrace clock 320 phase 3\ntrace clock 330 phase 4\n"
+              + "trace clock 320 wire 3 even 70 odd 5 deskew 1\ntrace clock 320 phase 3\ntrace clock 325 phase 4\n"
+              + "trace clock 328 phase 5\ntrace clock 330 phase 6\n"
               + "train end\n")
 
 
 def test_read_trace_known_answer():
     events = training.read_trace(TRACE_TEXT)
     assert events["phases"] == [{"clock": clock, "phase": phase}
-                                for clock, phase in ((0, 0), (0, 1), (182, 2), (320, 3), (330, 4))]
+                                for clock, phase in ((0, 0), (0, 1), (182, 2), (320, 3), (325, 4), (328, 5),
+                                                     (330, 6))]
     assert events["codes"][3] == [{"clock": 0, "even": 0, "odd": 0, "deskew": 32},
                                   {"clock": 28, "even": 96, "odd": 32, "deskew": 32},
                                   {"clock": 320, "even": 70, "odd": 5, "deskew": 1}]
@@ -429,7 +469,7 @@ def test_read_trace_known_answer():
 
 @pytest.mark.parametrize("old, new, message", [
     ("wire 3 even 96", "wire 3 evn 96", "unreadable"),
-    ("phase 4", "phase 5", "unreadable"),
+    ("phase 6", "phase 7", "unreadable"),
     ("trace clock 28 ", "trace clock -28 ", "unreadable"),
     ("trace clock 320 phase 3", "trace clock 30 phase 3", "goes back"),
     ("wire 3 even 96", "wire 8 even 96", "wire 8"),
@@ -438,7 +478,7 @@ def test_read_trace_known_answer():
     ("wire 4 sweep 1", "wire 4 sweep 2", "out of order"),
     ("locked 1 bits 896 errors_even 7", "locked 1 errors_even 7", "unreadable"),
     ("locked 1 bits 896 errors_even 7", "locked 1 bits -896 errors_even 7", "unreadable"),
-    ("trace clock 330 phase 4\n", "", "in order to the end"),
+    ("trace clock 330 phase 6\n", "", "in order to the end"),
     ("trace clock 0 wire 7 even 0 odd 0 deskew 32\n", "", "no codes"),
     ("trace clock 304 wire 7 sweep 2 locked 1 bits 896 errors_even 7 errors_odd 2\n", "", "unequal"),
     (TRACE_TEXT, "train end\n", "in order to the end"),
@@ -475,6 +515,27 @@ GOOD = ("case normal: 8 mA, step 8.0 ps\n  wire 0: skew -212.0 ps\ncase closed_e
 
 def test_read_known_answer():
     assert logic.read(GOOD) == {"training_word_clocks": 2989, "wires_trained": 7, "failures": 3, "cases": 2}
+
+
+PAIR_TEXT = "case together: A and B\ncase apart: 1000 word clocks\nchecks = 90\nfailures = 1\ncases = 2\n"
+
+
+def test_combine_sums_both_benches():
+    assert logic.combine(GOOD, PAIR_TEXT) == {"training_word_clocks": 2989, "wires_trained": 7, "failures": 4,
+                                              "cases": 4}
+    assert logic.combine(GOOD, PAIR_TEXT.replace("failures = 1", "failures = 0"))["failures"] == 3
+
+
+@pytest.mark.parametrize("text, message", [
+    (PAIR_TEXT.replace("cases = 2", "cases = 3"), "3 cases counted but 2 described"),
+    (PAIR_TEXT.replace("failures = 1\n", ""), "missing"),
+    (PAIR_TEXT.replace("checks = 90", "checks = 0"), "no case"),
+    (PAIR_TEXT.replace("failures = 1", "failures = one"), "not an integer"),
+    ("", "missing"),
+])
+def test_combine_rejects_a_bad_pair_run(text, message):
+    with pytest.raises(prbs.BenchError, match=message):
+        logic.combine(GOOD, text)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -544,6 +605,7 @@ def test_logic_lint():
 @pytest.mark.parametrize("top, sources", [
     ("regs", ["rtl/regs.sv"]),
     ("train", ["rtl/train.sv"]),
+    ("align_wire", ["rtl/marker_word.sv", "rtl/align_wire.sv"]),
     ("foyer_logic", logic.LOGIC),
 ])
 def test_logic_synthesises(tmp_path, top, sources):

@@ -81,6 +81,23 @@ def test_keep_fingers_only_adds_heads():
     assert "merged" not in text.splitlines()[0]
 
 
+def test_mode_switches_merge_by_model_and_orientation():
+    text, fingers, instances = merged_case("mode.spice")
+    assert (fingers, instances) == (5, 4)
+    found = mosfets(text)
+    assert set(found) == {("ibias", "mode", "tailb", "vss", "2"), ("tailb", "moden", "vss", "vss", "1"),
+                          ("moden", "mode", "vss", "vss", "0.5"), ("moden", "mode", "vdd", "vdd", "1")}
+
+    # the pass's fingers share the tailb strip and are written in both
+    # orientations, so each side keeps its own mean area
+    both = found[("ibias", "mode", "tailb", "vss", "2")]
+    assert both["m"] == 2 and both["mult"] == 2
+    assert (both["ad"], both["as"]) == pytest.approx((0.58, 0.28))
+    assert (both["pd"], both["ps"]) == pytest.approx((4.58, 2.28))
+    assert re.search(r"(?m)^XM\d+ moden mode vdd vdd sky130_fd_pr__pfet_01v8 .* m=1 mult=1$", text)
+    assert re.search(r"(?m)^XM\d+ moden mode vss vss sky130_fd_pr__nfet_01v8 .* m=1 mult=1$", text)
+
+
 @pytest.mark.parametrize("name, heads, message", [
     ("nf.spice", "heads.txt", "nf=2"),
     ("garbled.spice", "heads.txt", "not a number"),
@@ -131,9 +148,10 @@ def run_deck(folder, text):
 
 
 def select_edges(netlist, name):
-    """Worst edge and swing of bench select at tt on the given select netlist."""
+    """Worst edge and swing of bench select at tt on the given select netlist,
+    8 mA run alone."""
     folder = RUNS / name
-    text = sim.prepare(ROOT / "bench" / "blocks" / "select.sp", "tt", [])
+    text = sim.prepare(ROOT / "bench" / "blocks" / "select.sp", "tt", [("modes", "0")])
     title, _, rest = text.partition("\n")
     run_deck(folder, f"{title}\n.include {netlist}\n{rest}")
     found = edge.pad_edges(*edge.read_pads(folder / "select_pads.txt"), 5e-9)

@@ -620,3 +620,43 @@ def test_model_main_writes_under_build_model(tmp_path, monkeypatch):
     args = stopped.value.args[0]
     assert args.out == tmp_path / "build/model/tt"
     assert args.route == bench.ROUTES
+
+
+# ---------------------------------------------------------------------------
+# Routes in their modes
+# ---------------------------------------------------------------------------
+def test_each_route_is_characterised_in_its_own_mode():
+    assert bench.route_cases(("short", "long")) == {"short": ("short", 4), "long": ("long", 8)}
+    assert bench.route_cases(["long"], {"short": 8}) == {"long": ("long", 8)}
+    assert bench.route_cases(("short", "long"), {"short": 8}) == {"short": ("short", 4), "long": ("long", 8),
+                                                                  "short_8ma": ("short", 8)}
+    assert bench.case_name("short", 4) == "short" and bench.case_name("long", 4) == "long_4ma"
+    with pytest.raises(bench.decks.LaneError):
+        bench.case_name("short", 5)
+
+
+def test_characterise_runs_every_case_in_its_mode(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "skew_run", lambda kind, header, netlist, vdd, folder, tail:
+                        calls.append(("phase", kind, folder.name == "phase" and folder.parent.name, tail))
+                        or {"cpu": 1.0, "tail": tail})
+    monkeypatch.setattr(bench, "edge_run", lambda kind, header, netlist, vdd, folder, tail:
+                        calls.append(("edges", kind, folder.parent.name, tail)) or {"cpu": 2.0, "tail": tail})
+    monkeypatch.setattr(bench, "sampler_run", lambda header, netlist, vdd, folder, tail:
+                        calls.append(("sampler", folder.name, tail)) or {"cpu": 3.0, "tail": tail})
+    monkeypatch.setattr(bench, "line_run", lambda *arguments: {"cpu": 4.0})
+    monkeypatch.setattr(bench, "crosstalk_run", lambda *arguments: {"cpu": 5.0})
+    monkeypatch.setattr(bench, "route_model", lambda kind, edges, crosstalk, sampler, line, phase, corner, folder, name:
+                        {"kind": kind, "edges": edges["tail"], "sampler": sampler["tail"], "phase": phase["tail"],
+                         "folder": folder.name, "budget": None})
+    monkeypatch.setattr(bench.budget, "plot_bathtub", lambda *arguments: None)
+    found = bench.characterise("header", "cells", 1.8, "tt", tmp_path, ("short", "long"), {"short": 8}, jobs=2)
+    assert sorted(found["routes"]) == ["long", "short", "short_8ma"]
+    for name, kind, tail in (("short", "short", 4), ("long", "long", 8), ("short_8ma", "short", 8)):
+        result = found["routes"][name]
+        assert (result["kind"], result["folder"], result["tail_ma"]) == (kind, name, tail)
+        assert result["edges"] == result["sampler"] == result["phase"] == tail
+        assert ("phase", kind, name, tail) in calls and ("edges", kind, name, tail) in calls
+    assert sorted(call for call in calls if call[0] == "sampler") == [("sampler", "sampler_4ma", 4),
+                                                                        ("sampler", "sampler_8ma", 8)]
+    assert found["ngspice_cpu"] == 3 * 1.0 + 3 * 2.0 + 2 * 3.0 + 4.0 + 5.0

@@ -26,9 +26,12 @@ WINDOWS     = math.ceil((END - FIRST_WRITE) / PERIOD) + 8
 # rises later, so the reader starts at 46 ns. The first pair (windows 2 and 3)
 # leaves des_16to32 at 54 ns and the checker takes it at the ck125 rise at
 # 58.2 ns. It loads with the first word and locks on the second, whose 32
-# bits extend a run from the first, and counts from the third word on.
+# bits extend a run from the first, and counts from the third word on. Its
+# counters trail the words checked by two ck125 rises, so the last two words
+# of a run are checked but not yet counted when it ends.
 FIRST_CHECK = 58.2e-9
 LOCK_BITS   = 64
+COUNT_LAG   = 2
 
 
 # ---------------------------------------------------------------------------
@@ -76,7 +79,7 @@ def lane_events(words, phase, end=END):
 
 def expected_bits(events):
     checks = [time for time, name, value in events if name == "ck125" and value == 1 and time > FIRST_CHECK - STEP]
-    return 32 * len(checks) - LOCK_BITS
+    return 32 * (len(checks) - COUNT_LAG) - LOCK_BITS
 
 
 def steady(phase):
@@ -133,8 +136,8 @@ def test_loopback_clean(stream, tmp_path, offset, phase):
     events = lane_events(windows(stream, offset, WINDOWS), steady(phase))
     result = replay.rx_check(events, tmp_path)
     assert result["errors"] == 0 and result["locked"] == 1
-    # ck125 rises at 58.2, 66.2 ... 258.2 ns give 26 checked words
-    assert result["bits"] == expected_bits(events) == 32 * 26 - LOCK_BITS
+    # ck125 rises at 58.2, 66.2 ... 258.2 ns check 26 words and count 24
+    assert result["bits"] == expected_bits(events) == 32 * 24 - LOCK_BITS
     assert result["overflow"] == 0 and result["underflow"] == 0
     assert (tmp_path / "events.txt").read_text().splitlines()[0] == "1 reset 1"
 

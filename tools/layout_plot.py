@@ -35,6 +35,7 @@ DIFF     = (65, 20)
 POLYRES  = (66, 13)
 CAPM     = (89, 44)
 MET1     = (68, 20)
+VIA1     = (68, 44)
 POLY     = (66, 20)
 GATES    = ("d0p", "d0n", "d1p", "d1n", "ckp", "ckn")
 
@@ -55,32 +56,57 @@ def groups(cell):
     if not rows or any(g not in labels for g in GATES + ("padp", "padn")):
         raise ValueError("not a tx_select layout: rows or port labels missing")
 
-    # switching rows are 5 um high, tail rows 4 um
-    switching = [b for b in rows if b[1][1] - b[0][1] > 4.5]
-    tail = [b for b in rows if b[1][1] - b[0][1] <= 4.5]
+    # switching rows are 5 um high, tail rows 4 um and over 10 um long, the
+    # mode devices 4 um at most and a few um long
+    height = [b[1][1] - b[0][1] for b in rows]
+    length = [b[1][0] - b[0][0] for b in rows]
+    switching = [b for b, h in zip(rows, height) if h > 4.5]
+    tail = [b for b, h, w in zip(rows, height, length) if 3.5 < h <= 4.5 and w > 10]
+    small = [b for b, h, w in zip(rows, height, length) if h <= 4.5 and w <= 10]
     for row in switching:
         near = [g for g in GATES if nearest(switching, labels[g][1]) is row]
         found.append(("/".join(sorted(near, key=lambda g: g[-1] != "p")), row))
-    if tail:
-        found.append(("tail", ((min(b[0][0] for b in tail), tail[0][0][1]),
-                               (max(b[1][0] for b in tail), tail[-1][1][1]))))
+    if small:
+        found.append(("mode", ((min(b[0][0] for b in small) - 0.4, min(b[0][1] for b in small) - 0.4),
+                               (max(b[1][0] for b in small) + 0.4, max(b[1][1] for b in small) + 0.4))))
 
-    # reference: the drain strip whose met1 runs out of the row across the
-    # gate bar (the long poly along one row edge) into the gate bus
+    # each tail row's gate bar (the long poly along one row edge) is cut in
+    # two halves; a half whose bus lands on the outer spine at the left end
+    # (ibias) belongs to the always-on half a, the others to the switched b
     bars = [b for b in boxes(cell, POLY) if b[1][0] - b[0][0] > 10 and b[1][1] - b[0][1] < 0.5]
+    vias = [((b[0][0] + b[1][0]) / 2, (b[0][1] + b[1][1]) / 2) for b in boxes(cell, VIA1)]
+    halves, sides = {"tail a": [], "tail b": []}, []
     for row in tail:
         lo, hi = row[0][1], row[1][1]
-        near = [b for b in bars if row[0][0] < b[1][0] and b[0][0] < row[1][0]
-                and (0 < b[0][1] - hi < 0.5 or 0 < lo - b[1][1] < 0.5)]
-        if len(near) != 1:
-            raise ValueError(f"tail row at y={lo:.2f} um: no single gate bar beside it")
-        edge = hi if near[0][0][1] > hi else lo
+        near = sorted((b for b in bars if row[0][0] < b[1][0] and b[0][0] < row[1][0]
+                       and (0 < b[0][1] - hi < 0.5 or 0 < lo - b[1][1] < 0.5)), key=lambda b: b[0][0])
+        if len(near) != 2:
+            raise ValueError(f"tail row at y={lo:.2f} um: no two gate bars beside it")
         bar = (near[0][0][1] + near[0][1][1]) / 2
+        landing = [x for x, y in vias if x < row[0][0] and abs(y - bar) < 0.3]
+        if not landing:
+            raise ValueError(f"tail row at y={lo:.2f} um: its left bus lands on no spine")
+        sides.append((min(landing), row, near, bar))
+    outer = min(side[0] for side in sides)
+    for x, row, near, bar in sides:
+        lo, hi = row[0][1], row[1][1]
+        middle = (near[0][1][0] + near[1][0][0]) / 2
+        left, right = ("tail a", "tail b") if x - outer < 0.1 else ("tail b", "tail a")
+        halves[left].append((row[0][0], lo, middle, hi))
+        halves[right].append((middle, lo, row[1][0], hi))
+
+        # reference: the drain strip whose met1 runs out of the row across
+        # the gate bar into the gate bus
+        edge = hi if near[0][0][1] > hi else lo
         for b in boxes(cell, MET1):
             inside = row[0][0] < b[0][0] and b[1][0] < row[1][0]
             if inside and b[0][1] < min(edge, bar) and b[1][1] > max(edge, bar):
                 x = (b[0][0] + b[1][0]) / 2
                 found.append(("ref", ((x - 0.8, lo), (x + 0.8, hi))))
+
+    for name, parts in halves.items():
+        for part in parts:
+            found.append((name, ((part[0], part[1]), (part[2], part[3]))))
 
     for b in boxes(cell, CAPM):
         found.append(("hold MIM", b))
@@ -105,9 +131,7 @@ def main(gds, png):
     for name, ((gx0, gy0), (gx1, gy1)) in groups(cell):
         ax.add_patch(plt.Rectangle((gx0, gy0), gx1 - gx0, gy1 - gy0, fill=False,
                                    edgecolor="black", linewidth=0.8))
-        # the tail's name goes near its top, clear of the reference inside it
-        y = gy1 - 2.0 if name == "tail" else (gy0 + gy1) / 2
-        ax.text((gx0 + gx1) / 2, y, name, ha="center", va="center", fontsize=7,
+        ax.text((gx0 + gx1) / 2, (gy0 + gy1) / 2, name, ha="center", va="center", fontsize=7,
                 bbox=dict(boxstyle="round,pad=0.15", facecolor="white", edgecolor="none", alpha=0.8))
 
     ax.set_xlim(x0, x1)

@@ -102,15 +102,21 @@ Xrxw  dtp dtn rck rckb low low low low low low
 * Replicas of the select tails
 * ---------------------------------------------------------------------------
 * The drawn select is simulated as its extraction, one device per finger under
-* new names, so its tail cannot be probed by name. Each replica copies its
-* tail's gate and drain voltages through unit controlled sources and carries
-* the tail's current. The replicas draw nothing from the circuit.
-Etwd  rtwd  0  xtxw.xsel.tail  0  1
-Etwg  rtwg  0  ib7   0  1
-Xrtw  rtwd  rtwg  0  0  sky130_fd_pr__nfet_01v8_lvt  w=632  l=0.5  nf=158
-Etfd  rtfd  0  xtxf.xsel.tail  0  1
-Etfg  rtfg  0  ib11  0  1
-Xrtf  rtfd  rtfg  0  0  sky130_fd_pr__nfet_01v8_lvt  w=632  l=0.5  nf=158
+* new names, so its tail cannot be probed by name. Each replica copies the
+* gate and drain voltages of one half of a tail through unit controlled
+* sources and carries that half's current. The switched half's gate is tailb,
+* which the mode pin ties to ibias here. The replicas draw nothing from the
+* circuit.
+Etwd   rtwd   0  xtxw.xsel.tail   0  1
+Etwg   rtwg   0  ib7              0  1
+Etwb   rtwb   0  xtxw.xsel.tailb  0  1
+Xrtw   rtwd   rtwg  0  0  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5  nf=79
+Xrtwb  rtwd   rtwb  0  0  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5  nf=79
+Etfd   rtfd   0  xtxf.xsel.tail   0  1
+Etfg   rtfg   0  ib11             0  1
+Etfb   rtfb   0  xtxf.xsel.tailb  0  1
+Xrtf   rtfd   rtfg  0  0  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5  nf=79
+Xrtfb  rtfd   rtfb  0  0  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5  nf=79
 
 .tran 10p {stop} 0 50p uic
 
@@ -138,8 +144,8 @@ save @m.xbias.xp8c.msky130_fd_pr__pfet_01v8[id]       @m.xbias.xp9c.msky130_fd_p
 save @m.xbias.xp10c.msky130_fd_pr__pfet_01v8[id]      @m.xbias.xp11c.msky130_fd_pr__pfet_01v8[id]
 save @m.xbias.xp12c.msky130_fd_pr__pfet_01v8[id]      @m.xbias.xp13c.msky130_fd_pr__pfet_01v8[id]
 save @m.xbias.xp14c.msky130_fd_pr__pfet_01v8[id]      @m.xbias.xp15c.msky130_fd_pr__pfet_01v8[id]
-save @m.xrtw.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xrtf.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrtw.msky130_fd_pr__nfet_01v8_lvt[id]   @m.xrtwb.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xrtf.msky130_fd_pr__nfet_01v8_lvt[id]   @m.xrtfb.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrxw.xeven.xmtail.msky130_fd_pr__nfet_01v8[id]
 save @m.xrxw.xodd.xmtail.msky130_fd_pr__nfet_01v8[id]
 run
@@ -163,8 +169,8 @@ let out14 = @m.xbias.xp14c.msky130_fd_pr__pfet_01v8[id]
 let out15 = @m.xbias.xp15c.msky130_fd_pr__pfet_01v8[id]
 
 * select and sampler tails
-let tailwire   = @m.xrtw.msky130_fd_pr__nfet_01v8_lvt[id]
-let tailclock  = @m.xrtf.msky130_fd_pr__nfet_01v8_lvt[id]
+let tailwire   = @m.xrtw.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrtwb.msky130_fd_pr__nfet_01v8_lvt[id]
+let tailclock  = @m.xrtf.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrtfb.msky130_fd_pr__nfet_01v8_lvt[id]
 let sampleeven = @m.xrxw.xeven.xmtail.msky130_fd_pr__nfet_01v8[id]
 let sampleodd  = @m.xrxw.xodd.xmtail.msky130_fd_pr__nfet_01v8[id]
 

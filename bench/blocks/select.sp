@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* select.sp    drawn select's pad edges under PRBS7 at 4 Gb/s
+* select.sp    drawn select's PRBS7 pad edges and mode switch
 * ---------------------------------------------------------------------------
 .include spice/bias.spice
 .include spice/tx_predrv.spice
@@ -109,10 +109,21 @@ Xpd0   id0p  id0n  vdd  d0p  d0n  ib4  vdd  vss  tx_predrv
 Xpd1   id1p  id1n  vdd  d1p  d1n  ib5  vdd  vss  tx_predrv
 Xpck   ickp  ickn  vdd  ckp  ckn  ib6  vdd  vss  tx_predrv
 Xterm  d0p  d0n  d1p  d1n  ckp  ckn  vdd  vss  tx_gate_term
-* mode tied high, as the lane ties it
-Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  ib7  vdd  vdd  vss  tx_select
+Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  ib7  mode  vdd  selvss  tx_select
+Vselvss  selvss  vss  0
 * bias route to the select, as tx_wire carries it
 Cwiresel  ib7  vss  30f
+
+* ---------------------------------------------------------------------------
+* Mode pin
+* ---------------------------------------------------------------------------
+* High (8 mA) through the pattern, low from 40 ns, once the pattern has ended
+* and only the clock runs. The 4 mA run takes the opposite levels. modes=0
+* leaves out both mode changes and the 4 mA run, for the 8 mA edge alone.
+.param modes=1
+.csparam modes={modes}
+.csparam supply={vdd}
+Vmode  mode  0  pwl(0 {vdd}  40n {vdd}  40.05n 0)
 
 * ---------------------------------------------------------------------------
 * Pad loads
@@ -126,19 +137,37 @@ Rpadn  vdd   padn  50
 
 .control
 set num_threads=1
-save v(padp) v(padn)
+save v(padp) v(padn) i(vselvss) v(mode)
+set wr_singlescale
+set wr_vecnames
 
+* ---------------------------------------------------------------------------
+* 8 mA: pattern, then the mode falls
+* ---------------------------------------------------------------------------
 * The run starts from the DC operating point, which converges at tt, ss and
 * ff without the transient fallback and matches the transient operating point.
 * A 1 ps step limit moved the worst edge by 0.1 ps at tt for three times the CPU.
-tran 1p 39250p 0 5p
+* The edge window of bench/edge.py opens at 5 ns, after 16 bits of the pattern.
+* The 8 ns after the mode edge hold the tail's settling (2 ns at most) and a
+* quiet stretch for its final value.
+if modes > 0
+  tran 1p 48n 0 5p
+else
+  tran 1p 39250p 0 5p
+end
+wrdata select_pads.txt v(padp) v(padn)
+wrdata select_supply.txt i(vselvss) v(mode)
 
 * ---------------------------------------------------------------------------
-* Pad waveforms for bench/edge.py
+* 4 mA: pattern, then the mode rises
 * ---------------------------------------------------------------------------
-* The edge window opens at 5 ns, after 16 bits of the pattern.
-set wr_singlescale
-set wr_vecnames
-wrdata select_pads.txt v(padp) v(padn)
+* The reference's 100 uA recharges the switched half's gate after the mode
+* rises, which takes 7.5 ns at ss, so this run goes on for 30 ns.
+if modes > 0
+  alter @vmode[pwl] = [ 0 0 40n 0 40.05n $&supply ]
+  tran 1p 70n 0 5p
+  wrdata select_pads_4ma.txt v(padp) v(padn)
+  wrdata select_supply_4ma.txt i(vselvss) v(mode)
+end
 .endc
 .end

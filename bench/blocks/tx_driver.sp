@@ -27,6 +27,10 @@ Ibfd0      vdd     bfd0    100u
 Ibfd1      vdd     bfd1    100u
 Ibfck      vdd     bfck    100u
 
+* mode=1 for 8 mA, mode=0 for 4 mA, in both selects
+.param mode=1
+Vmode      mode    0       {vdd * mode}
+
 * ---------------------------------------------------------------------------
 * CMOS sources behind 100 ohm, 40 ps edges
 * ---------------------------------------------------------------------------
@@ -191,7 +195,7 @@ Xpd0   id0p  id0n  vdd  d0p  d0n  bd0  vdd  prevss  tx_predrv
 Xpd1   id1p  id1n  vdd  d1p  d1n  bd1  vdd  prevss  tx_predrv
 Xpck   ickp  ickn  vdd  ckp  ckn  bck  vdd  prevss  tx_predrv
 Xterm  d0p  d0n  d1p  d1n  ckp  ckn  vterm  vss  tx_gate_term
-Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  vdd  vsel  selvss  tx_select
+Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  mode  vsel  selvss  tx_select
 
 * ---------------------------------------------------------------------------
 * Forwarded clock: same select, d0 held high and d1 low
@@ -204,7 +208,7 @@ Xfd0    fhigh  flow   vdd  fd0p  fd0n  bfd0  vdd  vss  tx_predrv
 Xfd1    flow   fhigh  vdd  fd1p  fd1n  bfd1  vdd  vss  tx_predrv
 Xfck    fickp  fickn  vdd  fckp  fckn  bfck  vdd  vss  tx_predrv
 Xfterm  fd0p  fd0n  fd1p  fd1n  fckp  fckn  vdd  vss  tx_gate_term
-Xfsel   fd0p  fd0n  fd1p  fd1n  fckp  fckn  fpadp  fpadn  bfsel  vdd  vdd  vss  tx_select
+Xfsel   fd0p  fd0n  fd1p  fd1n  fckp  fckn  fpadp  fpadn  bfsel  mode  vdd  vss  tx_select
 
 * ---------------------------------------------------------------------------
 * Pads, 10 ps of lossless 50 ohm route, far-end termination

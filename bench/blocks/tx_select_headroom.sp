@@ -32,6 +32,8 @@ Rckp  sckp  ickp  100
 Rckn  sckn  ickn  100
 Ven   sen   0  {vdd}
 Ren   sen   en    100
+Vmode smode 0  {vdd}
+Rmode smode mode  100
 
 * ---------------------------------------------------------------------------
 * Pre-drivers, gate terminations and select
@@ -40,7 +42,7 @@ Xpd0   id0p  id0n  en   d0p  d0n  bd0  vdd  vss  tx_predrv
 Xpd1   id1p  id1n  en   d1p  d1n  bd1  vdd  vss  tx_predrv
 Xpck   ickp  ickn  vdd  ckp  ckn  bck  vdd  vss  tx_predrv
 Xterm  d0p  d0n  d1p  d1n  ckp  ckn  vdd  vss  tx_gate_term
-Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  vdd  vdd  vss  tx_select
+Xsel   d0p  d0n  d1p  d1n  ckp  ckn  padp  padn  bsel  mode  vdd  vss  tx_select
 
 
 * ---------------------------------------------------------------------------
@@ -75,10 +77,13 @@ Ecknd  rcknd  0  xsel.s1  0  1
 Eckng  rckng  0  ckn  0  1
 Eckns  rckns  0  xsel.tail  0  1
 Xrckn  rcknd  rckng  rckns  vss  sky130_fd_pr__nfet_01v8_lvt  w=200  l=0.15  nf=40
-Etaild  rtaild  0  xsel.tail  0  1
-Etailg  rtailg  0  bsel  0  1
-Etails  rtails  0  vss  0  1
-Xrtail  rtaild  rtailg  rtails  vss  sky130_fd_pr__nfet_01v8_lvt  w=632  l=0.5   nf=158
+* The tail's two halves: the one on ibias, and the switched one on tailb.
+Etaild    rtaild    0  xsel.tail   0  1
+Etailg    rtailg    0  bsel        0  1
+Etails    rtails    0  vss         0  1
+Xrtail    rtaild    rtailg   rtails  vss  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5   nf=79
+Eswitch   rswitch   0  xsel.tailb  0  1
+Xrswitch  rtaild    rswitch  rtails  vss  sky130_fd_pr__nfet_01v8_lvt  w=316  l=0.5   nf=79
 
 * ---------------------------------------------------------------------------
 * Far end: receiver termination and pad capacitance
@@ -100,6 +105,7 @@ set num_threads=1
 save v(vdd) v(vss) v(padp) v(padn) v(d0p) v(d0n) v(d1p) v(d1n) v(ckp) v(ckn)
 +    v(xsel.s0) v(xsel.s1) v(xsel.tail)
 save @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[id]         @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrswitch.msky130_fd_pr__nfet_01v8_lvt[id]
 save @m.xrd0p.msky130_fd_pr__nfet_01v8_lvt[vdsat]       @m.xrd0n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xrd1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]       @m.xrd1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xrckp.msky130_fd_pr__nfet_01v8_lvt[vdsat]       @m.xrckn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -114,7 +120,7 @@ unlet value
 let value = v(vdd)
 set supply = $&value
 unlet value
-let value = 1000 * @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[id]
+let value = 1000 * (@m.xrtail.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrswitch.msky130_fd_pr__nfet_01v8_lvt[id])
 set tail_ma = $&value
 unlet value
 let value = 1000 * @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -259,6 +265,92 @@ let value = 1000 * (v(d0p) - v(d0n))
 set idle_gate_mv = $&value
 
 * ---------------------------------------------------------------------------
+* 4 mA mode: the same four states with mode low
+* ---------------------------------------------------------------------------
+alter ven dc = $supply
+alter vmode dc = 0
+
+* clock high, d0 = 1
+alter vckp dc = $supply
+alter vckn dc = 0
+alter vd0p dc = $supply
+alter vd0n dc = 0
+alter vd1p dc = 0
+alter vd1n dc = $supply
+op
+unlet value
+let value = 1000 * (@m.xrtail.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xrswitch.msky130_fd_pr__nfet_01v8_lvt[id])
+set low_tail_ma = $&value
+unlet value
+let value = 1e6 * @m.xrswitch.msky130_fd_pr__nfet_01v8_lvt[id]
+set low_off_ua = $&value
+unlet value
+let value = (v(padn) - v(xsel.s0)) - @m.xrd0p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_data1 = $&value
+unlet value
+let value = (v(xsel.s0) - v(xsel.tail)) - @m.xrckp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_clock1 = $&value
+unlet value
+let value = (v(xsel.tail) - v(vss)) - @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_tail1 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set low_pad1 = $&value
+
+* clock high, d0 = 0
+alter vd0p dc = 0
+alter vd0n dc = $supply
+op
+unlet value
+let value = (v(padp) - v(xsel.s0)) - @m.xrd0n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_data2 = $&value
+unlet value
+let value = (v(xsel.s0) - v(xsel.tail)) - @m.xrckp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_clock2 = $&value
+unlet value
+let value = (v(xsel.tail) - v(vss)) - @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_tail2 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set low_pad2 = $&value
+
+* clock low, d1 = 1
+alter vckp dc = 0
+alter vckn dc = $supply
+alter vd1p dc = $supply
+alter vd1n dc = 0
+op
+unlet value
+let value = (v(padn) - v(xsel.s1)) - @m.xrd1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_data3 = $&value
+unlet value
+let value = (v(xsel.s1) - v(xsel.tail)) - @m.xrckn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_clock3 = $&value
+unlet value
+let value = (v(xsel.tail) - v(vss)) - @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_tail3 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set low_pad3 = $&value
+
+* clock low, d1 = 0
+alter vd1p dc = 0
+alter vd1n dc = $supply
+op
+unlet value
+let value = (v(padp) - v(xsel.s1)) - @m.xrd1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_data4 = $&value
+unlet value
+let value = (v(xsel.s1) - v(xsel.tail)) - @m.xrckn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_clock4 = $&value
+unlet value
+let value = (v(xsel.tail) - v(vss)) - @m.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+set low_tail4 = $&value
+unlet value
+let value = v(padp) - v(padn)
+set low_pad4 = $&value
+
+* ---------------------------------------------------------------------------
 * Worst of the four states
 * ---------------------------------------------------------------------------
 compose data values ($data1) ($data2) ($data3) ($data4)
@@ -278,6 +370,18 @@ let tail_vdsat_mv      = $tail_vdsat_mv
 let predrv_ma          = $predrv_ma
 let idle_pad_mv        = $idle_pad_mv
 let idle_gate_mv       = $idle_gate_mv
+
+compose low_data values ($low_data1) ($low_data2) ($low_data3) ($low_data4)
+compose low_clock values ($low_clock1) ($low_clock2) ($low_clock3) ($low_clock4)
+compose low_tail values ($low_tail1) ($low_tail2) ($low_tail3) ($low_tail4)
+compose low_pad values ($low_pad1) ($low_pad2) ($low_pad3) ($low_pad4)
+let headroom_data_4ma_mv  = 1000 * vecmin(low_data)
+let headroom_clock_4ma_mv = 1000 * vecmin(low_clock)
+let headroom_tail_4ma_mv  = 1000 * vecmin(low_tail)
+let pad_swing_4ma_mvppd   = 1000 * (vecmax(low_pad) - vecmin(low_pad))
+let tail_4ma_ma           = $low_tail_ma
+let tail_off_4ma_ua       = $low_off_ua
+let tail_ratio_pct        = 100 * tail_4ma_ma / tail_ma
 print headroom_data_mv
 print headroom_clock_mv
 print headroom_tail_mv
@@ -289,5 +393,12 @@ print tail_vdsat_mv
 print predrv_ma
 print idle_pad_mv
 print idle_gate_mv
+print headroom_data_4ma_mv
+print headroom_clock_4ma_mv
+print headroom_tail_4ma_mv
+print pad_swing_4ma_mvppd
+print tail_4ma_ma
+print tail_off_4ma_ua
+print tail_ratio_pct
 .endc
 .end

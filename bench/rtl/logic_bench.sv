@@ -16,13 +16,30 @@ module logic_bench;
     localparam logic [7:0] FIFO_FLAGS     = 8'h04;
     localparam logic [7:0] TRAINED        = 8'h05;
     localparam logic [7:0] TRAIN_CLOCKS   = 8'h06;
+    localparam logic [7:0] ALIGN_FAIL     = 8'h07;
     localparam logic [7:0] MIN_RUN        = 8'h08;
     localparam logic [7:0] TIMEOUT_FIRST  = 8'h09;
     localparam logic [7:0] TIMEOUT_DESKEW = 8'h0a;
     localparam logic [7:0] TIMEOUT_SECOND = 8'h0b;
-    localparam logic [7:0] TX_IDLE        = 8'h0c;
+    localparam logic [7:0] SIDEBAND       = 8'h0c;
     localparam logic [7:0] MIN_BITS       = 8'h0d;
+    localparam logic [7:0] TIMEOUT_ALIGN  = 8'h0e;
+    localparam logic [7:0] TIMEOUT_WAIT   = 8'h0f;
     localparam logic [7:0] CODES          = 8'h10;
+
+    // Phases, as the sequencer numbers them
+    localparam logic [2:0] OFFSET_FIRST  = 3'd1;
+    localparam logic [2:0] DESKEW        = 3'd2;
+    localparam logic [2:0] OFFSET_SECOND = 3'd3;
+    localparam logic [2:0] ALIGN         = 3'd4;
+    localparam logic [2:0] DONE          = 3'd6;
+
+    // Word clocks of one offset pass, seven steps of settle, count and decide
+    localparam int OFFSET_CLOCKS = 7 * (10 + 16 + 3);
+
+    // Status bits
+    localparam int ABORTED       = 6;
+    localparam int CLOCK_MISSING = 7;
 
     logic                   clock = 1'b0, reset = 1'b1, mode = 1'b1;
     logic [7:0]             address = '0;
@@ -31,7 +48,9 @@ module logic_bench;
     logic [31:0]            read_data;
     logic                   busy, done;
     logic [32*WIRES-1:0]    tx_word, rx_word, rx_word_seen;
-    logic [WIRES-1:0]       tx_idle, rx_valid, fifo_overflow, fifo_underflow;
+    logic [WIRES-1:0]       tx_idle, tx_marker, rx_valid, fifo_overflow, fifo_underflow;
+    logic [1:0]             side_request, side_report, far_request, far_report;
+    logic                   side_mode, far_mode;
     logic [7*WIRES-1:0]     trim_even, trim_odd;
     logic [6*WIRES-1:0]     deskew;
 
@@ -91,12 +110,15 @@ module logic_bench;
     // The bench inverts the first late_words of a deskew code's dwell on a
     // wire. Every bit of an inverted PRBS7 word breaks the recurrence, so the
     // checker locks exactly two words after the last inverted one and checks
-    // fewer bits at that code. The phase, stage and word count widths copy
-    // the sequencer's own.
-    localparam logic [2:0] SWEEP_PHASE = 3'd2;
-    localparam logic [1:0] COUNT_STAGE = 2'd1;
-    localparam logic [1:0] JUDGE_STAGE = 2'd2;
-    localparam int         WORD_BITS   = 5;
+    // fewer bits at that code. A received word reaches the checker and the
+    // sequencer's count three word clocks after it is taken, through the bit
+    // slip's window, its register and the word delay's register. The stage
+    // codes, settle length and word count width copy the sequencer's own.
+    localparam logic [2:0] SETTLE_STAGE  = 3'd0;
+    localparam logic [2:0] COUNT_STAGE   = 3'd1;
+    localparam logic [2:0] JUDGE_STAGE   = 3'd2;
+    localparam int         SETTLE_CLOCKS = 10;
+    localparam int         WORD_BITS     = 6;
 
     logic [32*WIRES-1:0] late_mask = '0;
     logic [16*WIRES-1:0] checked_bits;
@@ -113,14 +135,22 @@ module logic_bench;
         for (int w = 0; w < WIRES; w++)
             for (int c = 0; c < 64; c++) late_words[w][c] = 0;
 
+    // Index in the dwell of the word taken on the next rising edge, or -1
+    function automatic int dwell_index(input int w);
+        if (dut.phase !== DESKEW || dut.waiting !== 1'b0) return -1;
+        if (dut.sequencer.stage === COUNT_STAGE)
+            return int'(dut.sequencer.words[WORD_BITS*w +: WORD_BITS]) + 3;
+        if (dut.sequencer.stage === SETTLE_STAGE && int'(dut.sequencer.waited) >= SETTLE_CLOCKS - 3)
+            return int'(dut.sequencer.waited) - (SETTLE_CLOCKS - 3);
+        return -1;
+    endfunction
+
     // Set for the word taken on the next rising edge, and the checker's
     // bits kept as the sequencer judges them
     always @(negedge clock)
         for (int w = 0; w < WIRES; w++) begin
-            late_mask[32*w +: 32] = {32{dut.phase === SWEEP_PHASE && dut.sequencer.stage === COUNT_STAGE
-                                        && int'(dut.sequencer.words[WORD_BITS*w +: WORD_BITS])
-                                           < late_words[w][dut.sequencer.code]}};
-            if (dut.phase === SWEEP_PHASE && dut.sequencer.stage === JUDGE_STAGE)
+            late_mask[32*w +: 32] = {32{dwell_index(w) >= 0 && dwell_index(w) < late_words[w][dut.sequencer.code]}};
+            if (dut.phase === DESKEW && dut.waiting === 1'b0 && dut.sequencer.stage === JUDGE_STAGE)
                 judged_bits[w][dut.sequencer.code] = checked_bits[16*w +: 16];
         end
 
@@ -224,28 +254,83 @@ module logic_bench;
     endtask
 
     // ------------------------------------------------------------------------
+    // Aligned words against the words sent
+    // ------------------------------------------------------------------------
+    // The aligned word of every wire chosen must equal the word its far
+    // generator sent a fixed number of word clocks earlier, one number for
+    // all of them. The words of the next 48 word clocks are compared.
+    localparam int COMPARED = 48;
+    localparam int LATEST   = 40;
+
+    task automatic compare_aligned(input string name, input logic [7:0] chosen, output int lag);
+        logic [31:0] seen  [0:WIRES-1][0:COMPARED-1];
+        int          index [0:COMPARED-1];
+        int          matched, wrong, first;
+        for (int k = 0; k < COMPARED; k++) begin
+            @(negedge clock);
+            index[k] = phy.sent_count - 1;
+            for (int w = 0; w < WIRES; w++) seen[w][k] = dut.aligned_word[32*w +: 32];
+        end
+        lag   = -1;
+        first = -1;
+        for (int w = 0; w < WIRES; w++)
+            if (chosen[w] && first < 0) first = w;
+        if (first < 0) return;
+        for (int late = 0; late <= LATEST && lag < 0; late++) begin
+            matched = 0;
+            for (int k = 0; k < COMPARED; k++) matched += seen[first][k] === phy.sent_word(first, index[k] - late);
+            if (matched == COMPARED) lag = late;
+        end
+        check(lag >= 0, $sformatf("%s: wire %0d aligned words match no words sent within %0d word clocks",
+                                  name, first, LATEST));
+        if (lag < 0) return;
+        for (int w = 0; w < WIRES; w++)
+            if (chosen[w]) begin
+                wrong = 0;
+                for (int k = 0; k < COMPARED; k++) wrong += seen[w][k] !== phy.sent_word(w, index[k] - lag);
+                check(wrong == 0, $sformatf("%s: wire %0d has %0d of %0d aligned words unlike the words sent %0d word clocks earlier",
+                                            name, w, wrong, COMPARED, lag));
+            end
+    endtask
+
+    // ------------------------------------------------------------------------
     // Result checks
     // ------------------------------------------------------------------------
     // Status against the expected flags, then every code that should have
     // trained against the model: trims within trim_tolerance_mv() of the idle
     // offset at the wire's final code, deskew within one step of the middle
-    // of both samplers' eyes.
+    // of both samplers' eyes, and the aligned words of every trained wire
+    // against the words sent. A wire flagged otherwise may also lack a marker.
+    logic [7:0] align_expected = '0;
+    logic       clock_expected = 1'b0;
+
     task automatic expect_result(input string name, input logic [15:0] sampler_flags,
                                  input logic [7:0] wire_flags, input logic [2:0] timeouts,
                                  output int trained_wires);
-        logic [31:0] status, samplers, wires, trained;
+        logic [31:0] status, samplers, wires, aligns, trained;
+        logic [7:0]  flagged;
         real         residual, worst_residual, distance, worst_distance;
+        int          lag;
         read_register(STATUS, status);
         read_register(SAMPLER_FAIL, samplers);
         read_register(WIRE_FAIL, wires);
+        read_register(ALIGN_FAIL, aligns);
         read_register(TRAINED, trained);
         check(status[1] === 1'b1 && status[0] === 1'b0, $sformatf("%s: status %h, not done", name, status));
         check(status[4:2] === timeouts, $sformatf("%s: time-outs %b, expected %b", name, status[4:2], timeouts));
+        check(status[5] === (aligns[7:0] != 8'h00), $sformatf("%s: alignment time-out %b with marker flags %h",
+                                                          name, status[5], aligns[7:0]));
+        check(status[ABORTED] === 1'b0 && status[CLOCK_MISSING] === clock_expected,
+              $sformatf("%s: status %h, aborted or clock flag unlike %b", name, status, clock_expected));
         check(samplers[15:0] === sampler_flags, $sformatf("%s: sampler flags %h, expected %h", name, samplers[15:0], sampler_flags));
         check(wires[7:0] === wire_flags, $sformatf("%s: wire flags %h, expected %h", name, wires[7:0], wire_flags));
-        for (int w = 0; w < WIRES; w++)
-            check(trained[w] === !(wire_flags[w] || sampler_flags[2*w] || sampler_flags[2*w + 1]),
+        for (int w = 0; w < WIRES; w++) begin
+            flagged[w] = wire_flags[w] || sampler_flags[2*w] || sampler_flags[2*w + 1];
+            if (!flagged[w])
+                check(aligns[w] === align_expected[w], $sformatf("%s: marker flag of wire %0d is %b", name, w, aligns[w]));
+            check(trained[w] === !(flagged[w] || aligns[w]),
                   $sformatf("%s: trained flag of wire %0d is %b", name, w, trained[w]));
+        end
         trained_wires  = count_ones(trained);
         worst_residual = 0.0;
         worst_distance = 0.0;
@@ -268,6 +353,10 @@ module logic_bench;
         end
         $display("result %s: trained wires %0d, largest residual %0.2f LSB of %0.2f allowed, largest deskew distance %0.1f ps",
                  name, trained_wires, worst_residual, trim_tolerance_mv() / phy.lsb_mv(), worst_distance);
+        compare_aligned(name, trained[7:0], lag);
+        if (trained_wires > 0)
+            $display("result %s: aligned words of %0d wires equal the words sent %0d word clocks earlier",
+                     name, trained_wires, lag);
     endtask
 
     // ------------------------------------------------------------------------
@@ -361,11 +450,11 @@ module logic_bench;
         restart();
         for (int w = 0; w < WIRES; w++) write_register(CODES + 8 + w, 32'd5 << 16);
         write_register(CONTROL, 32'h1);
-        wait_phase(3'd1, "second_pass");
+        wait_phase(OFFSET_FIRST, "second_pass");
         @(negedge clock);
         for (int w = 0; w < WIRES; w++)
             check(deskew[6*w +: 6] === 6'd5, $sformatf("second_pass: wire %0d at code %0d in the first pass", w, deskew[6*w +: 6]));
-        wait_phase(3'd2, "second_pass");
+        wait_phase(DESKEW, "second_pass");
         repeat (4) @(negedge clock);
         for (int w = 0; w < WIRES; w++) begin
             first[2*w]     = trim_even[7*w +: 7];
@@ -374,7 +463,7 @@ module logic_bench;
         for (int s = 0; s < 16; s++)
             check($abs(phy.idle_offset_mv(s / 2, s % 2, 5) - phy.trim_mv(first[s])) <= trim_tolerance_mv(),
                   $sformatf("second_pass: first-pass trim %h of sampler %0d", first[s], s));
-        wait_phase(3'd4, "second_pass");
+        wait_phase(DONE, "second_pass");
         expect_result("second_pass", 16'h0000, 8'h00, 3'b000, trained);
         changed     = 0;
         worst_moved = 0.0;
@@ -398,37 +487,82 @@ module logic_bench;
         expect_result("deskew_timeout", 16'h0000, 8'hff, 3'b010, trained);
         for (int w = 0; w < WIRES; w++)
             check(deskew[6*w +: 6] === 6'd32, $sformatf("deskew_timeout: wire %0d left at code %0d", w, deskew[6*w +: 6]));
-        check(clocks >= 1000 && clocks < 1500, $sformatf("deskew_timeout: %0d word clocks", clocks));
+        check(clocks >= 1000 + 2 * OFFSET_CLOCKS && clocks < 1000 + 2 * OFFSET_CLOCKS + 600,
+              $sformatf("deskew_timeout: %0d word clocks", clocks));
         $display("result deskew_timeout: %0d word clocks", clocks);
     endtask
 
-    // No received word ever arrives, so every phase times out
+    // No received word arrives, as with a stopped forwarded clock. The clock
+    // is flagged, and no phase times out even with a first-pass limit of 100
+    // word clocks held over 600, so no sampler or wire is flagged. The limit
+    // is set back before the words return, and training then runs to its end.
     task automatic dead_receiver();
-        int clocks, trained;
+        int          clocks, trained;
+        logic [31:0] status, samplers, wires;
         phy.defaults(108);
         phy.receiving = 1'b0;
         describe("dead_receiver");
         restart();
         write_register(TIMEOUT_FIRST, 32'd100);
-        write_register(TIMEOUT_DESKEW, 32'd300);
-        write_register(TIMEOUT_SECOND, 32'd200);
-        run_training(clocks);
-        expect_result("dead_receiver", 16'hffff, 8'hff, 3'b111, trained);
+        write_register(CONTROL, 32'h1);
+        repeat (600) @(negedge clock);
+        write_register(TIMEOUT_FIRST, 32'd400);
+        read_register(STATUS, status);
+        read_register(SAMPLER_FAIL, samplers);
+        read_register(WIRE_FAIL, wires);
+        check(status[CLOCK_MISSING] === 1'b1, $sformatf("dead_receiver: status %h, clock not flagged", status));
+        check(status[1:0] === 2'b01 && status[5:2] === 4'b0000,
+              $sformatf("dead_receiver: status %h, not busy or a phase timed out", status));
+        check(samplers[15:0] === 16'h0000 && wires[7:0] === 8'h00,
+              $sformatf("dead_receiver: sampler flags %h and wire flags %h without words", samplers[15:0], wires[7:0]));
         for (int w = 0; w < WIRES; w++)
             check(trim_even[7*w +: 7] === 7'h00 && trim_odd[7*w +: 7] === 7'h00,
                   $sformatf("dead_receiver: wire %0d trims %h %h", w, trim_even[7*w +: 7], trim_odd[7*w +: 7]));
-        check(clocks >= 600 && clocks < 610, $sformatf("dead_receiver: %0d word clocks", clocks));
-        $display("result dead_receiver: %0d word clocks", clocks);
+        $display("result dead_receiver: status %h after 600 word clocks without words", status);
+
+        phy.receiving = 1'b1;
+        clocks        = 0;
+        while (done !== 1'b1 && clocks < WATCHDOG) begin
+            @(negedge clock);
+            clocks++;
+        end
+        read_register(TRAIN_CLOCKS, clocks);
+        clock_expected = 1'b1;
+        expect_result("dead_receiver", 16'h0000, 8'h00, 3'b000, trained);
+        clock_expected = 1'b0;
+        check(trained == 8, $sformatf("dead_receiver: %0d wires trained after the words returned", trained));
+        $display("result dead_receiver: %0d word clocks in all", clocks);
     endtask
 
-    // Each mode trains its own set, and a mode change reloads it
+    // ------------------------------------------------------------------------
+    // Driver modes
+    // ------------------------------------------------------------------------
+    logic [31:0] code_registers [0:2*WIRES-1];
+
+    // Every code register of both modes into code_registers, 4 mA first
+    task automatic read_codes();
+        logic [31:0] value;
+        for (int r = 0; r < 2 * WIRES; r++) begin
+            read_register(CODES + r, value);
+            code_registers[r] = value;
+        end
+    endtask
+
+    task automatic set_rotations(input int first);
+        for (int w = 0; w < WIRES; w++) phy.rotation[w] = (first + 9 * w) % 32;
+    endtask
+
+    // Each mode trains its own set, bit slips and word delays included, and
+    // a mode change reloads it. The model's rotations differ between the two
+    // trainings so that the slips differ too.
     task automatic mode_change();
-        int                  clocks, trained;
+        int                  clocks, trained, lag;
         logic [7*WIRES-1:0]  even_fast, odd_fast, even_slow, odd_slow;
         logic [6*WIRES-1:0]  deskew_fast, deskew_slow;
-        logic [31:0]         value;
+        logic [31:0]         trained_codes [0:2*WIRES-1];
         phy.defaults(109);
         mode = 1'b1;
+        set_rotations(3);
         describe("mode_change");
         restart();
         run_training(clocks);
@@ -436,6 +570,7 @@ module logic_bench;
         {even_fast, odd_fast, deskew_fast} = {trim_even, trim_odd, deskew};
 
         mode = 1'b0;
+        set_rotations(20);
         repeat (4) @(negedge clock);
         check(trim_even === '0 && trim_odd === '0 && deskew === {WIRES{6'd32}},
               "mode_change: the untrained 4 mA set is not at its reset codes");
@@ -444,26 +579,250 @@ module logic_bench;
         {even_slow, odd_slow, deskew_slow} = {trim_even, trim_odd, deskew};
         check(deskew_slow !== deskew_fast && {even_slow, odd_slow} !== {even_fast, odd_fast},
               "mode_change: both modes trained to the same codes");
+        read_codes();
+        for (int r = 0; r < 2 * WIRES; r++) trained_codes[r] = code_registers[r];
+        for (int w = 0; w < WIRES; w++) begin
+            check(trained_codes[w][28:24] === 5'(20 + 9 * w) && trained_codes[8 + w][28:24] === 5'(3 + 9 * w),
+                  $sformatf("mode_change: wire %0d bit slips %0d (4 mA) and %0d (8 mA)", w,
+                            trained_codes[w][28:24], trained_codes[8 + w][28:24]));
+            check(trained_codes[w][21:0] === {deskew_slow[6*w +: 6], 1'b0, odd_slow[7*w +: 7], 1'b0, even_slow[7*w +: 7]},
+                  $sformatf("mode_change: 4 mA register of wire %0d reads %h", w, trained_codes[w]));
+            check(trained_codes[8 + w][21:0] === {deskew_fast[6*w +: 6], 1'b0, odd_fast[7*w +: 7], 1'b0, even_fast[7*w +: 7]},
+                  $sformatf("mode_change: 8 mA register of wire %0d reads %h", w, trained_codes[8 + w]));
+        end
 
         mode = 1'b1;
+        set_rotations(3);
         repeat (4) @(negedge clock);
         check({trim_even, trim_odd, deskew} === {even_fast, odd_fast, deskew_fast}, "mode_change: 8 mA codes not reloaded");
+        repeat (16) @(negedge clock);
+        compare_aligned("mode_change back to 8 mA", 8'hff, lag);
         mode = 1'b0;
+        set_rotations(20);
         repeat (4) @(negedge clock);
         check({trim_even, trim_odd, deskew} === {even_slow, odd_slow, deskew_slow}, "mode_change: 4 mA codes not reloaded");
-
-        for (int w = 0; w < WIRES; w++) begin
-            read_register(CODES + w, value);
-            check(value === {10'd0, deskew_slow[6*w +: 6], 1'b0, odd_slow[7*w +: 7], 1'b0, even_slow[7*w +: 7]},
-                  $sformatf("mode_change: 4 mA register of wire %0d reads %h", w, value));
-            read_register(CODES + 8 + w, value);
-            check(value === {10'd0, deskew_fast[6*w +: 6], 1'b0, odd_fast[7*w +: 7], 1'b0, even_fast[7*w +: 7]},
-                  $sformatf("mode_change: 8 mA register of wire %0d reads %h", w, value));
-        end
+        repeat (16) @(negedge clock);
+        compare_aligned("mode_change back to 4 mA", 8'hff, lag);
+        read_codes();
+        for (int r = 0; r < 2 * WIRES; r++)
+            check(code_registers[r] === trained_codes[r],
+                  $sformatf("mode_change: code register %0d moved to %h", r, code_registers[r]));
+        $display("result mode_change: both modes kept their codes, bit slips and word delays over two mode changes");
         mode = 1'b1;
     endtask
 
-    // Defaults, settings, FIFO flags, idle and code writes
+    // A training that aborts leaves both sets as they were. Both are filled
+    // with distinct codes first, and every code register is compared after
+    // the abort. The mover task changes the local pin or the far mode.
+    task automatic abort_case(input string name, input logic [2:0] phase, input int sweep_code,
+                              input logic far_side);
+        logic [31:0] codes_before [0:2*WIRES-1];
+        logic [31:0] codes_after  [0:2*WIRES-1];
+        logic [31:0] status, trained;
+        int          waited;
+        string       moment;
+        phy.defaults(113);
+        mode = 1'b1;
+        cases++;
+        if (phase == ALIGN) moment = "during word alignment";
+        else                moment = $sformatf("at deskew code %0d", sweep_code);
+        $display("case %s: %0s moved %0s, both code sets compared before and after", name,
+                 far_side ? "far driver mode alone" : "local mode pin", moment);
+        restart();
+        for (int r = 0; r < 2 * WIRES; r++)
+            write_register(CODES + r, {3'(r % 8), 5'(r + 7), 2'd0, 6'(r + 30), 1'b0, 7'(r + 40), 1'b0, 7'(r + 60)});
+        read_codes();
+        for (int r = 0; r < 2 * WIRES; r++) codes_before[r] = code_registers[r];
+        write_register(CONTROL, 32'h1);
+        waited = 0;
+        while (!(dut.phase === phase && dut.waiting === 1'b0 && (phase != DESKEW || dut.sequencer.code >= sweep_code))
+               && waited < WATCHDOG) begin
+            @(negedge clock);
+            waited++;
+        end
+        check(waited < WATCHDOG, $sformatf("%s: phase %0d not reached", name, phase));
+        if (far_side) begin
+            phy.far_mode_apart   = 1'b1;
+            phy.far_mode_setting = 1'b0;
+        end else begin
+            mode = 1'b0;
+        end
+        repeat (12) @(negedge clock);
+        read_register(STATUS, status);
+        read_register(TRAINED, trained);
+        check(status[ABORTED] === 1'b1 && status[1:0] === 2'b00,
+              $sformatf("%s: status %h, training not aborted", name, status));
+        check(trained[7:0] === 8'h00, $sformatf("%s: trained %h after the abort", name, trained[7:0]));
+        read_codes();
+        for (int r = 0; r < 2 * WIRES; r++) codes_after[r] = code_registers[r];
+        for (int r = 0; r < 2 * WIRES; r++)
+            check(codes_after[r] === codes_before[r], $sformatf("%s: %0s code register of wire %0d moved from %h to %h", name,
+                                                    r < WIRES ? "4 mA" : "8 mA", r % WIRES, codes_before[r], codes_after[r]));
+        check(deskew[5:0] === (mode ? codes_before[8][21:16] : codes_before[0][21:16]),
+              $sformatf("%s: wire 0 deskew %0d at the PHY after the abort", name, deskew[5:0]));
+        $display("result %s: status %h, %0d code registers compared", name, status, 2 * WIRES);
+        phy.far_mode_apart = 1'b0;
+        mode               = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Word alignment
+    // ------------------------------------------------------------------------
+    // Rotations of 0, 1, 16 and 31 bits, each on two wires, with wire 7 two
+    // words late, or wires 0 to 6 two words late
+    task automatic alignment(input string name, input logic [7:0] late_wires);
+        int          clocks, trained;
+        logic [31:0] value;
+        int          rotations [0:3] = '{0, 1, 16, 31};
+        phy.defaults(114);
+        for (int w = 0; w < WIRES; w++) begin
+            phy.rotation[w]   = rotations[w % 4];
+            phy.word_delay[w] = late_wires[w] ? 2 : 0;
+        end
+        describe(name);
+        $display("  rotations 0, 1, 16, 31, 0, 1, 16, 31 bits, words late %0d %0d %0d %0d %0d %0d %0d %0d",
+                 phy.word_delay[0], phy.word_delay[1], phy.word_delay[2], phy.word_delay[3],
+                 phy.word_delay[4], phy.word_delay[5], phy.word_delay[6], phy.word_delay[7]);
+        restart();
+        run_training(clocks);
+        expect_result(name, 16'h0000, 8'h00, 3'b000, trained);
+        $display("result %s: %0d word clocks", name, clocks);
+        for (int w = 0; w < WIRES; w++) begin
+            read_register(CODES + 8 + w, value);
+            check(value[28:24] === 5'(rotations[w % 4]), $sformatf("%s: wire %0d bit slip %0d", name, w, value[28:24]));
+            check(value[31:29] === (late_wires[w] ? 3'd0 : 3'd2),
+                  $sformatf("%s: wire %0d word delay %0d", name, w, value[31:29]));
+        end
+    endtask
+
+    // Every marker word of wire 3 has one bit flipped
+    task automatic corrupt_marker();
+        int          clocks, trained;
+        logic [31:0] value;
+        phy.defaults(115);
+        phy.marker_flip[3] = 32'h0000_0100;
+        describe("corrupt_marker");
+        $display("  bit 8 of every marker word of wire 3 flipped");
+        restart();
+        run_training(clocks);
+        align_expected = 8'h08;
+        expect_result("corrupt_marker", 16'h0000, 8'h00, 3'b000, trained);
+        align_expected = 8'h00;
+        read_register(CODES + 8 + 3, value);
+        check(value[31:24] === 8'h00, $sformatf("corrupt_marker: wire 3 slip and delay %h, not kept", value[31:24]));
+        check(trained == 7, $sformatf("corrupt_marker: %0d wires trained", trained));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Far side
+    // ------------------------------------------------------------------------
+    // The far side is held in reset for 1,200 word clocks after the start, so
+    // the wait for its idle report times out and goes on. It then ignores the
+    // PRBS7 request for 16 word clocks at deskew code 30, which starts the
+    // sweep again, and goes to reset for 16 word clocks in the second offset
+    // pass, which starts the training again. Every wire must still train.
+    task automatic wait_for(input logic [2:0] phase, input int sweep_code, input string name);
+        int waited = 0;
+        while (!(dut.phase === phase && dut.waiting === 1'b0 && (phase != DESKEW || dut.sequencer.code >= sweep_code))
+               && waited < WATCHDOG) begin
+            @(negedge clock);
+            waited++;
+        end
+        check(waited < WATCHDOG, $sformatf("%s: phase %0d not reached", name, phase));
+    endtask
+
+    task automatic far_restart();
+        int          clocks, trained, swept, restarted;
+        logic [31:0] status;
+        phy.defaults(117);
+        describe("far_restart");
+        $display("  far side in reset for 1200 word clocks, deaf at deskew code 30, reset in the second offset pass");
+        restart();
+        phy.far_reset = 1'b1;
+        write_register(CONTROL, 32'h1);
+        repeat (1200) @(negedge clock);
+        read_register(STATUS, status);
+        check(status[1:0] === 2'b01 && status[10:8] === OFFSET_FIRST && status[11] === 1'b1 && status[12] === 1'b1,
+              $sformatf("far_restart: status %h while the far side is in reset", status));
+        phy.far_reset = 1'b0;
+
+        wait_for(DESKEW, 30, "far_restart");
+        phy.far_deaf = 1'b1;
+        repeat (16) @(negedge clock);
+        phy.far_deaf = 1'b0;
+        swept = 0;
+        while (dut.phase === DESKEW && swept < WATCHDOG && !(dut.waiting === 1'b0 && dut.sequencer.code === 6'd0)) begin
+            @(negedge clock);
+            swept++;
+        end
+        check(dut.phase === DESKEW && dut.sequencer.code === 6'd0,
+              $sformatf("far_restart: the sweep did not start again, phase %0d code %0d", dut.phase, dut.sequencer.code));
+
+        wait_for(OFFSET_SECOND, 0, "far_restart");
+        phy.far_reset = 1'b1;
+        repeat (16) @(negedge clock);
+        phy.far_reset = 1'b0;
+        restarted = dut.phase === OFFSET_FIRST;
+        check(restarted == 1, $sformatf("far_restart: phase %0d after the far reset, training not started again", dut.phase));
+
+        clocks = 0;
+        while (done !== 1'b1 && clocks < WATCHDOG) begin
+            @(negedge clock);
+            clocks++;
+        end
+        read_register(TRAIN_CLOCKS, clocks);
+        expect_result("far_restart", 16'h0000, 8'h00, 3'b000, trained);
+        read_register(STATUS, status);
+        check(status[14:12] === 3'b001, $sformatf("far_restart: wait flags %b, expected only the idle wait", status[14:12]));
+        check(trained == 8, $sformatf("far_restart: %0d wires trained", trained));
+        $display("result far_restart: %0d word clocks, wait flags %b", clocks, status[14:12]);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Transmitters
+    // ------------------------------------------------------------------------
+    // The near transmitters follow only the far request: idle after reset,
+    // PRBS7, then the marker cycle, and idle again for a request of 00
+    task automatic transmit();
+        logic [31:0] value;
+        logic [2:0]  number;
+        int          stepped;
+        phy.defaults(116);
+        cases++;
+        $display("case transmit: far requests idle, PRBS7, marker and 00 in turn, near transmitters followed");
+        restart();
+        check(tx_idle === 8'hff && tx_marker === 8'h00, $sformatf("transmit: idle %h marker %h after reset", tx_idle, tx_marker));
+        repeat (8) @(negedge clock);
+        read_register(SIDEBAND, value);
+        check(value[3:0] === 4'b0101, $sformatf("transmit: request and report %b after reset", value[3:0]));
+
+        phy.far_asking = 2'b11;
+        repeat (8) @(negedge clock);
+        read_register(SIDEBAND, value);
+        check(tx_idle === 8'h00 && tx_marker === 8'h00 && value[3:2] === 2'b11,
+              $sformatf("transmit: idle %h marker %h report %b for PRBS7", tx_idle, tx_marker, value[3:2]));
+
+        phy.far_asking = 2'b10;
+        repeat (8) @(negedge clock);
+        read_register(SIDEBAND, value);
+        check(tx_idle === 8'h00 && tx_marker === 8'hff && value[3:2] === 2'b10,
+              $sformatf("transmit: idle %h marker %h report %b for markers", tx_idle, tx_marker, value[3:2]));
+        stepped = 0;
+        number  = tx_word[15:13];
+        for (int k = 0; k < 16; k++) begin
+            @(negedge clock);
+            stepped += tx_word[15:13] == 3'(number + 1) && tx_word[11:0] == 12'hfff && tx_word[63:32] == tx_word[31:0];
+            number = tx_word[15:13];
+        end
+        check(stepped == 16, $sformatf("transmit: %0d of 16 marker words in sequence", stepped));
+
+        phy.far_asking = 2'b00;
+        repeat (8) @(negedge clock);
+        check(tx_idle === 8'hff && tx_marker === 8'h00, $sformatf("transmit: idle %h marker %h for a request of 00", tx_idle, tx_marker));
+        $display("result transmit: %0d marker words in sequence", stepped);
+    endtask
+
+    // Defaults, settings, FIFO flags and code writes
     task automatic registers();
         logic [31:0] value;
         int          clocks;
@@ -474,10 +833,12 @@ module logic_bench;
         read_register(TIMEOUT_FIRST, value);  check(value === 32'd400,  $sformatf("registers: first time-out %0d", value));
         read_register(TIMEOUT_DESKEW, value); check(value === 32'd3200, $sformatf("registers: deskew time-out %0d", value));
         read_register(TIMEOUT_SECOND, value); check(value === 32'd400,  $sformatf("registers: second time-out %0d", value));
-        read_register(TX_IDLE, value);        check(value === 32'hff,   $sformatf("registers: idle %h", value));
+        read_register(TIMEOUT_ALIGN, value);  check(value === 32'd400,  $sformatf("registers: alignment time-out %0d", value));
+        read_register(TIMEOUT_WAIT, value);   check(value === 32'd1000, $sformatf("registers: wait time-out %0d", value));
         read_register(MIN_BITS, value);       check(value === 32'd512,  $sformatf("registers: minimum bits %0d", value));
-        read_register(STATUS, value);         check(value === 32'h10000, $sformatf("registers: status %h", value));
-        check(tx_idle === 8'hff, "registers: transmitters not idle after reset");
+        read_register(STATUS, value);         check(value === 32'h50000, $sformatf("registers: status %h", value));
+        read_register(SIDEBAND, value);       check(value === 32'h1d5,  $sformatf("registers: sideband %h", value));
+        read_register(ALIGN_FAIL, value);     check(value === 32'h0,    $sformatf("registers: marker flags %h", value));
         for (int w = 0; w < WIRES; w++) begin
             read_register(CODES + w, value);
             check(value === 32'h200000, $sformatf("registers: 4 mA code register %0d reads %h", w, value));
@@ -490,9 +851,10 @@ module logic_bench;
         write_register(MIN_BITS, 32'h1234_0300);
         read_register(MIN_BITS, value);
         check(value === 32'h0300, $sformatf("registers: minimum bits reads %h", value));
-        write_register(TX_IDLE, 32'h0f);
-        repeat (2) @(negedge clock);
-        check(tx_idle === 8'h0f, $sformatf("registers: tx_idle %h after writing 0f", tx_idle));
+        write_register(TIMEOUT_WAIT, 32'h0001_2345);
+        read_register(TIMEOUT_WAIT, value);
+        check(value === 32'h2345, $sformatf("registers: wait time-out reads %h", value));
+        write_register(TIMEOUT_WAIT, 32'd1000);
 
         // FIFO flags stick until written ones clear them
         @(negedge clock);
@@ -511,17 +873,21 @@ module logic_bench;
         read_register(FIFO_FLAGS, value);
         check(value === 32'h0000, $sformatf("registers: FIFO flags %h after clearing all", value));
 
-        // Code writes reach the PHY in the present mode only
-        write_register(CODES + 8 + 3, {10'd0, 6'd17, 1'b0, 7'h45, 1'b0, 7'h0a});
-        write_register(CODES + 0 + 3, {10'd0, 6'd40, 1'b0, 7'h11, 1'b0, 7'h22});
+        // Code writes reach the PHY and the aligner in the present mode only
+        write_register(CODES + 8 + 3, {3'd5, 5'd19, 2'd0, 6'd17, 1'b0, 7'h45, 1'b0, 7'h0a});
+        write_register(CODES + 0 + 3, {3'd2, 5'd9, 2'd0, 6'd40, 1'b0, 7'h11, 1'b0, 7'h22});
+        read_register(CODES + 8 + 3, value);
+        check(value === {3'd5, 5'd19, 2'd0, 6'd17, 1'b0, 7'h45, 1'b0, 7'h0a}, $sformatf("registers: 8 mA codes of wire 3 read %h", value));
         repeat (2) @(negedge clock);
         check(deskew[6*3 +: 6] === 6'd17 && trim_odd[7*3 +: 7] === 7'h45 && trim_even[7*3 +: 7] === 7'h0a,
               "registers: written 8 mA codes of wire 3 not at the PHY");
+        check(dut.slip[5*3 +: 5] === 5'd19 && dut.delay[3*3 +: 3] === 3'd5,
+              $sformatf("registers: slip %0d and delay %0d of wire 3 at the aligner", dut.slip[5*3 +: 5], dut.delay[3*3 +: 3]));
 
-        // Training owns idle, and ignores code writes while it runs
+        // Training requests idle first, and ignores code writes while it runs
         write_register(CONTROL, 32'h1);
         repeat (4) @(negedge clock);
-        check(busy === 1'b1 && tx_idle === 8'hff, $sformatf("registers: tx_idle %h in the first offset pass", tx_idle));
+        check(busy === 1'b1 && side_request === 2'b01, $sformatf("registers: request %b in the first offset pass", side_request));
         write_register(CODES + 8 + 3, 32'h003f_7f7f);
         read_register(CODES + 8 + 3, value);
         check(value[21:16] === 6'd17, $sformatf("registers: code write during training was taken, %h", value));
@@ -709,7 +1075,7 @@ module logic_bench;
     // training's word clock count. The phase and stage codes below copy the
     // sequencer's own and must follow any change there.
     localparam logic [2:0] TRACE_DESKEW = 3'd2;
-    localparam logic [1:0] TRACE_DECIDE = 2'd2;
+    localparam logic [2:0] TRACE_JUDGE  = 3'd2;
 
     logic               tracing = 1'b0;
     logic [2:0]         traced_phase;
@@ -724,7 +1090,7 @@ module logic_bench;
                 !== {traced_even[7*w +: 7], traced_odd[7*w +: 7], traced_deskew[6*w +: 6]})
                 $display("trace clock %0d wire %0d even %0d odd %0d deskew %0d",
                          dut.clocks, w, trim_even[7*w +: 7], trim_odd[7*w +: 7], deskew[6*w +: 6]);
-        if (dut.phase === TRACE_DESKEW && dut.sequencer.stage === TRACE_DECIDE)
+        if (dut.phase === TRACE_DESKEW && dut.waiting === 1'b0 && dut.sequencer.stage === TRACE_JUDGE)
             for (int w = 0; w < WIRES; w++)
                 $display("trace clock %0d wire %0d sweep %0d locked %0d bits %0d errors_even %0d errors_odd %0d",
                          dut.clocks, w, deskew[6*w +: 6], dut.checker_locked[w], checked_bits[16*w +: 16],
@@ -752,7 +1118,7 @@ module logic_bench;
     task automatic train_plusargs();
         int          seed, clocks, watchdog;
         logic [63:0] map;
-        logic [31:0] status, samplers, wires, trained, value;
+        logic [31:0] status, samplers, wires, aligns, trained, value;
         if (!$value$plusargs("seed=%d", seed)) $fatal(1, "+seed missing");
         if (!$value$plusargs("mode=%d", value)) value = 1;
         phy.defaults(seed);
@@ -784,14 +1150,15 @@ module logic_bench;
         read_register(STATUS, status);
         read_register(SAMPLER_FAIL, samplers);
         read_register(WIRE_FAIL, wires);
+        read_register(ALIGN_FAIL, aligns);
         read_register(TRAINED, trained);
         tracing = 1'b0;
         $display("train clocks %0d", clocks);
-        $display("train timeouts %b", status[4:2]);
+        $display("train timeouts %b", status[5:2]);
         for (int w = 0; w < WIRES; w++)
-            $display("train wire %0d code %0d even %0d odd %0d trained %0d deskew_flag %0d even_flag %0d odd_flag %0d",
+            $display("train wire %0d code %0d even %0d odd %0d trained %0d deskew_flag %0d even_flag %0d odd_flag %0d align_flag %0d",
                      w, deskew[6*w +: 6], trim_even[7*w +: 7], trim_odd[7*w +: 7], trained[w], wires[w],
-                     samplers[2*w], samplers[2*w + 1]);
+                     samplers[2*w], samplers[2*w + 1], aligns[w]);
         $display("train end");
     endtask
 
@@ -821,6 +1188,14 @@ module logic_bench;
             if (chosen("deskew_timeout")) deskew_timeout();
             if (chosen("dead_receiver"))  dead_receiver();
             if (chosen("mode_change"))    mode_change();
+            if (chosen("abort_local"))    abort_case("abort_local", DESKEW, 30, 1'b0);
+            if (chosen("abort_far"))      abort_case("abort_far", DESKEW, 30, 1'b1);
+            if (chosen("abort_far_align")) abort_case("abort_far_align", ALIGN, 0, 1'b1);
+            if (chosen("align_late7"))    alignment("align_late7", 8'h80);
+            if (chosen("align_late06"))   alignment("align_late06", 8'h7f);
+            if (chosen("corrupt_marker")) corrupt_marker();
+            if (chosen("far_restart"))    far_restart();
+            if (chosen("transmit"))       transmit();
             if (chosen("registers"))      registers();
             if (chosen("write_phase"))    write_phase();
             if (chosen("run_centre"))     run_centre_default();

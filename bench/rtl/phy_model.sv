@@ -9,8 +9,13 @@ module phy_model #(
 ) (
     input  logic                   clock,
     input  logic                   mode,
-    input  logic [32*WIRES-1:0]    tx_word,
-    input  logic [WIRES-1:0]       tx_idle,
+
+    // Sideband of the far side
+    input  logic [1:0]             side_request,
+    output logic [1:0]             far_request,
+    output logic [1:0]             far_report,
+    output logic                   far_mode,
+
     input  logic [7*WIRES-1:0]     trim_even,
     input  logic [7*WIRES-1:0]     trim_odd,
     input  logic [6*WIRES-1:0]     deskew,
@@ -44,6 +49,17 @@ module phy_model #(
     logic        use_map;            // error maps in place of the eyes
     logic [63:0] error_map [0:15];   // set bit: errors at that code
     logic        receiving;          // low holds rx_valid low
+
+    // Far side
+    int          follow_clocks;      // word clocks from a request to the far transmitters
+    logic        far_reset;          // far side in reset, reports off and idles
+    logic        far_deaf;           // far side ignores the request and idles
+    logic        far_mode_apart;     // far driver mode set apart from the local pin
+    logic        far_mode_setting;   // far driver mode while apart
+    logic [1:0]  far_asking;         // far side's request to the near transmitters
+    int          rotation   [0:7];   // bits the received words are late, 0 to 31
+    int          word_delay [0:7];   // whole words the received words are late
+    logic [31:0] marker_flip[0:7];   // bits flipped in every marker word sent
 
     logic [31:0] random [0:15];
 
@@ -87,8 +103,19 @@ module phy_model #(
             crosstalk_deg[w] = 45.0 * w;
             eye_ps[w]        = 0.65 * UI_PS;
         end
-        use_map   = 1'b0;
-        receiving = 1'b1;
+        use_map          = 1'b0;
+        receiving        = 1'b1;
+        follow_clocks    = 3;
+        far_reset        = 1'b0;
+        far_deaf         = 1'b0;
+        far_mode_apart   = 1'b0;
+        far_mode_setting = 1'b1;
+        far_asking       = 2'b01;
+        for (int w = 0; w < 8; w++) begin
+            rotation[w]    = 0;
+            word_delay[w]  = 0;
+            marker_flip[w] = '0;
+        end
         for (int s = 0; s < 16; s++) begin
             cached[s]    = 1'b0;
             error_map[s] = '0;
@@ -161,6 +188,95 @@ module phy_model #(
     endfunction
 
     // ------------------------------------------------------------------------
+    // Far side
+    // ------------------------------------------------------------------------
+    // The far transmitters take the near request follow_clocks word clocks
+    // after it leaves, and report what they send one clock later. The words
+    // reach the samplers rotated and delayed per wire, and every word sent is
+    // kept by its index for the bench to compare with the aligned words.
+    localparam logic [1:0] OFF    = 2'b00;
+    localparam logic [1:0] IDLE   = 2'b01;
+    localparam logic [1:0] PRBS   = 2'b11;
+    localparam logic [1:0] MARKER = 2'b10;
+    localparam int         DEPTH  = 16;
+    localparam int         KEPT   = 256;
+    localparam logic [55:0] SEEDS = {7'h11, 7'h6a, 7'h47, 7'h23, 7'h5c, 7'h39, 7'h72, 7'h0b};
+
+    logic [1:0]          requested [0:31];
+    logic [1:0]          sending = IDLE;
+    logic [2:0]          marker_number = '0;
+    logic [31:0]         marker;
+    logic [32*WIRES-1:0] far_prbs;
+    logic [32*WIRES-1:0] far_word;
+    logic [31:0]         history      [0:WIRES-1][0:DEPTH-1];
+    logic                idle_history [0:WIRES-1][0:DEPTH-1];
+    logic [32*WIRES-1:0] line_word;
+    logic [WIRES-1:0]    line_idle = '1;
+    logic [31:0]         sent [0:WIRES-1][0:KEPT-1];
+    int                  sent_count = 0;
+
+    initial begin
+        far_report = OFF;
+        for (int k = 0; k < 32; k++) requested[k] = OFF;
+        for (int w = 0; w < WIRES; w++)
+            for (int k = 0; k < DEPTH; k++) begin
+                history[w][k]      = '0;
+                idle_history[w][k] = 1'b1;
+            end
+    end
+
+    marker_word far_marker (.number(marker_number), .word(marker));
+
+    // The far generators run from the first word clock on
+    logic far_start = 1'b1;
+
+    always @(posedge clock) far_start <= 1'b0;
+
+    for (genvar w = 0; w < WIRES; w++) begin : far_wire
+        prbs7_gen generator (.clock(clock), .reset(far_start), .enable(1'b1), .seed(SEEDS[7*w +: 7]),
+                             .word(far_prbs[32*w +: 32]));
+        assign far_word[32*w +: 32] = (sending == MARKER) ? marker ^ marker_flip[w] : far_prbs[32*w +: 32];
+    end
+
+    assign far_request = far_asking;
+    assign far_mode    = far_mode_apart ? far_mode_setting : mode;
+
+    always @(posedge clock) begin
+        for (int k = 31; k > 0; k--) requested[k] <= requested[k - 1];
+        requested[0] <= side_request;
+        if (far_reset || far_deaf)                        sending <= IDLE;
+        else if (requested[follow_clocks - 1] == PRBS)    sending <= PRBS;
+        else if (requested[follow_clocks - 1] == MARKER)  sending <= MARKER;
+        else                                              sending <= IDLE;
+        far_report    <= far_reset ? OFF : sending;
+        marker_number <= (sending == MARKER) ? marker_number + 3'd1 : 3'd0;
+    end
+
+    // Word sent on wire w with the given index
+    function logic [31:0] sent_word(input int w, input int index);
+        return sent[w][index % KEPT];
+    endfunction
+
+    task automatic send();
+        logic [63:0] pair;
+        int          late;
+        for (int w = 0; w < WIRES; w++) begin
+            for (int k = DEPTH - 1; k > 0; k--) begin
+                history[w][k]      = history[w][k - 1];
+                idle_history[w][k] = idle_history[w][k - 1];
+            end
+            history[w][0]      = far_word[32*w +: 32];
+            idle_history[w][0] = sending == IDLE;
+            sent[w][sent_count % KEPT] = far_word[32*w +: 32];
+            late = word_delay[w];
+            pair = {history[w][late], history[w][late + 1]};
+            line_word[32*w +: 32] = (rotation[w] == 0) ? history[w][late] : 32'(pair >> (32 - rotation[w]));
+            line_idle[w]          = idle_history[w][late];
+        end
+        sent_count++;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Decisions
     // ------------------------------------------------------------------------
     // Static functions, because Icarus builds a new frame for every call of an
@@ -220,9 +336,9 @@ module phy_model #(
         code    = deskew[6*w +: 6];
         trim    = (s == 1) ? trim_odd[7*w +: 7] : trim_even[7*w +: 7];
         sampler = 2*w + s;
-        key     = {mode, tx_idle[w], 6'(code), 1'b0, trim};
+        key     = {mode, line_idle[w], 6'(code), 1'b0, trim};
         if (!cached[sampler] || cached_key[sampler] !== key) begin
-            cached_offset[sampler] = (tx_idle[w] ? idle_offset_mv(w, s, code) : data_offset_mv(w, s, code))
+            cached_offset[sampler] = (line_idle[w] ? idle_offset_mv(w, s, code) : data_offset_mv(w, s, code))
                                    - trim_mv(trim);
             cached_window[sampler] = in_eye(w, s, code);
             cached_key[sampler]    = key;
@@ -230,20 +346,20 @@ module phy_model #(
         end
         offset  = cached_offset[sampler];
         window  = cached_window[sampler];
-        level   = tx_idle[w] ? 0.0 : amplitude_mv[mode];
+        level   = line_idle[w] ? 0.0 : amplitude_mv[mode];
         spread  = sensitivity_mv / 2.0 + 6.0 * noise_mv;
         receive = '0;
 
         // Far from the threshold every decision is known
-        if (tx_idle[w] && $abs(offset) > spread)
+        if (line_idle[w] && $abs(offset) > spread)
             receive = (offset > 0.0) ? mask : '0;
-        else if (!tx_idle[w] && $abs(offset) + spread < level)
-            receive = tx_word[32*w +: 32] & mask;
+        else if (!line_idle[w] && $abs(offset) + spread < level)
+            receive = line_word[32*w +: 32] & mask;
         else
             for (int j = s; j < 32; j += 2)
-                receive[j] = decide(sampler, (tx_idle[w] ? 0.0 : tx_word[32*w + j] ? level : -level) + offset);
+                receive[j] = decide(sampler, (line_idle[w] ? 0.0 : line_word[32*w + j] ? level : -level) + offset);
 
-        if (!tx_idle[w] && !window) receive = receive ^ (flips(sampler) & mask);
+        if (!line_idle[w] && !window) receive = receive ^ (flips(sampler) & mask);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -254,6 +370,7 @@ module phy_model #(
     logic [31:0]         fresh;
 
     always @(posedge clock) begin
+        send();
         for (int k = LATENCY - 1; k > 0; k--) queue[k] <= queue[k - 1];
         for (int w = 0; w < WIRES; w++) begin
             fresh = receive(w, 0);

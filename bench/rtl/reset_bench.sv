@@ -8,7 +8,9 @@ module reset_bench;
     localparam int WIRES    = 8;
     localparam int WATCHDOG = 6000;      // word clocks allowed for the training
 
-    // Inputs held at known values: idle receive words of all zeros, always valid
+    // Inputs held at known values: idle receive words of all zeros, always
+    // valid, and the sideband looped back, so the transmitters follow the
+    // side's own request and its report answers it
     logic                   clock = 1'b0, reset = 1'b0, mode = 1'b1;
     logic [7:0]             address = '0;
     logic [31:0]            write_data = '0;
@@ -19,20 +21,27 @@ module reset_bench;
     logic [31:0]            read_data;
     logic                   busy, done;
     logic [32*WIRES-1:0]    tx_word;
-    logic [WIRES-1:0]       tx_idle;
+    logic [WIRES-1:0]       tx_idle, tx_marker;
+    logic [1:0]             side_request, side_report, far_request, far_report;
+    logic                   side_mode, far_mode;
     logic [7*WIRES-1:0]     trim_even, trim_odd;
     logic [6*WIRES-1:0]     deskew;
 
     foyer_logic dut (.*);
 
+    assign far_request = side_request;
+    assign far_report  = side_report;
+    assign far_mode    = side_mode;
+
     always #4000 clock = ~clock;
 
     // Every output of foyer_logic, in port order
-    logic [31 + 2 + 33*WIRES + 14*WIRES + 6*WIRES:0] outputs;
+    logic [31 + 2 + 5 + 34*WIRES + 14*WIRES + 6*WIRES:0] outputs;
     logic [$bits(outputs)-1:0]                        unknown = '0;
     int                                               samples = 0;
 
-    assign outputs = {read_data, busy, done, tx_word, tx_idle, trim_even, trim_odd, deskew};
+    assign outputs = {read_data, busy, done, side_request, side_report, side_mode, tx_word, tx_idle, tx_marker,
+                      trim_even, trim_odd, deskew};
 
     task automatic sample();
         @(negedge clock);

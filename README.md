@@ -6,7 +6,14 @@ eight data wires and a forwarded 2 GHz clock with half-rate clocking. Its last
 transmit stage is a series-gated CML 2:1 select that is also the output
 driver, fed by open-drain CML pre-drivers terminated at its gates and doubly
 terminated at the pads. The receiver samples each wire with two current-mode
-track-and-latch samplers on a deskewed copy of the forwarded clock.
+track-and-latch samplers on a deskewed copy of the forwarded clock. The driver
+runs at 8 mA on the long route and at 4 mA on the short route, and the logic
+keeps one set of trained codes for each mode.
+
+The datasheet, doc/datasheet.rst, gives the slice's ports, register map and
+operating conditions, every row of the specification with its figure, corner
+and run, the energy per bit, the model's budget, the plots and the rows not
+met.
 
 ## 1 Block diagram
 
@@ -24,6 +31,39 @@ One wire and the shared clock path are shown.
                   -> [rx_sampler odd ] ---------------+        ^ the wire's own cmos_div2 chain
  clock pad => [rx_term] -> [rx_clkrcv] -> [rx_deskew, one per wire] -> sampler and demux clocks
 ```
+
+### 1.1 Ports
+
+The table below lists the slice's pins and the logic's ports that leave the
+slice. The datasheet, section 2, gives every port with its bit fields.
+
+| Pin or port | Block | Dir. | Meaning |
+|---|---|---|---|
+| ckinp, ckinn | tx_clock | in | 2 GHz clock, CML |
+| iref | bias | in | 100 uA reference current |
+| mode | tx_wire, tx_fwdclk, foyer_logic | in | driver mode at CMOS levels. High sets the select's tail to 8 mA for the long route, and low sets 4 mA for the short route. The logic synchronises it, loads that mode's codes and reports it to the far side. |
+| en | tx_wire, tx_fwdclk | in | low turns the pre-drivers' tails off, so the pads rest at zero differential (electrical idle) |
+| padp, padn | tx_wire, tx_fwdclk | out | transmit pads of a data wire and of the forwarded clock |
+| padp, padn | rx_wire, rx_clock | in | receive pads, 50 ohm per side to vdd |
+| d0 to d15, ck250, ck125 | tx_wire, tx_clock | in, out | 16-bit halves at 250 MHz from ser_32to16, and the 250 MHz and 125 MHz clocks |
+| q0 to q15, ck250 | rx_wire | out | received 16-bit halves and the wire's own 250 MHz clock, into rx_fifo |
+| code0 to code5, etrim, esign, otrim, osign | rx_wire | in | deskew code and sampler trims from the logic |
+| clock, reset | foyer_logic | in | 125 MHz word clock, asynchronous reset |
+| address, write_data, write_enable, read_data | foyer_logic | in, out | register bus (datasheet, section 5) |
+| busy, done | foyer_logic | out | training runs, training has ended |
+| tx_word, tx_idle, tx_marker | foyer_logic | out | transmit words, electrical idle and marker words of each wire |
+| rx_word, rx_valid, fifo_overflow, fifo_underflow | foyer_logic | in | received words and the receive FIFOs' flags |
+| trim_even, trim_odd, deskew | foyer_logic | out | codes of the present mode to the samplers and deskew lines |
+| side_request[1:0] | foyer_logic | out | this side's request to the far transmitters: idle 01, PRBS7 11, marker 10 |
+| side_report[1:0] | foyer_logic | out | this side's own transmit state: off 00 (in reset), idle 01, PRBS7 11, marker 10 |
+| side_mode | foyer_logic | out | this side's driver mode, the synchronised mode pin |
+| far_request[1:0] | foyer_logic | in | the far side's request to this side's transmitters, asynchronous, with 00 (far side in reset) taken as idle |
+| far_report[1:0] | foyer_logic | in | the far side's report of its transmit state, asynchronous |
+| far_mode | foyer_logic | in | the far side's driver mode, asynchronous |
+
+The sideband outputs of one chiplet connect to the far inputs of the other.
+Every far input bit passes a two-flop synchroniser on the word clock, and a
+code is acted on only when it reads the same on two successive word clocks.
 
 ## 2 Results
 
@@ -252,11 +292,12 @@ The table below lists where each part lives.
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block per file, and the levels tx_tree16, rx_tree16, tx_clock, tx_wire, tx_fwdclk, rx_clock, rx_wire |
-| rtl/ | ser_32to16, des_16to32, rx_fifo with Gray pointers, reset_sync, prbs7_gen, prbs7_chk, regs, train and the top foyer_logic |
+| rtl/ | ser_32to16, des_16to32, rx_fifo with Gray pointers, reset_sync, prbs7_gen, prbs7_chk, regs, train, the sideband between chiplets (sideband), the word alignment (align_wire, marker_word), the top foyer_logic, and foyer_top, which holds foyer_logic with the eight wires' 250 MHz stages and FIFOs for the flow |
+| flow/ | the stock OpenROAD flow's script, configuration and constraints for foyer_top, and the plot of the routed logic |
 | bench/ | the lane bench (lane.py) with its measurements and the logic's replay, the model bench (model_bench.py), the decks, runs and launch timing that both share (lane_decks.py), the training on the model (training.py), block benches, the logic, reset and PRBS benches, and the bench-side RTL |
 | model/ | the peak-distortion model: edge superposition, worst case, budgets and bathtub |
 | channel/ | the short and long routes as RLGC ladders, their fit and tests |
-| tools/ | gm/ID and delay tables, model headers per corner, the standalone deck runner, the crossed-corner runs, the select's finger merge and extraction with resistance, the training trace and layout plots |
+| tools/ | gm/ID and delay tables, model headers per corner, the standalone deck runner, the crossed-corner runs, the select's finger merge and extraction with resistance, the training trace, layout and block diagram plots |
 | layout/ | the gdstk script of the drawn select, and its heads and terminations from the extraction with resistance (generated by `make select-rc`) |
 | signoff/ | the sign-off configurations of the lane and the drawn select, the locked limits and the pending list |
-| doc/ | review findings, design failures, register map, crossed corners, the drawn select, the channel, eye, bathtub, training and layout plots |
+| doc/ | the datasheet, review findings, design failures, register map, crossed corners, the drawn select, the channel, the block diagram, eye, bathtub, training and layout plots |
