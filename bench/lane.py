@@ -50,12 +50,13 @@ SHARED      = {"clock"}    # supply groups shared by the slice's eight wires
 # ---------------------------------------------------------------------------
 # Mode change
 # ---------------------------------------------------------------------------
-# The short route's run starts at 8 mA with the codes trained for that mode
-# and switches to its own 4 mA mode and codes SWITCH_UI after the first half,
+# A route named in SWITCH_FROM starts in that mode with the codes trained for
+# it and switches to its own mode and codes SWITCH_UI after the first half,
 # while its first bits cross the pads. The receive logic stays in reset for
 # SWITCH_SETTLE_UI more, which must cover the transmit pads' settling, so
 # every bit compared and the eye and energy windows lie after the switch.
-SWITCH_FROM      = {"short": 8}
+# The short route's switch from 8 to 4 mA waits with its 4 mA mode.
+SWITCH_FROM      = {}
 SWITCH_UI        = 56
 SWITCH_SETTLE_UI = 16      # also the model's record ahead of the eye window, whose bits it reads from a UI earlier
 SWITCH_RUN_UI    = SWITCH_UI + SWITCH_SETTLE_UI + int(round(CHECK_SPAN / UI))

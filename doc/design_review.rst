@@ -256,8 +256,8 @@ each finding with its fix and the run that covers it.
 The landed design was reviewed by reading its netlists, benches, model, logic,
 layout script and documents, by a clean-clone run of CI and by short runs of
 single blocks. The table below gives each finding with its fix and the run
-that covers it. Findings V4, V5, V6, V10 and V13 are open, and the table says
-what stands in for them now.
+that covers it. Findings V4, V5, V6, V10 and V13 are open, V7 and V8 wait
+for the stock flow's rows, and the table says what stands in for them now.
 
 .. list-table::
    :header-rows: 1
@@ -322,35 +322,44 @@ what stands in for them now.
      - Pending (case-deskew-drift).
    * - V6
      - The model takes the select's ripple at each clock crossing for
-       intersymbol interference, so its eye width errs by 6 to 15 % with one
-       sign.
+       intersymbol interference, so its eye width errs with one sign, by 6 to
+       15 % at 8 mA in the CI run on commit a464675. The 4 mA short route
+       reached 22.1 % at ss in the CI run on commit 2416898, which keeps the
+       short route at 8 mA.
      - serious
      - Open.
-     - Pending (finding-model-ripple); the lane's model errors stay within the
-       specification's 20 %.
+     - Pending (finding-model-ripple, mode-4ma); at 8 mA the lane's model
+       errors stay within the specification's 20 %.
    * - V7
      - The logic does not close 125 MHz at the slow corner.
      - serious
      - The checker registers its error mask, counts its ones a clock later and
        adds them the clock after, so its counters trail the words by two word
        clocks. The sequencer registers the ones count, the checker's figures
-       and the phase-limit compare before it decides.
-     - Rows of bench ``flow`` on rtl/foyer_top.sv: setup slack TBD ns and hold
-       slack TBD ns at the slow corner (``setup_slack_slow``,
-       ``hold_slack_slow``), setup slack TBD ns and hold slack TBD ns at the
-       fast corner (``setup_slack_fast``, ``hold_slack_fast``), and TBD route
-       violations (``flow_violations``). The logic bench with the added
-       latency (bench/logic.py, RTL in Icarus): 32 cases, no failure.
+       and the phase-limit compare before it decides. The aligned word, the
+       shifter's offset code and the checker clear are registers.
+     - Open. ``make flow`` (flow/flow.py, the stock flow on rtl/foyer_top.sv)
+       routed the logic as it stood before the aligned word, the offset code
+       and the checker clear were registered: 0 route violations, setup slack
+       -8.66 ns and hold slack +0.144 ns at the slow corner, +0.714 ns and
+       -0.075 ns at the fast corner. The worst setup path ran from the aligned
+       word into the checker's lock search. That run took 125 minutes on three
+       threads, so bench ``flow`` is not in the configuration and its rows are
+       pending. The logic bench with the added latency (bench/logic.py, RTL in
+       Icarus): 32 cases, no failure.
    * - V8
      - The 250 MHz stages hold a half-cycle path and lie outside the logic's
        top.
      - moderate
      - A full-cycle phase signal in ser_32to16 and des_16to32.
        rtl/foyer_top.sv holds foyer_logic with the eight wires' serialisers,
-       deserialisers and FIFOs, and bench ``flow`` times that top.
-     - Rows of bench ``flow`` on rtl/foyer_top.sv: setup slack TBD ns and hold
-       slack TBD ns at the slow corner, setup slack TBD ns and hold slack
-       TBD ns at the fast corner, and TBD route violations.
+       deserialisers and FIFOs, and flow/flow.py times that top with the
+       write clocks and the Gray-pointer crossings constrained.
+     - Open. The routed run of ``make flow`` above left the serialiser's
+       output at -1.27 ns, the FIFO's write side at -0.91 ns and its reset
+       recovery at -0.41 ns at the slow corner, all before the top's
+       registered word and the FIFO's later changes. Pending with the flow's
+       rows.
    * - V9
      - A mode change during training corrupts the other mode's codes.
      - moderate

@@ -1355,7 +1355,8 @@ Decision paths after repair
 ---------------------------
 
 Paths from the sequencer's phase through the take, the search select and the
-limit compare still failed by up to 0.85 ns after repair in the stock flow.
+limit compare still failed by up to 0.85 ns after placement and repair in
+OpenROAD at the slow corner, ideal clocks.
 Those signals and the handshake decisions are now registered.
 
 Wait ended on the previous phase's match
@@ -1369,3 +1370,118 @@ Far generators without a reset
 
 In the logic bench's PHY model the far PRBS7 generators had no reset, so their
 words stayed unknown and no checker locked. They now start from a reset.
+
+Shifter select behind a mux
+---------------------------
+
+The marker search's 64-to-32 shifter took its select from a mux between the
+scanned offset and the bit slip, fed by the sequencer, so the sequencer's
+flop, the mux and five shifter levels shared one word clock. The shift code
+is now a register loaded from the offset's next value, and a new bit slip
+takes effect one word clock later.
+
+Checker clear decoded from the phase
+------------------------------------
+
+The checker clear was decoded from the sequencer's phase and stage and
+reached every checker flop in the same clock (-6.0 ns in an unplaced trial at
+the slow corner). It is now a register that rises one clock into the settle
+and drops on its last clock, because a clear on the first word taken would
+drop that word.
+
+Unbuffered timing trials
+------------------------
+
+Yosys and OpenSTA without buffering report flop-driven nets of high fanout 7
+to 67 ns late at the slow corner (the top's reset synchroniser drives 3,381
+loads). Logic depth is judged after a fanout repair (``repair_design`` with a
+fanout limit of 16) or in the stock flow.
+
+Half-cycle phase in the 250 MHz stages
+--------------------------------------
+
+The falling-edge phase flop of ser_32to16 and des_16to32 enabled 32 flops on
+the next rising edge and missed by about 0.3 ns at the slow corner. A toggle
+flop on the word clock is sampled by a rising-edge clk250 flop, and the XOR of
+the two is the phase. The serialiser's halves were compared before and after
+over 60 halves and were equal.
+
+FIFO read cycle
+---------------
+
+The Gray-to-binary conversion and subtraction in rx_fifo's read cycle failed
+by 1.97 ns at the slow corner after placement. Empty is now the equality of
+the Gray pointers and the start test a bit mask on the synchronised write
+pointer, with the same behaviour cycle for cycle.
+
+Word-clock crossings in the flow top
+------------------------------------
+
+Words between the word clock and the 250 MHz stages had only 4 ns, because
+the serialiser takes and the deserialiser changes its word at the clk250 edge
+in the middle of the word period (-3.1 ns into the sequencer). rtl/foyer_top.sv
+registers them on the word clock each way, one word clock of latency that the
+sequencer's settle time covers.
+
+Floorplan repair on the unbuffered netlist
+------------------------------------------
+
+The stock flow's floorplan repair ran on the unbuffered netlist, where the
+reset nets failed by 149 ns, and did not finish. ``REMOVE_ABC_BUFFERS = 1``
+in flow/config.mk skips it.
+
+Removal check on the toggle flops
+---------------------------------
+
+The clk250 reset into the word-clock toggle flops failed removal by 0.17 ns at
+the fast corner after global routing. The phase decode reads only the
+toggle's changes, so either start is correct, and the check is cut in
+flow/foyer_top.sdc.
+
+Stock flow too long for CI
+--------------------------
+
+With word alignment and the handshake the flow top grew to about 34,000
+cells, and one run of flow/flow.py took 125 minutes on three threads: 17
+minutes of global routing with repair and about 95 of detailed routing with
+three rounds of antenna repair. A trial at 30 % utilisation on four threads
+spent 29 minutes before detailed routing. Bench ``flow`` therefore stays out
+of the configuration, and ``make flow`` runs it.
+
+Short route counted too few bits
+--------------------------------
+
+The first lane run across the mode change (tt, switch at 80 UI, 616 UI)
+counted 224 bits against the 254 that row prbs_bits asks for. The pipelined
+checker counts each word two word clocks after comparing it, and with the
+FIFO's start the first count comes about 70 ns after the receive logic leaves
+reset, while that run kept only 130 ns after reset. Every lane run now keeps
+140 ns from the end of reset (584 UI, 632 UI with the switch), and the switch
+moved to 56 UI.
+
+Model width at 4 mA
+-------------------
+
+In the CI run on commit 2416898 the short route ran at 4 mA after a switch
+from 8 mA inside its run, and at ss the model's eye width was 0.760 UI against
+0.975 UI on the transistors, 22.1 % against the 20 % of row
+model_width_agreement. The model takes the select's ripple at each clock
+crossing as intersymbol interference, and that ripple weighs twice as much
+against the 4 mA swing. The lane's short route runs at 8 mA again, with no
+mode switch inside the run. The switch stays in the lane bench, whose tests
+run it with the short route set to 4 mA, and the 4 mA evidence stands as not
+met.
+
+Start-up slowed by the switched tail half
+-----------------------------------------
+
+In the same CI run row bias_startup took 10.05 ns at ss against at most
+10 ns. The time was set by the select tails, because the switched half of
+each tail charges through the mode pass behind the pin. The start-up boosts of
+the select's pins (XNneed7 and XNneed11 in spice/bias.spice) now compare with
+36 uA in place of 34 uA, with w 8 um in place of 7.5 um at l 1 um. ``signoff
+sim signoff/lane.toml bias_startup --corner C``, on the blocks' schematics with
+the select's merged extraction, gave 6.10, 8.26 and 8.95 ns at tt, ss and ff,
+where the CI run gave 7.75, 10.05 and 8.48 ns. With only the width edited in
+those decks, 7.75 um gave 9.28 ns at ss, wider boosts slowed tt and ff, and
+9 um gave 7.88, 8.65 and 9.55 ns.

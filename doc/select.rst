@@ -259,9 +259,9 @@ loads (the same command with ``--schematic``).
 =======================================  =======  =======  =======
 Figure                                   tt       ss       ff
 =======================================  =======  =======  =======
-Worst edge, extracted (ps)               46.28    64.88    TBD
+Worst edge, extracted (ps)               46.28    64.88    36.34
 Worst edge, schematic (ps)               40.53    58.33    31.86
-Pad swing, extracted (mVppd)             410.1    462.3    TBD
+Pad swing, extracted (mVppd)             410.1    462.3    375.6
 =======================================  =======  =======  =======
 
 The drawing before the mode devices gave 46.19 ps at tt and 64.81 ps at ss,

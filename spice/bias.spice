@@ -115,22 +115,25 @@ XNpullcasc  pcasc       pull      vss       vss       sky130_fd_pr__nfet_01v8   
 * ---------------------------------------------------------------------------
 * Start-up: select tails
 * ---------------------------------------------------------------------------
-* An lvt device on the pin (3.6/0.25) is compared with 34 uA from iref, and
+* An lvt device on the pin (3.6/0.25) is compared with 36 uA from iref, and
 * the pin gets twelve times the shortfall. The boost ends well below the pin's
 * level, and at the operating point boost7 sits near vdd and the boost is off.
 * A 12:1 mirror at three times the sense current keeps boost7 light, so the
 * boost lets go as the pin passes its threshold instead of carrying on and
 * lifting the pin past its level.
+* The switched tail half charges through the mode pass behind the pin, so the
+* compare current rose from 34 to 36 uA (w 7.5 -> 8): slowest tail at ss
+* 10.05 -> 8.26 ns, fast 8.48 -> 8.95 ns (bias_startup, drawn select).
 XMsense7    sense7      ib7       vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=3.6   l=0.25  nf=1  ad=1.044   as=1.044   pd=7.78    ps=7.78    m=1
 XPsense7    sense7      sense7    vdd       vdd       sky130_fd_pr__pfet_01v8      w=4.5   l=0.25  nf=1  ad=1.305   as=1.305   pd=9.58    ps=9.58    m=1
 XPsense7m   boost7      sense7    vdd       vdd       sky130_fd_pr__pfet_01v8      w=4.5   l=0.25  nf=1  ad=1.305   as=1.305   pd=9.58    ps=9.58    m=1
-XNneed7     boost7      iref      vss       vss       sky130_fd_pr__nfet_01v8      w=7.5   l=1     nf=1  ad=1.275   as=1.275   pd=15.34   ps=15.34   m=1
+XNneed7     boost7      iref      vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=1.36    as=1.36    pd=16.34   ps=16.34   m=1
 XPboost7d   boost7      boost7    vdd       vdd       sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58    m=1
 XPboost7    ib7         boost7    vdd       vdd       sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58    m=12
 XMsense11   sense11     ib11      vss       vss       sky130_fd_pr__nfet_01v8_lvt  w=3.6   l=0.25  nf=1  ad=1.044   as=1.044   pd=7.78    ps=7.78    m=1
 XPsense11   sense11     sense11   vdd       vdd       sky130_fd_pr__pfet_01v8      w=4.5   l=0.25  nf=1  ad=1.305   as=1.305   pd=9.58    ps=9.58    m=1
 XPsense11m  boost11     sense11   vdd       vdd       sky130_fd_pr__pfet_01v8      w=4.5   l=0.25  nf=1  ad=1.305   as=1.305   pd=9.58    ps=9.58    m=1
-XNneed11    boost11     iref      vss       vss       sky130_fd_pr__nfet_01v8      w=7.5   l=1     nf=1  ad=1.275   as=1.275   pd=15.34   ps=15.34   m=1
+XNneed11    boost11     iref      vss       vss       sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=1.36    as=1.36    pd=16.34   ps=16.34   m=1
 XPboost11d  boost11     boost11   vdd       vdd       sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58    m=1
 XPboost11   ib11        boost11   vdd       vdd       sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58    m=12
 

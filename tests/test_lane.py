@@ -599,7 +599,15 @@ def characterised_with(names):
     return {"routes": routes, "blocks": {"line": {"delays": numpy.linspace(1e-9, 1.63e-9, 64)}}}
 
 
-def test_short_route_starts_at_8_ma_with_that_modes_codes():
+# The switch is tested with the short route in its 4 mA mode, which the lane
+# leaves out while the model's width on it misses the transistors'
+@pytest.fixture
+def four_ma_short(monkeypatch):
+    monkeypatch.setattr(decks, "ROUTE_MA", {"short": 4, "long": 8})
+    monkeypatch.setattr(lane, "SWITCH_FROM", {"short": 8})
+
+
+def test_short_route_starts_at_8_ma_with_that_modes_codes(four_ma_short):
     chosen = lane.trained_choice(characterised_with(["short", "short_8ma"]), "short")
     assert (chosen["code"], chosen["trims"], chosen["tail_ma"]) == (20, (0, 64), 4)
     assert chosen["from"] == {"code": 21, "trims": (1, 65), "tail_ma": 8}
@@ -617,7 +625,7 @@ def test_long_route_runs_in_its_own_mode_throughout():
     assert settings == {"code": 20, "trims": (0, 64), "tail_ma": 8, "switch": None}
 
 
-def test_short_route_without_its_8_ma_codes_fails():
+def test_short_route_without_its_8_ma_codes_fails(four_ma_short):
     with pytest.raises(decks.LaneError, match="short_8ma"):
         lane.trained_choice(characterised_with(["short"]), "short")
 

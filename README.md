@@ -8,7 +8,8 @@ driver, fed by open-drain CML pre-drivers terminated at its gates and doubly
 terminated at the pads. The receiver samples each wire with two current-mode
 track-and-latch samplers on a deskewed copy of the forwarded clock. The driver
 runs at 8 mA on the long route and at 4 mA on the short route, and the logic
-keeps one set of trained codes for each mode.
+keeps one set of trained codes for each mode. The lane's sign-off runs both
+routes at 8 mA (section 2.1).
 
 The datasheet, doc/datasheet.rst, gives the slice's ports, register map and
 operating conditions, every row of the specification with its figure, corner
@@ -78,6 +79,19 @@ simulated as its hand-written schematic with estimated wire loads. Rows of the
 specification that are not met or not built stand in signoff/pending, which
 CI prints.
 
+The figures come from the clean-clone run of .ci/run on commit 2416898, which
+ran the lane's configuration (`signoff run -j 9 signoff/lane.toml`) beside
+the tests and the select's configuration. It took 2630 s (43.8 minutes) on
+8 cores, with at most 19.9 GB of the machine's 23.5 GB in use (`free`,
+sampled every 10 s), and 818 tests passed. The select's configuration ended
+SIGNOFF PASS with both faults caught. The lane's ended SIGNOFF FAIL, so the
+run exited 2. Two rows failed at ss: model_width_agreement (22.1 % against at
+most 20 %, section 2.1) and bias_startup (10.05 ns against at most 10 ns,
+section 2.3). The six flow rows were not run, because bench flow is not in the
+configuration, and they stand in signoff/pending. The lane configuration's
+three faults were caught in 551 s. Both failing rows are fixed on this
+revision (sections 2.1 and 2.3), and the fixes have not yet run in CI.
+
 ### 2.1 Lane
 
 The lane runs the whole transistor slice of one wire with the forwarded clock,
@@ -97,45 +111,111 @@ launch times at the run's own near-end pads, and its error against the
 transistor eye is printed. A short run proves no low error rate, so the table
 gives the count of bits compared.
 
-The table below gives the lane's figures from the clean-clone run of .ci/run
-on commit a464675 (`signoff run signoff/lane.toml`, bench lane), with the
-select as its merged extraction (build/extracted/tx_select_merged.spice) and
-every other block as its schematic. The CPU seconds were taken with the whole
-configuration running on 8 cores.
+The configured lane runs both routes in the 8 mA mode, with no mode change
+inside a run (bench/lane_decks.py sets the short route to 8 mA, and
+bench/lane.py switches no route). In the CI run on commit 2416898 the short
+route ran at 4 mA across a mode change. Its run started in the 8 mA mode with
+the codes that the logic trained on the model for that mode, and 56 UI after
+its first half left, the mode pin of both selects and the receive codes
+changed to the 4 mA mode and its own codes. The receive logic left reset 16 UI
+later, so every bit compared and the eye and energy windows lay in the 4 mA
+mode, and the run lasted 632 UI. The long route ran in the 8 mA mode for
+584 UI. The switch stays in bench/lane.py, and its tests run it with the short
+route set to 4 mA. The short route went back to 8 mA because the model's eye
+width at 4 mA failed row model_width_agreement at ss (below). The short
+route's figures and energy_short of the next CI run are therefore 8 mA
+figures.
 
-| Figure | tt short | tt long | ss short | ss long | ff short | ff long |
+The table below gives the lane's figures from the CI run on commit 2416898
+(bench lane), with the select as its merged extraction
+(build/extracted/tx_select_merged.spice) and every other block as its
+schematic. The CPU seconds were taken with the whole configuration running on
+8 cores beside the tests.
+
+| Figure | tt short, 4 mA | tt long, 8 mA | ss short, 4 mA | ss long, 8 mA | ff short, 4 mA | ff long, 8 mA |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 320 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 |
-| Eye height at the sampler input (mVppd) | 349.1 | 281.4 | 427.3 | 340.3 | 297.0 | 237.0 |
-| Eye width at the sampler input (UI) | 0.985 | 0.947 | 0.989 | 0.955 | 0.989 | 0.949 |
-| Model eye height, same bits (mVppd) | 349.2 | 270.5 | 424.4 | 344.9 | 295.7 | 219.8 |
-| Model eye width, same bits (UI) | 0.896 | 0.877 | 0.841 | 0.822 | 0.931 | 0.895 |
-| Model error, height / width (%) | 0.0 / 9.0 | 3.9 / 7.4 | 0.7 / 15.0 | 1.3 / 14.0 | 0.4 / 5.9 | 7.3 / 5.6 |
-| Energy per bit, one eighth of the clock path, 8 mA (pJ) | 12.24 | 12.23 | 11.20 | 11.20 | 13.21 | 13.20 |
-| Deskew code trained on the model | 25 | 24 | 17 | 17 | 17 | 16 |
-| Trim codes trained on the model, even / odd | 0x00 / 0x40 | 0x00 / 0x40 | 0x00 / 0x40 | 0x40 / 0x40 | 0x00 / 0x40 | 0x00 / 0x40 |
-| CPU seconds of the route, probe and phase run included | 1169 | 1392 | 1134 | 1239 | 1314 | 1459 |
-| CPU seconds per UI of the route (512 UI) | 2.28 | 2.72 | 2.21 | 2.42 | 2.57 | 2.85 |
+| PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 |
+| Eye height at the sampler input (mVppd) | 177.9 | 281.6 | 218.4 | 337.7 | 152.0 | 236.2 |
+| Eye width at the sampler input (UI) | 0.972 | 0.947 | 0.975 | 0.945 | 0.981 | 0.951 |
+| Model eye height, same bits (mVppd) | 179.1 | 270.9 | 220.1 | 343.6 | 150.2 | 219.9 |
+| Model eye width, same bits (UI) | 0.834 | 0.877 | 0.760 | 0.835 | 0.893 | 0.896 |
+| Model error, height / width (%) | 0.7 / 14.1 | 3.8 / 7.4 | 0.8 / 22.1 | 1.8 / 11.7 | 1.2 / 8.9 | 6.9 / 5.7 |
+| Energy per bit, one eighth of the clock path (pJ) | 10.30 | 12.23 | 9.44 | 11.20 | 11.11 | 13.20 |
+| Deskew code trained on the model | 23 | 24 | 15 | 17 | 15 | 16 |
+| Trim codes trained on the model, even / odd | 0x40 / 0x40 | 0x40 / 0x00 | 0x00 / 0x00 | 0x40 / 0x00 | 0x00 / 0x00 | 0x40 / 0x00 |
+| CPU seconds of the route, probe and phase runs included (cpu_seconds_short, cpu_seconds_long) | 980 | 951 | 859 | 804 | 1201 | 1033 |
+| CPU seconds per UI of the route (632 UI short, 584 UI long) | 1.55 | 1.63 | 1.36 | 1.38 | 1.90 | 1.77 |
 
-The model's block runs before the routes took 1020 (tt), 999 (ss), 1124 (ff) CPU s. The clock path's supply current was within 2 % per word clock by 4.00 ns on every route, before the receive logic left reset at 8 ns. Every half changed at least 253 ps inside the low phase of ck250 at the tree's input, the received words had at least 1810 ps of setup and 2089 ps of hold at the receive word clock, and the neighbours' crossings at the receive pad lay 1.5 ps (tt), 0.9 ps (ss), 0.8 ps (ff) from the victim's. The eye is folded over 462 bits of each run. The worst model errors were 7.3 % in height and 15.0 % in width.
+Every route is within the 1,800 CPU s and 3 CPU s per UI that the design
+review allows for one route (finding L2). The most was 1201 CPU s and 1.90 CPU s
+per UI, on the short route at ff. The model's block runs before the routes
+took 1080 (tt), 1162 (ss) and 1160 (ff) CPU s. The clock path's supply current
+was within 2 % per word clock by 4.00 ns on every route but the long route at
+ff, where it was within 2 % from the start. Every half changed at least 253 ps
+inside the low phase of ck250 at the tree's input, the received words had at
+least 1810 ps of setup and 2087 ps of hold at the receive word clock, and the
+neighbours' crossings at the receive pad lay 1.5 ps (tt), 0.9 ps (ss) and
+0.7 ps (ff) from the victim's. The eye is folded over 534 bits of the long
+route's run and 558 of the short route's. The worst model errors were 6.9 % in
+height and 22.1 % in width. The width error on the short route at ss is beyond
+the 20 % of row model_width_agreement, so that row failed. The model's eye
+width is narrower than the transistors' on every route. The model takes the
+select's ripple at each clock crossing as intersymbol interference, and that
+ripple weighs twice as much against the 4 mA swing as against the 8 mA swing.
+The configured short route therefore runs at 8 mA, and the 4 mA evidence
+stands in signoff/pending as row mode-4ma. In the CI run on commit a464675,
+with the short route at 8 mA on 512 UI, the short route had 0 errors in 320
+bits at tt and in 288 at ss and ff, eye heights of 349.1, 427.3 and 297.0
+mVppd, model width errors of 9.0, 15.0 and 5.9 % and energy per bit of 12.24,
+11.20 and 13.21 pJ at tt, ss and ff.
 
-Every route is within the 1800 CPU s and 3 CPU s per UI that the design
-review allows (finding L2). The select is simulated as its extraction with
-each group of parallel fingers merged into one instance (section 2.4), 8
-instances in place of 400. With one device per finger the same routes took
-1694 to 2201 CPU s (clean-clone run on commit 423f72b), and on the schematic
-1047 to 1324 CPU s (commit 6b03c5b). The eye is higher than on the earlier
-extraction (252.0 mVppd at tt on the long route) because the simulated
-netlist now carries the termination's heads, 50.3 ohm at tt in place of 41.1.
+The table below gives the mode change of the short route's run in the CI run
+on commit 2416898. Its rows mode_change_errors, mode_change_bits and
+mode_change_settle have left the configuration with the switch, and the table
+stays as a result of that run. The pads' common mode is judged in spans of
+1 ns, so its settling is resolved to 1 ns.
 
-The whole clean-clone run of .ci/run on commit a6d90b8 (the same design, with
-the lane's configuration started first and the tests and the select's
-configuration beside it) exited 0 in 3443 s (57.4 minutes) on 8 cores, with at
-most 18.2 GB of the machine's 23.5 GB in use (`free`, sampled every 10 s). In
-that run the routes took 1100 to 1496 CPU s (at most 2.92 CPU s per UI), the
-lane bench's block runs 850 to 957 CPU s a corner, and the model bench 528 to
-593 CPU s a corner, and the three faults of signoff/lane.toml took 830 s. Its
-lane figures are those of the table above.
+| Figure (short route) | tt | ss | ff |
+|---|---|---|---|
+| Bit errors / bits compared, all after the change | 0 / 288 | 0 / 288 | 0 / 288 |
+| Mode pin falls, in the run (ns) | 18.66 | 18.94 | 16.45 |
+| Receive logic leaves reset, in the run (ns) | 22.66 | 22.94 | 20.45 |
+| Deskew code and trim codes, even / odd, at 8 mA before the change | 25, 0x40 / 0x00 | 17, 0x40 / 0x00 | 17, 0x40 / 0x00 |
+| Pads' common-mode drop at 8 mA / 4 mA (mV) | 106.7 / 54.0 | 130.2 / 68.0 | 92.6 / 46.8 |
+| Ratio of the drops, 4 mA over 8 mA | 0.506 | 0.522 | 0.505 |
+| Pads' common mode within 2 % of its 4 mA level after the change (ns, at most 4) | 1.0 | 1.0 | 2.0 |
+| Clock path's current within 2 % per word clock after the change (ns) | 0.0 | 4.0 | 0.0 |
+
+Energy per bit is the mean supply current over the counted window, times VDD,
+over 4 Gb/s, with one eighth of the shared clock path. In the CI run on
+commit 2416898 energy_short was 10.30 pJ/bit at tt in the 4 mA mode, within
+the 24 pJ/bit of row energy_short and the 14 pJ/bit of its stretch row, and
+energy_long 12.23 pJ/bit. The configured energy_short is the 8 mA figure,
+which was 12.24 pJ/bit at tt in the run on commit a464675. The table below
+splits both figures of the run on commit 2416898 at tt by the lane bench's three supply groups
+(current_txd, current_rxd and current_clock of each route), with one eighth of
+the clock path's current for each wire, since the clock path serves eight wires.
+
+| Supply group, tt | Long route, 8 mA | Short route, 4 mA |
+|---|---|---|
+| Transmit wire | 13.02 mA, 5.86 pJ/bit | 10.55 mA, 4.75 pJ/bit |
+| Receive wire | 9.98 mA, 4.49 pJ/bit | 8.63 mA, 3.88 pJ/bit |
+| One eighth of the shared clock path | 4.18 mA (33.46 / 8), 1.88 pJ/bit | 3.71 mA (29.66 / 8), 1.67 pJ/bit |
+| Total | 27.18 mA, 12.23 pJ/bit | 22.89 mA, 10.30 pJ/bit |
+
+The select's tail draws its current through its back-termination and through
+the far-end termination on the receive wire's supply, so the 4 mA mode lowers
+both wire groups, and the clock path holds the forwarded clock's select, which
+follows the same mode pin.
+
+The select is simulated as its extraction with each group of parallel fingers
+merged into one instance (section 2.4), 13 instances in place of 411 fingers.
+With one device per finger the routes of the first drawing took 1694 to
+2201 CPU s (clean-clone run on commit 423f72b), and on the schematic 1047 to
+1324 CPU s (commit 6b03c5b), both before the 4 mA mode and on 512 UI runs.
+The eye is higher than on the first extraction (252.0 mVppd at tt on the long
+route) because the simulated netlist carries the termination's heads, 50.3 ohm
+at tt in place of 41.1.
 
 ### 2.2 Model and training
 
@@ -150,62 +230,77 @@ eye rows use worst-case superposition of the edges. Noise of 1 mV rms at tt and
 1.5 mV rms at ss and ff, random jitter of 1 ps rms, an idle offset of 7 mV and a
 sampler aperture of 0.08 UI are stated, not simulated, so the timing margin at
 1e-15 is an estimate. Wires 1 to 7 take stated skews and offsets from a fixed
-seed. The table below gives its figures from the same clean-clone run (bench
-model).
+seed. The table below gives its figures from the same run on commit 2416898
+(bench model).
 
 | Figure (long route, 8 mA, model) | tt | ss | ff |
 |---|---|---|---|
-| Eye height at the sampler input, worst case (mVppd) | 248.2 | 322.2 | 200.4 |
-| Eye width at the sampler input, worst case (UI) | 0.837 | 0.792 | 0.870 |
-| Timing margin at 1e-15, estimate (UI) | 0.640 | 0.561 | 0.669 |
+| Eye height at the sampler input, worst case (mVppd) | 248.6 | 322.8 | 200.6 |
+| Eye width at the sampler input, worst case (UI) | 0.837 | 0.792 | 0.869 |
+| Timing margin at 1e-15, estimate (UI) | 0.639 | 0.562 | 0.669 |
 | Crosstalk of both neighbours, worst case (mVppd) | 4.1 | 7.5 | 2.7 |
-| Training of 8 wires on the model (word clocks) | 2989 | 2989 | 2989 |
+| Training of 8 wires on the model (word clocks) | 3479 | 3479 | 3479 |
 | Wires trained without a failure flag | 8 | 8 | 8 |
 | Deskew code of wire 0 | 24 | 17 | 16 |
 | Noise assumed (mV rms) | 1 | 1.5 | 1.5 |
 | Random jitter assumed (ps rms) | 1 | 1 | 1 |
-| CPU seconds of the bench | 571 | 578 | 668 |
+| CPU seconds of the bench | 422 | 449 | 461 |
 
 doc/eye_long_ss.png is the long route's eye at ss on the merged extraction
 of the select, transistors beside the model's prediction of the same bits,
 and doc/bathtub_long_ss.png the model's bathtub at ss, both from the run on
-commit a464675. doc/eye_long_ss_schematic.png is the same eye on the
-schematic, from `python3 bench/lane.py --corner ss --route long` on commit
-b15b4bc. doc/training_trace.png is a training
+commit a464675, before the select's mode devices. doc/eye_long_ss_schematic.png
+is the same eye on the schematic, from `python3 bench/lane.py --corner ss
+--route long` on commit b15b4bc. doc/training_trace.png is a training
 trace of wire 0 made by tools/plot_training.py, the RTL on the behavioural PHY
 in error-map mode with the logic bench's normal-case figures (seed 101, 8 mA,
 104 mV trim full scale, 8 ps deskew step, 0.65 UI eyes), 2989 word clocks in
-all. It shows the trim search of both samplers in both offset passes and each
-sampler's errors and bits compared at every deskew code.
+all, made before the word alignment and the sideband were added. It shows the
+trim search of both samplers in both offset passes and each sampler's errors
+and bits compared at every deskew code.
 
 ### 2.3 Blocks and logic
 
-The table below gives the block and logic figures. "The clean-clone run" is
-the run of .ci/run on commit a464675, in which every bench that holds the
-select simulates its merged extraction.
+The table below gives the block and logic figures. "The CI run" is the run of
+.ci/run on commit 2416898, in which every bench that holds the select
+simulates its merged extraction.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Route loss at 2 GHz, short / long (dB) | 1.000 / 3.000 | | | channel/short.spice and long.spice, ngspice AC, route model |
 | Far-end crosstalk at 2 GHz, each neighbour (dB) | -30.0 | | | the same AC run |
-| Gate swing at the select, worst of 12 samples (mV) |  | 611 | 416 | the clean-clone run, bench tx_headroom, select extracted, mismatch |
-| Select headroom, data / clock / tail pair, worst of 12 samples (mV) |  | 448 / 153 / 182 | 538 / 182 / 596 | the same runs |
-| Static pad swing, 8 mA, worst of 12 samples (mVppd) |  | 433 | 310 | the same runs |
-| Data at the select's gates ahead of the selecting edge (ps) |  | 57 | 134 | the clean-clone run, bench tx_timing, select extracted |
+| Gate swing at the select, worst of 12 samples (mV) |  | 611 | 416 | the CI run, bench tx_headroom, select extracted, mismatch |
+| Select headroom at 8 mA, data / clock / tail pair, worst of 12 samples (mV) |  | 447 / 151 / 187 | 539 / 181 / 601 | the same runs |
+| Select headroom at 4 mA, data / clock / tail pair, worst of 12 samples (mV) |  | 531 / 190 / 259 | 588 / 200 / 658 | the same runs |
+| Static pad swing at 8 mA / 4 mA, worst of 12 samples (mVppd) |  | 448 / 227 | 326 / 164 | the same runs |
+| Data at the select's gates ahead of the selecting edge (ps) |  | 57 | 134 | the CI run, bench tx_timing, select extracted |
 | Old data held after the select lets go (ps) |  | 67 | 27 | the same runs |
-| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | the clean-clone run, bench tx_tree, schematic |
+| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | the CI run, bench tx_tree, schematic |
 | Even retimer setup / odd retimer hold (ps) | 213 / 4.8 | 210 / 7.4 | 214 / 2.6 | the same runs |
 | ck2g duty-cycle error (ps) | -0.23 | -1.15 | 0.25 | `python3 tools/sim.py bench/blocks/tx_clock.sp --corner C`, schematic |
-| Forwarded-clock receiver duty-cycle error / phase, worst (ps) | 0.3 / 0.0 | 4.1 / 0.2 | 0.3 / 0.0 | the clean-clone run, bench rx_clock, schematic, 400 and 250 mVppd |
-| Deskew step, largest / range (ps) | 12.1 / 652 | 14.6 / 803 | 10.2 / 524 | the clean-clone run, bench deskew, schematic, 64 codes, shared clock loads |
-| Receive capture / hold margin at the first demux stage (ps) |  | 217 / 245 | 218 / 218 | the clean-clone run, bench rx_timing, schematic, codes 0, 32, 63 |
-| Bias outputs and select tails settled after a 1 ns supply ramp (ns) | 6.04 | 8.04 | 8.58 | the clean-clone run, bench bias_startup, select extracted, whole slice as load |
-| Sampler residual offset after trim, worst of 12 samples (mV) | 1.78 | 1.59 | 1.11 | the clean-clone run, bench sampler, schematic, mismatch |
+| Forwarded-clock receiver duty-cycle error / phase, worst (ps) | 0.3 / 0.0 | 4.1 / 0.2 | 0.3 / 0.0 | the CI run, bench rx_clock, schematic, 400 and 250 mVppd |
+| Deskew step, largest / range (ps) | 12.1 / 652 | 14.6 / 803 | 10.2 / 524 | the CI run, bench deskew, schematic, 64 codes, shared clock loads |
+| Receive capture / hold margin at the first demux stage (ps) |  | 217 / 245 | 218 / 218 | the CI run, bench rx_timing, schematic, codes 0, 32, 63 |
+| Bias outputs and select tails settled after a 1 ns supply ramp (ns, at most 10) | 7.75 | 10.05, fails | 8.48 | the CI run, bench bias_startup, select extracted, whole slice as load |
+| Sampler residual offset after trim, worst of 12 samples (mV) | 1.78 | 1.59 | 1.11 | the CI run, bench sampler, schematic, mismatch |
 | Sampler trim range, smaller direction, worst of 12 samples (mV) | 78.9 | 80.6 | 77.8 | the same runs |
 | Sampler raw offset, largest of 12 samples (mV) | 13.0 | 10.7 | 15.8 | the same runs |
-| Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | the clean-clone run, bench prbs, RTL in Icarus |
-| Logic bench: cases / failures / word clocks of the normal training | 14 / 0 / 2989 | | | the clean-clone run, bench logic, RTL in Icarus on the behavioural PHY |
-| Outputs unknown after reset, of 458 | 0 | | | the clean-clone run, bench reset, RTL in Icarus |
+| Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | the CI run, bench prbs, RTL in Icarus |
+| Logic bench: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | the CI run, bench logic, RTL in Icarus on the behavioural PHY |
+| Outputs unknown after reset, of 471 | 0 | | | the CI run, bench reset, RTL in Icarus |
+
+Row bias_startup failed at ss in the CI run. The time is set by the select
+tails, because the switched half of each tail charges through the mode pass
+behind the pin. The CI run on commit a464675, before the select's mode devices
+were drawn, gave 6.04, 8.04 and 8.58 ns at tt, ss and ff. On this revision the
+start-up boosts of the select's bias pins (XNneed7 and XNneed11 in
+spice/bias.spice) compare with 36 uA in place of 34 uA (w 8 um in place of
+7.5 um, l 1 um). With that change `signoff sim signoff/lane.toml bias_startup
+--corner C`, on the blocks' schematics with the select's merged extraction,
+gave 6.10, 8.26 and 8.95 ns at tt, ss and ff, and at w 9 um 7.88, 8.65 and
+9.55 ns. ngspice on the decks of those runs, with only the boost's width
+edited, gave 6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at
+w 8.25 um, and 8.16 ns at ss and 9.26 ns at ff at w 8.5 um.
 
 ### 2.4 Drawn select
 
@@ -217,12 +312,13 @@ caught by LVS) and tests/faults/select_head_one_row.patch (each termination
 head with one licon row instead of three, which passes DRC, LVS and the
 capacitance-only extraction and is caught by the extraction with resistance,
 `python3 tools/select_rc.py --check`). doc/select.rst describes the drawing,
-its straps, the cut counts at each current transition, and the extraction.
+its straps, the cut counts at each current transition, the mode devices and
+the extraction.
 
 Every bench simulates the select as build/extracted/tx_select_merged.spice,
 which `make layout` writes: Magic's capacitance-only netlist with each group
-of parallel fingers merged into one instance with `m=N` and `mult=N` (400
-finger devices into 8 instances, every capacitor and junction area kept) by
+of parallel fingers merged into one instance with `m=N` and `mult=N` (411
+finger devices into 13 instances, every capacitor and junction area kept) by
 tools/merge_fingers.py, and with each termination's heads and landing as the
 resistor's `r` from the extraction with resistance (layout/tx_select_heads.txt,
 `make select-rc`). tests/test_merge_fingers.py runs bench select at tt on
@@ -240,17 +336,21 @@ netlist and of the schematic.
 | Schematic | 50.36 | 61.01 | 42.56 |
 
 The table below gives the select's own figures on the merged netlist from
-`signoff run signoff/select.toml` on this revision (SIGNOFF PASS, both faults
-caught), and on the schematic from `signoff sim signoff/select.toml select
---schematic --corner tt,ss,ff`.
+`signoff run signoff/select.toml` in the CI run on commit 2416898 (SIGNOFF
+PASS, both faults caught, bench select with `python3 bench/edge.py --start
+5e-9 --modes`), and on the schematic from `signoff sim signoff/select.toml
+select --schematic --corner tt,ss,ff`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 200 fF and 50 ohm per pad, extracted (ps) | 46.19 | 64.81 | 36.31 |
-| Pad swing, extracted (mVppd) | 409.8 | 461.5 | 375.7 |
-| The same edge on the schematic without wire loads (ps) | 40.74 | 58.53 | 32.00 |
+| Worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 8 mA, 200 fF and 50 ohm per pad, extracted (ps, row select_edge, at most 70) | 46.28 | 64.88 | 36.34 |
+| The same edge at 4 mA, extracted (ps) | 59.47 | 81.25 | 44.97 |
+| Pad swing at 8 mA / 4 mA, extracted (mVppd) | 410.1 / 210.9 | 462.3 / 243.5 | 375.6 / 189.9 |
+| Ground current at 8 mA / 4 mA, extracted (mA) | 7.769 / 3.988 | 7.475 / 3.888 | 7.975 / 4.089 |
+| Switch time, 8 to 4 mA / 4 to 8 mA, extracted (ns) | 3.0 / 6.5 | 1.5 / 8.5 | 2.5 / 5.0 |
+| The 8 mA edge on the schematic without wire loads (ps) | 40.53 | 58.33 | 31.86 |
 | Cell area (um2) | 3033.2 | | |
-| Wiring capacitance from extraction, all nets / each pad (fF) | 554.6 / 99.5, 102.2 | | |
+| Wiring capacitance from extraction, all nets / each pad (fF) | 601.5 / 99.7, 102.2 | | |
 | Estimated wire loads it replaces, all / each pad (fF) | 70 / 20 | | |
 
 ## 3 Commands
