@@ -55,16 +55,16 @@ SHARED      = {"clock"}    # supply groups shared by the slice's eight wires
 # while its first bits cross the pads. The receive logic stays in reset for
 # SWITCH_SETTLE_UI more, which must cover the transmit pads' settling, so
 # every bit compared and the eye and energy windows lie after the switch.
-# The short route's switch from 8 to 4 mA waits with its 4 mA mode.
-SWITCH_FROM      = {}
+SWITCH_FROM      = {"short": 8}
 SWITCH_UI        = 56
 SWITCH_SETTLE_UI = 16      # also the model's record ahead of the eye window, whose bits it reads from a UI earlier
 SWITCH_RUN_UI    = SWITCH_UI + SWITCH_SETTLE_UI + int(round(CHECK_SPAN / UI))
 
 # The pads' common-mode drop follows the tail current, so its ratio across
-# the switch shows that the mode pin acted. A tail that does not halve fails.
-# The drop settles in spans of MODE_SPAN, each judged by its median.
-TAIL_RATIO = (0.4, 0.6)
+# the switch shows that the mode pin acted: the ratio of the two modes'
+# tails within RATIO_BAND of itself. The drop settles in spans of MODE_SPAN,
+# each judged by its median.
+RATIO_BAND = 0.2
 MODE_SPAN  = 4 * UI
 
 # Neighbour drive at the corner, from the select's operating point and pad
@@ -354,15 +354,26 @@ def common_drop(time_axis, common, vdd, start, stop):
     return drop
 
 
-def mode_change(time_axis, common, vdd, moment, reset_end, end):
-    """Settling, common-mode drops and tail ratio of a run whose select switches mode at moment.
+def tail_ratio_band(from_ma, to_ma):
+    """Lowest and highest ratio of the pads' common-mode drop across a switch between two modes."""
+    for tail_ma in (from_ma, to_ma):
+        decks.mode_level(tail_ma)
+    if from_ma == to_ma:
+        raise LaneError(f"a switch from {from_ma} mA to {to_ma} mA does not change the mode")
+    expected = to_ma / from_ma
+    return expected * (1 - RATIO_BAND), expected * (1 + RATIO_BAND)
+
+
+def mode_change(time_axis, common, vdd, moment, reset_end, end, from_ma, to_ma):
+    """Settling, common-mode drops and tail ratio of a run whose select switches from one mode to another at moment.
 
     common is the sum of both transmit pads. The drop before is that of the
     last word clock ahead of moment, and the drop after that from reset_end to
     end. Settling is the first MODE_SPAN from moment on from which every
     span's drop lies within SETTLE_TOLERANCE of the last one's, and it must
-    come before reset_end. A ratio outside TAIL_RATIO fails.
+    come before reset_end. A ratio outside tail_ratio_band() fails.
     """
+    lowest, highest = tail_ratio_band(from_ma, to_ma)
     before = common_drop(time_axis, common, vdd, moment - WORD_CLOCK, moment)
     after = common_drop(time_axis, common, vdd, reset_end, end)
     drop = vdd - numpy.asarray(common, dtype=float) / 2
@@ -371,9 +382,10 @@ def mode_change(time_axis, common, vdd, moment, reset_end, end):
         raise LaneError(f"the transmit pads settle {(settle - moment) * 1e9:.1f} ns after the mode change,"
                         f" after the receive logic leaves reset")
     ratio = after / before
-    if not TAIL_RATIO[0] <= ratio <= TAIL_RATIO[1]:
+    if not lowest <= ratio <= highest:
         raise LaneError(f"the pads' common-mode drop goes from {before * 1e3:.1f} to {after * 1e3:.1f} mV across"
-                        f" the mode change, a ratio of {ratio:.3f}, so the select's tail did not halve")
+                        f" the mode change, a ratio of {ratio:.3f} outside {lowest:.2f} to {highest:.2f}, so the"
+                        f" select's tail did not go from {from_ma} to {to_ma} mA")
     return {"settle": settle - moment, "before": before, "after": after, "ratio": ratio}
 
 
@@ -445,7 +457,8 @@ def lane_run(kind, header, netlist, vdd, folder, characterised):
             raise LaneError(f"the clock path settles at {settle * 1e9:.1f} ns, later than"
                             f" {RESET_UI * UI * 1e9:.0f} ns after the start")
         (common,) = decks.named_vectors(waves, [decks.COMMON_MODE])
-        changed = dict(mode_change(time_axis, common, vdd, moment, reset_end, end), moment=moment - shift)
+        changed = dict(mode_change(time_axis, common, vdd, moment, reset_end, end, chosen["from"]["tail_ma"],
+                                   chosen["tail_ma"]), moment=moment - shift)
         clock = measure.settle_time(time_axis, -columns["clock"], moment, end, SETTLE_SPAN, SETTLE_TOLERANCE)
         if clock > reset_end:
             raise LaneError(f"the clock path settles {(clock - moment) * 1e9:.1f} ns after the mode change,"

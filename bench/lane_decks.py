@@ -92,12 +92,8 @@ STDCELLS     = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
 # route runs in its own mode. The pin and any register bit that a run moves
 # come from the logic, so they are driven through one of the kit's buffers
 # on the logic supply, as the halves are.
-# The short route runs at 8 mA. At 4 mA the model's eye width on it missed
-# the transistors' by 22.1 % at ss, against the 20 % allowed, because the
-# model takes the select's ripple at each clock crossing as intersymbol
-# interference, which weighs twice as much against the 4 mA swing.
 MODE_LEVELS = {8: 1, 4: 0}
-ROUTE_MA    = {"short": 8, "long": 8}
+ROUTE_MA    = {"short": 4, "long": 8}
 REGISTER    = "sky130_fd_sc_hd__buf_2"
 
 # Deskew line delays from a bench edge, for the code choice. The line's code

@@ -118,8 +118,8 @@ reset               in     1      asynchronous, active high, released through a 
 mode                in     1      driver mode, high for 8 mA, synchronised by two flip-flops
 address             in     8      register address
 write_data          in     32     register write data
-write_enable        in     1      writes write_data at the next rising clock edge
-read_data           out    32     register at address, one clock after the address is applied
+write_enable        in     1      takes write_data at the next rising clock edge
+read_data           out    32     register at address, two clocks after the address is applied
 busy                out    1      training runs
 done                out    1      training has ended, until the next start
 side_request        out    2      this side's request to the far transmitters, Gray code
@@ -208,10 +208,10 @@ halves of 79 fingers. With mode high a pass device ties the second half's gate
 to the mirror's gate line, and the tail carries 8 mA. With mode low a clamp
 holds that gate at vss, so the tail carries 4 mA and the pad swing halves. No
 mode switch carries DC current, and none sits in the tail's path. The forwarded
-clock's select follows the same pin. The 8 mA mode is meant for the long route
-and the 4 mA mode for the short route. The lane's sign-off runs the short
-route at 8 mA as well, because the model's eye width at 4 mA missed the
-transistors' by more than 20 % at ss (section 6.1).
+clock's select follows the same pin. The 8 mA mode serves the long route and
+the 4 mA mode the short route. The lane's sign-off runs the short route at
+4 mA after a change from 8 mA inside its run, so that the change itself is
+judged (section 6.4).
 
 The logic keeps one set of trim, deskew, bit-slip and word-delay codes for
 each mode. A change of the synchronised mode input reloads every code from the
@@ -317,9 +317,12 @@ then left as they were before the start.
 5 Register map
 --------------
 
-Every register is 32 bits wide and is read one word clock after its address
-is applied. Unlisted addresses read as zero, and writes to them are ignored.
-The table below gives the map.
+Every register is 32 bits wide. The bus is registered before it is decoded,
+so a write takes effect one word clock after the edge that takes it, and a
+read returns its word two word clocks after the address is applied. A start is
+the exception, since training starts on the edge that takes the write to
+CONTROL. Unlisted addresses read as zero, and writes to them are ignored. The
+table below gives the map.
 
 =======  ==============  ======  ===========  ===========================================================
 Address  Name            Access  Reset        Contents
@@ -419,7 +422,11 @@ select's configuration and SIGNOFF FAIL for the lane's. Its failed rows are
 model_width_agreement at ss (22.1 % against at most 20 %), bias_startup at ss
 (10.05 ns against at most 10 ns) and the six flow rows, whose bench is not in
 the configuration. The first two are fixed on this revision (sections 6.1 and
-6.3), and the fixes have not yet run in CI. The sources are listed below.
+6.3). The CI run on commit 42de40e, which carried the fix of bias_startup,
+failed row tree_bits at tt with 128 bit errors of 128, and the tree bench is
+fixed on this revision as well (section 6.3). None of the three fixes has yet
+run in a whole CI run. A figure named by a short run name comes from a run on
+this revision that is listed below its table. The sources are listed below.
 
 ======================  ==========================================================================
 Source                  Meaning
@@ -456,15 +463,15 @@ trim_range              trim range, smaller direction, worst of 12 (mV)         
 deskew_step             largest deskew step (ps)                                 at most 25       12.1           14.6         10.2   transistors, schematic  2416898
 deskew_range            deskew range, lowest to highest code (ps)                at least 300     652            803          524    transistors, schematic  2416898
 energy_long             energy per bit, long route, 8 mA (pJ)                    at most 28       12.23                              transistors, extracted  2416898
-energy_short            energy per bit, short route, 8 mA configured (pJ)        at most 24       10.30 at 4 mA                      transistors, extracted  2416898
-energy_short_stretch    the same, stretch (pJ)                                   at most 14       10.30 at 4 mA                      transistors, extracted  2416898
-model_height_agreement  model eye height against the transistors, worst route    at most 20 %     3.8            1.8          6.9    model, transistors      2416898
-model_width_agreement   model eye width against the transistors, worst route     at most 20 %     14.1           22.1, fails  8.9    model, transistors      2416898
-model_eye_height        eye height, long route, 8 mA, worst case (mVppd)         at least 150     248.6          322.8        200.6  model                   2416898
-model_eye_width         eye width, long route, 8 mA, worst case (UI)             at least 0.5     0.837          0.792        0.869  model                   2416898
+energy_short            energy per bit, short route, 4 mA (pJ)                   at most 24       10.31                              transistors, extracted  lane short
+energy_short_stretch    the same, stretch (pJ)                                   at most 14       10.31                              transistors, extracted  lane short
+model_height_agreement  model eye height against the transistors, worst route    at most 20 %     1.2            2.7          0.7    model, transistors      offline
+model_width_agreement   model eye width against the transistors, worst route     at most 20 %     0.5            1.9          0.7    model, transistors      offline
+model_eye_height        eye height, long route, 8 mA, worst case (mVppd)         at least 150     263.9          326.2        218.6  model                   offline
+model_eye_width         eye width, long route, 8 mA, worst case (UI)             at least 0.5     0.919          0.898        0.929  model                   offline
 training_clocks         training of 8 wires by the logic (word clocks)           at most 20,000   3479           3479         3479   model, RTL              2416898
 wires_trained           wires trained without a failure flag                     at least 8       8              8            8      model, RTL              2416898
-timing_margin_stretch   timing margin at 1e-15, long route, 8 mA (UI, estimate)  at least 0.3     0.639          0.562        0.669  model                   2416898
+timing_margin_stretch   timing margin at 1e-15, long route, 8 mA (UI, estimate)  at least 0.3     0.721          0.666        0.727  model                   offline
 logic_failures          failed checks of the logic bench                         at most 0        0                                  RTL                     2416898
 logic_cases             cases of the logic bench                                 at least 3       32                                 RTL                     2416898
 reset_unknowns          outputs unknown after reset                              at most 0        0 of 471                           RTL                     2416898
@@ -478,17 +485,25 @@ setup_slack_fast        worst setup slack, fast corner, routed (ns)             
 hold_slack_fast         worst hold slack, fast corner, routed (ns)               at least 0       -0.075, fails                      stock flow              make flow, earlier logic
 ======================  =======================================================  ===============  =============  ===========  =====  ======================  ========================
 
+The runs not named by a commit are ``python3 bench/lane.py --corner C
+--route short --jobs 1`` at tt and ss on this revision (lane short), and this
+revision's model run without ngspice on the edge records and kept waves of the
+CI run on commit 2416898 (offline). At tt the run of ``python3 bench/model_bench.py
+--route long --corner tt --jobs 2`` on this revision gave the same model
+figures as the offline run (section 8).
+
 Row model_width_agreement failed at ss in the CI run on commit 2416898, where
 the model's eye on the short route at 4 mA, after a change from 8 mA, was
-22.1 % narrower than the transistors' eye (section 6.4). The model takes the
-select's ripple at each clock crossing as intersymbol interference, and that
-ripple weighs twice as much against the 4 mA swing. The configured lane
-therefore runs the short route at 8 mA with no mode change inside the run, so
-energy_short, energy_short_stretch and the short route's figures of the next
-CI run are 8 mA figures. The 10.30 pJ/bit given for those two rows is the 4 mA
-figure of the run on commit 2416898. The short route at 8 mA gave 12.24 pJ/bit
-at tt in the CI run on commit a464675. The flow rows are not run in CI, because bench flow is not in
-the configuration: one run of the stock flow took 125 minutes. Their figures
+22.1 % narrower than the transistors' eye. The model took the select's ripple
+at each clock crossing as intersymbol interference, and that ripple weighs
+twice as much against the 4 mA swing. The model now takes the ripple as
+periodic in the clock (section 8), and on the same waves its worst errors are
+1.9 % in width and 2.7 % in height. The short route runs at 4 mA after a
+change from 8 mA, so energy_short and energy_short_stretch are 4 mA figures.
+The CI run on commit 2416898 gave 10.30 pJ/bit for them.
+
+The flow rows are not run in CI, because one run of the stock flow took
+125 minutes and bench flow is therefore not in the configuration. Their figures
 come from the last routed run of ``make flow``, on the logic before the aligned
 word, the shifter's offset code and the checker clear were registered, and
 every flow row stands as not met in section 10.
@@ -534,12 +549,15 @@ select_data_margin         data at 90 % at the select's gates ahead of the selec
 select_data_hold           old data held at 90 % after the select lets go of it (ps)            at least 15             67            27        transistors, extracted  2416898
 rx_clock_duty              forwarded-clock receiver duty-cycle error, 400 and 250 mVppd (ps)    at most 10    0.3       4.1           0.3       transistors, schematic  2416898
 rx_clock_phase             ckb rise less ck rise less half a period (ps)                        at most 10    0.0       0.2           0.0       transistors, schematic  2416898
-tree_bits                  16:2 tree and retimers, bit errors                                   at most 0     0 of 128  0 of 128      0 of 128  transistors, schematic  2416898
-retimer_setup              tree output ahead of the even retimer's ck2g fall (ps)               at least 150  213       210           214       transistors, schematic  2416898
-retimer_hold               tree output after the odd retimer's ck2g rise (ps)                   at least -15  4.8       7.4           2.6       transistors, schematic  2416898
+tree_bits                  16:2 tree and retimers, bit errors                                   at most 0     0 of 128  0 of 128      0 of 128  transistors, schematic  tx_tree
+retimer_setup              tree output ahead of the even retimer's ck2g fall (ps)               at least 150  212.6     211.3         213.8     transistors, schematic  tx_tree
+retimer_hold               tree output after the odd retimer's ck2g rise (ps)                   at least -15  4.7       7.7           2.8       transistors, schematic  tx_tree
 receive_capture_margin     data change ahead of the first demux stage's edge (ps)               at least 100            217           218       transistors, schematic  2416898
 receive_hold_margin        previous capturing edge ahead of the data change (ps)                at least 100            245           218       transistors, schematic  2416898
 bias_startup               bias outputs and select tails within 1 % after a 1 ns ramp (ns)      at most 10    7.75      10.05, fails  8.48      transistors, extracted  2416898
+mode_change_errors         PRBS7 bit errors, short route, after its change from 8 to 4 mA       at most 0     0 of 288  0 of 288      0 of 288  transistors, extracted  2416898
+mode_change_bits           bits compared, short route, all after the change                     at least 254  288       288           288       transistors, extracted  2416898
+mode_change_settle         pads' common mode within 2 % of the 4 mA level after it (ns)         at most 4     1.0       1.0           2.0       transistors, extracted  2416898
 =========================  ===================================================================  ============  ========  ============  ========  ======================  =======
 
 Row bias_startup failed at ss in the CI run on commit 2416898, where the bias
@@ -554,9 +572,25 @@ on the blocks' schematics with the select's merged extraction, then gave
 6.10, 8.26 and 8.95 ns at tt, ss and ff, and 7.88, 8.65 and 9.55 ns at w 9 um.
 ngspice on the decks of those runs, with only the boost's width edited, gave
 6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at w 8.25 um, and
-8.16 and 9.26 ns at ss and ff at w 8.5 um. The retimer hold
-row allows -15 ps because the odd retimer keeps its old bit to about -40 ps.
-The receive timing rows are taken at deskew codes 0, 32 and 63.
+8.16 and 9.26 ns at ss and ff at w 8.5 um.
+
+Row tree_bits failed at tt in the CI run on commit 42de40e, with 128 bit
+errors of 128. The tx_tree bench drove its words from sources on fixed times,
+while the dividers start in one of eight phases that the bias block's start-up
+sets. After the select's start-up boosts were widened, the first word change
+fell 106 ps before a first-level capture at tt, under the bench's 300 ps
+bound. On this revision the words pass a master-slave sample and hold clocked
+by ck250 and a 600 ps line, so each word launches 602.6 to 609.2 ps after a
+ck250 rise, as the serialiser's flops would, with at least 1383.6 ps of margin
+to the first capture. The tree rows above come from ``signoff sim
+signoff/lane.toml tx_tree --corner C`` on this revision (tx_tree), and the
+retimer figures are within 1.4 ps of those of the CI run on commit 2416898.
+foyer-span design failures, section 15, gives the cause and the fix.
+
+The mode-change rows judge the short route's run, which starts at 8 mA and
+changes to 4 mA (section 6.4). The retimer hold row allows -15 ps because the
+odd retimer keeps its old bit to about -40 ps. The receive timing rows are
+taken at deskew codes 0, 32 and 63.
 
 6.4 Lane per route
 ~~~~~~~~~~~~~~~~~~
@@ -564,12 +598,11 @@ The receive timing rows are taken at deskew codes 0, 32 and 63.
 The lane bench runs the whole transistor slice of one wire with the forwarded
 clock, through pads and route, at one corner, with the deskew and trim codes
 that the logic trained on the model. The long route's neighbours are driven.
-The configured lane runs both routes in the 8 mA mode, with no mode change
-inside a run (section 6.1 gives the reason). The table below gives the figures
-of the CI run on commit 2416898 for each route, in which the short route ran
-in the 4 mA mode, after the change from 8 mA described below, and the long
-route in the 8 mA mode. The short route's figures of the next CI run are 8 mA
-figures.
+The long route runs in the 8 mA mode, and the short route in the 4 mA mode
+after a change from 8 mA inside its run, described below. The table below
+gives the figures of the CI run on commit 2416898 for each route, which ran
+the lane in this configuration. The last row of model errors comes from this
+revision's model on the same waves (offline, section 6.1).
 
 =================================================  ===========  ===========  ===========  ===========  ===========  ===========
 Figure                                             tt short     tt long      ss short     ss long      ff short     ff long
@@ -580,6 +613,7 @@ Eye width at the sampler input (UI)                0.972        0.947        0.9
 Model eye height, same bits (mVppd)                179.1        270.9        220.1        343.6        150.2        219.9
 Model eye width, same bits (UI)                    0.834        0.877        0.760        0.835        0.893        0.896
 Model error, height / width (%)                    0.7 / 14.1   3.8 / 7.4    0.8 / 22.1   1.8 / 11.7   1.2 / 8.9    6.9 / 5.7
+Model error, ripple periodic, offline (%)          0.6 / 0.3    1.2 / 0.5    1.5 / 0.5    2.7 / 1.9    0.2 / 0.1    0.7 / 0.7
 Energy per bit, one eighth of the clock path (pJ)  10.30        12.23        9.44         11.20        11.11        13.20
 Deskew code trained on the model                   23           24           15           17           15           16
 Trim codes trained on the model, even / odd        0x40 / 0x40  0x40 / 0x00  0x00 / 0x00  0x40 / 0x00  0x00 / 0x00  0x40 / 0x00
@@ -597,18 +631,43 @@ phase run of its 8 mA start. Every route is within the 1,800 CPU s and 3 CPU s
 per UI allowed for one route. The model's block runs before the routes took
 1080 (tt), 1162 (ss) and 1160 (ff) CPU s.
 
-In the CI run on commit 2416898 the short route's run crossed a mode change.
-It started in the 8 mA mode with the codes trained on the model for that mode,
-and 56 UI after its first half left, the mode pin of both selects and the
-receive codes changed together to the 4 mA mode and its own codes, as the
-logic's registers reload them. The receive logic left reset 16 UI after the
-change, so every bit compared and the eye and energy windows lay after it.
-There were 0 errors in 288 bits at every corner, and the pads' common mode was
+The table below gives the short route at 4 mA on this revision, from
+``python3 bench/lane.py --corner C --route short --jobs 1`` at tt and at ss
+(transistors, extracted, beside the model on the same bits). Each run had one
+ngspice thread, and the two ran at the same time. The long route and ff were
+not run.
+
+=====================================================  ============  ============
+Figure (short route, 4 mA)                             tt            ss
+=====================================================  ============  ============
+PRBS7 bit errors / bits compared                       0 / 288       0 / 288
+Eye height at the sampler input (mVppd)                178.4         219.5
+Eye width at the sampler input (UI)                    0.972         0.975
+Model eye height, same bits (mVppd)                    179.0         221.7
+Model eye width, same bits (UI)                        0.969         0.970
+Model error, height / width (%)                        0.4 / 0.3     1.0 / 0.5
+Energy per bit, one eighth of the clock path (pJ)      10.31         9.57
+Pads' common mode within 2 % after the change (ns)     1.0           3.0
+Clock path's current within 2 % after the change (ns)  0.0           4.0
+Pads' common-mode drop, 4 mA over 8 mA                 0.490         0.511
+CPU seconds of the route                               1398          1291
+CPU seconds of the model's block runs                  901           1017
+=====================================================  ============  ============
+
+The short route's run crosses a mode change. It starts in the 8 mA mode with
+the codes trained on the model for that mode, and 56 UI after its first half
+leaves, the mode pin of both selects and the receive codes change together to
+the 4 mA mode and its own codes, as the logic's registers reload them. The
+receive logic leaves reset 16 UI after the change, so every bit compared and
+the eye and energy windows lie after it. In the CI run on commit 2416898 there
+were 0 errors in 288 bits at every corner, and the pads' common mode was
 within 2 % of its 4 mA level 1.0 (tt), 1.0 (ss) and 2.0 ns (ff) after the
-change, resolved to 1 ns, the span over which it is judged. The rows that
-judged the change have left the configuration with the switch. The switch
-stays in the lane bench, whose tests run it with the short route set to 4 mA.
-The table below gives the change's further figures from that run.
+change, resolved to 1 ns, the span over which it is judged (rows
+mode_change_errors, mode_change_bits and mode_change_settle, section 6.3). The
+ratio of the pads' common-mode drops must lie within 20 % of the ratio of the
+two modes' tails, 0.4 to 0.6 for a change from 8 to 4 mA and 1.6 to 2.4 for
+one from 4 to 8 mA. The table below gives the change's further figures from
+the CI run.
 
 =====================================================  ============  ============  ===========  ======================  =======
 Figure (short route)                                   tt            ss            ff           Source                  Run
@@ -659,27 +718,31 @@ The shared clock path holds the clock buffer and dividers, the forwarded
 clock's driver, the clock receiver, the bias and the other seven wires' clock
 loads. The table below gives the measured totals.
 
-===============================================  =====  =====  =====  ======================  =======
+===============================================  =====  =====  =====  ======================  ==========
 Route and mode (pJ/bit)                          tt     ss     ff     Source                  Run
-===============================================  =====  =====  =====  ======================  =======
+===============================================  =====  =====  =====  ======================  ==========
 Long route, 8 mA                                 12.23  11.20  13.20  transistors, extracted  2416898
+Short route, 4 mA                                10.31  9.57          transistors, extracted  lane short
 Short route, 4 mA                                10.30  9.44   11.11  transistors, extracted  2416898
 Short route, 8 mA, before the 4 mA mode existed  12.24  11.20  13.21  transistors, extracted  a464675
-===============================================  =====  =====  =====  ======================  =======
+===============================================  =====  =====  =====  ======================  ==========
 
-The configured lane runs the short route at 8 mA (section 6.1), so
-energy_short of the next CI run is an 8 mA figure. The 4 mA figures above are
-those of the run on commit 2416898.
+energy_short is the short route's figure at 4 mA at tt, 10.31 pJ/bit in the
+run of ``python3 bench/lane.py --corner tt --route short --jobs 1`` on this
+revision (lane short, section 6.4), within the 24 pJ/bit of the row and the
+14 pJ/bit of its stretch row. In each of these runs the short route's energy
+window lies after its change from 8 mA.
 
 The select's tail draws its current through its back-termination and through
 the far-end termination on the receive wire's supply, so the 4 mA mode lowers
 both groups. From the long route at 8 mA to the short route at 4 mA the
 transmit wire's current falls by 2.47 mA and the receive wire's by 1.35 mA.
 The shared clock path holds the forwarded clock's select, which follows the
-same mode pin. The table below splits the energy per bit at tt by the lane bench's
-three supply groups, from the mean currents that it prints
-(current_txd, current_rxd and current_clock of each route), with one eighth of
-the shared clock path's current.
+same mode pin. The table below splits the energy per bit at tt of the CI run
+on commit 2416898 by the lane bench's three supply groups, from the mean
+currents that it prints (current_txd, current_rxd and current_clock of each
+route), with one eighth of the shared clock path's current. The lane short
+run at tt gave 10.55, 8.66 and 29.67 mA for the short route's three groups.
 
 ===================================  ======================  ======================
 Supply group (tt)                    Long route, 8 mA        Short route, 4 mA
@@ -707,9 +770,9 @@ One eighth of the shared clock path (45 mW in all)               5.6 mW         
 Total                                                            49.1 mW, 12.3 pJ/bit   41.9 mW, 10.5 pJ/bit
 ===============================================================  =====================  ===================
 
-The measured totals at tt, 12.23 and 10.30 pJ/bit, are within 2 % of the
-plan's 12.3 and 10.5 pJ/bit. The logic's power is not included in either
-table.
+The measured totals at tt, 12.23 pJ/bit and 10.30 or 10.31 pJ/bit, are
+within 2 % of the plan's 12.3 and 10.5 pJ/bit. The logic's power is not
+included in either table.
 
 8 Link model
 ------------
@@ -720,9 +783,26 @@ long route at an even and an odd serial position, each neighbour's crosstalk
 edges, the sampler's offset, sensitivity and trim full scale, the sampling
 clock's phase against the data, and the deskew delays. The eye rows use
 worst-case superposition of the edges, so the select's unequal rising and
-falling edges appear in the eye. The model does not simulate noise or jitter.
-It states the figures below, so every bit-error rate and the timing margin
-that it gives are estimates.
+falling edges appear in the eye.
+
+Every steady level at the sampler input dips at each clock crossing where the
+select hands over between equal bits, by an amount in proportion to the
+level, so the ripple is periodic in the clock and not intersymbol
+interference. The model measures it over one clock period, two UI with one
+profile for each half, from the last two clock periods of the victim's edge
+records. The measurement fails when the records are too short for two settled
+periods, when their tail moves by more than 1 % of the swing, or when the high
+level's ripple does not mirror the low level's. The ripple is taken out of the
+records and added back bit by bit in the waveform, wherever a bit equals the
+one before, and in the worst case as a two-bit term, the worse of the two
+halves. A synthetic record with a two-half ripple and first-order intersymbol
+interference, whose eye is known in closed form (338.0 mV, 0.983 UI), gives
+that eye within 0.1 mV and 0.001 UI, and a ripple added back with the wrong
+sign or phase, or not at all, misses it by 16 to 22 mV (tests/test_model.py,
+section "Select ripple at the clock crossings").
+
+The model does not simulate noise or jitter. It states the figures below, so
+every bit-error rate and the timing margin that it gives are estimates.
 
 ===================================================  ===========  ===========  ===========
 Assumed by the model                                 tt           ss           ff
@@ -750,6 +830,42 @@ Deskew code of wire 0                                24     17     16
 Training of 8 wires on the model (word clocks)       3479   3479   3479
 CPU seconds of the model bench                       422    449    461
 ===================================================  =====  =====  =====
+
+The figures above were made before the model took the ripple as periodic. The
+table below gives this revision's model on the edge records of the same run
+(offline). At tt the run of ``python3 bench/model_bench.py --route long
+--corner tt --jobs 2`` on this revision gave the same three figures, trained
+8 wires in 3479 word clocks and took 617 CPU s.
+
+===================================================  =====  =====  =====
+Figure (long route, 8 mA, model, offline)            tt     ss     ff
+===================================================  =====  =====  =====
+Eye height at the sampler input, worst case (mVppd)  263.9  326.2  218.6
+Eye width at the sampler input, worst case (UI)      0.919  0.898  0.929
+Timing margin at 1e-15, estimate (UI)                0.721  0.666  0.727
+===================================================  =====  =====  =====
+
+The model bench prints a voltage and a timing budget at each corner. The
+voltage budget carries the ripple as a line of its own, taken like every
+voltage line at the eye's best sampling time. The settled swing
+(swing_long_mv) is the level just before the select's dip sets in, 318.4 mV
+at tt, where it was the record's last sample (351.1 mV) before. The table
+below gives the voltage budget at tt from the model bench run above.
+
+==========================================================  =======
+Voltage budget, long route, 8 mA, tt (model)                mVppd
+==========================================================  =======
+Settled swing at the sampler input                          318.4
+Intersymbol interference, worst-case superposition          34.8
+Select ripple at the clock crossings, worst case            0.0
+Crosstalk of the neighbours, worst-case superposition       3.9
+Opening after interference, ripple and crosstalk            279.7
+Threshold with the 7 mV idle offset, to the eye middle      14.8
+Sampler sensitivity                                         1.0
+Eye height at the sampler, worst case                       263.9
+Noise at 1e-15, 2 x 7.94 x 1 mV rms                         15.9
+Vertical margin at 1e-15, estimate                          248.0
+==========================================================  =======
 
 The timing margin is the eye width at an estimated bit-error rate of 1e-15
 less the deskew quantisation, the sampler aperture and the duty-cycle
@@ -840,16 +956,6 @@ case-deskew-drift          Nothing tracks drift after training, and no lane run 
                            the temperature and supply range and run at the other.
 case-idle-offset           The sampler bench trims from an idle transmitter modelled as a bench source with
                            50 ohm per side, not from an idle tx_select with its pair mismatch.
-finding-model-ripple       The model takes the select's ripple at each clock crossing for intersymbol
-                           interference, and its eye width errors all have one sign. In the CI run on commit
-                           2416898 they were 7.4 % on the long route at 8 mA and 14.1 % on the short route at
-                           4 mA at tt, and 22.1 % on the short route at 4 mA at ss. This keeps the short route
-                           at 8 mA.
-mode-4ma                   The lane's short route runs at 8 mA, so energy_short is the 8 mA figure. At 4 mA
-                           after a switch from 8 mA (CI run on commit 2416898) it had 0 errors in 288 bits at
-                           every corner and 10.30 pJ/bit at tt, but the model's eye width on it missed the
-                           transistors' by 22.1 % at ss against the 20 % of row model_width_agreement
-                           (finding-model-ripple).
 finding-mult-mismatch      The schematics' multiplied devices carry m without mult, so their mismatch is that of
                            one finger. Only the merged select carries mult.
 flow rows, bench-flow      The six flow rows are not run in CI, because bench flow is not in the configuration.
@@ -865,5 +971,8 @@ flow rows, bench-flow      The six flow rows are not run in CI, because bench fl
 =========================  ====================================================================================
 
 Rows model_width_agreement and bias_startup, which failed at ss in the CI run
-on commit 2416898, do not stand in the pending list, because both are fixed on
-this revision (sections 6.1 and 6.3).
+on commit 2416898, and row tree_bits, which failed at tt in the CI run on
+commit 42de40e, do not stand in the pending list, because all three are fixed
+on this revision (sections 6.1 and 6.3). The model takes the select's ripple
+as periodic, and the short route runs at 4 mA after a change from 8 mA, so
+energy_short is the 4 mA figure (sections 6.4 and 7).

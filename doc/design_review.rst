@@ -256,8 +256,8 @@ each finding with its fix and the run that covers it.
 The landed design was reviewed by reading its netlists, benches, model, logic,
 layout script and documents, by a clean-clone run of CI and by short runs of
 single blocks. The table below gives each finding with its fix and the run
-that covers it. Findings V4, V5, V6, V10 and V13 are open, V7 and V8 wait
-for the stock flow's rows, and the table says what stands in for them now.
+that covers it. Findings V4, V5, V10 and V13 are open, V7 and V8 wait for
+the stock flow's rows, and the table says what stands in for them now.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ for the stock flow's rows, and the table says what stands in for them now.
      - A full met3 and met4 plate over each pad head, 10 via4 into the padp
        strap and 6 into the padn block, and two via4 at every band landing
        and column jog.
-     - The cut table in doc/select.rst, section 2, counted from the GDS by
+     - The cut table in Drawn output select, section 2, counted from the GDS by
        ``python3 tools/select_rc.py --cuts``, against the kit's published DC
        current per cut: every cut within its limit at 8 mA, the closest at
        69 %.
@@ -324,12 +324,26 @@ for the stock flow's rows, and the table says what stands in for them now.
      - The model takes the select's ripple at each clock crossing for
        intersymbol interference, so its eye width errs with one sign, by 6 to
        15 % at 8 mA in the CI run on commit a464675. The 4 mA short route
-       reached 22.1 % at ss in the CI run on commit 2416898, which keeps the
-       short route at 8 mA.
+       reached 22.1 % at ss in the CI run on commit 2416898, which moved the
+       short route to 8 mA on commit 42de40e.
      - serious
-     - Open.
-     - Pending (finding-model-ripple, mode-4ma); at 8 mA the lane's model
-       errors stay within the specification's 20 %.
+     - The model measures the ripple over one clock period, two UI with one
+       profile for each half, from the last two clock periods of the victim's
+       edge records. It takes the ripple out of the records and adds it back
+       bit by bit in the waveform where a bit equals the one before, and in
+       the worst case as a two-bit term. The voltage budget carries it as a
+       line. The short route runs at 4 mA again, after a change from 8 mA
+       inside its run (design failures, section 15).
+     - tests/test_model.py, section "Select ripple at the clock crossings":
+       a synthetic record with a two-half ripple and first-order intersymbol
+       interference gives its closed-form eye (338.0 mV, 0.983 UI) within
+       0.1 mV and 0.001 UI, and a ripple of the wrong sign or phase, or none,
+       misses it by 16 to 22 mV. On the kept waves of the CI run on commit
+       2416898 the width errors fell from 5.7 to 22.1 % to 0.1 to 1.9 %, with
+       height errors of 0.2 to 2.7 %. ``python3 bench/lane.py --route short``
+       at tt and ss on this revision: width errors 0.3 and 0.5 %, height
+       errors 0.4 and 1.0 %. Rows ``model_width_agreement``,
+       ``model_height_agreement`` and the mode-change rows at every corner.
    * - V7
      - The logic does not close 125 MHz at the slow corner.
      - serious
@@ -337,16 +351,30 @@ for the stock flow's rows, and the table says what stands in for them now.
        adds them the clock after, so its counters trail the words by two word
        clocks. The sequencer registers the ones count, the checker's figures
        and the phase-limit compare before it decides. The aligned word, the
-       shifter's offset code and the checker clear are registers.
-     - Open. ``make flow`` (flow/flow.py, the stock flow on rtl/foyer_top.sv)
+       shifter's offset code and the checker clear are registers. foyer_logic
+       is cut from 40,022 to 21,558 generic cells: the sequencer computes each
+       condition once, with one block for each group of registers, the word
+       delay line is built from stages of one, two and four words, the
+       commit into each mode's set is registered, so the latched mode no
+       longer reaches the 448 code-set bits, and the register block, the
+       sequencer and each wire have their own reset synchroniser.
+     - Open. foyer_logic alone, synthesised to the slow library, placed and
+       repaired by OpenROAD at 30 % utilisation with an ideal 8 ns clock and a
+       5 % derate: every register-to-register path at least +0.51 ns, worst
+       setup +0.19 ns from the bus input address[2], hold +0.47 ns. A run of
+       flow/flow.py stopped after clock-tree synthesis, on the reduced logic
+       before its last timing changes, still left logic paths at -0.27 to
+       -0.42 ns at the slow corner after the post-CTS repair, with placement
+       parasitics. ``make flow`` (flow/flow.py, the stock flow on rtl/foyer_top.sv)
        routed the logic as it stood before the aligned word, the offset code
        and the checker clear were registered: 0 route violations, setup slack
        -8.66 ns and hold slack +0.144 ns at the slow corner, +0.714 ns and
        -0.075 ns at the fast corner. The worst setup path ran from the aligned
        word into the checker's lock search. That run took 125 minutes on three
        threads, so bench ``flow`` is not in the configuration and its rows are
-       pending. The logic bench with the added latency (bench/logic.py, RTL in
-       Icarus): 32 cases, no failure.
+       pending. The logic bench on the reduced logic (bench/logic.py, RTL in
+       Icarus): 32 cases, no failure, 3479 word clocks of training, and logs
+       identical to those of the logic before the cut.
    * - V8
      - The 250 MHz stages hold a half-cycle path and lie outside the logic's
        top.
@@ -358,20 +386,26 @@ for the stock flow's rows, and the table says what stands in for them now.
      - Open. The routed run of ``make flow`` above left the serialiser's
        output at -1.27 ns, the FIFO's write side at -0.91 ns and its reset
        recovery at -0.41 ns at the slow corner, all before the top's
-       registered word and the FIFO's later changes. Pending with the flow's
-       rows.
+       registered word and the FIFO's later changes. The run of flow/flow.py
+       stopped after clock-tree synthesis (V7) left the deserialiser's clk125
+       to clk250 word path at -0.477 ns, the FIFO's Gray crossing into its
+       read row at -0.411 ns, its write side at -0.222 ns and its full flag at
+       -0.182 ns at the slow corner, and hold at +0.101 ns. Pending with the
+       flow's rows.
    * - V9
      - A mode change during training corrupts the other mode's codes.
      - moderate
      - Both modes are latched when training starts, and the results are
-       written into the latched mode's set only at a successful end. Training
-       aborts with status bit 6 when the local mode pin or the far driver mode
-       moves.
+       written into the latched mode's set only at a successful end, through
+       a commit registered for each mode. Training aborts with status bit 6
+       when the local mode pin or the far driver mode moves.
      - Logic bench cases abort_local (local pin moved at deskew code 30),
        abort_far (far mode moved at deskew code 30), abort_far_align (far
        mode moved during alignment) and mode_change (both modes trained, then
        switched, with each mode's codes, slips and delays kept), and the pair
-       bench cases mode_in_deskew and mode_in_align.
+       bench cases mode_in_deskew and mode_in_align. On the reduced logic
+       every one of these cases passes with logs identical to those of the
+       logic before the cut.
    * - V10
      - The model's offset, aperture and jitter are stated, and its error
        maps assume an ideal trim.
@@ -503,3 +537,41 @@ finding with its fix and the cases that now cover it. All five are closed.
        aborts training.
      - Logic bench cases abort_far and abort_far_align, and pair bench cases
        mode_in_deskew and mode_in_align.
+
+6 Repeated code and a dead output in the training additions
+===========================================================
+
+``duplicates --change --base 39966ac`` on commit 42de40e listed the places
+where the training additions repeat code, and those places were read, with
+rtl/sideband.sv in full. The table below gives the items that are mended,
+with the row of that listing where there is one. The logic bench, the pair bench
+and the reset bench cover them, with 32 cases and no failure in
+``python3 bench/logic.py``, logs identical to those before the change, 0
+unknown outputs of 471 after reset, and 145 tests passed in
+tests/test_rtl.py, tests/test_pair.py and tests/test_logic.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Item
+     - Case
+     - State
+   * - D1
+     - bench/rtl/pair_bench.sv repeated its disturb-and-finish body in each of
+       its reset cases.
+     - Mended. The reset cases share one task and differ only in its
+       arguments.
+   * - D3
+     - bench/rtl/pair_bench.sv carried a copy of the register tasks of
+       bench/rtl/logic_bench.sv.
+     - Mended. Both benches include bench/rtl/register_tasks.svh.
+   * - D6
+     - rtl/train.sv cleared its working codes and flags in its reset branch
+       and again at a start.
+     - Mended. Reset and a start clear each group of them in one place.
+   * - far_mode_changed
+     - rtl/sideband.sv computed a far_mode_changed output that foyer_logic
+       left unconnected, because the sequencer latches the far mode and
+       compares it itself.
+     - Mended. The output and its flip-flop are removed.

@@ -1485,3 +1485,186 @@ the select's merged extraction, gave 6.10, 8.26 and 8.95 ns at tt, ss and ff,
 where the CI run gave 7.75, 10.05 and 8.48 ns. With only the width edited in
 those decks, 7.75 um gave 9.28 ns at ss, wider boosts slowed tt and ff, and
 9 um gave 7.88, 8.65 and 9.55 ns.
+
+15 Model ripple, tree bench start and flow in CI
+================================================
+
+Tree words on fixed times
+-------------------------
+
+In the CI run on commit 42de40e row tree_bits read 128 bits at tt. The bench
+drove its words from sources on fixed times, and the dividers start in one of
+eight phases that the bias block's start-up sets. After the select's start-up
+boosts were widened, the first word change fell 106 ps before a first-level
+capture at tt, under the bench's 300 ps bound, so the bench counted every bit
+as wrong. A probe run that placed the words from the phase it found did not
+help, because a second run after reset started the dividers in another phase.
+Holding the forwarded clock until the bias settled moved the retimer figures
+by up to 64 ps through the converters' coupling capacitors. The words now pass
+through a master-slave sample and hold clocked by ck250 and a 600 ps line, so
+each word launches 600 ps after a ck250 rise as the serialiser's flops would
+(602 to 609 ps at tt, ss and ff), and the retimer figures are those of the
+earlier runs within 0.4 ps.
+
+Select ripple taken as interference
+-----------------------------------
+
+Every steady level at the sampler input dips at each clock crossing where the
+select hands over between equal bits, by 85 to 250 mVpp in proportion to the
+level. The edge records carried that dip, and their superposition added it as
+interference that cancelled or doubled with the pattern and moved the model's
+crossings, so every model width came out narrow, by 5.7 to 22.1 %. The model
+now measures the ripple over one clock period from the records' settled
+tails, takes it out of the records and adds it back only where a bit equals
+the one before. On the kept waves of the CI run on commit 2416898 the width
+errors fell to 0.1 to 1.9 % and the height errors to 0.2 to 2.7 %.
+
+Ripple window at the dip's bottom
+---------------------------------
+
+The first rule for where a ripple window opens took the flattest point of the
+profile. At ss on the short route the profile has no flat stretch before the
+dip, so the flattest point was the dip's rounded bottom. The window now opens
+at the knee between the preceding peak and the dip. The comparison figures did
+not move, only the split between the interference and ripple lines of the
+budget.
+
+Sequencer written as one process
+--------------------------------
+
+The sequencer held about 1,100 flops in one process under a five-level chain
+of phase changes, and synthesis gave a multiplexer per level for every
+register assigned in it, 7,371 of train's 15,848 cells. Each condition is now
+computed once, and each register group has a small block of its own, which
+left 5,838 cells.
+
+Word delay as a variable part-select
+------------------------------------
+
+The word delay took a variable part-select of the 224-bit history with an
+integer index, which became a 480-multiplexer shifter per wire. The delay line
+is now stages of 1, 2 and 4 words, with the same range of 0 to 7.
+
+Run length from a popcount
+--------------------------
+
+The checker's run length took a popcount of a thermometer code, which became a
+220-cell adder tree on the path from the aligned word to the run counter. The
+thermometer is now decoded with masks.
+
+Reset releases merged
+---------------------
+
+Yosys merges identical reset synchronisers, with the same clock and reset,
+into one flop that carries every load. The synchroniser now carries a keep
+attribute, and a test synthesises the logic and counts the releases.
+
+Mode latch fanned out to every code set
+---------------------------------------
+
+The latched mode reached all 448 bits of the per-mode code sets and failed by
+8.8 ns in a placed trial. The sequencer now registers a commit for each mode.
+
+Checker slow in simulation
+--------------------------
+
+A loop inside a checker function called every word made the checker simulate
+2.6 times slower in Icarus. Functions called every clock now use plain
+arithmetic, and loops stay in rarely called ones or behind their enables.
+
+Bit count wrong in simulation
+-----------------------------
+
+Icarus 13.0 gave wrong results for ``$countones`` of a 16-bit expression such
+as ``$countones(w[31:16] & 16'h5555)``, 15 for a word of all ones, where Yosys
+counted it right. The offset search then drove the trims to full scale, and
+three logic bench cases failed. The count now takes the whole 32-bit word
+under a 32-bit mask.
+
+Registered start moved training
+-------------------------------
+
+With the register bus registered before its decode, the start of training
+was registered too and began one word clock later against the PHY model,
+which changed the deskew trace and the bit count of one case (9,376 in place
+of 9,344). The start is decoded from the bus inputs as before, and only the
+other writes and the reads are registered, so a read now returns two clocks
+after its address.
+
+Antenna repair after the route
+------------------------------
+
+The stock flow's antenna repair after detailed routing inserted 38 diodes and
+routed the whole design again, twice, for about 50 of the flow's 125 minutes.
+Antenna repair now runs after global routing with a 30 % margin, the repair
+after detailed routing is skipped, and the flow prints the violations left as
+figure antenna_violations.
+
+One reset release for all wires
+-------------------------------
+
+Yosys merged the identical reset synchronisers of the eight wires into one
+flop, whose clk250 release drove every wire's resets and failed recovery by
+1.63 ns at slow. The synchroniser now carries a keep attribute.
+
+Word stage held at the wrong edge
+---------------------------------
+
+The stage from the 250 MHz deserialiser into the word clock was checked for
+hold at the shared edge, where the word never changes, and about 550 hold
+buffers went in for it. The hold check now moves to the middle clk250 rise by
+a multicycle in the flow's constraints.
+
+FIFO full flag in a loop
+------------------------
+
+Registering the FIFO's full flag put the adder, the Gray code and the compare
+into a loop from the flag to itself, which failed by 1.59 ns at slow. The next
+Gray count and a one-hot write row are now kept in flops, and the read side's
+empty and start tests are registered one cycle ahead in the same way.
+
+One phase detector for 33 enables
+---------------------------------
+
+One XOR phase detector drove 33 enables across the crossing from the word
+clock to clk250, with the word clock's registers 0.95 ns later than clk250's
+at slow (1.55 ns short). The serialiser and deserialiser now hold eight kept
+copies. A registered phase was tried and dropped, because it loses the first
+word after reset.
+
+Hold margin of 0.2 ns
+---------------------
+
+A hold margin of 0.2 ns added 2,000 to 2,600 buffers. The flow now repairs
+hold with a 0.1 ns margin and 0.15 ns of hold uncertainty between the word
+clock and clk250 only.
+
+FIFO read enable through the start test
+---------------------------------------
+
+The FIFO's read enable ran from the started flag through an OR with the start
+test and an AND with the empty compare to about 40 enables, 0.38 ns short at
+slow. The tests are now registered one cycle ahead, and the enables come
+straight from kept copies of one flop.
+
+Delay cells as port buffers
+---------------------------
+
+The placer's automatic port buffer was the delay cell clkdlybuf4s15_1, which
+cost 0.77 ns at slow on every input and output. The flow now names buf_4 for
+the port buffers.
+
+FIFO flags held at the shared edge
+----------------------------------
+
+The FIFO flags changed at the clk250 rise on which the word clock captures
+them, so their hold check had only the skew between the two trees, 0.072 ns
+short at fast. The flags are now staged at the middle clk250 rise, and the
+hold check moves with a multicycle, as for the deserialiser's word.
+
+Shared compare ahead of the full select
+---------------------------------------
+
+In the FIFO's full loop synthesis shared one compare behind a multiplexer,
+which put the full flag's select ahead of the compare (0.14 ns short). The two
+compares are now written as an AND-OR with the select last.

@@ -27,8 +27,8 @@ reset               in     1      asynchronous, active high, released through a 
 mode                in     1      driver mode, high for 8 mA, synchronised by two flip-flops
 address             in     8      register address
 write_data          in     32     register write data
-write_enable        in     1      writes write_data at the next rising clock edge
-read_data           out    32     register at address, one clock after the address is applied
+write_enable        in     1      takes write_data at the next rising clock edge
+read_data           out    32     register at address, two clocks after the address is applied
 busy                out    1      training runs
 done                out    1      training has ended, until the next start
 side_request        out    2      request to the far transmitters, Gray code of table 2
@@ -55,6 +55,13 @@ sampler decides fewer ones. Out of training the trim and deskew outputs are
 registered from the code set of the present mode, so a mode change reloads
 every code one word clock after the synchronised mode changes. While training
 runs they carry the sequencer's working codes.
+
+The reset release is synchronised separately for the register block, the
+sequencer and each wire, so that no single release drives the whole slice, and
+all of them leave reset on the same word clock edge. The checkers and the
+sequencer's counting and result registers take the reset on a clock edge. Each
+release follows the reset by two edges of the word clock, so these registers
+are cleared before it.
 
 2 Sideband
 ==========
@@ -84,7 +91,11 @@ that ended.
 ==============
 
 Every register is 32 bits wide. Unlisted addresses read as zero, and writes to
-them are ignored. The table below gives the map.
+them are ignored. The bus is registered before it is decoded, so a write takes
+effect one clock after the edge that takes it, and a read returns its word two
+clocks after the address is applied. A start is the exception, since training
+starts on the edge that takes the write to CONTROL. The table below gives the
+map.
 
 =======  ==============  ======  ===========  ===========================================================
 Address  Name            Access  Reset        Contents
@@ -282,8 +293,9 @@ Each wire keeps its previous received word and takes a 32-bit word from the
 64-bit window of the two at an offset of 0 to 31 bits. The offset is
 registered ahead of the shifter, so a new bit slip code takes effect one word
 clock after it is loaded. During the search the offset steps by one each word
-clock. The word taken is registered and compared
-in all 32 bits with the marker whose number it carries. A hit holds the offset,
+clock. The word taken is compared in all 32 bits
+with the marker whose number it carries, and the result is registered with the
+word. A hit holds the offset,
 and the next word taken at that offset must hit again with the same difference
 between the word count and the marker number, which is the wire's phase. Every
 window of a marker cycle at a wrong offset differs from every marker in at
@@ -296,10 +308,13 @@ phase less its own phase, modulo 8, so a wire that is late gets a shorter
 delay. A wire without a marker is flagged in ALIGN_FAIL and keeps its bit slip
 and word delay.
 
-The aligned word passes a delay line of 7 words, which moves every word clock,
-and a register before the checker. The words of all trained wires then carry
-the words sent in the same word clock. During the offset passes and the deskew
-sweep the working bit slip and word delay are zero.
+The aligned word passes a delay line of 7 words and a register before the
+checker. The line is made of three stages of one, two and four words, each
+taken or passed by one bit of the word delay, and every stage moves every word
+clock. After the word delay changes, the line passes words of the old setting
+for up to 7 word clocks. The words of all trained wires then carry the words
+sent in the same word clock. During the offset passes and the deskew sweep the
+working bit slip and word delay are zero.
 
 9 PRBS7 generator and checker
 =============================
@@ -318,7 +333,10 @@ second and counts from the third. From lock on it runs its own reference and
 counts each wrong bit once, even and odd serial positions apart. The error mask
 is registered, its ones are counted in the next word clock and added to the
 counters in the one after, so the counters trail the words by two word clocks.
-The counters saturate, and a clear restarts the search.
+The counters saturate, and a clear restarts the search. In foyer_logic the bit
+count has 11 bits, which hold one dwell of 32 words because the checker is
+cleared at every deskew code, and each error count is a single saturating bit,
+because the sequencer reads only whether an error was counted.
 
 10 Benches
 ==========

@@ -25,7 +25,7 @@ VARIANT  = "base"
 
 CORNERS    = ("slow", "fast")
 DERATE_PCT = 5
-THREADS    = 3
+THREADS    = 4
 WORST_LIST = 30
 
 
@@ -38,7 +38,10 @@ class FlowError(RuntimeError):
 # ---------------------------------------------------------------------------
 TIMING_LINE = re.compile(r"^foyer_timing (\w+) (\S+)$", re.MULTILINE)
 VIOLATIONS  = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.MULTILINE)
-AREA        = re.compile(r"^Design area (\S+) u\^2 (\S+)% utilization", re.MULTILINE)
+AREA        = re.compile(r"^Design area (\S+) um?\^2 (\S+)% utilization", re.MULTILINE)
+ANTENNAS    = re.compile(r"^\[INFO ANT-0002\] Found (\S+) net violations\.\s*$", re.MULTILINE)
+ELAPSED     = re.compile(r"^Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+) "
+                         r"\(\d+%\)\. Peak memory: (\d+)KB\.\s*$", re.MULTILINE)
 
 
 def number(text, what):
@@ -110,6 +113,46 @@ def route_violations(text):
     if not counts:
         raise FlowError("the detailed route log holds no count of violations")
     return int(counts[-1])
+
+
+def antenna_violations(text, report):
+    """Nets over the antenna ratios in the stock flow's last check after detailed routing.
+
+    The count comes from the route log. The check's own report lists each
+    violating net, so it must be empty exactly when the count is zero.
+    """
+    counts = ANTENNAS.findall(text)
+    if not counts:
+        raise FlowError("the detailed route log holds no antenna check")
+    if not counts[-1].isdigit():
+        raise FlowError(f"the antenna check counted {counts[-1]!r} nets")
+    count = int(counts[-1])
+    if report is None:
+        raise FlowError("the antenna check left no report")
+    if (count == 0) != (report.strip() == ""):
+        raise FlowError(f"the antenna check counted {count} nets against a report of {len(report.splitlines())} lines")
+    return count
+
+
+def stage_time(text, stage):
+    """Wall and CPU seconds and peak memory (MB) of one stage from its log's last line of totals."""
+    found = ELAPSED.findall(text)
+    if not found:
+        raise FlowError(f"the log of stage {stage} holds no elapsed time")
+    elapsed, user, system, peak = found[-1]
+    wall = 0.0
+    for part in elapsed.split(":"):
+        wall = 60 * wall + number(part, f"elapsed time of {stage}")
+    return {"stage": stage, "wall": wall, "cpu": float(user) + float(system), "peak_mb": int(peak) / 1024}
+
+
+def stage_listing(stages):
+    lines = [f"{'stage':24}  {'wall_s':>7}  {'cpu_s':>7}  {'peak_mb':>7}"]
+    lines += [f"{stage['stage']:24}  {stage['wall']:7.0f}  {stage['cpu']:7.0f}  {stage['peak_mb']:7.0f}"
+              for stage in stages]
+    lines.append(f"{'total':24}  {sum(stage['wall'] for stage in stages):7.0f}  "
+                 f"{sum(stage['cpu'] for stage in stages):7.0f}  {max(stage['peak_mb'] for stage in stages):7.0f}")
+    return "\n".join(lines) + "\n"
 
 
 def worst_listing(paths, count=WORST_LIST):
@@ -213,7 +256,16 @@ def main():
         route_log = logs / "5_2_route.log"
         if not route_log.is_file():
             raise FlowError(f"{route_log} is missing")
-        violations = route_violations(route_log.read_text(errors="replace"))
+        route_text = route_log.read_text(errors="replace")
+        violations = route_violations(route_text)
+        antenna_report = work / "reports" / PLATFORM / DESIGN / VARIANT / "drt_antennas.log"
+        antennas = antenna_violations(route_text, antenna_report.read_text() if antenna_report.is_file() else None)
+
+        stages = [stage_time(log.read_text(errors="replace"), log.stem) for log in sorted(logs.glob("[0-9]_*.log"))]
+        if not stages:
+            raise FlowError(f"no stage logs under {logs}")
+        listing = stage_listing(stages)
+        (work / "stage_times.txt").write_text(listing)
 
         figures, paths = {}, []
         for corner in CORNERS:
@@ -224,10 +276,12 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    print(listing, end="", file=sys.stderr)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow: wall {time.monotonic() - started:.0f} s, cpu {used.ru_utime + used.ru_stime:.0f} s, "
           f"cell area {figures[CORNERS[0]]['area']}, run folder {work}", file=sys.stderr)
     print(f"route_violations = {violations}")
+    print(f"antenna_violations = {antennas}")
     print(f"derate_pct = {DERATE_PCT}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[corner]['setup']:.3f}")

@@ -28,6 +28,12 @@ set write_clocks [get_clocks write_clock_*]
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
+# The clk125 and clk250 trees are built apart, and the skew between them moved
+# by 0.19 ns from global routing to the routed layout in one run, so hold
+# between the two carries 0.15 ns.
+set_clock_uncertainty -hold 0.15 -from [get_clocks clk250] -to [get_clocks clk125]
+set_clock_uncertainty -hold 0.15 -from [get_clocks clk125] -to [get_clocks clk250]
+
 # ---------------------------------------------------------------------------
 # Derates
 # ---------------------------------------------------------------------------
@@ -56,6 +62,18 @@ set_false_path -hold -from [get_clocks clk250] -to $write_clocks
 # only its changes, so either start is correct and the removal check is cut.
 set_false_path -hold -to [get_pins -hierarchical *word_toggle*/RESET_B]
 
+# des_16to32's word and word_valid, and the FIFO flag stage of the top, load
+# only at the clk250 rise in the middle of the word period, so they change
+# 4 ns after the clk125 rise that captures them and never at it. Their hold
+# check into clk125 is moved to that middle rise, one clk250 period after the
+# launch that the timer assumes.
+set word_stages {}
+foreach cell [get_cells -hierarchical *deserialiser.word*] {
+    if {![string match *word_toggle* [get_full_name $cell]]} { lappend word_stages $cell }
+}
+foreach cell [get_cells {stage_overflow* stage_underflow*}] { lappend word_stages $cell }
+set_multicycle_path -hold 1 -start -from $word_stages -to [get_clocks clk125]
+
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
@@ -83,26 +101,39 @@ set word_outputs  [ports_filtered [all_outputs] tx_half* 0]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [ports_filtered [all_inputs] $clock_ports 0]
 set_load 0.02 [all_outputs]
 
+# Port delays count from the mean clock arrival at the registers, which
+# at_mean_arrival, one of signoff's SDC procedures, finds once the tree is
+# built (plain clock edges before it).
+# The far side's and the bus's registers sit at the end of their own clock
+# trees, so a delay from the port's edge alone would charge this block with
+# the whole insertion delay.
+source /opt/signoff/sdc.tcl
+
 # Each received half changes half a write period before its write clock rises.
 for {set w 0} {$w < $wires} {incr w} {
     set halves {}
     for {set b [expr {16 * $w}]} {$b < 16 * ($w + 1)} {incr b} {
         lappend halves "rx_half\[$b\]"
     }
-    set_input_delay -clock write_clock_$w -max 2.5 [get_ports $halves]
-    set_input_delay -clock write_clock_$w -min 1.5 [get_ports $halves]
+    set outside [at_mean_arrival write_clock_$w]
+    set_input_delay {*}$outside -max 2.5 [get_ports $halves]
+    set_input_delay {*}$outside -min 1.5 [get_ports $halves]
 }
 
 # The transmit tree's first latches are open in the low phase of clk250 and
 # close at its next rise, so a half must settle within 2 ns of the rise that
 # launches it and must not change ahead of that rise.
-set_output_delay -clock clk250 -max 2.0 $stage_outputs
-set_output_delay -clock clk250 -min 0.0 $stage_outputs
+set outside [at_mean_arrival clk250]
+set_output_delay {*}$outside -max 2.0 $stage_outputs
+set_output_delay {*}$outside -min 0.0 $stage_outputs
 
-set_input_delay  -clock clk125 -max 2.0 $bus_inputs
-set_input_delay  -clock clk125 -min 0.5 $bus_inputs
-set_output_delay -clock clk125 -max 2.0 $word_outputs
-set_output_delay -clock clk125 -min 0.0 $word_outputs
+# The register bus is driven and read by flops on clk125 beside the block,
+# whose clock-to-output and wiring take 0.5 to 2 ns.
+set outside [at_mean_arrival clk125]
+set_input_delay  {*}$outside -max 2.0 $bus_inputs
+set_input_delay  {*}$outside -min 0.5 $bus_inputs
+set_output_delay {*}$outside -max 2.0 $word_outputs
+set_output_delay {*}$outside -min 0.0 $word_outputs
 
 # Reset, the mode pin and the far side's sideband arrive at any time and meet
 # synchronisers, so they get a data path bound of one clk250 period and no

@@ -3,6 +3,12 @@
 # ---------------------------------------------------------------------------
 read_db      $env(FOYER_ODB)
 read_liberty $env(FOYER_LIB)
+read_spef    $env(FOYER_SPEF)
+
+# The SDC's port delays count from the built tree's mean clock arrival. Its
+# output loads come after the first SPEF, which is read again so that they
+# are timed.
+set ::clock_tree_built 1
 read_sdc     $env(FOYER_SDC)
 read_spef    $env(FOYER_SPEF)
 

@@ -222,15 +222,17 @@ def budgets(inputs, noise_mv, jitter_ps, idle_offset_mv=0.0, allowances=None, ta
     level = found["lowest"]
     worst, best = found["worst"], level["best"]
     own = worst["victim_top"][best] - worst["victim_bottom"][best]
+    smooth = worst["smooth_top"][best] - worst["smooth_bottom"][best]
     crosstalk = sum(high[best] - low[best] for low, high in worst["crosstalk"].values())
     opening = worst["top"][best] - worst["bottom"][best]
     middle = (worst["top"][best] + worst["bottom"][best]) / 2
     height = level["height"]
     voltage = [
         ("Settled swing at the sampler input", 1e3 * found["swing"], "mVppd"),
-        ("Intersymbol interference, worst-case superposition", 1e3 * (found["swing"] - own), "mVppd"),
+        ("Intersymbol interference, worst-case superposition", 1e3 * (found["swing"] - smooth), "mVppd"),
+        ("Select ripple at the clock crossings, worst case", 1e3 * (smooth - own), "mVppd"),
         ("Crosstalk of the neighbours, worst-case superposition", 1e3 * crosstalk, "mVppd"),
-        ("Opening after interference and crosstalk", 1e3 * opening, "mVppd"),
+        ("Opening after interference, ripple and crosstalk", 1e3 * opening, "mVppd"),
         (f"Threshold {1e3 * level['threshold']:+.1f} mV (offset {level['offset_mv']:+.1f}, idle offset"
          f" {level['idle_mv']:+.1f}) against the eye middle {1e3 * middle:+.1f} mV",
          2e3 * abs(level["threshold"] - middle), "mVppd"),

@@ -21,7 +21,8 @@ Time starts at 0, where the edge is launched, on a uniform step. The victim's
 rising and falling responses are the differential voltage at its sampler input
 for one edge after a long steady level. Each neighbour adds a pair of columns,
 NAME_rise_v and NAME_fall_v, with its own edge at time 0 seen at the victim's
-sampler input. The record must be long enough for every edge to settle.
+sampler input. The record must be long enough for every edge to settle, and
+the victim's must end in two clock periods (4 UI) of settled select ripple.
 """
 
 import dataclasses
@@ -127,6 +128,10 @@ class Inputs:
         if swing <= 0:
             raise ModelError(f"the victim's high level {high:.4g} V is not above its low level {low:.4g} V")
         self.settled(self.victim, "victim", swing)
+
+        # imported here, since model.ripple takes ModelError from this module
+        from model import ripple
+        ripple.measure(self.victim.rise, self.victim.fall, self.step, self.ui)
 
         for name, edges in self.neighbours.items():
             if not NAME.match(name) or name == "victim":

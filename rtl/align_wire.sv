@@ -36,7 +36,18 @@ module align_wire (
     logic [4:0]  latest_select;
     logic        seen;
 
-    assign slipped = 32'({rx_word, previous} >> select);
+    // Funnel shifter, widest step first so that each level keeps only
+    // the bits that the later levels can still reach
+    logic [47:0] by_sixteen;
+    logic [39:0] by_eight;
+    logic [35:0] by_four;
+    logic [33:0] by_two;
+
+    assign by_sixteen = select[4] ? {rx_word, previous[31:16]} : {rx_word[15:0], previous};
+    assign by_eight   = select[3] ? by_sixteen[47:8] : by_sixteen[39:0];
+    assign by_four    = select[2] ? by_eight[39:4]   : by_eight[35:0];
+    assign by_two     = select[1] ? by_four[35:2]    : by_four[33:0];
+    assign slipped    = select[0] ? by_two[32:1]     : by_two[31:0];
 
     always_ff @(posedge clock or posedge reset)
         if (reset) select <= '0;
@@ -57,14 +68,27 @@ module align_wire (
     // ------------------------------------------------------------------------
     // Word delay
     // ------------------------------------------------------------------------
-    // The line moves every word clock, so a delay of d words holds while
-    // words arrive on every clock, as they do once the FIFO runs. The word
-    // taken from it is registered ahead of the checker.
-    logic [32*7-1:0] history;
+    // Three stages of one, two and four words, each taken or passed by one
+    // bit of the delay, make the seven-word line with three selects in place
+    // of an eight-way one. The line moves every word clock, so a delay of d
+    // words holds while words arrive on every clock, as they do once the FIFO
+    // runs. After the delay changes, the stages pass words of the old setting
+    // for up to seven word clocks. The word taken from the line is registered
+    // ahead of the checker.
+    logic [31:0]  one_word;
+    logic [63:0]  two_words;
+    logic [127:0] four_words;
+    logic [31:0]  after_one, after_two, after_four;
+
+    assign after_one  = delay[0] ? one_word           : latest;
+    assign after_two  = delay[1] ? two_words[63:32]   : after_one;
+    assign after_four = delay[2] ? four_words[127:96] : after_two;
 
     always_ff @(posedge clock) begin
-        history <= {history[32*6-1:0], latest};
-        word    <= (delay == 3'd0) ? latest : history[32*(int'(delay) - 1) +: 32];
+        one_word   <= latest;
+        two_words  <= {two_words[31:0], after_one};
+        four_words <= {four_words[95:0], after_two};
+        word       <= after_four;
     end
 
     always_ff @(posedge clock or posedge reset)
@@ -78,15 +102,24 @@ module align_wire (
     // offset was chosen. A hit holds the offset, and the first word taken
     // there again must hit with the same phase (word count less the marker
     // number) to confirm it. Otherwise the scan goes on from the next offset.
+    // The marker compare and the phase are registered with the word, the
+    // phase from the word count of the next clock, when the word is judged,
+    // so the search starts from flip-flops.
     logic [31:0] expected;
-    logic        hit;
-    logic [2:0]  phase_now;
+    logic        marked, hit;
+    logic [2:0]  marked_phase, phase_now;
     logic        holding;
 
-    marker_word reference (.number(latest[15:13]), .word(expected));
+    marker_word reference (.number(slipped[15:13]), .word(expected));
 
-    assign hit       = seen && latest == expected;
-    assign phase_now = word_count - latest[15:13];
+    always_ff @(posedge clock)
+        if (rx_valid) begin
+            marked       <= slipped == expected;
+            marked_phase <= word_count + 3'd1 - slipped[15:13];
+        end
+
+    assign hit       = seen && marked;
+    assign phase_now = marked_phase;
 
     always_comb begin
         offset_next = offset;

@@ -41,12 +41,18 @@ module foyer_logic #(
     input  logic [WIRES-1:0]           fifo_underflow
 );
 
-    localparam int COUNT_BITS = 16;
+    // A checker is cleared for every deskew code and takes one dwell of
+    // words at most, so its bit count never reaches the top of COUNT_BITS.
+    // The sequencer reads only whether a checker saw any error, so each
+    // checker keeps a saturating one-bit count per sampler.
+    localparam int DWELL_WORDS = 32;
+    localparam int COUNT_BITS  = $clog2(32 * DWELL_WORDS + 1);
+    localparam int ERROR_BITS  = 1;
 
     // Generator seeds, one per wire so that neighbours differ
     localparam logic [55:0] SEEDS = {7'h58, 7'h29, 7'h77, 7'h0d, 7'h62, 7'h4e, 7'h1b, 7'h35};
 
-    logic                               reset_local;
+    logic                               reset_local, reset_sequencer;
     logic                               start;
     logic [5:0]                         min_run;
     logic [15:0]                        min_bits;
@@ -60,7 +66,7 @@ module foyer_logic #(
     logic [2*WIRES-1:0]                 sampler_failed;
     logic [WIRES-1:0]                   wire_failed, align_failed;
     logic [15:0]                        clocks;
-    logic                               commit;
+    logic [1:0]                         commit;
     logic [WIRES-1:0]                   align_write;
     logic [14*WIRES-1:0]                work_trim, trim;
     logic [6*WIRES-1:0]                 work_deskew;
@@ -82,9 +88,14 @@ module foyer_logic #(
 
     logic [WIRES-1:0]                   checker_clear, checker_take;
     logic [WIRES-1:0]                   checker_locked;
-    logic [COUNT_BITS*WIRES-1:0]        checker_bits, errors_even, errors_odd;
+    logic [COUNT_BITS*WIRES-1:0]        checker_bits;
+    logic [ERROR_BITS*WIRES-1:0]        errors_even, errors_odd;
 
-    reset_sync reset_release (.clock(clock), .reset(reset), .reset_out(reset_local));
+    // The registers, the sequencer and each wire have a release of their
+    // own, so that no one release drives the whole slice. All of them leave
+    // reset on the same word clock edge.
+    reset_sync reset_release     (.clock(clock), .reset(reset), .reset_out(reset_local));
+    reset_sync sequencer_release (.clock(clock), .reset(reset), .reset_out(reset_sequencer));
 
     // ------------------------------------------------------------------------
     // Sideband
@@ -107,8 +118,7 @@ module foyer_logic #(
         .far_prbs         (far_prbs),
         .far_marker       (far_marker),
         .far_matches      (far_matches),
-        .far_driver_mode  (far_driver_mode),
-        .far_mode_changed ()
+        .far_driver_mode  (far_driver_mode)
     );
 
     // ------------------------------------------------------------------------
@@ -162,9 +172,14 @@ module foyer_logic #(
         .delay          (delay)
     );
 
-    train #(.WIRES(WIRES), .COUNT_BITS(COUNT_BITS)) sequencer (
+    train #(
+        .WIRES       (WIRES),
+        .COUNT_BITS  (COUNT_BITS),
+        .ERROR_BITS  (ERROR_BITS),
+        .DWELL_WORDS (DWELL_WORDS)
+    ) sequencer (
         .clock               (clock),
-        .reset               (reset_local),
+        .reset               (reset_sequencer),
         .start               (start),
         .min_run             (min_run),
         .min_bits            (min_bits),
@@ -236,12 +251,16 @@ module foyer_logic #(
     // Per wire
     // ------------------------------------------------------------------------
     for (genvar w = 0; w < WIRES; w++) begin : data_wire
+        logic reset_wire;
+
+        reset_sync wire_release (.clock(clock), .reset(reset), .reset_out(reset_wire));
+
         assign trim_even[7*w +: 7] = trim[14*w +: 7];
         assign trim_odd[7*w +: 7]  = trim[14*w + 7 +: 7];
 
         prbs7_gen generator (
             .clock  (clock),
-            .reset  (reset_local),
+            .reset  (reset_wire),
             .enable (1'b1),
             .seed   (SEEDS[7*(w % 8) +: 7]),
             .word   (prbs_word[32*w +: 32])
@@ -249,7 +268,7 @@ module foyer_logic #(
 
         align_wire align (
             .clock       (clock),
-            .reset       (reset_local),
+            .reset       (reset_wire),
             .rx_word     (rx_word[32*w +: 32]),
             .rx_valid    (rx_valid[w]),
             .slip        (slip[5*w +: 5]),
@@ -263,16 +282,16 @@ module foyer_logic #(
             .valid       (aligned_valid[w])
         );
 
-        prbs7_chk #(.COUNT_BITS(COUNT_BITS)) check (
+        prbs7_chk #(.COUNT_BITS(COUNT_BITS), .ERROR_BITS(ERROR_BITS)) check (
             .clock       (clock),
-            .reset       (reset_local),
+            .reset       (reset_wire),
             .clear       (checker_clear[w]),
             .valid       (aligned_valid[w] && checker_take[w]),
             .word        (aligned_word[32*w +: 32]),
             .locked      (checker_locked[w]),
             .bits        (checker_bits[COUNT_BITS*w +: COUNT_BITS]),
-            .errors_even (errors_even[COUNT_BITS*w +: COUNT_BITS]),
-            .errors_odd  (errors_odd[COUNT_BITS*w +: COUNT_BITS])
+            .errors_even (errors_even[ERROR_BITS*w +: ERROR_BITS]),
+            .errors_odd  (errors_odd[ERROR_BITS*w +: ERROR_BITS])
         );
     end
 

@@ -43,9 +43,11 @@ module foyer_top #(
     logic [32*WIRES-1:0] logic_word,      tx_word;
     logic [32*WIRES-1:0] stage_word,      rx_word;
     logic [WIRES-1:0]    stage_valid,     rx_valid;
-    logic [WIRES-1:0]    stage_overflow,  fifo_overflow;
-    logic [WIRES-1:0]    stage_underflow, fifo_underflow;
-    logic                reset_word;
+    logic [WIRES-1:0]    read_overflow,   stage_overflow,  fifo_overflow;
+    logic [WIRES-1:0]    read_underflow,  stage_underflow, fifo_underflow;
+    logic                reset_word,      reset_stage;
+    logic                word_toggle,     toggle_seen,     toggle_late;
+    logic                middle;
 
     // ------------------------------------------------------------------------
     // Word clock logic
@@ -88,25 +90,61 @@ module foyer_top #(
     // clock of latency in each direction.
     reset_sync release_word (.clock(clk125), .reset(reset), .reset_out(reset_word));
 
+    // The words are data only and the word clock runs through reset, so they
+    // take no reset. foyer_logic reads rx_word only under rx_valid.
+    always_ff @(posedge clk125) begin
+        tx_word <= logic_word;
+        rx_word <= stage_word;
+    end
+
     always_ff @(posedge clk125 or posedge reset_word)
         if (reset_word) begin
-            tx_word        <= '0;
-            rx_word        <= '0;
             rx_valid       <= '0;
             fifo_overflow  <= '0;
             fifo_underflow <= '0;
         end else begin
-            tx_word        <= logic_word;
-            rx_word        <= stage_word;
             rx_valid       <= stage_valid;
             fifo_overflow  <= stage_overflow;
             fifo_underflow <= stage_underflow;
         end
 
     // ------------------------------------------------------------------------
+    // FIFO flag stage
+    // ------------------------------------------------------------------------
+    // The FIFO flags change at any clk250 rise, including the one at the
+    // clk125 rise that captures them, which leaves that hold check only the
+    // skew between the two trees. They are loaded into stage_overflow and
+    // stage_underflow at the middle clk250 rise instead, as des_16to32 loads
+    // its word. middle is decoded from the word clock toggle as seen one and
+    // two clk250 rises later, so only toggle_seen crosses from clk125.
+    reset_sync release_stage (.clock(clk250), .reset(reset), .reset_out(reset_stage));
+
+    always_ff @(posedge clk125 or posedge reset_stage)
+        if (reset_stage) word_toggle <= 1'b0;
+        else             word_toggle <= ~word_toggle;
+
+    always_ff @(posedge clk250 or posedge reset_stage)
+        if (reset_stage) begin
+            toggle_seen     <= 1'b0;
+            toggle_late     <= 1'b0;
+            middle          <= 1'b0;
+            stage_overflow  <= '0;
+            stage_underflow <= '0;
+        end else begin
+            toggle_seen <= word_toggle;
+            toggle_late <= toggle_seen;
+            middle      <= toggle_seen ^ toggle_late;
+            if (middle) begin
+                stage_overflow  <= read_overflow;
+                stage_underflow <= read_underflow;
+            end
+        end
+
+    // ------------------------------------------------------------------------
     // Per wire
     // ------------------------------------------------------------------------
     for (genvar w = 0; w < WIRES; w++) begin : data_wire
+        logic [15:0] write_half;
         logic [15:0] read_half;
         logic        read_valid;
 
@@ -118,16 +156,23 @@ module foyer_top #(
             .half   (tx_half[16*w +: 16])
         );
 
+        // Each half is registered on its own write clock before the FIFO.
+        // The half arrives 1.5 ns before the rise, too late for the FIFO's
+        // eight enabled rows, and the register adds one write period of
+        // latency, which the FIFO absorbs.
+        always_ff @(posedge write_clock[w])
+            write_half <= rx_half[16*w +: 16];
+
         rx_fifo fifo (
             .write_clock  (write_clock[w]),
             .write_enable (1'b1),
-            .write_data   (rx_half[16*w +: 16]),
+            .write_data   (write_half),
             .read_clock   (clk250),
             .reset        (reset),
             .read_data    (read_half),
             .read_valid   (read_valid),
-            .overflow     (stage_overflow[w]),
-            .underflow    (stage_underflow[w])
+            .overflow     (read_overflow[w]),
+            .underflow    (read_underflow[w])
         );
 
         des_16to32 deserialiser (

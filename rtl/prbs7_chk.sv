@@ -5,7 +5,8 @@
 
 module prbs7_chk #(
     parameter int LOCK_BITS  = 32,
-    parameter int COUNT_BITS = 32
+    parameter int COUNT_BITS = 32,
+    parameter int ERROR_BITS = COUNT_BITS
 ) (
     input  logic                  clock,
     input  logic                  reset,
@@ -14,16 +15,16 @@ module prbs7_chk #(
     input  logic [31:0]           word,
     output logic                  locked,
     output logic [COUNT_BITS-1:0] bits,
-    output logic [COUNT_BITS-1:0] errors_even,
-    output logic [COUNT_BITS-1:0] errors_odd
+    output logic [ERROR_BITS-1:0] errors_even,
+    output logic [ERROR_BITS-1:0] errors_odd
 );
 
     localparam int RUN_BITS = $clog2(LOCK_BITS + 33);
 
-    // The word logic sits in functions called from the clocked process, with
-    // no loops. Icarus then evaluates it once a word and only on the branch
-    // taken, where continuous logic ran on every input change, and the
-    // functions' temporaries stay automatic for synthesis.
+    // The word logic sits in functions called from the clocked process.
+    // Icarus then evaluates it once a word and only on the branch taken,
+    // where continuous logic ran on every input change, and the functions'
+    // temporaries stay automatic for synthesis.
 
     // ------------------------------------------------------------------------
     // Reference
@@ -54,29 +55,56 @@ module prbs7_chk #(
                                                       input logic                loaded,
                                                       input logic [RUN_BITS-1:0] run);
         logic [38:0] stream;
-        logic [31:0] good, below;
+        logic [36:0] pairs;
+        logic [34:0] fours;
+        logic [31:0] good, above;
+        logic [7:0]  nibbles;
         logic [5:0]  tail;
         stream = {word, state};
-        good   = ~(word ^ stream[32:1] ^ stream[31:0])
-               & (stream[31:0] | stream[32:1] | stream[33:2] | stream[34:3] | stream[35:4] | stream[36:5] | stream[37:6])
-               & (loaded ? 32'hffff_ffff : 32'hffff_ff80);
 
-        // Ones from the highest bad bit down
-        below = ~good;
-        below = below | (below >> 1);
-        below = below | (below >> 2);
-        below = below | (below >> 4);
-        below = below | (below >> 8);
-        below = below | (below >> 16);
-        tail  = 6'($countones(~below));
-        return (tail == 6'd32) ? run + RUN_BITS'(32) : RUN_BITS'(tail);
+        // Seven-bit windows from two overlapping windows of four
+        pairs = stream[36:0] | stream[37:1];
+        fours = pairs[34:0] | pairs[36:2];
+        good  = ~(word ^ stream[32:1] ^ stream[31:0]) & (fours[31:0] | fours[34:3])
+              & (loaded ? 32'hffff_ffff : 32'hffff_ff80);
+
+        // Good bits from the top down to the highest bad one, first within
+        // each nibble and then across the nibbles above
+        above = good & ({1'b1, good[31:1]} | 32'h8888_8888);
+        above = above & ({2'b11, above[31:2]} | 32'hcccc_cccc);
+        nibbles[7] = 1'b1;
+        for (int k = 6; k >= 0; k--) nibbles[k] = nibbles[k + 1] & above[4*k + 4];
+        for (int k = 0; k < 8; k++) above[4*k +: 4] = above[4*k +: 4] & {4{nibbles[k]}};
+
+        // Length of that run from its thermometer code. Bit b of the length
+        // is set where a one sits 2^b places above a zero at the positions
+        // that the mask picks.
+        tail = {above[0],
+                |(above & ~(above << 16) & 32'h0001_0000),
+                |(above & ~(above << 8)  & 32'h0100_0100),
+                |(above & ~(above << 4)  & 32'h1010_1010),
+                |(above & ~(above << 2)  & 32'h4444_4444),
+                |(above & ~(above << 1)  & 32'haaaa_aaaa)};
+        return tail[5] ? run + RUN_BITS'(32) : RUN_BITS'(tail);
     endfunction
 
-    // Saturating sum
-    function automatic logic [COUNT_BITS-1:0] add(input logic [COUNT_BITS-1:0] count, input logic [5:0] amount);
-        logic [COUNT_BITS:0] sum;
-        sum = {1'b0, count} + (COUNT_BITS + 1)'(amount);
-        return sum[COUNT_BITS] ? '1 : sum[COUNT_BITS-1:0];
+    // Saturating sums. The two half counts go into the low six bits of an
+    // error count, their carry goes up the rest, and a carry out of the top
+    // saturates the count. Bits go up a word at a time, so the low five bits
+    // of the bit count stay clear until it saturates.
+    function automatic logic [ERROR_BITS-1:0] add(input logic [ERROR_BITS-1:0] count,
+                                                  input logic [3:0] lower, input logic [3:0] upper);
+        logic [6:0]            low;
+        logic [ERROR_BITS+6:0] sum;
+        low = 7'(6'(count)) + 7'(lower) + 7'(upper);
+        sum = (((ERROR_BITS + 7)'(count) >> 6) + (ERROR_BITS + 7)'(low[6])) << 6 | (ERROR_BITS + 7)'(low[5:0]);
+        return (sum >> ERROR_BITS) != '0 ? '1 : sum[ERROR_BITS-1:0];
+    endfunction
+
+    function automatic logic [COUNT_BITS-1:0] add_word(input logic [COUNT_BITS-1:0] count);
+        logic [COUNT_BITS-5:0] sum;
+        sum = {1'b0, count[COUNT_BITS-1:5]} + 1'b1;
+        return sum[COUNT_BITS-5] ? '1 : {sum[COUNT_BITS-6:0], 5'd0};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -84,15 +112,15 @@ module prbs7_chk #(
     // ------------------------------------------------------------------------
     // Before lock, state holds the last seven bits received. From lock on it
     // runs free as the reference, so one flipped bit counts as one error. The
-    // error mask is registered, its ones are counted a word clock later and
-    // added to the counters the clock after, to keep the reference, the
-    // count and the sum out of one path. The counters trail the words by two
-    // word clocks.
+    // error mask is registered, its ones are counted a word clock later in
+    // two halves of eight bits per sampler, and both halves are added to the
+    // counters the clock after, to keep the reference, the count and the sum
+    // out of one path. The counters trail the words by two word clocks.
     logic [6:0]          state;
     logic                loaded;
     logic [RUN_BITS-1:0] run;
     logic [31:0]         difference;
-    logic [5:0]          flipped_even, flipped_odd;
+    logic [7:0]          flipped_even, flipped_odd;
     logic                checking, counting;
 
     assign locked = run >= RUN_BITS'(LOCK_BITS);
@@ -100,21 +128,17 @@ module prbs7_chk #(
     // Mask and counts are data only, used while checking and counting are set
     always_ff @(posedge clock) begin
         if (valid && locked) difference <= word ^ expected(state);
-        flipped_even <= 6'($countones(difference & 32'h5555_5555));
-        flipped_odd  <= 6'($countones(difference & 32'haaaa_aaaa));
+        if (checking) begin
+            flipped_even <= {4'($countones(difference & 32'h5555_0000)), 4'($countones(difference & 32'h0000_5555))};
+            flipped_odd  <= {4'($countones(difference & 32'haaaa_0000)), 4'($countones(difference & 32'h0000_aaaa))};
+        end
     end
 
-    always_ff @(posedge clock or posedge reset)
-        if (reset) begin
-            state       <= '0;
-            loaded      <= 1'b0;
-            run         <= '0;
-            checking    <= 1'b0;
-            counting    <= 1'b0;
-            bits        <= '0;
-            errors_even <= '0;
-            errors_odd  <= '0;
-        end else if (clear) begin
+    // Reset is taken on the clock like the clear, since the word clock runs
+    // through every reset and the synchroniser holds it for two edges after
+    // release. The checker's flops then need no asynchronous reset.
+    always_ff @(posedge clock)
+        if (reset || clear) begin
             state       <= '0;
             loaded      <= 1'b0;
             run         <= '0;
@@ -135,9 +159,9 @@ module prbs7_chk #(
             end
 
             if (counting) begin
-                bits        <= add(bits, 6'd32);
-                errors_even <= add(errors_even, flipped_even);
-                errors_odd  <= add(errors_odd, flipped_odd);
+                bits        <= add_word(bits);
+                errors_even <= add(errors_even, flipped_even[3:0], flipped_even[7:4]);
+                errors_odd  <= add(errors_odd, flipped_odd[3:0], flipped_odd[7:4]);
             end
         end
 

@@ -40,7 +40,7 @@ module regs #(
     input  logic [WIRES-1:0]       wire_failed,
     input  logic [WIRES-1:0]       align_failed,
     input  logic [15:0]            clocks,
-    input  logic                   commit,
+    input  logic [1:0]             commit,
     input  logic [WIRES-1:0]       align_write,
     input  logic [14*WIRES-1:0]    work_trim,
     input  logic [6*WIRES-1:0]     work_deskew,
@@ -123,6 +123,27 @@ module regs #(
     // ------------------------------------------------------------------------
     // Writes
     // ------------------------------------------------------------------------
+    // The bus arrives late in the clock, so it is registered before the
+    // decodes of the reads and of the writes to the settings, codes and
+    // flags, which land one clock after they are taken. The start is decoded
+    // from the bus directly, so a training starts on the edge that takes it.
+    logic [7:0]  bus_address;
+    logic [31:0] bus_data;
+    logic        bus_write;
+
+    always_ff @(posedge clock or posedge reset)
+        if (reset) begin
+            bus_address <= '0;
+            bus_write   <= 1'b0;
+        end else begin
+            bus_address <= address;
+            bus_write   <= write_enable;
+        end
+
+    // Data only, used under bus_write
+    always_ff @(posedge clock)
+        bus_data <= write_data;
+
     // Set m of the codes sits at m * TRIM_BITS, m * DESKEW_BITS and so on
     logic [2*TRIM_BITS-1:0]   trim_set;
     logic [2*DESKEW_BITS-1:0] deskew_set;
@@ -130,13 +151,27 @@ module regs #(
     logic [2*DELAY_BITS-1:0]  delay_set;
     logic [WIRES-1:0]         overflow_flag, underflow_flag;
 
-    logic       code_address, code_write, code_mode;
+    logic       code_address, code_mode;
     logic [2:0] code_wire;
 
-    assign code_mode    = address[3];
-    assign code_wire    = address[2:0];
-    assign code_address = address[7:4] == CODES && int'(code_wire) < WIRES;
-    assign code_write   = write_enable && !busy && code_address;
+    assign code_mode    = bus_address[3];
+    assign code_wire    = bus_address[2:0];
+    assign code_address = bus_address[7:4] == CODES && int'(code_wire) < WIRES;
+
+    // The write of each code register is decoded as the bus is taken, so
+    // that only the busy check lies between its flop and the code enables
+    logic [WIRES-1:0] slot_taken [2];
+    logic [WIRES-1:0] code_slot [2];
+
+    for (genvar m = 0; m < 2; m++) begin : code_mode_slot
+        for (genvar w = 0; w < WIRES; w++) begin : code_wire_slot
+            always_ff @(posedge clock or posedge reset)
+                if (reset) slot_taken[m][w] <= 1'b0;
+                else       slot_taken[m][w] <= write_enable && address == {CODES, 1'(m), 3'(w)};
+
+            assign code_slot[m][w] = slot_taken[m][w] && !busy;
+        end
+    end
 
     always_ff @(posedge clock or posedge reset)
         if (reset) begin
@@ -150,55 +185,57 @@ module regs #(
             timeout_wait   <= TIMEOUT_WAIT_RESET;
             overflow_flag  <= '0;
             underflow_flag <= '0;
-            trim_set       <= '0;
-            deskew_set     <= {2*WIRES{DESKEW_RESET}};
-            slip_set       <= '0;
-            delay_set      <= '0;
         end else begin
             start <= write_enable && address == CONTROL && write_data[0];
 
             // Settings
-            if (write_enable)
-                case (address)
-                    MIN_RUN:        min_run        <= write_data[5:0];
-                    TIMEOUT_FIRST:  timeout_first  <= write_data[15:0];
-                    TIMEOUT_DESKEW: timeout_deskew <= write_data[15:0];
-                    TIMEOUT_SECOND: timeout_second <= write_data[15:0];
-                    TIMEOUT_ALIGN:  timeout_align  <= write_data[15:0];
-                    TIMEOUT_WAIT:   timeout_wait   <= write_data[15:0];
-                    MIN_BITS:       min_bits       <= write_data[15:0];
+            if (bus_write)
+                case (bus_address)
+                    MIN_RUN:        min_run        <= bus_data[5:0];
+                    TIMEOUT_FIRST:  timeout_first  <= bus_data[15:0];
+                    TIMEOUT_DESKEW: timeout_deskew <= bus_data[15:0];
+                    TIMEOUT_SECOND: timeout_second <= bus_data[15:0];
+                    TIMEOUT_ALIGN:  timeout_align  <= bus_data[15:0];
+                    TIMEOUT_WAIT:   timeout_wait   <= bus_data[15:0];
+                    MIN_BITS:       min_bits       <= bus_data[15:0];
                     default: ;
                 endcase
 
             // Sticky flags, written ones clear
-            if (write_enable && address == FIFO_FLAGS) begin
-                overflow_flag  <= (overflow_flag  & ~write_data[WIRES-1:0])  | overflow_seen;
-                underflow_flag <= (underflow_flag & ~write_data[8 +: WIRES]) | underflow_seen;
+            if (bus_write && bus_address == FIFO_FLAGS) begin
+                overflow_flag  <= (overflow_flag  & ~bus_data[WIRES-1:0])  | overflow_seen;
+                underflow_flag <= (underflow_flag & ~bus_data[8 +: WIRES]) | underflow_seen;
             end else begin
                 overflow_flag  <= overflow_flag  | overflow_seen;
                 underflow_flag <= underflow_flag | underflow_seen;
             end
+        end
 
-            // Codes from the bus into either mode, and from a training that
-            // ended into the mode latched at its start
+    // Codes from the bus into either mode, and from a training that ended
+    // into the mode latched at its start. The commit, which wins when both
+    // come on one clock, selects the data, so the bus address reaches only
+    // the enables.
+    always_ff @(posedge clock or posedge reset)
+        if (reset) begin
+            trim_set   <= '0;
+            deskew_set <= {2*WIRES{DESKEW_RESET}};
+            slip_set   <= '0;
+            delay_set  <= '0;
+        end else
             for (int m = 0; m < 2; m++)
                 for (int w = 0; w < WIRES; w++) begin
-                    if (code_write && int'(code_mode) == m && int'(code_wire) == w) begin
-                        trim_set[m*TRIM_BITS + 14*w +: 14]  <= {write_data[14:8], write_data[6:0]};
-                        deskew_set[m*DESKEW_BITS + 6*w +: 6] <= write_data[21:16];
-                        slip_set[m*SLIP_BITS + 5*w +: 5]     <= write_data[28:24];
-                        delay_set[m*DELAY_BITS + 3*w +: 3]   <= write_data[31:29];
+                    if (commit[m] || code_slot[m][w]) begin
+                        trim_set[m*TRIM_BITS + 14*w +: 14]   <= commit[m] ? work_trim[14*w +: 14]
+                                                                          : {bus_data[14:8], bus_data[6:0]};
+                        deskew_set[m*DESKEW_BITS + 6*w +: 6] <= commit[m] ? work_deskew[6*w +: 6] : bus_data[21:16];
                     end
-                    if (commit && int'(latched_mode) == m) begin
-                        trim_set[m*TRIM_BITS + 14*w +: 14]   <= work_trim[14*w +: 14];
-                        deskew_set[m*DESKEW_BITS + 6*w +: 6] <= work_deskew[6*w +: 6];
-                        if (align_write[w]) begin
-                            slip_set[m*SLIP_BITS + 5*w +: 5]   <= work_slip[5*w +: 5];
-                            delay_set[m*DELAY_BITS + 3*w +: 3] <= work_delay[3*w +: 3];
-                        end
+                    if ((commit[m] && align_write[w]) || code_slot[m][w]) begin
+                        slip_set[m*SLIP_BITS + 5*w +: 5]   <= (commit[m] && align_write[w]) ? work_slip[5*w +: 5]
+                                                                                            : bus_data[28:24];
+                        delay_set[m*DELAY_BITS + 3*w +: 3] <= (commit[m] && align_write[w]) ? work_delay[3*w +: 3]
+                                                                                            : bus_data[31:29];
                     end
                 end
-        end
 
     // ------------------------------------------------------------------------
     // Codes in use
@@ -220,7 +257,7 @@ module regs #(
             slip     <= '0;
             delay    <= '0;
         end else begin
-            use_work <= busy || commit;
+            use_work <= busy || commit != 2'b00;
             if (use_work) begin
                 trim   <= work_trim;
                 deskew <= work_deskew;
@@ -237,6 +274,8 @@ module regs #(
     // ------------------------------------------------------------------------
     // Reads
     // ------------------------------------------------------------------------
+    // The read decode starts from the registered bus address, so a read
+    // returns two clocks after its address is applied
     logic [WIRES-1:0] trained;
     logic [31:0]      code_word;
     logic [31:0]      status_word;
@@ -266,7 +305,7 @@ module regs #(
     assign sideband_word = {23'd0, far_matches, far_mode, mode_now, far_state, side_report, side_request};
 
     always_comb
-        case (address)
+        case (bus_address)
             CONTROL:        selected = 32'(busy);
             STATUS:         selected = status_word;
             SAMPLER_FAIL:   selected = 32'(sampler_failed);

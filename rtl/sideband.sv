@@ -29,8 +29,7 @@ module sideband #(
     output logic       far_prbs,
     output logic       far_marker,
     output logic       far_matches,
-    output logic       far_driver_mode,
-    output logic       far_mode_changed
+    output logic       far_driver_mode
 );
 
     // Gray codes
@@ -60,7 +59,6 @@ module sideband #(
             state_sync       <= {OFF, 1'b0};
             state_last       <= {OFF, 1'b0};
             state_accepted   <= {OFF, 1'b0};
-            far_mode_changed <= 1'b0;
             mode_meta        <= 1'b0;
             side_mode        <= 1'b0;
         end else begin
@@ -69,15 +67,10 @@ module sideband #(
             request_last <= request_sync;
             if (request_sync == request_last) request_accepted <= request_sync;
 
-            state_meta       <= {far_report, far_mode};
-            state_sync       <= state_meta;
-            state_last       <= state_sync;
-            far_mode_changed <= 1'b0;
-            if (state_sync == state_last) begin
-                state_accepted   <= state_sync;
-                far_mode_changed <= state_sync[0] != state_accepted[0]
-                                 && state_sync[2:1] != OFF && state_accepted[2:1] != OFF;
-            end
+            state_meta <= {far_report, far_mode};
+            state_sync <= state_meta;
+            state_last <= state_sync;
+            if (state_sync == state_last) state_accepted <= state_sync;
 
             mode_meta <= mode;
             side_mode <= mode_meta;

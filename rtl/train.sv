@@ -6,6 +6,7 @@
 module train #(
     parameter int WIRES         = 8,
     parameter int COUNT_BITS    = 16,
+    parameter int ERROR_BITS    = COUNT_BITS,
     parameter int SETTLE_CLOCKS = 10,    // code write to PHY, plus the receive pipeline
     parameter int SAMPLE_WORDS  = 16,    // 256 samples per sampler and offset step
     parameter int DWELL_WORDS   = 32,    // words checked per deskew code, lock included
@@ -36,8 +37,8 @@ module train #(
     input  logic [WIRES-1:0]              checker_valid,
     input  logic [WIRES-1:0]              checker_locked,
     input  logic [COUNT_BITS*WIRES-1:0]   checker_bits,
-    input  logic [COUNT_BITS*WIRES-1:0]   checker_errors_even,
-    input  logic [COUNT_BITS*WIRES-1:0]   checker_errors_odd,
+    input  logic [ERROR_BITS*WIRES-1:0]   checker_errors_even,
+    input  logic [ERROR_BITS*WIRES-1:0]   checker_errors_odd,
     output logic [WIRES-1:0]              checker_clear,
     output logic [WIRES-1:0]              checker_take,
 
@@ -53,7 +54,7 @@ module train #(
     output logic [6*WIRES-1:0]            work_deskew,
     output logic [5*WIRES-1:0]            work_slip,
     output logic [3*WIRES-1:0]            work_delay,
-    output logic                          commit,
+    output logic [1:0]                    commit,
     output logic [WIRES-1:0]              align_write,
 
     // Status
@@ -119,20 +120,18 @@ module train #(
 
     // Offset search
     logic [2:0]                    step;
-    logic [5*SAMPLERS-1:0]         sample_ones;
+    logic [8*SAMPLERS-1:0]         sample_ones;
     logic [WIRES-1:0]              sample_valid;
     logic [ONES_BITS*SAMPLERS-1:0] ones;
     logic [SAMPLERS-1:0]           high;
-    logic [SAMPLERS-1:0]           sign;
-    logic [6*SAMPLERS-1:0]         magnitude;
 
     // Deskew sweep
     logic [5:0]                    code;
     logic [WIRES-1:0]              taking, clearing;
     logic [WIRES-1:0]              checker_ready, checker_short, checker_clean;
     logic [WIRES-1:0]              errored;
-    logic [WIRES-1:0]              in_run, run_bounded;
-    logic [6*WIRES-1:0]            run_start, best_start;
+    logic [WIRES-1:0]              in_run, run_bounded, ahead, have_best;
+    logic [6*WIRES-1:0]            run_centre, best_centre;
     logic [7*WIRES-1:0]            run_length, best_length;
 
     // Word delay choice
@@ -148,57 +147,70 @@ module train #(
     logic [WORD_BITS-1:0]  words_wanted;
     logic [15:0]           limit, limit_now;
     logic                  timeout_now, wait_over, any_word;
-    logic [6*SAMPLERS-1:0] decided, trial;
+    logic [SAMPLERS-1:0]   sign;
+    logic [5:0]            step_bit, next_bit;
     logic [7:0]            reach;
     logic                  running, matched, gone, moved;
+    logic [2:0]            next_phase;
+    logic                  next_waiting;
+    logic                  offset_phase, deskew_phase, offset_decide, deskew_run, align_run;
+    logic                  starting, aborting, restarting, unmatched, resuming, finished, fresh;
 
-    // Ones at even (or odd) positions, summed pairwise
-    function automatic logic [4:0] ones_of(input logic [31:0] word, input logic odd);
-        logic [31:0] sum;
-        sum = (odd ? word >> 1 : word) & 32'h5555_5555;
-        sum = (sum & 32'h3333_3333) + ((sum >> 2) & 32'h3333_3333);
-        sum = (sum & 32'h0f0f_0f0f) + ((sum >> 4) & 32'h0f0f_0f0f);
-        sum = sum + (sum >> 8);
-        sum = sum + (sum >> 16);
-        return sum[4:0];
-    endfunction
-
-    // The ones of each word are registered and summed a word clock later
-    always_ff @(posedge clock or posedge reset)
-        if (reset) begin
-            sample_ones  <= '0;
-            sample_valid <= '0;
-        end else begin
+    // The ones of each word are registered as two half counts per sampler
+    // and summed a word clock later. They are data only, taken while an
+    // offset pass runs.
+    always_ff @(posedge clock)
+        if (offset_phase)
             for (int w = 0; w < WIRES; w++) begin
-                sample_ones[5*(2*w) +: 5]     <= ones_of(rx_word[32*w +: 32], 1'b0);
-                sample_ones[5*(2*w + 1) +: 5] <= ones_of(rx_word[32*w +: 32], 1'b1);
+                sample_ones[8*(2*w) +: 8]     <= {4'($countones(rx_word[32*w +: 32] & 32'h5555_0000)),
+                                                  4'($countones(rx_word[32*w +: 32] & 32'h0000_5555))};
+                sample_ones[8*(2*w + 1) +: 8] <= {4'($countones(rx_word[32*w +: 32] & 32'haaaa_0000)),
+                                                  4'($countones(rx_word[32*w +: 32] & 32'h0000_aaaa))};
             end
-            sample_valid <= rx_valid;
-        end
 
-    assign words_wanted = (phase == DESKEW) ? WORD_BITS'(DWELL_WORDS) : WORD_BITS'(SAMPLE_WORDS);
-    assign counted      = (phase == DESKEW) ? checker_valid : sample_valid;
+    always_ff @(posedge clock or posedge reset)
+        if (reset) sample_valid <= '0;
+        else       sample_valid <= rx_valid;
+
+    assign words_wanted = deskew_phase ? WORD_BITS'(DWELL_WORDS) : WORD_BITS'(SAMPLE_WORDS);
+    assign counted      = deskew_phase ? checker_valid : sample_valid;
 
     for (genvar w = 0; w < WIRES; w++) begin : per_wire
         assign words_full[w] = words[WORD_BITS*w +: WORD_BITS] == words_wanted;
     end
 
-    // Each magnitude bit is kept while the output stays on the zero code's side
+    // The working trim holds the decided magnitude bits, the bit under
+    // trial and the sign, so the search keeps no copy of its own
+    assign step_bit = 6'd1 << step;
+    assign next_bit = (step != 3'd0) ? 6'd1 << (step - 3'd1) : 6'd0;
+
     for (genvar s = 0; s < SAMPLERS; s++) begin : per_sampler
-        assign decided[6*s +: 6] = magnitude[6*s +: 6] | ((high[s] == sign[s]) ? 6'd1 << step : 6'd0);
-        assign trial[6*s +: 6]   = decided[6*s +: 6] | ((step != 3'd0) ? 6'd1 << (step - 3'd1) : 6'd0);
+        assign sign[s] = work_trim[7*s + 6];
     end
 
     assign target = candidate[2:0];
 
     // Widest word delay that the target gives any wire found, as a
-    // thermometer code so that the widest is an OR across the wires
+    // thermometer code. The phases found are marked once, turned so that bit
+    // d stands for a delay of d words from the target, and ORed downwards.
+    logic [7:0] present, backwards, spread;
+
     always_comb begin
-        reach = '0;
+        present = '0;
         for (int w = 0; w < WIRES; w++)
-            if (align_found[w])
-                for (int k = 0; k < 7; k++)
-                    if (3'(target - align_phase[3*w +: 3]) > 3'(k)) reach[k] = 1'b1;
+            if (align_found[w]) present[align_phase[3*w +: 3]] = 1'b1;
+    end
+
+    for (genvar p = 0; p < 8; p++) begin : phase_found
+        assign backwards[p] = present[(8 - p) % 8];
+    end
+
+    assign spread = 8'(({backwards, backwards} << target) >> 8);
+
+    assign reach[7] = 1'b0;
+
+    for (genvar k = 0; k < 7; k++) begin : widest
+        assign reach[k] = reach[k + 1] | spread[k + 1];
     end
 
     assign limit_now = (phase == OFFSET_FIRST) ? timeout_first
@@ -211,7 +223,6 @@ module train #(
 
     assign busy          = phase != IDLE && phase != DONE;
     assign done          = phase == DONE;
-    assign running       = busy && !waiting;
     assign checker_clear = clearing;
     assign checker_take  = taking;
 
@@ -223,33 +234,62 @@ module train #(
             default:                     request = SEND_IDLE;
         endcase
 
+    // Ripple compare from the lowest bit up, the highest bit that differs
+    // deciding, at one gate and one multiplexer a bit
+    function automatic logic below(input logic [15:0] value, input logic [15:0] bound);
+        logic less;
+        less = 1'b0;
+        for (int i = 0; i < 16; i++)
+            if (value[i] != bound[i]) less = bound[i];
+        return less;
+    endfunction
+
+    // The checker counts 32 bits a word and saturates at all ones, so its
+    // count falls short of min_bits when its words fall short of min_bits
+    // over 32, rounded up. The compare is that much narrower, and a minimum
+    // beyond the count's range is short for every checker.
+    localparam int COUNTED_BITS = COUNT_BITS - 5;
+
+    logic [11:0] min_words;
+    logic        min_beyond;
+
+    assign min_words  = {1'b0, min_bits[15:5]} + 12'(min_bits[4:0] != 5'd0);
+    assign min_beyond = (min_words >> COUNTED_BITS) != '0;
+
     // ------------------------------------------------------------------------
     // Registered controls
     // ------------------------------------------------------------------------
-    // The checker figures are registered before a code is judged, and the
-    // checker's clear and take of each word come from registers, to keep the
-    // sequencer's state out of the checker's paths. A wire takes exactly the
-    // words it counts in a dwell. The clear starts one clock into the settle
-    // and ends on its last clock, since it would drop the first word taken.
-    always_ff @(posedge clock or posedge reset)
-        if (reset) begin
-            checker_ready <= '0;
-            checker_short <= '0;
-            checker_clean <= '0;
-            taking        <= '0;
-            clearing      <= '0;
-            align_search  <= 1'b0;
-        end else begin
+    // The checker figures are registered before a code is judged, on the
+    // flush clocks that end each dwell. They are data only, read at the
+    // judge stage.
+    always_ff @(posedge clock)
+        if (deskew_phase && stage == FLUSH)
             for (int w = 0; w < WIRES; w++) begin
                 checker_ready[w] <= checker_locked[w];
-                checker_short[w] <= checker_bits[COUNT_BITS*w +: COUNT_BITS] < min_bits;
-                checker_clean[w] <= checker_errors_even[COUNT_BITS*w +: COUNT_BITS] == '0
-                                 && checker_errors_odd[COUNT_BITS*w +: COUNT_BITS] == '0;
-                taking[w]        <= phase == DESKEW && running && !timeout_now
+                checker_short[w] <= !checker_bits[COUNT_BITS*w]
+                                 && (min_beyond || below(16'(checker_bits[COUNT_BITS*w + 5 +: COUNTED_BITS]),
+                                                         16'(min_words[COUNTED_BITS-1:0])));
+                checker_clean[w] <= checker_errors_even[ERROR_BITS*w +: ERROR_BITS] == '0
+                                 && checker_errors_odd[ERROR_BITS*w +: ERROR_BITS] == '0;
+            end
+
+    // The checker's clear and take of each word come from registers, to keep
+    // the sequencer's state out of the checker's paths. A wire takes exactly
+    // the words it counts in a dwell. The clear starts one clock into the
+    // settle and ends on its last clock, since it would drop the first word
+    // taken.
+    always_ff @(posedge clock or posedge reset)
+        if (reset) begin
+            taking       <= '0;
+            clearing     <= '0;
+            align_search <= 1'b0;
+        end else begin
+            for (int w = 0; w < WIRES; w++) begin
+                taking[w]        <= deskew_phase && running && !timeout_now
                                  && ((stage == SETTLE && int'(waited) == SETTLE_CLOCKS - 1)
                                      || (stage == COUNT && !words_full[w]
                                          && !(counted[w] && words[WORD_BITS*w +: WORD_BITS] == words_wanted - 1'b1)));
-                clearing[w]      <= phase == DESKEW && stage == SETTLE
+                clearing[w]      <= deskew_phase && stage == SETTLE
                                  && !(running && !timeout_now && int'(waited) == SETTLE_CLOCKS - 1);
             end
             align_search <= phase == ALIGN && running;
@@ -288,69 +328,120 @@ module train #(
         end
 
     // ------------------------------------------------------------------------
-    // Sequence
+    // Sequence conditions
     // ------------------------------------------------------------------------
+    // A start latches the mode. A far side that went to reset starts
+    // everything again, and a report that left the request starts the phase
+    // again. Each change is one condition here, so every register below
+    // takes it from a single term.
+    assign offset_decide = running && offset_phase && !timeout_now
+                        && stage != SETTLE && stage != COUNT && stage != JUDGE;
+    assign deskew_run    = running && deskew_phase && !timeout_now;
+    assign align_run     = running && phase == ALIGN;
+
+    assign starting   = (phase == IDLE || phase == DONE) && start;
+    assign aborting   = busy && moved;
+    assign restarting = busy && !moved && gone && !(phase == OFFSET_FIRST && waiting);
+    assign unmatched  = busy && !moved && !restarting && running && !matched;
+    assign resuming   = busy && !moved && !restarting && wait_over;
+    assign finished   = busy && !moved && !restarting && running && matched
+                     && ((offset_phase && (timeout_now || (stage == DECIDE && step == 3'd0)))
+                         || (deskew_phase && (timeout_now || stage == FINISH))
+                         || (phase == ALIGN && stage == APPLY));
+    assign fresh      = starting || restarting;
+
+    // ------------------------------------------------------------------------
+    // Phase and waits
+    // ------------------------------------------------------------------------
+    // The counters stop at all ones, which is where their carry leaves
+    logic [16:0] wait_next, phase_next, clocks_next;
+
+    assign wait_next   = {1'b0, wait_clocks} + 17'd1;
+    assign phase_next  = {1'b0, phase_clocks} + 17'd1;
+    assign clocks_next = {1'b0, clocks} + 17'd1;
+
+    // The phase decodes that most registers read are registered beside the
+    // phase, from its next value, so that they leave flip-flops
+    always_comb begin
+        next_phase = phase;
+        if (starting || restarting)         next_phase = OFFSET_FIRST;
+        else if (aborting)                  next_phase = IDLE;
+        else if (resuming && phase == LINK) next_phase = DONE;
+        else if (finished)                  next_phase = phase + 3'd1;
+
+        next_waiting = waiting;
+        if (fresh || unmatched || finished) next_waiting = 1'b1;
+        else if (aborting || resuming)      next_waiting = 1'b0;
+    end
+
     always_ff @(posedge clock or posedge reset)
         if (reset) begin
             phase            <= IDLE;
-            stage            <= SETTLE;
             waiting          <= 1'b0;
-            waited           <= '0;
-            phase_clocks     <= '0;
+            running          <= 1'b0;
+            offset_phase     <= 1'b0;
+            deskew_phase     <= 1'b0;
             wait_clocks      <= '0;
-            quiet            <= '0;
+            phase_clocks     <= '0;
             word_count       <= '0;
-            words            <= '0;
+            commit           <= '0;
             latched_mode     <= 1'b0;
             latched_far_mode <= 1'b0;
             far_mode_known   <= 1'b0;
             saved            <= '0;
-            step             <= SIGN_STEP;
-            ones             <= '0;
-            high             <= '0;
-            sign             <= '0;
-            magnitude        <= '0;
-            code             <= '0;
-            errored          <= '0;
-            in_run           <= '0;
-            run_bounded      <= '0;
-            run_start        <= '0;
-            run_length       <= '0;
-            best_start       <= '0;
-            best_length      <= '0;
-            candidate        <= '0;
-            best_target      <= '0;
-            best_reach       <= '0;
-            work_trim        <= '0;
-            work_deskew      <= '0;
-            work_slip        <= '0;
-            work_delay       <= '0;
-            commit           <= 1'b0;
-            align_write      <= '0;
-            timed_out        <= '0;
-            wait_timed_out   <= '0;
-            aborted          <= 1'b0;
-            clock_missing    <= 1'b0;
-            sampler_failed   <= '0;
-            wire_failed      <= '0;
-            align_failed     <= '0;
-            clocks           <= '0;
         end else begin
-            commit     <= 1'b0;
             word_count <= word_count + 3'd1;
 
-            if (busy && clocks != '1)                        clocks       <= clocks + 16'd1;
-            if (running && any_word && phase_clocks != '1)   phase_clocks <= phase_clocks + 16'd1;
-            if (waiting && wait_clocks != '1)                wait_clocks  <= wait_clocks + 16'd1;
+            // The commit is decoded by mode here, so that the latched mode
+            // reaches the code sets through a register of its own
+            commit[0] <= resuming && phase == LINK && !latched_mode;
+            commit[1] <= resuming && phase == LINK && latched_mode;
+
+            phase        <= next_phase;
+            waiting      <= next_waiting;
+            running      <= next_phase != IDLE && next_phase != DONE && !next_waiting;
+            offset_phase <= next_phase == OFFSET_FIRST || next_phase == OFFSET_SECOND;
+            deskew_phase <= next_phase == DESKEW;
+
+            if (fresh || unmatched || finished) wait_clocks <= '0;
+            else if (waiting && !wait_next[16]) wait_clocks <= wait_next[15:0];
+
+            if (resuming)                                    phase_clocks <= '0;
+            else if (running && any_word && !phase_next[16]) phase_clocks <= phase_next[15:0];
+
+            if (starting) begin
+                latched_mode <= mode_now;
+                saved        <= deskew_now;
+            end
+
+            if (starting)                                far_mode_known <= 1'b0;
+            else if (busy && !far_mode_known && !gone)   far_mode_known <= 1'b1;
+            if (busy && !far_mode_known && !gone)        latched_far_mode <= far_mode;
+        end
+
+    // ------------------------------------------------------------------------
+    // Status
+    // ------------------------------------------------------------------------
+    // Reset and a start clear the status in one place, here and with each
+    // group of working codes below, since the word clock runs through reset
+    always_ff @(posedge clock)
+        if (reset || starting) begin
+            clocks         <= '0;
+            quiet          <= '0;
+            clock_missing  <= 1'b0;
+            aborted        <= 1'b0;
+            wait_timed_out <= '0;
+        end else begin
+            if (busy && !clocks_next[16]) clocks <= clocks_next[15:0];
 
             // A stopped forwarded clock stops every received word. It is
             // flagged, and no phase time-out runs on without words, so no
             // sampler or wire is flagged for it.
-            if (busy) begin
-                if (any_word)                            quiet <= '0;
-                else if (int'(quiet) != QUIET_CLOCKS)    quiet <= quiet + 1'b1;
-                if (int'(quiet) == QUIET_CLOCKS - 1)     clock_missing <= 1'b1;
-            end
+            if (busy && any_word)                         quiet <= '0;
+            else if (busy && int'(quiet) != QUIET_CLOCKS) quiet <= quiet + 1'b1;
+
+            if (busy && int'(quiet) == QUIET_CLOCKS - 1) clock_missing <= 1'b1;
+            if (aborting)                                aborted       <= 1'b1;
 
             // A timed-out wait sets its flag and goes on waiting
             if (waiting && wait_clocks == timeout_wait)
@@ -359,287 +450,314 @@ module train #(
                     SEND_PRBS: wait_timed_out[1] <= 1'b1;
                     default:   wait_timed_out[2] <= 1'b1;
                 endcase
+        end
 
-            if (busy && !far_mode_known && !gone) begin
-                far_mode_known   <= 1'b1;
-                latched_far_mode <= far_mode;
-            end
+    always_ff @(posedge clock)
+        if (reset || fresh)
+            timed_out <= '0;
+        else if (running)
+            case (phase)
+                OFFSET_FIRST:  if (timeout_now) timed_out[0] <= 1'b1;
+                DESKEW:        if (timeout_now) timed_out[1] <= 1'b1;
+                OFFSET_SECOND: if (timeout_now) timed_out[2] <= 1'b1;
+                ALIGN:         if (stage == SEARCH && timeout_now && !(&align_found)) timed_out[3] <= 1'b1;
+                default: ;
+            endcase
 
-            if (running)
-                case (phase)
-                    // --------------------------------------------------------
-                    // Offset search, every sampler at once
-                    // --------------------------------------------------------
-                    OFFSET_FIRST, OFFSET_SECOND:
-                        if (timeout_now) begin
-                            // Time-out keeps the bits decided so far and flags all
-                            if (phase == OFFSET_FIRST) timed_out[0] <= 1'b1;
-                            else                       timed_out[2] <= 1'b1;
-                            sampler_failed <= '1;
-                            for (int s = 0; s < SAMPLERS; s++)
-                                work_trim[7*s +: 7] <= {sign[s], magnitude[6*s +: 6]};
-                        end else
-                            case (stage)
-                                SETTLE: begin
-                                    words <= '0;
-                                    ones  <= '0;
-                                    if (int'(waited) == SETTLE_CLOCKS - 1) stage  <= COUNT;
-                                    else                                  waited <= waited + 1'b1;
-                                end
-
-                                COUNT: begin
-                                    for (int w = 0; w < WIRES; w++)
-                                        if (counted[w] && !words_full[w]) begin
-                                            words[WORD_BITS*w +: WORD_BITS] <= words[WORD_BITS*w +: WORD_BITS] + 1'b1;
-                                            ones[ONES_BITS*(2*w) +: ONES_BITS]
-                                                <= ones[ONES_BITS*(2*w) +: ONES_BITS]
-                                                 + ONES_BITS'(sample_ones[5*(2*w) +: 5]);
-                                            ones[ONES_BITS*(2*w + 1) +: ONES_BITS]
-                                                <= ones[ONES_BITS*(2*w + 1) +: ONES_BITS]
-                                                 + ONES_BITS'(sample_ones[5*(2*w + 1) +: 5]);
-                                        end
-                                    if (&words_full) stage <= JUDGE;
-                                end
-
-                                JUDGE: begin
-                                    for (int s = 0; s < SAMPLERS; s++)
-                                        high[s] <= ones[ONES_BITS*s +: ONES_BITS] > ONES_BITS'(HALF);
-                                    stage <= DECIDE;
-                                end
-
-                                default: begin
-                                    // The zero code's output sets the sign. A sampler
-                                    // that keeps every bit never crossed and is flagged
-                                    // at the end code.
-                                    for (int s = 0; s < SAMPLERS; s++)
-                                        if (step == SIGN_STEP) begin
-                                            sign[s]             <= high[s];
-                                            magnitude[6*s +: 6] <= '0;
-                                            work_trim[7*s +: 7] <= {high[s], 6'b100000};
-                                        end else begin
-                                            magnitude[6*s +: 6] <= decided[6*s +: 6];
-                                            work_trim[7*s +: 7] <= {sign[s], trial[6*s +: 6]};
-                                            if (step == 3'd0 && decided[6*s +: 6] == 6'd63) sampler_failed[s] <= 1'b1;
-                                        end
-                                    waited <= '0;
-                                    stage  <= SETTLE;
-                                    if (step != 3'd0) step <= step - 3'd1;
-                                end
-                            endcase
-
-                    // --------------------------------------------------------
-                    // Deskew sweep, every wire at once
-                    // --------------------------------------------------------
-                    DESKEW:
-                        if (timeout_now) begin
-                            timed_out[1] <= 1'b1;
-                            wire_failed  <= '1;
-                            work_deskew  <= saved;
-                        end else
-                            case (stage)
-                                SETTLE: begin
-                                    words <= '0;
-                                    if (int'(waited) == SETTLE_CLOCKS - 1) stage  <= COUNT;
-                                    else                                  waited <= waited + 1'b1;
-                                end
-
-                                COUNT: begin
-                                    for (int w = 0; w < WIRES; w++)
-                                        if (counted[w] && !words_full[w])
-                                            words[WORD_BITS*w +: WORD_BITS] <= words[WORD_BITS*w +: WORD_BITS] + 1'b1;
-                                    waited <= '0;
-                                    if (&words_full) stage <= FLUSH;
-                                end
-
-                                // The checker counters trail the last word by two
-                                // clocks and their figures by one more
-                                FLUSH:
-                                    if (waited == WAIT_BITS'(1)) stage  <= JUDGE;
-                                    else                         waited <= waited + 1'b1;
-
-                                JUDGE: begin
-                                    // A checker that has not locked counts nothing, so it
-                                    // marks the code bad. One that locked in the last words
-                                    // of the dwell has checked few or no bits, so a code
-                                    // also needs min_bits checked to count as clean.
-                                    for (int w = 0; w < WIRES; w++)
-                                        errored[w] <= !checker_ready[w] || checker_short[w] || !checker_clean[w];
-                                    stage <= DECIDE;
-                                end
-
-                                DECIDE: begin
-                                    // A run counts only with an errored code on its
-                                    // left, and only a longer run replaces the best
-                                    for (int w = 0; w < WIRES; w++) begin
-                                        if (!errored[w]) begin
-                                            if (in_run[w]) begin
-                                                run_length[7*w +: 7] <= run_length[7*w +: 7] + 7'd1;
-                                            end else begin
-                                                in_run[w]            <= 1'b1;
-                                                run_start[6*w +: 6]  <= code;
-                                                run_length[7*w +: 7] <= 7'd1;
-                                                run_bounded[w]       <= code != 6'd0;
-                                            end
-                                        end else begin
-                                            if (in_run[w] && run_bounded[w]
-                                                && run_length[7*w +: 7] > best_length[7*w +: 7]) begin
-                                                best_start[6*w +: 6]  <= run_start[6*w +: 6];
-                                                best_length[7*w +: 7] <= run_length[7*w +: 7];
-                                            end
-                                            in_run[w] <= 1'b0;
-                                        end
-                                    end
-                                    waited <= '0;
-                                    if (code == 6'd63) begin
-                                        stage <= FINISH;
-                                    end else begin
-                                        code        <= code + 6'd1;
-                                        work_deskew <= {WIRES{code + 6'd1}};
-                                        stage       <= SETTLE;
-                                    end
-                                end
-
-                                default: begin
-                                    // A run still open at code 63 has no edge on its
-                                    // right and was never kept. Even lengths take the
-                                    // lower of the two middle codes.
-                                    for (int w = 0; w < WIRES; w++)
-                                        if (best_length[7*w +: 7] != 7'd0 && best_length[7*w +: 7] >= {1'b0, min_run}) begin
-                                            work_deskew[6*w +: 6] <= best_start[6*w +: 6]
-                                                                   + 6'((best_length[7*w +: 7] - 7'd1) >> 1);
-                                        end else begin
-                                            work_deskew[6*w +: 6] <= saved[6*w +: 6];
-                                            wire_failed[w]        <= 1'b1;
-                                        end
-                                end
-                            endcase
-
-                    // --------------------------------------------------------
-                    // Word alignment, every wire at once
-                    // --------------------------------------------------------
-                    ALIGN:
+    // ------------------------------------------------------------------------
+    // Steps of each phase
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clock or posedge reset)
+        if (reset) begin
+            stage  <= SETTLE;
+            waited <= '0;
+            step   <= SIGN_STEP;
+            code   <= '0;
+        end else if (resuming) begin
+            stage  <= SETTLE;
+            waited <= '0;
+            if (offset_phase)    step <= SIGN_STEP;
+            if (deskew_phase)    code <= '0;
+        end else if (running)
+            case (phase)
+                OFFSET_FIRST, OFFSET_SECOND:
+                    if (!timeout_now)
                         case (stage)
-                            SEARCH:
-                                if (&align_found || timeout_now) begin
-                                    if (!(&align_found)) timed_out[3] <= 1'b1;
-                                    candidate   <= '0;
-                                    best_target <= '0;
-                                    best_reach  <= '1;
-                                    stage       <= CHOOSE;
-                                end
-
-                            // The target phase giving the smallest spread of
-                            // word delays is found by trying all eight in turn,
-                            // each judged a clock after its spread is taken
-                            CHOOSE: begin
-                                if (candidate != 4'd0 && (best_reach & ~tried_reach) != '0) begin
-                                    best_reach  <= tried_reach;
-                                    best_target <= tried;
-                                end
-                                candidate <= candidate + 4'd1;
-                                if (candidate == 4'd8) stage <= APPLY;
+                            SETTLE:
+                                if (int'(waited) == SETTLE_CLOCKS - 1) stage  <= COUNT;
+                                else                                  waited <= waited + 1'b1;
+                            COUNT:
+                                if (&words_full) stage <= JUDGE;
+                            JUDGE:
+                                stage <= DECIDE;
+                            default: begin
+                                waited <= '0;
+                                stage  <= SETTLE;
+                                if (step != 3'd0) step <= step - 3'd1;
                             end
-
-                            default:
-                                for (int w = 0; w < WIRES; w++) begin
-                                    align_failed[w] <= !align_found[w];
-                                    align_write[w]  <= align_found[w];
-                                    if (align_found[w]) begin
-                                        work_slip[5*w +: 5]  <= align_slip[5*w +: 5];
-                                        work_delay[3*w +: 3] <= best_target - align_phase[3*w +: 3];
-                                    end
-                                end
                         endcase
 
+                DESKEW:
+                    if (!timeout_now)
+                        case (stage)
+                            SETTLE:
+                                if (int'(waited) == SETTLE_CLOCKS - 1) stage  <= COUNT;
+                                else                                  waited <= waited + 1'b1;
+                            COUNT: begin
+                                waited <= '0;
+                                if (&words_full) stage <= FLUSH;
+                            end
+                            // The checker counters trail the last word by two
+                            // clocks and their figures by one more
+                            FLUSH:
+                                if (waited == WAIT_BITS'(1)) stage  <= JUDGE;
+                                else                         waited <= waited + 1'b1;
+                            JUDGE:
+                                stage <= DECIDE;
+                            DECIDE: begin
+                                waited <= '0;
+                                if (code == 6'd63) begin
+                                    stage <= FINISH;
+                                end else begin
+                                    code  <= code + 6'd1;
+                                    stage <= SETTLE;
+                                end
+                            end
+                            default: ;
+                        endcase
+
+                ALIGN:
+                    case (stage)
+                        SEARCH:  if (&align_found || timeout_now) stage <= CHOOSE;
+                        CHOOSE:  if (candidate == 4'd8) stage <= APPLY;
+                        default: ;
+                    endcase
+
+                default: ;
+            endcase
+
+    // ------------------------------------------------------------------------
+    // Offset search, every sampler at once
+    // ------------------------------------------------------------------------
+    logic count_clear, count_step;
+
+    assign count_clear = running && !timeout_now && (offset_phase || deskew_phase) && stage == SETTLE;
+    assign count_step  = running && !timeout_now && (offset_phase || deskew_phase) && stage == COUNT;
+
+    // Sum of a word's two half counts into a sampler's count, carry-save
+    // and then ripple
+    function automatic logic [ONES_BITS-1:0] add_ones(input logic [ONES_BITS-1:0] count,
+                                                      input logic [3:0] lower, input logic [3:0] upper);
+        logic [ONES_BITS-1:0] first, second, third, sum;
+        logic                 carry;
+        first  = ONES_BITS'(lower);
+        second = ONES_BITS'(upper);
+        third  = ((count & first) | (count & second) | (first & second)) << 1;
+        first  = count ^ first ^ second;
+        carry  = 1'b0;
+        for (int i = 0; i < ONES_BITS; i++) begin
+            sum[i] = first[i] ^ third[i] ^ carry;
+            carry  = (first[i] & third[i]) | (carry & (first[i] ^ third[i]));
+        end
+        return sum;
+    endfunction
+
+    // Each sampler's count starts at minus one more than half the samples,
+    // so its top bit clears once over half of them are ones
+    localparam logic [ONES_BITS-1:0] ONES_START = ONES_BITS'(-(HALF + 1));
+
+    always_ff @(posedge clock)
+        if (reset || count_clear || count_step)
+            for (int w = 0; w < WIRES; w++) begin
+                if (reset || count_clear)
+                    words[WORD_BITS*w +: WORD_BITS] <= '0;
+                else if (count_step && counted[w] && !words_full[w])
+                    words[WORD_BITS*w +: WORD_BITS] <= words[WORD_BITS*w +: WORD_BITS] + 1'b1;
+
+                for (int h = 0; h < 2; h++)
+                    if (reset || (count_clear && offset_phase))
+                        ones[ONES_BITS*(2*w + h) +: ONES_BITS] <= ONES_START;
+                    else if (count_step && offset_phase && counted[w] && !words_full[w])
+                        ones[ONES_BITS*(2*w + h) +: ONES_BITS]
+                            <= add_ones(ones[ONES_BITS*(2*w + h) +: ONES_BITS],
+                                        sample_ones[8*(2*w + h) +: 4], sample_ones[8*(2*w + h) + 4 +: 4]);
+            end
+
+    always_ff @(posedge clock)
+        if (reset)
+            high <= '0;
+        else if (running && !timeout_now && offset_phase && stage == JUDGE)
+            for (int s = 0; s < SAMPLERS; s++)
+                high[s] <= !ones[ONES_BITS*s + ONES_BITS - 1];
+
+    // The zero code's output sets the sign. A sampler that keeps every bit
+    // never crossed and is flagged at the end code. A time-out keeps the
+    // bits decided so far and flags every sampler. Each step touches only
+    // the bit it decides and the bit it tries next, so every trim bit is
+    // written under an enable shared by all samplers, and the sign step's
+    // first trial is bit 5 because the step's own bit is out of range.
+    logic [6:0] trim_enable;
+    logic       trim_clear, trim_update;
+
+    assign trim_clear       = fresh || (resuming && offset_phase);
+    assign trim_update      = running && offset_phase && (timeout_now || offset_decide);
+    assign trim_enable[6]   = trim_clear || (offset_decide && step == SIGN_STEP);
+    assign trim_enable[5:0] = {6{trim_clear}} | (trim_update ? step_bit : 6'd0)
+                            | (offset_decide ? next_bit : 6'd0);
+
+    always_ff @(posedge clock)
+        if (reset || trim_clear || trim_enable != '0)
+            for (int s = 0; s < SAMPLERS; s++)
+                for (int b = 0; b < 7; b++)
+                    if (reset || trim_clear)
+                        work_trim[7*s + b] <= 1'b0;
+                    else if (trim_enable[b])
+                        work_trim[7*s + b] <= (b == 6)        ? high[s]
+                                            : step_bit[b % 6] ? offset_decide && high[s] == sign[s]
+                                            :                   1'b1;
+
+    // At step 0 the magnitude decided is the trim's upper five bits and the
+    // bit kept now
+    always_ff @(posedge clock)
+        if (reset || fresh)
+            sampler_failed <= '0;
+        else if (running && offset_phase && timeout_now)
+            sampler_failed <= '1;
+        else if (offset_decide && step == 3'd0)
+            for (int s = 0; s < SAMPLERS; s++)
+                if (&work_trim[7*s + 1 +: 5] && high[s] == sign[s]) sampler_failed[s] <= 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Deskew sweep, every wire at once
+    // ------------------------------------------------------------------------
+    // Runs are held as their length and middle code. The middle moves up
+    // with every second code of a run, so even lengths keep the lower of the
+    // two middle codes. The best length stays put while a run grows, so the
+    // run is flagged ahead of it once it has matched it, and the run and
+    // best figures need no clear, being read only under these flags.
+    always_ff @(posedge clock)
+        if (reset || (resuming && deskew_phase)) begin
+            in_run    <= '0;
+            have_best <= '0;
+        end else if (deskew_run && stage == DECIDE)
+            for (int w = 0; w < WIRES; w++)
+                if (!errored[w])
+                    in_run[w] <= 1'b1;
+                else begin
+                    if (in_run[w] && run_bounded[w] && ahead[w]) have_best[w] <= 1'b1;
+                    in_run[w] <= 1'b0;
+                end
+
+    // The figures below are data only, read under the flags above
+    always_ff @(posedge clock)
+        if (deskew_run)
+            for (int w = 0; w < WIRES; w++)
+                case (stage)
+                    // A checker that has not locked counts nothing, so it
+                    // marks the code bad. One that locked in the last words
+                    // of the dwell has checked few or no bits, so a code
+                    // also needs min_bits checked to count as clean.
+                    JUDGE:
+                        errored[w] <= !checker_ready[w] || checker_short[w] || !checker_clean[w];
+
+                    // A run counts only with an errored code on its left,
+                    // and only a longer run replaces the best
+                    DECIDE:
+                        if (!errored[w]) begin
+                            if (in_run[w]) begin
+                                run_length[7*w +: 7] <= run_length[7*w +: 7] + 7'd1;
+                                if (!run_length[7*w]) run_centre[6*w +: 6] <= run_centre[6*w +: 6] + 6'd1;
+                                if (run_length[7*w +: 7] == best_length[7*w +: 7]) ahead[w] <= 1'b1;
+                            end else begin
+                                run_bounded[w]       <= code != 6'd0;
+                                ahead[w]             <= !have_best[w];
+                                run_centre[6*w +: 6] <= code;
+                                run_length[7*w +: 7] <= 7'd1;
+                            end
+                        end else if (in_run[w] && run_bounded[w] && ahead[w]) begin
+                            best_centre[6*w +: 6] <= run_centre[6*w +: 6];
+                            best_length[7*w +: 7] <= run_length[7*w +: 7];
+                        end
+
                     default: ;
                 endcase
 
-            // ----------------------------------------------------------------
-            // Phase changes
-            // ----------------------------------------------------------------
-            // A start latches the mode, and every result stays in the working
-            // codes until the final report, when all are written at once.
-            if ((phase == IDLE || phase == DONE) && start) begin
-                phase            <= OFFSET_FIRST;
-                waiting          <= 1'b1;
-                wait_clocks      <= '0;
-                quiet            <= '0;
-                latched_mode     <= mode_now;
-                far_mode_known   <= 1'b0;
-                saved            <= deskew_now;
-                work_trim        <= '0;
-                work_deskew      <= deskew_now;
-                work_slip        <= '0;
-                work_delay       <= '0;
-                align_write      <= '0;
-                timed_out        <= '0;
-                wait_timed_out   <= '0;
-                aborted          <= 1'b0;
-                clock_missing    <= 1'b0;
-                sampler_failed   <= '0;
-                wire_failed      <= '0;
-                align_failed     <= '0;
-                clocks           <= '0;
-            end else if (busy && moved) begin
-                phase   <= IDLE;
-                waiting <= 1'b0;
-                aborted <= 1'b1;
-            end else if (busy && gone && !(phase == OFFSET_FIRST && waiting)) begin
-                // The far side went to reset, so everything starts again
-                phase          <= OFFSET_FIRST;
-                waiting        <= 1'b1;
-                wait_clocks    <= '0;
-                work_trim      <= '0;
-                work_deskew    <= saved;
-                work_slip      <= '0;
-                work_delay     <= '0;
-                align_write    <= '0;
-                timed_out      <= '0;
-                sampler_failed <= '0;
-                wire_failed    <= '0;
-                align_failed   <= '0;
-            end else if (running && !matched) begin
-                // The report left the request, so the phase starts again
-                waiting     <= 1'b1;
-                wait_clocks <= '0;
-            end else if (wait_over) begin
-                waiting      <= 1'b0;
-                stage        <= SETTLE;
-                waited       <= '0;
-                phase_clocks <= '0;
-                case (phase)
-                    OFFSET_FIRST, OFFSET_SECOND: begin
-                        step      <= SIGN_STEP;
-                        sign      <= '0;
-                        magnitude <= '0;
-                        work_trim <= '0;
+    // A run still open at code 63 has no edge on its right and was never
+    // kept
+    logic             deskew_finish;
+    logic [WIRES-1:0] centred;
+
+    assign deskew_finish = deskew_run && stage != SETTLE && stage != COUNT && stage != FLUSH
+                        && stage != JUDGE && stage != DECIDE;
+
+    for (genvar w = 0; w < WIRES; w++) begin : per_wire_best
+        assign centred[w] = have_best[w] && !below(16'(best_length[7*w +: 7]), 16'(min_run));
+    end
+
+    always_ff @(posedge clock)
+        if (reset || (resuming && deskew_phase))
+            work_deskew <= '0;
+        else if (starting)
+            work_deskew <= deskew_now;
+        else if (restarting || (running && deskew_phase && timeout_now))
+            work_deskew <= saved;
+        else if (deskew_run && stage == DECIDE && code != 6'd63)
+            work_deskew <= {WIRES{code + 6'd1}};
+        else if (deskew_finish)
+            for (int w = 0; w < WIRES; w++)
+                work_deskew[6*w +: 6] <= centred[w] ? best_centre[6*w +: 6] : saved[6*w +: 6];
+
+    always_ff @(posedge clock)
+        if (reset || fresh)
+            wire_failed <= '0;
+        else if (running && deskew_phase && timeout_now)
+            wire_failed <= '1;
+        else if (deskew_finish)
+            for (int w = 0; w < WIRES; w++)
+                if (!centred[w]) wire_failed[w] <= 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Word alignment, every wire at once
+    // ------------------------------------------------------------------------
+    // The target phase giving the smallest spread of word delays is found by
+    // trying all eight in turn, each judged a clock after its spread is taken
+    always_ff @(posedge clock)
+        if (reset) begin
+            candidate   <= '0;
+            best_target <= '0;
+            best_reach  <= '0;
+        end else if (align_run)
+            case (stage)
+                SEARCH:
+                    if (&align_found || timeout_now) begin
+                        candidate   <= '0;
+                        best_target <= '0;
+                        best_reach  <= '1;
                     end
-                    DESKEW: begin
-                        code        <= '0;
-                        in_run      <= '0;
-                        run_bounded <= '0;
-                        run_start   <= '0;
-                        run_length  <= '0;
-                        best_start  <= '0;
-                        best_length <= '0;
-                        work_deskew <= '0;
+                CHOOSE: begin
+                    if (candidate != 4'd0 && (best_reach & ~tried_reach) != '0) begin
+                        best_reach  <= tried_reach;
+                        best_target <= tried;
                     end
-                    LINK: begin
-                        phase  <= DONE;
-                        commit <= 1'b1;
-                    end
-                    default: ;
-                endcase
-            end else if (running) begin
-                if (((phase == OFFSET_FIRST || phase == OFFSET_SECOND)
-                     && (timeout_now || (stage == DECIDE && step == 3'd0)))
-                    || (phase == DESKEW && (timeout_now || stage == FINISH))
-                    || (phase == ALIGN && stage == APPLY)) begin
-                    phase       <= phase + 3'd1;
-                    waiting     <= 1'b1;
-                    wait_clocks <= '0;
+                    candidate <= candidate + 4'd1;
+                end
+                default: ;
+            endcase
+
+    always_ff @(posedge clock)
+        if (reset || fresh) begin
+            work_slip    <= '0;
+            work_delay   <= '0;
+            align_write  <= '0;
+            align_failed <= '0;
+        end else if (align_run && stage != SEARCH && stage != CHOOSE)
+            for (int w = 0; w < WIRES; w++) begin
+                align_failed[w] <= !align_found[w];
+                align_write[w]  <= align_found[w];
+                if (align_found[w]) begin
+                    work_slip[5*w +: 5]  <= align_slip[5*w +: 5];
+                    work_delay[3*w +: 3] <= best_target - align_phase[3*w +: 3];
                 end
             end
-        end
 
 endmodule

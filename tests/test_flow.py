@@ -129,6 +129,70 @@ def test_route_log_without_count_raises(log):
 
 
 # ---------------------------------------------------------------------------
+# Antenna check
+# ---------------------------------------------------------------------------
+ANTENNA_LOG = ("[INFO ANT-0002] Found 7 net violations.\n"
+               "[INFO ANT-0001] Found 9 pin violations.\n"
+               "[INFO DRT-0199]   Number of violations = 0.\n"
+               "[INFO ANT-0002] Found 3 net violations.\n"
+               "[INFO ANT-0001] Found 4 pin violations.\n")
+
+
+def test_antenna_last_net_count():
+    assert flow.antenna_violations(ANTENNA_LOG, "Net: a\nNet: b\nNet: c\n") == 3
+
+
+def test_antenna_zero_with_empty_report():
+    log = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
+    assert flow.antenna_violations(log, "") == 0
+
+
+@pytest.mark.parametrize("log, report", [
+    ("", ""),
+    ("[INFO ANT-0001] Found 0 pin violations.\n", ""),
+    ("[INFO ANT-0002] Found x net violations.\n", "Net: a\n"),
+    ("[INFO ANT-0002] Found -2 net violations.\n", "Net: a\n"),
+    ("[INFO ANT-0002] Found 0 net violations.\n", None),
+    ("[INFO ANT-0002] Found 0 net violations.\n", "Net: a\n"),
+    (ANTENNA_LOG, ""),
+])
+def test_antenna_garbled_or_inconsistent_raises(log, report):
+    with pytest.raises(flow.FlowError, match="antenna"):
+        flow.antenna_violations(log, report)
+
+
+# ---------------------------------------------------------------------------
+# Stage times
+# ---------------------------------------------------------------------------
+def stage_log(elapsed="16:59.88", user="2287.99", system="89.99", peak="1210352"):
+    return (f"Took 439 seconds: pin_access\n"
+            f"Elapsed time: {elapsed}[h:]min:sec. CPU time: user {user} sys {system} (233%). "
+            f"Peak memory: {peak}KB.\n")
+
+
+@pytest.mark.parametrize("elapsed, seconds", [("16:59.88", 1019.88), ("1:31:19", 5479.0), ("0:02.31", 2.31)])
+def test_stage_time_known_answer(elapsed, seconds):
+    stage = flow.stage_time(stage_log(elapsed=elapsed), "5_1_grt")
+    assert stage["wall"] == pytest.approx(seconds)
+    assert stage["cpu"] == pytest.approx(2377.98) and stage["peak_mb"] == pytest.approx(1181.98, abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["", stage_log(elapsed="16:5x.88"), stage_log(peak="1.2e6"),
+                                  stage_log().replace("Peak memory", "Peak")])
+def test_stage_time_garbled_raises(text):
+    with pytest.raises(flow.FlowError, match="5_2_route"):
+        flow.stage_time(text, "5_2_route")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_listing_totals(order):
+    stages = [{"stage": "3_3_place_gp", "wall": 109.0, "cpu": 194.9, "peak_mb": 548.3},
+              {"stage": "5_2_route", "wall": 1200.0, "cpu": 4000.0, "peak_mb": 2999.0}][::order]
+    total = flow.stage_listing(stages).splitlines()[-1].split()
+    assert total == ["total", "1309", "4195", "2999"]
+
+
+# ---------------------------------------------------------------------------
 # Script
 # ---------------------------------------------------------------------------
 def script(tmp_path, **changes):

@@ -599,15 +599,12 @@ def characterised_with(names):
     return {"routes": routes, "blocks": {"line": {"delays": numpy.linspace(1e-9, 1.63e-9, 64)}}}
 
 
-# The switch is tested with the short route in its 4 mA mode, which the lane
-# leaves out while the model's width on it misses the transistors'
-@pytest.fixture
-def four_ma_short(monkeypatch):
-    monkeypatch.setattr(decks, "ROUTE_MA", {"short": 4, "long": 8})
-    monkeypatch.setattr(lane, "SWITCH_FROM", {"short": 8})
+def test_short_route_runs_at_4_ma_after_a_switch_from_8_ma():
+    assert decks.ROUTE_MA == {"short": 4, "long": 8}
+    assert lane.SWITCH_FROM == {"short": 8}
 
 
-def test_short_route_starts_at_8_ma_with_that_modes_codes(four_ma_short):
+def test_short_route_starts_at_8_ma_with_that_modes_codes():
     chosen = lane.trained_choice(characterised_with(["short", "short_8ma"]), "short")
     assert (chosen["code"], chosen["trims"], chosen["tail_ma"]) == (20, (0, 64), 4)
     assert chosen["from"] == {"code": 21, "trims": (1, 65), "tail_ma": 8}
@@ -625,7 +622,7 @@ def test_long_route_runs_in_its_own_mode_throughout():
     assert settings == {"code": 20, "trims": (0, 64), "tail_ma": 8, "switch": None}
 
 
-def test_short_route_without_its_8_ma_codes_fails(four_ma_short):
+def test_short_route_without_its_8_ma_codes_fails():
     with pytest.raises(decks.LaneError, match="short_8ma"):
         lane.trained_choice(characterised_with(["short"]), "short")
 
@@ -656,7 +653,7 @@ def common_wave(before, after, tau=1e-9, moment=30e-9, stop=80e-9, vdd=1.8, dips
 @pytest.mark.parametrize("before, after", [(0.104, 0.052), (0.090, 0.050)])
 def test_mode_change_gives_the_drops_ratio_and_settling(before, after):
     time, common = common_wave(before, after)
-    found = lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9)
+    found = lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, 8, 4)
     assert found["before"] == pytest.approx(before, rel=1e-3)
     assert found["after"] == pytest.approx(after, rel=2e-3)
     assert found["ratio"] == pytest.approx(after / before, rel=3e-3)
@@ -667,27 +664,54 @@ def test_mode_change_gives_the_drops_ratio_and_settling(before, after):
 def test_mode_change_settling_late_fails():
     time, common = common_wave(0.104, 0.052, tau=2e-9)
     with pytest.raises(decks.LaneError, match="after the receive logic leaves reset"):
-        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9)
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, 8, 4)
     # the same settling passes with the reset held long enough: 2.3 % off from 7 ns, 1.4 % from 8 ns
-    assert lane.mode_change(time, common, 1.8, 30e-9, 46e-9, 80e-9)["settle"] == pytest.approx(8e-9, abs=1e-15)
+    assert lane.mode_change(time, common, 1.8, 30e-9, 46e-9, 80e-9, 8, 4)["settle"] == pytest.approx(8e-9, abs=1e-15)
 
 
 @pytest.mark.parametrize("after", [0.104, 0.026, 0.070])
 def test_mode_change_whose_tail_does_not_halve_fails(after):
     time, common = common_wave(0.104, after)
-    with pytest.raises(decks.LaneError, match="did not halve"):
-        lane.mode_change(time, common, 1.8, 30e-9, 40e-9, 80e-9)
+    with pytest.raises(decks.LaneError, match="did not go from 8 to 4 mA"):
+        lane.mode_change(time, common, 1.8, 30e-9, 40e-9, 80e-9, 8, 4)
+
+
+@pytest.mark.parametrize("from_ma, to_ma, band", [(8, 4, (0.4, 0.6)), (4, 8, (1.6, 2.4))])
+def test_tail_ratio_band_follows_the_two_modes(from_ma, to_ma, band):
+    assert lane.tail_ratio_band(from_ma, to_ma) == pytest.approx(band, abs=1e-12)
+
+
+def test_mode_change_from_4_to_8_ma_expects_the_drop_to_double():
+    time, common = common_wave(0.052, 0.104)
+    found = lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, 4, 8)
+    assert found["ratio"] == pytest.approx(2.0, rel=3e-3)
+    # the same step is half as large against the doubled final drop: 1.5 % off from 3 ns
+    assert found["settle"] == pytest.approx(3e-9, abs=1e-15)
+
+    # the same run read as 8 to 4 mA fails, and a halving read as 4 to 8 mA fails
+    with pytest.raises(decks.LaneError, match="did not go from 8 to 4 mA"):
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, 8, 4)
+    time, common = common_wave(0.104, 0.052)
+    with pytest.raises(decks.LaneError, match="did not go from 4 to 8 mA"):
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, 4, 8)
+
+
+@pytest.mark.parametrize("from_ma, to_ma", [(8, 6), (None, 4), ("8", 4), (8.5, 4), (4, 4)])
+def test_mode_change_between_garbled_modes_fails(from_ma, to_ma):
+    time, common = common_wave(0.104, 0.052)
+    with pytest.raises(decks.LaneError):
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, from_ma, to_ma)
 
 
 def test_mode_change_fails_on_pads_above_vdd_or_a_garbled_wave():
     time, common = common_wave(0.104, 0.052)
     with pytest.raises(decks.LaneError, match="above vdd"):
-        lane.mode_change(time, common + 0.3, 1.8, 30e-9, 34e-9, 80e-9)
+        lane.mode_change(time, common + 0.3, 1.8, 30e-9, 34e-9, 80e-9, 8, 4)
     common[20000] = numpy.nan
     with pytest.raises(decks.measure.MeasureError):
-        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9)
+        lane.mode_change(time, common, 1.8, 30e-9, 34e-9, 80e-9, 8, 4)
     with pytest.raises(decks.measure.MeasureError):
-        lane.mode_change(time[:-10000], common[:-10000], 1.8, 30e-9, 34e-9, 80e-9)
+        lane.mode_change(time[:-10000], common[:-10000], 1.8, 30e-9, 34e-9, 80e-9, 8, 4)
 
 
 def test_median_weighs_time_not_simulator_steps():

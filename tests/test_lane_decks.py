@@ -285,8 +285,7 @@ def mode_netlist(folder):
 
 
 @pytest.mark.parametrize("kind, level", [("short", 0.0), ("long", 1.71)])
-def test_each_routes_decks_drive_the_mode_pin_at_its_level(tmp_path, monkeypatch, kind, level):
-    monkeypatch.setattr(decks, "ROUTE_MA", {"short": 4, "long": 8})
+def test_each_routes_decks_drive_the_mode_pin_at_its_level(tmp_path, kind, level):
     header, netlist = mode_netlist(tmp_path)
     tail = decks.ROUTE_MA[kind]
     texts = [decks.deck(kind, mode, header, netlist, 1.71, 3, 10e-9, tmp_path / mode, "optran", halves=[0x1234],

@@ -617,3 +617,14 @@ def test_logic_synthesises(tmp_path, top, sources):
     text = log.read_text()
     assert "_DLATCH_" not in text and "$dlatch" not in text
     assert "0 errors, 0 warnings" in text
+
+
+def test_reset_releases_stay_apart(tmp_path):
+    """The registers, the sequencer and every wire keep a release flop of their own after synthesis."""
+    listing = tmp_path / "releases.txt"
+    script = (f"read_slang {' '.join(logic.LOGIC)}; synth -flatten -top foyer_logic; "
+              f"tee -o {listing} select -list w:*release.reset_out %ci1:+$_DFF_PP1_[Q] w:*release.reset_out %d")
+    done = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    drivers = [line for line in listing.read_text().splitlines() if line.strip()]
+    assert len(drivers) == 2 + logic.WIRES

@@ -149,7 +149,7 @@ def brute_force(response, moment, first, count, decided=None):
 
 
 def test_trellis_bounds_every_pattern_of_the_superposition():
-    record = 1.2e-9
+    record = 1.9e-9
     time = grid(record)
     rise = 1 - numpy.exp(-time / 70e-12) * (1 + 0.3 * numpy.sin(time / 50e-12))
     fall = 1 - numpy.exp(-time / 40e-12)
@@ -337,10 +337,10 @@ def test_budget_items_add_up():
     result = model.budgets(channel, noise_mv=1.5, jitter_ps=1.0, idle_offset_mv=7.0,
                           allowances={"Transmit duty-cycle error": 0.04, "Sampler aperture": 0.08})
     voltage = [value for _, value, _ in result["voltage"]]
-    assert voltage[0] - voltage[1] - voltage[2] == pytest.approx(voltage[3], abs=1e-9)
-    assert voltage[3] - voltage[4] - voltage[5] == pytest.approx(voltage[6], abs=1e-9)
-    assert voltage[6] == pytest.approx(result["figures"]["eye_height_mv"], abs=1e-9)
-    assert voltage[7] == pytest.approx(2 * budget.q_of(1e-15) * 1.5, abs=1e-9)
+    assert voltage[0] - voltage[1] - voltage[2] - voltage[3] == pytest.approx(voltage[4], abs=1e-9)
+    assert voltage[4] - voltage[5] - voltage[6] == pytest.approx(voltage[7], abs=1e-9)
+    assert voltage[7] == pytest.approx(result["figures"]["eye_height_mv"], abs=1e-9)
+    assert voltage[8] == pytest.approx(2 * budget.q_of(1e-15) * 1.5, abs=1e-9)
     assert result["figures"]["eye_height_mv"] == pytest.approx(1e3 * model.eye(channel, 7.0)["height"], abs=1e-6)
 
     timing = [value for _, value, _ in result["timing"]]
@@ -515,3 +515,209 @@ def test_bad_sequences_fail(bits, launches):
     response = superposition.Response(rc().victim, STEP)
     with pytest.raises(ModelError):
         superposition.waveform(response, numpy.array(bits), numpy.array(launches), numpy.array([0.0]))
+
+
+# ---------------------------------------------------------------------------
+# Select ripple at the clock crossings
+# ---------------------------------------------------------------------------
+# A first-order channel (tau = UI / 3) driven by ideal steps LEAD after each
+# launch, and the select's ripple on every steady level: a dip at the
+# boundary's crossing and a sag over the rest of the bit, both as fractions
+# of the half swing and deeper in the even half. The profile is quiet from
+# 205 ps to 230 ps after a crossing.
+LEAD    = 1.5 * UI
+TAU     = UI / 3
+DIP     = {0: 0.45, 1: 0.35}
+SAG     = {0: 0.15, 1: 0.10}
+CROSS   = TAU * math.log(2)     # a settled step crosses zero this long after it starts
+TAPER   = 10e-12
+
+
+def raised_cosine(time, centre, width):
+    inside = numpy.abs(time - centre) < width / 2
+    return numpy.where(inside, (1 + numpy.cos(2 * numpy.pi * (time - centre) / width)) / 2, 0.0)
+
+
+def plateau(time, start, stop):
+    """One from start to stop, with cosine tapers of TAPER outside them."""
+    rising = raised_cosine(time, start, 2 * TAPER) * (time < start)
+    falling = raised_cosine(time, stop, 2 * TAPER) * (time > stop)
+    return numpy.where((time >= start) & (time <= stop), 1.0, rising + falling)
+
+
+def ripple_shape(delay, half, dip=DIP):
+    """Fraction of the level that boundary k adds delay after its crossing, in half k mod 2."""
+    return -dip[half] * raised_cosine(delay, 0.0, 40e-12) - SAG[half] * plateau(delay, 60e-12, 195e-12)
+
+
+def true_wave(bits, times, parity=0, first=0, dip=DIP, phase=0.0, sign=1.0):
+    """The channel's waveform for bits (boundary k = first + index launched at k UI), held before and after.
+
+    parity is the half of the clock period of boundary 0. dip, phase and sign
+    move the ripple of the falling records away from the level-following one.
+    """
+    bits = numpy.asarray(bits)
+    times = numpy.asarray(times, dtype=float)
+    voltage = numpy.full(times.shape, SWING * (bits[0] - 0.5))
+    for index in range(1, bits.size):
+        since = numpy.maximum(times - (first + index) * UI - LEAD, 0.0)
+        voltage = voltage + SWING * (bits[index] - bits[index - 1]) * (1 - numpy.exp(-since / TAU))
+
+    # ripple of every boundary within reach, the bits held beyond the sequence
+    lowest = int(numpy.floor(numpy.min(times) / UI)) - 3
+    highest = int(numpy.ceil(numpy.max(times) / UI)) + 1
+    for boundary in range(lowest, highest + 1):
+        index = min(max(boundary - first, 0), bits.size - 1)
+        previous = min(max(boundary - first - 1, 0), bits.size - 1)
+        if bits[index] != bits[previous]:
+            continue
+        level = 2 * bits[index] - 1
+        factor = sign if level < 0 else 1.0
+        shift = phase if level < 0 else 0.0
+        shape = ripple_shape(times - boundary * UI - LEAD - CROSS - shift, (boundary + parity) % 2, dip)
+        voltage = voltage + factor * level * SWING / 2 * shape
+    return voltage
+
+
+def rippled(record=16 * UI, **options):
+    """Inputs whose records are the channel's rising and falling edge at boundary 0, launched at 0."""
+    time = grid(record)
+    rise = true_wave([0, 1], time, first=-1)
+    fall = true_wave([1, 0], time, first=-1, **options)
+    return inputs(Edges(rise, fall))
+
+
+def worst_by_enumeration(times, before=7, after=2):
+    """Worst one and zero of bit 0 at times over every pattern of the bits around it, in both halves."""
+    top, bottom = numpy.full(times.shape, numpy.inf), numpy.full(times.shape, -numpy.inf)
+    for parity in (0, 1):
+        for pattern in itertools.product((0, 1), repeat=before + after):
+            for value in (0, 1):
+                bits = list(pattern[:before]) + [value] + list(pattern[before:])
+                wave = true_wave(bits, times, parity=parity, first=-before)
+                if value:
+                    top = numpy.minimum(top, wave)
+                else:
+                    bottom = numpy.maximum(bottom, wave)
+    return top, bottom
+
+
+def opening_of(times, margin):
+    best = int(numpy.argmax(margin))
+    closed = numpy.nonzero(margin <= 0)[0]
+    left, right = closed[closed < best][-1], closed[closed > best][0]
+    start = numpy.interp(0.0, [margin[left], margin[left + 1]], [times[left], times[left + 1]])
+    stop = numpy.interp(0.0, [margin[right], margin[right - 1]], [times[right], times[right - 1]])
+    return 2 * margin[best], (stop - start) / UI
+
+
+def test_ripple_is_measured_from_the_settled_tails():
+    victim, _ = superposition.responses(rippled())
+    found = victim.ripple
+    phases = numpy.arange(found.fraction.size) * STEP
+    expected = sum(ripple_shape(phases - boundary * UI - LEAD - CROSS, boundary % 2) for boundary in range(-2, 3))
+
+    # the window opens where the dip sets in, within a step of its 412.8 ps
+    assert (LEAD + CROSS - found.start) % UI == pytest.approx(20e-12, abs=2 * STEP)
+    assert found.half_swing == pytest.approx(SWING / 2, abs=1e-4)
+    assert found.middle == pytest.approx(0.0, abs=1e-9)
+    assert numpy.max(numpy.abs(found.fraction - expected)) < 5e-4
+
+    # boundary 0 crosses in the second UI of the period, and the odd boundaries in the first
+    assert (LEAD + CROSS) % (2 * UI) > UI
+    assert numpy.min(found.fraction[250:]) == pytest.approx(-DIP[0], abs=1e-3)
+    assert numpy.min(found.fraction[:250]) == pytest.approx(-DIP[1], abs=1e-3)
+
+    # the ripple leaves the records, so the edges are the channel's own
+    assert victim.swing == pytest.approx(SWING, abs=2e-4)
+    assert victim.odd_at(LEAD + CROSS) == pytest.approx(SWING / 2, abs=1e-4)
+    assert numpy.max(numpy.abs(victim.even)) < 1e-9
+
+
+def test_worst_case_eye_with_ripple_matches_every_pattern():
+    channel = rippled()
+    found = model.eye(channel)
+
+    # phases on the records' own 1 ps grid, where no interpolation enters
+    chosen = numpy.nonzero(numpy.abs(found["times"] / STEP - numpy.round(found["times"] / STEP)) < 1e-6)[0][::2]
+    times = found["times"][chosen]
+    assert times.size > 200
+    top, bottom = worst_by_enumeration(times)
+    assert found["worst"]["top"][chosen] == pytest.approx(top, abs=1e-9)
+    assert found["worst"]["bottom"][chosen] == pytest.approx(bottom, abs=1e-9)
+
+    # The sag of a steady one sets the height where the next edge starts,
+    # below the lone one there, and the ripple never reaches a crossing.
+    x = math.exp(-UI / TAU)
+    assert SWING / 2 * (1 - SAG[0]) - SWING * x ** 2 < SWING / 2 - SWING * x - 5e-3
+    height, width = opening_of(times, numpy.minimum(top, -bottom))
+    assert height == pytest.approx(SWING * (1 - SAG[0]) - 2 * SWING * x ** 2, abs=0.1e-3)
+    assert width == pytest.approx(1 + TAU / UI * math.log(1 - x), abs=1e-3)
+    assert found["height"] == pytest.approx(height, abs=0.1e-3)
+    assert found["width"] == pytest.approx(width, abs=1e-3)
+
+    # the budget names what the ripple takes
+    result = model.budgets(channel, noise_mv=1.0, jitter_ps=1.0)
+    ripple = [value for item, value, _ in result["voltage"] if item.startswith("Select ripple")]
+    assert ripple[0] > 5.0
+
+
+def test_predicted_prbs_eye_with_ripple_is_the_true_one():
+    channel = rippled()
+    bits = prbs(3)
+    result = model.compare(channel, bits, 0.0, start=20 * UI, stop=(bits.size - 2) * UI)
+    truth = true_wave(bits, result["time"])
+    assert numpy.max(numpy.abs(result["voltage"] - truth)) < 2e-5
+    eye = measure.eye(result["time"], truth, 20 * UI, (bits.size - 2) * UI)
+    assert result["eye"]["height"] == pytest.approx(eye["height"], abs=0.1e-3)
+    assert result["eye"]["width"] == pytest.approx(eye["width"], abs=1e-3)
+
+
+@pytest.mark.parametrize("wrong", ["sign", "phase", "none"])
+def test_ripple_added_back_wrongly_misses_the_true_eye(monkeypatch, wrong):
+    """The comparison above is tight enough to catch a ripple added back with the wrong sign or phase, or not at all."""
+    bits = prbs(3)
+    channel = rippled()
+    responses = superposition.responses(channel)
+    result = model.compare(channel, bits, 0.0, start=20 * UI, stop=(bits.size - 2) * UI)
+    eye = measure.eye(result["time"], true_wave(bits, result["time"]), 20 * UI, (bits.size - 2) * UI)
+
+    # the records keep the right ripple taken out, and only its return is moved
+    amplitude = model.ripple.Ripple.amplitude
+    moved = {"sign": lambda self, phase: -amplitude(self, phase),
+             "phase": lambda self, phase: amplitude(self, numpy.asarray(phase) + UI / 2),
+             "none": lambda self, phase: 0.0 * amplitude(self, phase)}[wrong]
+    monkeypatch.setattr(superposition, "responses", lambda inputs: responses)
+    monkeypatch.setattr(model.ripple.Ripple, "amplitude", moved)
+    found = model.compare(channel, bits, 0.0, start=20 * UI, stop=(bits.size - 2) * UI)
+    assert abs(found["eye"]["height"] - eye["height"]) > 1e-3 or abs(found["eye"]["width"] - eye["width"]) > 10e-3
+
+
+@pytest.mark.parametrize("options", [{"sign": -1.0}, {"phase": UI / 2}, {"phase": 30e-12}, {"phase": -40e-12}])
+def test_ripple_that_does_not_follow_the_level_fails(options):
+    time = grid(16 * UI)
+    rise = true_wave([0, 1], time, first=-1)
+    fall = true_wave([1, 0], time, first=-1, **options)
+    with pytest.raises(ModelError, match="sign or phase"):
+        model.ripple.measure(rise, fall, STEP, UI)
+    with pytest.raises(ModelError):
+        inputs(Edges(rise, fall))
+
+
+def test_ripple_of_unequal_depth_on_both_levels_passes_within_its_tolerance():
+    assert not superposition.responses(rippled(dip={0: 0.45 * 1.1, 1: 0.35 * 1.1}))[0].ripple.none
+
+
+@pytest.mark.parametrize("record", [3 * UI, 3.9 * UI])
+def test_record_too_short_for_a_settled_tail_fails(record):
+    with pytest.raises(ModelError, match="too short"):
+        rippled(record=record)
+
+
+def test_tail_that_still_moves_fails():
+    time = grid(16 * UI)
+    rise = true_wave([0, 1], time, first=-1)
+    fall = true_wave([1, 0], time, first=-1)
+    late = 0.03 * SWING * raised_cosine(time, time[-1] - UI, 50e-12)
+    with pytest.raises(ModelError, match="not settled"):
+        inputs(Edges(rise + late, fall))

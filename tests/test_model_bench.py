@@ -625,8 +625,7 @@ def test_model_main_writes_under_build_model(tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 # Routes in their modes
 # ---------------------------------------------------------------------------
-def test_each_route_is_characterised_in_its_own_mode(monkeypatch):
-    monkeypatch.setattr(bench.decks, "ROUTE_MA", {"short": 4, "long": 8})
+def test_each_route_is_characterised_in_its_own_mode():
     assert bench.route_cases(("short", "long")) == {"short": ("short", 4), "long": ("long", 8)}
     assert bench.route_cases(["long"], {"short": 8}) == {"long": ("long", 8)}
     assert bench.route_cases(("short", "long"), {"short": 8}) == {"short": ("short", 4), "long": ("long", 8),
@@ -637,7 +636,6 @@ def test_each_route_is_characterised_in_its_own_mode(monkeypatch):
 
 
 def test_characterise_runs_every_case_in_its_mode(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench.decks, "ROUTE_MA", {"short": 4, "long": 8})
     calls = []
     monkeypatch.setattr(bench, "skew_run", lambda kind, header, netlist, vdd, folder, tail:
                         calls.append(("phase", kind, folder.name == "phase" and folder.parent.name, tail))

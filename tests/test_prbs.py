@@ -291,8 +291,10 @@ def test_logic_lint():
     assert done.returncode == 0 and done.stderr == "", done.stderr
 
 
-@pytest.mark.parametrize("top", ["prbs7_gen", "prbs7_chk"])
-def test_logic_synthesises(tmp_path, top):
+# The generator resets asynchronously. The checker's clock runs through reset,
+# so its flops take reset on the clock edge.
+@pytest.mark.parametrize("top, reset_flop", [("prbs7_gen", "$_DFFE_PP0P_"), ("prbs7_chk", "$_SDFFE_PP0P_")])
+def test_logic_synthesises(tmp_path, top, reset_flop):
     log = tmp_path / "yosys.log"
     done = subprocess.run(["yosys", "-q", "-l", str(log), "-p",
                            f"read_slang rtl/{top}.sv; synth -top {top}; check -assert; stat"],
@@ -300,4 +302,4 @@ def test_logic_synthesises(tmp_path, top):
     assert done.returncode == 0, done.stdout + done.stderr
     text = log.read_text()
     assert "_DLATCH_" not in text and "$dlatch" not in text
-    assert "$_DFFE_PP0P_" in text
+    assert reset_flop in text

@@ -15,9 +15,11 @@
 * ---------------------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------------------
-* words: first word change. The dividers' start phase sets where it lands
-* against the ck250 edges (launch_ps, launch_margin_ps).
-.param words=8.8n
+* words: first change of the word sources. The launch stages below pass each
+* word on at the next ck250 rise, so the words follow the dividers' start
+* phase. Rises fall 33 to 366 ps after a 500 ps step of the forwarded clock
+* at ff to ss, so the sources change 450 ps after a step, 84 ps clear of both.
+.param words=8.45n
 
 * ---------------------------------------------------------------------------
 * Supplies and reference
@@ -137,85 +139,119 @@ Cfwdp   fwdp  0  30f
 Cfwdn   fwdn  0  30f
 
 * ---------------------------------------------------------------------------
-* Words, behind 500 ohm with 50 ps edges
+* Words, launched at ck250 rises, behind 500 ohm with 50 ps edges
 * ---------------------------------------------------------------------------
+* The dividers start in one of eight phases, set by the bias block's start-up,
+* so a word source on fixed times can land on a first-level capture. A
+* master-slave sample and hold takes each source at a ck250 rise, and a 600 ps
+* line sets the launch, as the serialiser's flops would.
+.subckt launch in ck out
+Bckb    ckb    0      v=1.8-v(ck)
+Smaster in     held   ckb    0      swon
+Cmaster held   0      10f
+Eheld   heldb  0      held   0      1
+Sslave  heldb  slave  ck     0      swon
+Cslave  slave  0      10f
+Eslave  start  0      slave  0      1
+Tline   start  0      late   0      z0=50 td=600p
+Rline   late   0      50
+Eout    out    0      late   0      1
+.model swon sw vt=0.9 vh=0.1 ron=10 roff=1e12
+.ends launch
+
 * 8 PRBS7 words, one every 4 ns, bit i on d[i].
-Vd0  sd0  0  pwl(
+Vd0  wd0  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+8n-25p} {1*vdd}
 + {words+8n+25p} {0*vdd}  {words+24n-25p} {0*vdd}  {words+24n+25p} {1*vdd}  {words+28n-25p} {1*vdd}
 + {words+28n+25p} {0*vdd})
+Xl0  wd0  ck250  sd0  launch
 Rd0  sd0  d0  500
-Vd1  sd1  0  pwl(
+Vd1  wd1  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+4n-25p} {1*vdd}
 + {words+4n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd})
+Xl1  wd1  ck250  sd1  launch
 Rd1  sd1  d1  500
-Vd2  sd2  0  pwl(
+Vd2  wd2  0  pwl(
 + 0 0  {words+8n-25p} {0*vdd}  {words+8n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+24n-25p} {0*vdd}  {words+24n+25p} {1*vdd}  {words+28n-25p} {1*vdd}
 + {words+28n+25p} {0*vdd})
+Xl2  wd2  ck250  sd2  launch
 Rd2  sd2  d2  500
-Vd3  sd3  0  pwl(
+Vd3  wd3  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+8n-25p} {1*vdd}
 + {words+8n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd}  {words+28n-25p} {1*vdd}
 + {words+28n+25p} {0*vdd})
+Xl3  wd3  ck250  sd3  launch
 Rd3  sd3  d3  500
-Vd4  sd4  0  pwl(
+Vd4  wd4  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+4n-25p} {1*vdd}
 + {words+4n+25p} {0*vdd}  {words+8n-25p} {0*vdd}  {words+8n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+20n-25p} {0*vdd}  {words+20n+25p} {1*vdd})
+Xl4  wd4  ck250  sd4  launch
 Rd4  sd4  d4  500
-Vd5  sd5  0  pwl(
+Vd5  wd5  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+8n-25p} {1*vdd}
 + {words+8n+25p} {0*vdd}  {words+12n-25p} {0*vdd}  {words+12n+25p} {1*vdd}  {words+16n-25p} {1*vdd}
 + {words+16n+25p} {0*vdd})
+Xl5  wd5  ck250  sd5  launch
 Rd5  sd5  d5  500
-Vd6  sd6  0  pwl(
+Vd6  wd6  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+24n-25p} {0*vdd}  {words+24n+25p} {1*vdd}  {words+28n-25p} {1*vdd}
 + {words+28n+25p} {0*vdd})
+Xl6  wd6  ck250  sd6  launch
 Rd6  sd6  d6  500
-Vd7  sd7  0  pwl(
+Vd7  wd7  0  pwl(
 + 0 0  {words+4n-25p} {0*vdd}  {words+4n+25p} {1*vdd}  {words+8n-25p} {1*vdd}
 + {words+8n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd}  {words+24n-25p} {1*vdd}
 + {words+24n+25p} {0*vdd}  {words+28n-25p} {0*vdd}  {words+28n+25p} {1*vdd})
+Xl7  wd7  ck250  sd7  launch
 Rd7  sd7  d7  500
-Vd8  sd8  0  pwl(
+Vd8  wd8  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+4n-25p} {1*vdd}
 + {words+4n+25p} {0*vdd}  {words+8n-25p} {0*vdd}  {words+8n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd}  {words+24n-25p} {1*vdd}
 + {words+24n+25p} {0*vdd}  {words+28n-25p} {0*vdd}  {words+28n+25p} {1*vdd})
+Xl8  wd8  ck250  sd8  launch
 Rd8  sd8  d8  500
-Vd9  sd9  0  pwl(
+Vd9  wd9  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd}  {words+24n-25p} {1*vdd}
 + {words+24n+25p} {0*vdd})
+Xl9  wd9  ck250  sd9  launch
 Rd9  sd9  d9  500
-Vd10  sd10  0  pwl(
+Vd10  wd10  0  pwl(
 + 0 0  {words+4n-25p} {0*vdd}  {words+4n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd}  {words+20n-25p} {1*vdd}
 + {words+20n+25p} {0*vdd}  {words+28n-25p} {0*vdd}  {words+28n+25p} {1*vdd})
+Xl10  wd10  ck250  sd10  launch
 Rd10  sd10  d10  500
-Vd11  sd11  0  pwl(
+Vd11  wd11  0  pwl(
 + 0 0  {words+4n-25p} {0*vdd}  {words+4n+25p} {1*vdd}  {words+16n-25p} {1*vdd}
 + {words+16n+25p} {0*vdd}  {words+20n-25p} {0*vdd}  {words+20n+25p} {1*vdd})
+Xl11  wd11  ck250  sd11  launch
 Rd11  sd11  d11  500
-Vd12  sd12  0  pwl(
+Vd12  wd12  0  pwl(
 + 0 0  {words+8n-25p} {0*vdd}  {words+8n+25p} {1*vdd}  {words+16n-25p} {1*vdd}
 + {words+16n+25p} {0*vdd}  {words+24n-25p} {0*vdd}  {words+24n+25p} {1*vdd}  {words+28n-25p} {1*vdd}
 + {words+28n+25p} {0*vdd})
+Xl12  wd12  ck250  sd12  launch
 Rd12  sd12  d12  500
-Vd13  sd13  0  pwl(
+Vd13  wd13  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+4n-25p} {1*vdd}
 + {words+4n+25p} {0*vdd}  {words+8n-25p} {0*vdd}  {words+8n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd}  {words+16n-25p} {0*vdd}  {words+16n+25p} {1*vdd})
+Xl13  wd13  ck250  sd13  launch
 Rd13  sd13  d13  500
-Vd14  sd14  0  pwl(
+Vd14  wd14  0  pwl(
 + 0 0  {words+0n-25p} {0*vdd}  {words+0n+25p} {1*vdd}  {words+12n-25p} {1*vdd}
 + {words+12n+25p} {0*vdd})
+Xl14  wd14  ck250  sd14  launch
 Rd14  sd14  d14  500
-Vd15  sd15  0  pwl(
+Vd15  wd15  0  pwl(
 + 0 0  {words+4n-25p} {0*vdd}  {words+4n+25p} {1*vdd}  {words+8n-25p} {1*vdd}
 + {words+8n+25p} {0*vdd}  {words+28n-25p} {0*vdd}  {words+28n+25p} {1*vdd})
+Xl15  wd15  ck250  sd15  launch
 Rd15  sd15  d15  500
 
 * ---------------------------------------------------------------------------

@@ -8,25 +8,6 @@ module logic_bench;
     localparam int WIRES    = 8;
     localparam int WATCHDOG = 30000;     // word clocks allowed for one training
 
-    // Registers
-    localparam logic [7:0] CONTROL        = 8'h00;
-    localparam logic [7:0] STATUS         = 8'h01;
-    localparam logic [7:0] SAMPLER_FAIL   = 8'h02;
-    localparam logic [7:0] WIRE_FAIL      = 8'h03;
-    localparam logic [7:0] FIFO_FLAGS     = 8'h04;
-    localparam logic [7:0] TRAINED        = 8'h05;
-    localparam logic [7:0] TRAIN_CLOCKS   = 8'h06;
-    localparam logic [7:0] ALIGN_FAIL     = 8'h07;
-    localparam logic [7:0] MIN_RUN        = 8'h08;
-    localparam logic [7:0] TIMEOUT_FIRST  = 8'h09;
-    localparam logic [7:0] TIMEOUT_DESKEW = 8'h0a;
-    localparam logic [7:0] TIMEOUT_SECOND = 8'h0b;
-    localparam logic [7:0] SIDEBAND       = 8'h0c;
-    localparam logic [7:0] MIN_BITS       = 8'h0d;
-    localparam logic [7:0] TIMEOUT_ALIGN  = 8'h0e;
-    localparam logic [7:0] TIMEOUT_WAIT   = 8'h0f;
-    localparam logic [7:0] CODES          = 8'h10;
-
     // Phases, as the sequencer numbers them
     localparam logic [2:0] OFFSET_FIRST  = 3'd1;
     localparam logic [2:0] DESKEW        = 3'd2;
@@ -58,6 +39,8 @@ module logic_bench;
     phy_model   phy (.*);
 
     always #4000 clock = ~clock;
+
+`include "bench/rtl/register_tasks.svh"
 
     // ------------------------------------------------------------------------
     // Receive path of wire 0 for the write clock case
@@ -159,7 +142,7 @@ module logic_bench;
     int normal_clocks = -1, normal_trained = -1;
 
     // ------------------------------------------------------------------------
-    // Checks and the register bus
+    // Checks and the training
     // ------------------------------------------------------------------------
     task automatic check(input logic ok, input string what);
         checks++;
@@ -167,23 +150,6 @@ module logic_bench;
             failures++;
             $display("  miss: %s", what);
         end
-    endtask
-
-    task automatic write_register(input logic [7:0] where, input logic [31:0] value);
-        @(negedge clock);
-        address      = where;
-        write_data   = value;
-        write_enable = 1'b1;
-        @(negedge clock);
-        write_enable = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [7:0] where, output logic [31:0] value);
-        @(negedge clock);
-        address      = where;
-        write_enable = 1'b0;
-        @(negedge clock);
-        value = read_data;
     endtask
 
     task automatic restart();
@@ -924,7 +890,7 @@ module logic_bench;
                 else                     lost++;
             end
         end
-        repeat (4) @(negedge clock);
+        repeat (3) @(negedge clock);
         read_register(FIFO_FLAGS, value);
 
         check(lost == 0, $sformatf("write_phase: %0d word clocks without a word", lost));
@@ -1082,6 +1048,28 @@ module logic_bench;
     logic [7*WIRES-1:0] traced_even, traced_odd;
     logic [6*WIRES-1:0] traced_deskew;
 
+    // The logic keeps one error flag per sampler, so the trace counts errors
+    // with checkers of its own, fed with the words, takes and clears of the
+    // logic's checkers
+    logic [16*WIRES-1:0] traced_errors_even, traced_errors_odd;
+
+    for (genvar w = 0; w < WIRES; w++) begin : error_count
+        logic        locked;
+        logic [15:0] bits;
+
+        prbs7_chk #(.COUNT_BITS(16)) check (
+            .clock       (clock),
+            .reset       (dut.data_wire[w].reset_wire),
+            .clear       (dut.checker_clear[w]),
+            .valid       (dut.aligned_valid[w] && dut.checker_take[w]),
+            .word        (dut.aligned_word[32*w +: 32]),
+            .locked      (locked),
+            .bits        (bits),
+            .errors_even (traced_errors_even[16*w +: 16]),
+            .errors_odd  (traced_errors_odd[16*w +: 16])
+        );
+    end
+
     always @(negedge clock) if (tracing) begin
         if (dut.phase !== traced_phase)
             $display("trace clock %0d phase %0d", dut.clocks, dut.phase);
@@ -1094,7 +1082,7 @@ module logic_bench;
             for (int w = 0; w < WIRES; w++)
                 $display("trace clock %0d wire %0d sweep %0d locked %0d bits %0d errors_even %0d errors_odd %0d",
                          dut.clocks, w, deskew[6*w +: 6], dut.checker_locked[w], checked_bits[16*w +: 16],
-                         dut.errors_even[16*w +: 16], dut.errors_odd[16*w +: 16]);
+                         traced_errors_even[16*w +: 16], traced_errors_odd[16*w +: 16]);
         traced_phase  = dut.phase;
         traced_even   = trim_even;
         traced_odd    = trim_odd;

@@ -28,12 +28,6 @@ module pair_side #(
     input  logic                   far_mode
 );
 
-    // Registers
-    localparam logic [7:0] CONTROL      = 8'h00;
-    localparam logic [7:0] SAMPLER_FAIL = 8'h02;
-    localparam logic [7:0] WIRE_FAIL    = 8'h03;
-    localparam logic [7:0] TRAINED      = 8'h05;
-
     logic          reset = 1'b1, mode = 1'b1;
     logic [7:0]    address = '0;
     logic [31:0]   write_data = '0;
@@ -42,6 +36,8 @@ module pair_side #(
     logic          busy, done;
 
     foyer_logic #(.WIRES(WIRES)) dut (.*);
+
+`include "bench/rtl/register_tasks.svh"
 
     // ------------------------------------------------------------------------
     // Probes of the sequencer
@@ -53,7 +49,6 @@ module pair_side #(
     localparam logic [2:0] OFFSET_SECOND = 3'd3;
     localparam logic [2:0] ALIGN         = 3'd4;
     localparam logic [2:0] COUNT         = 3'd1;
-    localparam logic [7:0] CODES         = 8'h10;
 
     logic [2:0]          phase, stage, step;
     logic [5:0]          code;
@@ -78,23 +73,6 @@ module pair_side #(
     // ------------------------------------------------------------------------
     // Host
     // ------------------------------------------------------------------------
-    task automatic write_register(input logic [7:0] where, input logic [31:0] value);
-        @(negedge clock);
-        address      = where;
-        write_data   = value;
-        write_enable = 1'b1;
-        @(negedge clock);
-        write_enable = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [7:0] where, output logic [31:0] value);
-        @(negedge clock);
-        address      = where;
-        write_enable = 1'b0;
-        @(negedge clock);
-        value = read_data;
-    endtask
-
     // Released on the falling edge, then started as a host would
     task automatic release_and_start();
         @(negedge clock);
@@ -489,60 +467,53 @@ module pair_bench;
         finish_case("apart", waited, watchdog);
     endtask
 
-    // B held in reset for 16 word clocks while A dwells on deskew code 30
-    task automatic reset_in_deskew();
+    // Both released together, then A's word clocks counted until it counts
+    // words at the point given: a deskew code, or a step of its first offset
+    // pass
+    task automatic start_until(input string name, input logic [2:0] phase, input int point, input string where);
         int waited;
-        if (!reference_kept) reference();
-        cases++;
-        $display("case reset_in_deskew: B reset for 16 word clocks while A dwells on deskew code 30");
         hold_resets();
         fork
             side_a.release_and_start();
             side_b.release_and_start();
         join
         waited = 0;
-        while (!(side_a.phase === side_a.DESKEW && side_a.code === 6'd30 && side_a.stage === side_a.COUNT)
+        while (!(side_a.phase === phase && side_a.stage === side_a.COUNT
+                 && (phase == side_a.DESKEW ? side_a.code === 6'(point) : side_a.step === 3'(point)))
                && waited < watchdog) begin
             @(negedge clock_a);
             waited++;
         end
-        check(waited < watchdog, "reset_in_deskew: A never reached deskew code 30");
-        side_b.reset = 1'b1;
-        repeat (16) @(negedge clock_b);
-        side_b.release_and_start();
-        wait_done(watchdog, waited);
-        check(restarts_a >= 1, "reset_in_deskew: A never started again from its first phase");
-        $display("result reset_in_deskew: A started again %0d times, B %0d", restarts_a, restarts_b);
-        finish_case("reset_in_deskew", waited, watchdog);
+        check(waited < watchdog, $sformatf("%s: A never reached %s", name, where));
     endtask
 
-    // B held in reset for 16 word clocks while A counts step 3 of its first
-    // offset pass
-    task automatic reset_in_offset();
+    // B held in reset for 16 word clocks once A counts at the point given,
+    // plus delay word clocks, then both trained to the end
+    task automatic reset_b(input string name, input string description, input logic [2:0] phase, input int point,
+                           input int delay, input string where);
         int waited;
         if (!reference_kept) reference();
         cases++;
-        $display("case reset_in_offset: B reset for 16 word clocks while A counts an offset step");
-        hold_resets();
-        fork
-            side_a.release_and_start();
-            side_b.release_and_start();
-        join
-        waited = 0;
-        while (!(side_a.phase === side_a.OFFSET_FIRST && side_a.step === 3'd3 && side_a.stage === side_a.COUNT)
-               && waited < watchdog) begin
-            @(negedge clock_a);
-            waited++;
-        end
-        check(waited < watchdog, "reset_in_offset: A never reached step 3 of its first offset pass");
-        repeat (4) @(negedge clock_a);
+        $display("case %s: %s", name, description);
+        start_until(name, phase, point, where);
+        repeat (delay) @(negedge clock_a);
         side_b.reset = 1'b1;
         repeat (16) @(negedge clock_b);
         side_b.release_and_start();
         wait_done(watchdog, waited);
-        check(restarts_a >= 1, "reset_in_offset: A never started again from its first phase");
-        $display("result reset_in_offset: A started again %0d times, B %0d", restarts_a, restarts_b);
-        finish_case("reset_in_offset", waited, watchdog);
+        check(restarts_a >= 1, $sformatf("%s: A never started again from its first phase", name));
+        $display("result %s: A started again %0d times, B %0d", name, restarts_a, restarts_b);
+        finish_case(name, waited, watchdog);
+    endtask
+
+    task automatic reset_in_deskew();
+        reset_b("reset_in_deskew", "B reset for 16 word clocks while A dwells on deskew code 30",
+                side_a.DESKEW, 30, 0, "deskew code 30");
+    endtask
+
+    task automatic reset_in_offset();
+        reset_b("reset_in_offset", "B reset for 16 word clocks while A counts an offset step",
+                side_a.OFFSET_FIRST, 3, 4, "step 3 of its first offset pass");
     endtask
 
     // B released 70,000 word clocks after A, beyond every 16-bit time-out
@@ -596,18 +567,7 @@ module pair_bench;
         if (!reference_kept) reference();
         cases++;
         $display("case clock_stops: B's forwarded clock stops for 3,000 word clocks in A's first offset pass");
-        hold_resets();
-        fork
-            side_a.release_and_start();
-            side_b.release_and_start();
-        join
-        waited = 0;
-        while (!(side_a.phase === side_a.OFFSET_FIRST && side_a.step === 3'd4 && side_a.stage === side_a.COUNT)
-               && waited < watchdog) begin
-            @(negedge clock_a);
-            waited++;
-        end
-        check(waited < watchdog, "clock_stops: A never reached step 4 of its first offset pass");
+        start_until("clock_stops", side_a.OFFSET_FIRST, 4, "step 4 of its first offset pass");
         forwarding_b = 1'b0;
         repeat (3000) @(negedge clock_a);
         side_a.read_register(side_a.SAMPLER_FAIL, samplers);
@@ -672,7 +632,8 @@ module pair_bench;
     logic [1:0] lone_request = 2'b01, lone_far_request = 2'b00, lone_far_report = 2'b00;
     logic [1:0] lone_side_request, lone_side_report;
     logic       lone_side_mode, lone_idle, lone_marker;
-    logic       lone_off, lone_far_idle, lone_prbs, lone_far_marker, lone_matches, lone_far_driver, lone_changed;
+    logic       lone_off, lone_far_idle, lone_prbs, lone_far_marker, lone_matches, lone_far_driver;
+    logic       lone_off_before = 1'b1, lone_driver_before = 1'b0;
     int         lone_pulses = 0, lone_prbs_clocks = 0, lone_report_wrong = 0;
 
     sideband lone (
@@ -693,14 +654,19 @@ module pair_bench;
         .far_prbs         (lone_prbs),
         .far_marker       (lone_far_marker),
         .far_matches      (lone_matches),
-        .far_driver_mode  (lone_far_driver),
-        .far_mode_changed (lone_changed)
+        .far_driver_mode  (lone_far_driver)
     );
 
-    always @(posedge clock_a) begin
-        if (lone_changed === 1'b1) lone_pulses++;
-        if (lone_idle === 1'b0 && lone_marker === 1'b0) lone_prbs_clocks++;
+    // A mode change is a move of the accepted far mode while the far side
+    // reports both before and after it, as the sequencer takes one
+    always @(negedge clock_a) begin
+        if (lone_far_driver !== lone_driver_before && lone_off === 1'b0 && lone_off_before === 1'b0) lone_pulses++;
+        lone_off_before    = lone_off;
+        lone_driver_before = lone_far_driver;
     end
+
+    always @(posedge clock_a)
+        if (lone_idle === 1'b0 && lone_marker === 1'b0) lone_prbs_clocks++;
 
     // The report names what the transmitters send, or off
     always @(negedge clock_a)

@@ -8,13 +8,14 @@ driver, fed by open-drain CML pre-drivers terminated at its gates and doubly
 terminated at the pads. The receiver samples each wire with two current-mode
 track-and-latch samplers on a deskewed copy of the forwarded clock. The driver
 runs at 8 mA on the long route and at 4 mA on the short route, and the logic
-keeps one set of trained codes for each mode. The lane's sign-off runs both
-routes at 8 mA (section 2.1).
+keeps one set of trained codes for each mode. The lane's sign-off runs the
+long route at 8 mA and the short route at 4 mA, after a switch from 8 mA
+inside the short route's run (section 2.1).
 
-The datasheet, doc/datasheet.rst, gives the slice's ports, register map and
-operating conditions, every row of the specification with its figure, corner
-and run, the energy per bit, the model's budget, the plots and the rows not
-met.
+The datasheet, foyer-span die-to-die slice, gives the slice's ports, register
+map and operating conditions, every row of the specification with its figure,
+corner and run, the energy per bit, the model's budget, the plots and the rows
+not met.
 
 ## 1 Block diagram
 
@@ -90,7 +91,10 @@ most 20 %, section 2.1) and bias_startup (10.05 ns against at most 10 ns,
 section 2.3). The six flow rows were not run, because bench flow is not in the
 configuration, and they stand in signoff/pending. The lane configuration's
 three faults were caught in 551 s. Both failing rows are fixed on this
-revision (sections 2.1 and 2.3), and the fixes have not yet run in CI.
+revision (sections 2.1 and 2.3). The CI run on commit 42de40e, which carried
+the fix of bias_startup, failed row tree_bits at tt with 128 bit errors of
+128, because of the tree bench's word launch, which is fixed on this revision
+as well (section 2.3). None of the three fixes has yet run in a whole CI run.
 
 ### 2.1 Lane
 
@@ -111,26 +115,29 @@ launch times at the run's own near-end pads, and its error against the
 transistor eye is printed. A short run proves no low error rate, so the table
 gives the count of bits compared.
 
-The configured lane runs both routes in the 8 mA mode, with no mode change
-inside a run (bench/lane_decks.py sets the short route to 8 mA, and
-bench/lane.py switches no route). In the CI run on commit 2416898 the short
-route ran at 4 mA across a mode change. Its run started in the 8 mA mode with
-the codes that the logic trained on the model for that mode, and 56 UI after
-its first half left, the mode pin of both selects and the receive codes
-changed to the 4 mA mode and its own codes. The receive logic left reset 16 UI
-later, so every bit compared and the eye and energy windows lay in the 4 mA
-mode, and the run lasted 632 UI. The long route ran in the 8 mA mode for
-584 UI. The switch stays in bench/lane.py, and its tests run it with the short
-route set to 4 mA. The short route went back to 8 mA because the model's eye
-width at 4 mA failed row model_width_agreement at ss (below). The short
-route's figures and energy_short of the next CI run are therefore 8 mA
-figures.
+The configured lane runs the long route in the 8 mA mode and the short route
+in the 4 mA mode, which it reaches by a mode change inside its run
+(bench/lane_decks.py sets the short route to 4 mA, and bench/lane.py starts
+it at 8 mA). The short route's run starts in the 8 mA mode with the codes that
+the logic trained on the model for that mode, and 56 UI after its first half
+leaves, the mode pin of both selects and the receive codes change to the 4 mA
+mode and its own codes. The receive logic leaves reset 16 UI later, so every
+bit compared and the eye and energy windows lie in the 4 mA mode, and the run
+lasts 632 UI. The long route runs in the 8 mA mode for 584 UI. The short
+route's figures and energy_short are therefore 4 mA figures. The CI run on
+commit 2416898 ran the lane in this configuration. On commit 42de40e the short
+route ran at 8 mA, because the model's eye width at 4 mA had failed row
+model_width_agreement at ss (below), and on this revision it runs at 4 mA
+again with the model that takes the select's ripple as periodic
+(section 2.2).
 
 The table below gives the lane's figures from the CI run on commit 2416898
 (bench lane), with the select as its merged extraction
 (build/extracted/tx_select_merged.spice) and every other block as its
 schematic. The CPU seconds were taken with the whole configuration running on
-8 cores beside the tests.
+8 cores beside the tests. The row of model errors with the ripple taken as
+periodic comes from this revision's model, run without ngspice on the waves
+and edge records that the same run kept.
 
 | Figure | tt short, 4 mA | tt long, 8 mA | ss short, 4 mA | ss long, 8 mA | ff short, 4 mA | ff long, 8 mA |
 |---|---|---|---|---|---|---|
@@ -140,6 +147,7 @@ schematic. The CPU seconds were taken with the whole configuration running on
 | Model eye height, same bits (mVppd) | 179.1 | 270.9 | 220.1 | 343.6 | 150.2 | 219.9 |
 | Model eye width, same bits (UI) | 0.834 | 0.877 | 0.760 | 0.835 | 0.893 | 0.896 |
 | Model error, height / width (%) | 0.7 / 14.1 | 3.8 / 7.4 | 0.8 / 22.1 | 1.8 / 11.7 | 1.2 / 8.9 | 6.9 / 5.7 |
+| Model error with the ripple taken as periodic, same waves, height / width (%) | 0.6 / 0.3 | 1.2 / 0.5 | 1.5 / 0.5 | 2.7 / 1.9 | 0.2 / 0.1 | 0.7 / 0.7 |
 | Energy per bit, one eighth of the clock path (pJ) | 10.30 | 12.23 | 9.44 | 11.20 | 11.11 | 13.20 |
 | Deskew code trained on the model | 23 | 24 | 15 | 17 | 15 | 16 |
 | Trim codes trained on the model, even / odd | 0x40 / 0x40 | 0x40 / 0x00 | 0x00 / 0x00 | 0x40 / 0x00 | 0x00 / 0x00 | 0x40 / 0x00 |
@@ -157,23 +165,41 @@ least 1810 ps of setup and 2087 ps of hold at the receive word clock, and the
 neighbours' crossings at the receive pad lay 1.5 ps (tt), 0.9 ps (ss) and
 0.7 ps (ff) from the victim's. The eye is folded over 534 bits of the long
 route's run and 558 of the short route's. The worst model errors were 6.9 % in
-height and 22.1 % in width. The width error on the short route at ss is beyond
-the 20 % of row model_width_agreement, so that row failed. The model's eye
-width is narrower than the transistors' on every route. The model takes the
-select's ripple at each clock crossing as intersymbol interference, and that
-ripple weighs twice as much against the 4 mA swing as against the 8 mA swing.
-The configured short route therefore runs at 8 mA, and the 4 mA evidence
-stands in signoff/pending as row mode-4ma. In the CI run on commit a464675,
-with the short route at 8 mA on 512 UI, the short route had 0 errors in 320
-bits at tt and in 288 at ss and ff, eye heights of 349.1, 427.3 and 297.0
-mVppd, model width errors of 9.0, 15.0 and 5.9 % and energy per bit of 12.24,
-11.20 and 13.21 pJ at tt, ss and ff.
+height and 22.1 % in width, and the width error on the short route at ss
+failed row model_width_agreement. The model's eye width was narrower than the
+transistors' on every route, because the model took the select's ripple at
+each clock crossing as intersymbol interference, and that ripple weighs twice
+as much against the 4 mA swing as against the 8 mA swing. With the ripple
+taken as periodic (section 2.2), the model's errors on the same waves are at
+most 2.7 % in height and 1.9 % in width.
+
+The table below gives the short route at 4 mA on this revision, from
+`python3 bench/lane.py --corner C --route short --jobs 1` at ss and at tt
+(transistors with the select as its merged extraction, beside the model on the
+same bits). These runs are not CI runs, and the long route and ff were not
+run. Each run had one ngspice thread, and the two ran at the same time.
+
+| Figure (short route, 4 mA) | tt | ss |
+|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 |
+| Eye height at the sampler input (mVppd) | 178.4 | 219.5 |
+| Eye width at the sampler input (UI) | 0.972 | 0.975 |
+| Model eye height, same bits (mVppd) | 179.0 | 221.7 |
+| Model eye width, same bits (UI) | 0.969 | 0.970 |
+| Model error, height / width (%) | 0.4 / 0.3 | 1.0 / 0.5 |
+| Energy per bit, one eighth of the clock path (pJ) | 10.31 | 9.57 |
+| Pads' common mode within 2 % of its 4 mA level after the change (ns) | 1.0 | 3.0 |
+| Clock path's current within 2 % per word clock after the change (ns) | 0.0 | 4.0 |
+| Ratio of the pads' common-mode drops, 4 mA over 8 mA | 0.490 | 0.511 |
+| CPU seconds of the route (cpu_seconds_short) | 1398 | 1291 |
+| CPU seconds of the model's block runs | 901 | 1017 |
 
 The table below gives the mode change of the short route's run in the CI run
-on commit 2416898. Its rows mode_change_errors, mode_change_bits and
-mode_change_settle have left the configuration with the switch, and the table
-stays as a result of that run. The pads' common mode is judged in spans of
-1 ns, so its settling is resolved to 1 ns.
+on commit 2416898, which rows mode_change_errors, mode_change_bits and
+mode_change_settle of the project's own judge. The pads' common mode is judged
+in spans of 1 ns, so its settling is resolved to 1 ns. The ratio of the
+common-mode drops must lie within 20 % of the ratio of the two modes' tails,
+0.4 to 0.6 for a change from 8 to 4 mA and 1.6 to 2.4 for one from 4 to 8 mA.
 
 | Figure (short route) | tt | ss | ff |
 |---|---|---|---|
@@ -187,11 +213,13 @@ stays as a result of that run. The pads' common mode is judged in spans of
 | Clock path's current within 2 % per word clock after the change (ns) | 0.0 | 4.0 | 0.0 |
 
 Energy per bit is the mean supply current over the counted window, times VDD,
-over 4 Gb/s, with one eighth of the shared clock path. In the CI run on
-commit 2416898 energy_short was 10.30 pJ/bit at tt in the 4 mA mode, within
-the 24 pJ/bit of row energy_short and the 14 pJ/bit of its stretch row, and
-energy_long 12.23 pJ/bit. The configured energy_short is the 8 mA figure,
-which was 12.24 pJ/bit at tt in the run on commit a464675. The table below
+over 4 Gb/s, with one eighth of the shared clock path. energy_short is the
+4 mA figure. It was 10.31 pJ/bit at tt in this revision's run of `python3
+bench/lane.py --corner tt --route short --jobs 1` and 10.30 pJ/bit in the CI
+run on commit 2416898, within the 24 pJ/bit of row energy_short and the
+14 pJ/bit of its stretch row (transistors, select extracted). energy_long was
+12.23 pJ/bit in that CI run. The short route at 8 mA gave 12.24 pJ/bit at tt
+in the CI run on commit a464675. The table below
 splits both figures of the run on commit 2416898 at tt by the lane bench's three supply groups
 (current_txd, current_rxd and current_clock of each route), with one eighth of
 the clock path's current for each wire, since the clock path serves eight wires.
@@ -246,6 +274,56 @@ seed. The table below gives its figures from the same run on commit 2416898
 | Random jitter assumed (ps rms) | 1 | 1 | 1 |
 | CPU seconds of the bench | 422 | 449 | 461 |
 
+Every steady level at the sampler input dips at each clock crossing where the
+select hands over between equal bits, by an amount in proportion to the
+level. The model measures this ripple over one clock period, two UI with one
+profile for each half, from the last two clock periods of the victim's edge
+records. The measurement fails when the records are too short for two
+settled periods, when their tail moves by more than 1 % of the swing, or when
+the high level's ripple does not mirror the low level's. The ripple is taken
+out of the records and added back bit by bit in the waveform, wherever a bit
+equals the one before, and in the worst case as a two-bit term, the worse of
+the two halves. tests/test_model.py, section "Select ripple at the clock
+crossings", builds a synthetic record with a two-half ripple and first-order
+intersymbol interference, whose eye is known in closed form (338.0 mV,
+0.983 UI). The model gives that eye within 0.1 mV and 0.001 UI, and a ripple
+added back with the wrong sign or phase, or not at all, misses it by 16 to
+22 mV.
+
+The table below gives the model's worst case for the long route at 8 mA before
+and after that change, both on the edge records of the CI run on commit
+2416898. The figures before are that run's, and those after come from this
+revision's model on the same records, without ngspice. At tt this revision's
+run of `python3 bench/model_bench.py --route long --corner tt --jobs 2` gave
+the same three figures, trained 8 wires in 3479 word clocks and took
+617 CPU s.
+
+| Figure (long route, 8 mA, model) | tt | ss | ff |
+|---|---|---|---|
+| Eye height at the sampler input, worst case, before / after (mVppd) | 248.6 / 263.9 | 322.8 / 326.2 | 200.6 / 218.6 |
+| Eye width at the sampler input, worst case, before / after (UI) | 0.837 / 0.919 | 0.792 / 0.898 | 0.869 / 0.929 |
+| Timing margin at 1e-15, estimate, before / after (UI) | 0.639 / 0.721 | 0.562 / 0.666 | 0.669 / 0.727 |
+
+The model bench prints a voltage and a timing budget at each corner. The
+voltage budget has a line for the ripple, taken like every voltage line at
+the eye's best sampling time. The settled swing (swing_long_mv) is the level
+just before the select's dip sets in, 318.4 mV at tt, where it was the
+record's last sample (351.1 mV) before. The table below gives the voltage
+budget at tt from the same model bench run.
+
+| Voltage budget, long route, tt (model) | mVppd |
+|---|---|
+| Settled swing at the sampler input | 318.4 |
+| Intersymbol interference, worst-case superposition | 34.8 |
+| Select ripple at the clock crossings, worst case | 0.0 |
+| Crosstalk of the neighbours, worst-case superposition | 3.9 |
+| Opening after interference, ripple and crosstalk | 279.7 |
+| Threshold with the 7 mV idle offset, to the eye middle | 14.8 |
+| Sampler sensitivity | 1.0 |
+| Eye height at the sampler, worst case | 263.9 |
+| Noise at 1e-15, 2 x 7.94 x 1 mV rms | 15.9 |
+| Vertical margin at 1e-15, estimate | 248.0 |
+
 doc/eye_long_ss.png is the long route's eye at ss on the merged extraction
 of the select, transistors beside the model's prediction of the same bits,
 and doc/bathtub_long_ss.png the model's bathtub at ss, both from the run on
@@ -275,8 +353,9 @@ simulates its merged extraction.
 | Static pad swing at 8 mA / 4 mA, worst of 12 samples (mVppd) |  | 448 / 227 | 326 / 164 | the same runs |
 | Data at the select's gates ahead of the selecting edge (ps) |  | 57 | 134 | the CI run, bench tx_timing, select extracted |
 | Old data held after the select lets go (ps) |  | 67 | 27 | the same runs |
-| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | the CI run, bench tx_tree, schematic |
-| Even retimer setup / odd retimer hold (ps) | 213 / 4.8 | 210 / 7.4 | 214 / 2.6 | the same runs |
+| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | `signoff sim signoff/lane.toml tx_tree --corner C` on this revision, schematic |
+| Word launch after the ck250 rise / margin to the tree's first capture (ps) | 605.5 / 1411.9 | 609.2 / 1383.6 | 602.6 / 1429.4 | the same runs |
+| Even retimer setup / odd retimer hold (ps) | 212.6 / 4.7 | 211.3 / 7.7 | 213.8 / 2.8 | the same runs |
 | ck2g duty-cycle error (ps) | -0.23 | -1.15 | 0.25 | `python3 tools/sim.py bench/blocks/tx_clock.sp --corner C`, schematic |
 | Forwarded-clock receiver duty-cycle error / phase, worst (ps) | 0.3 / 0.0 | 4.1 / 0.2 | 0.3 / 0.0 | the CI run, bench rx_clock, schematic, 400 and 250 mVppd |
 | Deskew step, largest / range (ps) | 12.1 / 652 | 14.6 / 803 | 10.2 / 524 | the CI run, bench deskew, schematic, 64 codes, shared clock loads |
@@ -286,8 +365,10 @@ simulates its merged extraction.
 | Sampler trim range, smaller direction, worst of 12 samples (mV) | 78.9 | 80.6 | 77.8 | the same runs |
 | Sampler raw offset, largest of 12 samples (mV) | 13.0 | 10.7 | 15.8 | the same runs |
 | Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | the CI run, bench prbs, RTL in Icarus |
-| Logic bench: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | the CI run, bench logic, RTL in Icarus on the behavioural PHY |
-| Outputs unknown after reset, of 471 | 0 | | | the CI run, bench reset, RTL in Icarus |
+| Logic bench: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | the CI run, bench logic, RTL in Icarus on the behavioural PHY, and `python3 bench/logic.py` on this revision |
+| Outputs unknown after reset, of 471 | 0 | | | the CI run, bench reset, RTL in Icarus, and `python3 bench/reset.py` on this revision |
+| Generic cells of foyer_logic, default parameters | 21,558 | | | Yosys `synth -top foyer_logic -noabc; stat` on this revision (40,022 on commit 42de40e) |
+| Placed trial, worst setup slack register to register / worst setup slack from the bus input / worst hold slack (ns) | +0.51 / +0.19 / +0.47 | | | foyer_logic alone, Yosys to the library ss_100C_1v60, OpenROAD placement and repair at 30 % utilisation, ideal 8 ns clock, 5 % derate |
 
 Row bias_startup failed at ss in the CI run. The time is set by the select
 tails, because the switched half of each tail charges through the mode pass
@@ -302,6 +383,37 @@ gave 6.10, 8.26 and 8.95 ns at tt, ss and ff, and at w 9 um 7.88, 8.65 and
 edited, gave 6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at
 w 8.25 um, and 8.16 ns at ss and 9.26 ns at ff at w 8.5 um.
 
+Row tree_bits failed at tt in the CI run on commit 42de40e, with 128 bit
+errors of 128. The tx_tree bench drove its words from sources on fixed times,
+while the dividers start in one of eight phases that the bias block's
+start-up sets, and after the select's start-up boosts were widened the first
+word change fell 106 ps before a first-level capture at tt, under the bench's
+300 ps bound. On this revision the words pass a master-slave sample and hold
+clocked by ck250 and a 600 ps line, so each word launches about 600 ps after a
+ck250 rise, as the serialiser's flops would. The retimer figures are within
+1.4 ps of those of the CI run on commit 2416898 (213.2, 209.9 and 213.9 ps of
+setup, 4.75, 7.37 and 2.59 ps of hold at tt, ss and ff). foyer-span design
+failures, section 15, gives the cause and the fix.
+
+The logic on this revision has 21,558 generic cells in foyer_logic, 46.1 %
+fewer than the 40,022 of commit 42de40e, with the same register map, the same
+cases and the same 3479 word clocks of training. The table below gives the
+count of each module (Yosys `synth -top M -noabc; stat`, default parameters).
+The sequencer computes each condition once, with one block for each group of
+registers, the word delay line is built from stages of one, two and four
+words, and each checker inside foyer_logic keeps an 11-bit bit count and a
+one-bit error flag per sampler, where its default parameters keep full
+counts.
+
+| Module | Commit 42de40e | This revision | As instantiated in foyer_logic |
+|---|---|---|---|
+| foyer_logic | 40,022 | 21,558 | |
+| train | 15,848 | 5,838 | 5,520 |
+| regs | 3,190 | 2,964 | |
+| prbs7_chk | 1,554 | 1,136 | 739 |
+| align_wire | 1,235 | 772 | |
+| sideband | 94 | 88 | |
+
 ### 2.4 Drawn select
 
 tx_select is drawn by layout/tx_select.py (gdstk) and signed off by
@@ -311,7 +423,7 @@ tests/faults/select_ref_diode.patch (the reference's diode link left off,
 caught by LVS) and tests/faults/select_head_one_row.patch (each termination
 head with one licon row instead of three, which passes DRC, LVS and the
 capacitance-only extraction and is caught by the extraction with resistance,
-`python3 tools/select_rc.py --check`). doc/select.rst describes the drawing,
+`python3 tools/select_rc.py --check`). Drawn output select describes the drawing,
 its straps, the cut counts at each current transition, the mode devices and
 the extraction.
 
@@ -382,7 +494,7 @@ layout/tx_select_heads.txt, which must follow every change to the drawing.
 `make layout-plot` redraws doc/select_layout.png, `make lane CORNER=ss` runs
 another corner, `make model CORNER=ss` the model bench alone, and `make
 crossed` each block's shortest bench at the crossed corners
-(doc/crossed_corners.rst). `make tables` writes the gm/ID and delay tables
+(Crossed corners). `make tables` writes the gm/ID and delay tables
 that the size comments cite.
 
 ## 4 Layout of the repository
