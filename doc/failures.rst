@@ -1668,3 +1668,17 @@ Shared compare ahead of the full select
 In the FIFO's full loop synthesis shared one compare behind a multiplexer,
 which put the full flag's select ahead of the compare (0.14 ns short). The two
 compares are now written as an AND-OR with the select last.
+
+Lane checker never reset on the long route
+------------------------------------------
+
+The clean-clone CI run on commit a5ff822 failed bench lane at every corner.
+The checker now takes reset on the clock edge, and the lane's receive logic
+fed it the raw reset, which the long route releases at 8.0 ns, before the
+first clk125 rise at 8.1 to 8.3 ns. No clock edge fell inside reset, so the
+checker's counts stayed unknown, and the replay printed bits=x. The short
+route, which releases reset after its mode change at about 21 ns, counted
+288 bits with no error. The lane's receive logic now holds the checker's
+reset through a synchroniser on clk125, as foyer_logic does, and the
+replays of that run's kept events give 288 bits and no error on both routes
+at tt, ss and ff. A replay test now starts the read clocks after reset.

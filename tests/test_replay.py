@@ -142,6 +142,16 @@ def test_loopback_clean(stream, tmp_path, offset, phase):
     assert (tmp_path / "events.txt").read_text().splitlines()[0] == "1 reset 1"
 
 
+def test_clocks_starting_after_reset(stream, tmp_path):
+    # The long route releases reset before the first ck125 rise, so no read
+    # clock edge falls inside reset and the checker must still start cleared.
+    events = [event for event in lane_events(windows(stream, 0, WINDOWS), steady(0.7e-9))
+              if event[1] not in ("ck250", "ck125") or event[0] > RELEASE]
+    result = replay.rx_check(events, tmp_path)
+    assert result["errors"] == 0 and result["locked"] == 1
+    assert result["bits"] == expected_bits(events) == 32 * 24 - LOCK_BITS
+
+
 def test_events_at_one_time_apply_together(stream, tmp_path):
     # every second word listed after the wck250 rise it shares a picosecond with
     events = lane_events(windows(stream, 2, WINDOWS), steady(2.3e-9))

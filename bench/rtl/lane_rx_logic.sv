@@ -24,6 +24,7 @@ module lane_rx_logic #(
     logic [31:0] word;
     logic        word_valid;
     logic [31:0] bits, errors_even, errors_odd, errors;
+    logic        word_reset;
 
     rx_fifo fifo (
         .write_clock  (write_clock),
@@ -47,9 +48,14 @@ module lane_rx_logic #(
         .word_valid (word_valid)
     );
 
+    // The checker takes reset on the clock, and the long route releases reset
+    // before the first clk125 edge, so its reset is held by a synchroniser on
+    // clk125 as in foyer_logic.
+    reset_sync release_word (.clock(clk125), .reset(reset), .reset_out(word_reset));
+
     prbs7_chk check (
         .clock       (clk125),
-        .reset       (reset),
+        .reset       (word_reset),
         .clear       (1'b0),
         .valid       (word_valid),
         .word        (word),
