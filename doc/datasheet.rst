@@ -224,8 +224,8 @@ until the select's ground current, averaged over each clock period, stays
 within 1 % of its final value, and it is resolved to one clock period
 (0.5 ns). The table below gives the bench's figures on the schematic (``signoff
 sim signoff/select.toml select --schematic --corner C``) and on the merged
-extraction of the drawing with its mode devices (the CI run on commit 2416898,
-``signoff run signoff/select.toml``), both with ``python3 bench/edge.py
+extraction of the drawing with its mode devices (the clean-clone CI run on
+commit a5ff822, ``signoff run signoff/select.toml``), both with ``python3 bench/edge.py
 --start 5e-9 --modes`` as the post command.
 
 =================================  =========  =========  =========  =========  =========  =========
@@ -233,13 +233,13 @@ Figure (bench select)              Schematic  Schematic  Schematic  Extracted  E
                                    tt         ss         ff         tt         ss         ff
 =================================  =========  =========  =========  =========  =========  =========
 Worst edge at 8 mA (ps)            40.53      58.33      31.86      46.28      64.88      36.34
-Worst edge at 4 mA (ps)            51.01      71.36      38.88      59.47      81.25      44.97
-Pad swing at 8 mA (mVppd)          405.5      458.0      370.0      410.1      462.3      375.6
+Worst edge at 4 mA (ps)            51.01      71.36      38.88      59.47      81.24      44.97
+Pad swing at 8 mA (mVppd)          405.5      458.0      370.0      410.1      462.4      375.6
 Pad swing at 4 mA (mVppd)          206.5      237.9      186.5      210.9      243.5      189.9
-Ground current at 8 mA (mA)        7.778      7.542      7.908      7.769      7.475      7.975
-Ground current at 4 mA (mA)        3.990      3.919      4.052      3.988      3.888      4.089
+Ground current at 8 mA (mA)        7.778      7.542      7.908      7.769      7.476      7.975
+Ground current at 4 mA (mA)        3.990      3.919      4.052      3.988      3.889      4.089
 Switch time, 8 to 4 mA (ns)        0.5        1.5        2.0        3.0        1.5        2.5
-Switch time, 4 to 8 mA (ns)        6.0        7.5        4.5        6.5        8.5        5.0
+Switch time, 4 to 8 mA (ns)        6.0        7.5        4.5        6.0        8.0        4.5
 =================================  =========  =========  =========  =========  =========  =========
 
 The change to 8 mA is the slower one, because the switched half's gate takes
@@ -417,16 +417,24 @@ Every row of the specification is judged by ``signoff run`` on the
 configuration that holds it, and only a last line of SIGNOFF PASS means signed
 off. Each figure below names its run and its source. A run named by a commit
 is the clean-clone run of CI on that commit, in which ``signoff run`` ran both
-configurations. The CI run on commit 2416898 ended with SIGNOFF PASS for the
-select's configuration and SIGNOFF FAIL for the lane's. Its failed rows are
-model_width_agreement at ss (22.1 % against at most 20 %), bias_startup at ss
-(10.05 ns against at most 10 ns) and the six flow rows, whose bench is not in
-the configuration. The first two are fixed on this revision (sections 6.1 and
-6.3). The CI run on commit 42de40e, which carried the fix of bias_startup,
-failed row tree_bits at tt with 128 bit errors of 128, and the tree bench is
-fixed on this revision as well (section 6.3). None of the three fixes has yet
-run in a whole CI run. A figure named by a short run name comes from a run on
-this revision that is listed below its table. The sources are listed below.
+configurations. The clean-clone CI run on commit a5ff822 ended with SIGNOFF
+PASS for the select's configuration and SIGNOFF FAIL for the lane's, in which
+33 of the 48 rows passed and one of the three faults failed, because its row
+logic_failures failed without the fault as well. Every row of bench lane was
+not measured, because the bench stopped at every corner, rows logic_failures
+and logic_cases were not measured, because bench logic passed its limit of 10
+minutes, and row setup_slack_slow missed with -0.281 ns (section 6.1). Rows
+bias_startup and tree_bits, which failed in the CI runs on commits 2416898
+(10.05 ns at ss) and 42de40e (128 bit errors of 128 at tt), are met at every
+corner (section 6.3). Row model_width_agreement, which failed at ss in the CI
+run on commit 2416898 (22.1 % against at most 20 %), has not been judged
+since. This revision mends both causes of that run's failures, and no whole
+CI run has judged it yet. The lane's receive logic now holds the checker's
+reset through a synchroniser on clk125, since the long route releases reset
+before the first clk125 rise, and replayed through it the received events of
+the run on commit a5ff822 give 288 bits and no error on both routes at tt, ss
+and ff. Bench logic's limit is 30 minutes. A figure named by a short run name comes from a run on this revision
+that is listed below its table. The sources are listed below.
 
 ======================  ==========================================================================
 Source                  Meaning
@@ -450,63 +458,82 @@ configuration (signoff/lane.limits.toml) at the corners where the row
 applies. A stretch row is printed and gates nothing. The bit-error rows give
 the bits compared, because a short run proves no low error rate.
 
-======================  =======================================================  ===============  =============  ===========  =====  ======================  ========================
-Row                     Figure                                                   Limit            tt             ss           ff     Source                  Run
-======================  =======================================================  ===============  =============  ===========  =====  ======================  ========================
-prbs_typical            PRBS7 bit errors, every route                            at most 0        0                                  transistors, extracted  2416898
-prbs_corners            PRBS7 bit errors, every route                            at most 0        0              0            0      transistors, extracted  2416898
-prbs_bits               bits compared on the shorter run of the two routes       at least 254     288            288          288    transistors, extracted  2416898
-eye_height              eye height at the sampler input, long route, 8 mA        at least 150 mV  281.6          337.7        236.2  transistors, extracted  2416898
-eye_width               eye width at the sampler input, long route, 8 mA (UI)    at least 0.5     0.947          0.945        0.951  transistors, extracted  2416898
-offset_residual         residual sampler offset after trim, worst of 12 (mV)     at most 8        1.78           1.59         1.11   transistors, schematic  2416898
-trim_range              trim range, smaller direction, worst of 12 (mV)          at least 40      78.9           80.6         77.8   transistors, schematic  2416898
-deskew_step             largest deskew step (ps)                                 at most 25       12.1           14.6         10.2   transistors, schematic  2416898
-deskew_range            deskew range, lowest to highest code (ps)                at least 300     652            803          524    transistors, schematic  2416898
-energy_long             energy per bit, long route, 8 mA (pJ)                    at most 28       12.23                              transistors, extracted  2416898
-energy_short            energy per bit, short route, 4 mA (pJ)                   at most 24       10.31                              transistors, extracted  lane short
-energy_short_stretch    the same, stretch (pJ)                                   at most 14       10.31                              transistors, extracted  lane short
-model_height_agreement  model eye height against the transistors, worst route    at most 20 %     1.2            2.7          0.7    model, transistors      offline
-model_width_agreement   model eye width against the transistors, worst route     at most 20 %     0.5            1.9          0.7    model, transistors      offline
-model_eye_height        eye height, long route, 8 mA, worst case (mVppd)         at least 150     263.9          326.2        218.6  model                   offline
-model_eye_width         eye width, long route, 8 mA, worst case (UI)             at least 0.5     0.919          0.898        0.929  model                   offline
-training_clocks         training of 8 wires by the logic (word clocks)           at most 20,000   3479           3479         3479   model, RTL              2416898
-wires_trained           wires trained without a failure flag                     at least 8       8              8            8      model, RTL              2416898
-timing_margin_stretch   timing margin at 1e-15, long route, 8 mA (UI, estimate)  at least 0.3     0.721          0.666        0.727  model                   offline
-logic_failures          failed checks of the logic bench                         at most 0        0                                  RTL                     2416898
-logic_cases             cases of the logic bench                                 at least 3       32                                 RTL                     2416898
-reset_unknowns          outputs unknown after reset                              at most 0        0 of 471                           RTL                     2416898
-prbs_reference          word generator against a serial PRBS7, mismatches        at most 0        0 of 4064                          RTL                     2416898
-prbs_reference_bits     bits compared against the serial reference               at least 4064    4064                               RTL                     2416898
-flow_violations         detailed-route violations                                at most 0        0                                  stock flow              make flow, earlier logic
-flow_derate             on-chip variation derate (%)                             at least 5       5                                  stock flow              make flow, earlier logic
-setup_slack_slow        worst setup slack, slow corner, routed (ns)              at least 0       -8.66, fails                       stock flow              make flow, earlier logic
-hold_slack_slow         worst hold slack, slow corner, routed (ns)               at least 0       +0.144                             stock flow              make flow, earlier logic
-setup_slack_fast        worst setup slack, fast corner, routed (ns)              at least 0       +0.714                             stock flow              make flow, earlier logic
-hold_slack_fast         worst hold slack, fast corner, routed (ns)               at least 0       -0.075, fails                      stock flow              make flow, earlier logic
-======================  =======================================================  ===============  =============  ===========  =====  ======================  ========================
+======================  =======================================================  ===============  ===================  ===================  ===================  ======================  =======
+Row                     Figure                                                   Limit            tt                   ss                   ff                   Source                  Run
+======================  =======================================================  ===============  ===================  ===================  ===================  ======================  =======
+prbs_typical            PRBS7 bit errors, every route                            at most 0        not measured, fails                                            transistors, extracted  a5ff822
+prbs_corners            PRBS7 bit errors, every route                            at most 0        not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+prbs_bits               bits compared on the shorter run of the two routes       at least 254     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+eye_height              eye height at the sampler input, long route, 8 mA        at least 150 mV  not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+eye_width               eye width at the sampler input, long route, 8 mA (UI)    at least 0.5     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+offset_residual         residual sampler offset after trim, worst of 12 (mV)     at most 8        1.78                 1.59                 1.11                 transistors, schematic  a5ff822
+trim_range              trim range, smaller direction, worst of 12 (mV)          at least 40      78.9                 80.6                 77.8                 transistors, schematic  a5ff822
+deskew_step             largest deskew step (ps)                                 at most 25       12.1                 14.6                 10.2                 transistors, schematic  a5ff822
+deskew_range            deskew range, lowest to highest code (ps)                at least 300     652                  803                  524                  transistors, schematic  a5ff822
+energy_long             energy per bit, long route, 8 mA (pJ)                    at most 28       not measured, fails                                            transistors, extracted  a5ff822
+energy_short            energy per bit, short route, 4 mA (pJ)                   at most 24       not measured, fails                                            transistors, extracted  a5ff822
+energy_short_stretch    the same, stretch (pJ)                                   at most 14       not measured                                                   transistors, extracted  a5ff822
+model_height_agreement  model eye height against the transistors, worst route    at most 20 %     not measured, fails  not measured, fails  not measured, fails  model, transistors      a5ff822
+model_width_agreement   model eye width against the transistors, worst route     at most 20 %     not measured, fails  not measured, fails  not measured, fails  model, transistors      a5ff822
+model_eye_height        eye height, long route, 8 mA, worst case (mVppd)         at least 150     263.9                326.3                218.6                model                   a5ff822
+model_eye_width         eye width, long route, 8 mA, worst case (UI)             at least 0.5     0.919                0.898                0.929                model                   a5ff822
+training_clocks         training of 8 wires by the logic (word clocks)           at most 20,000   3479                 3479                 3479                 model, RTL              a5ff822
+wires_trained           wires trained without a failure flag                     at least 8       8                    8                    8                    model, RTL              a5ff822
+timing_margin_stretch   timing margin at 1e-15, long route, 8 mA (UI, estimate)  at least 0.3     0.721                0.666                0.727                model                   a5ff822
+logic_failures          failed checks of the logic bench                         at most 0        not measured, fails                                            RTL                     a5ff822
+logic_cases             cases of the logic bench                                 at least 3       not measured, fails                                            RTL                     a5ff822
+reset_unknowns          outputs unknown after reset                              at most 0        0 of 471                                                       RTL                     a5ff822
+prbs_reference          word generator against a serial PRBS7, mismatches        at most 0        0 of 4064                                                      RTL                     a5ff822
+prbs_reference_bits     bits compared against the serial reference               at least 4064    4064                                                           RTL                     a5ff822
+flow_violations         detailed-route violations                                at most 0        0                                                              stock flow              a5ff822
+flow_derate             on-chip variation derate (%)                             at least 5       5                                                              stock flow              a5ff822
+setup_slack_slow        worst setup slack, slow corner, routed (ns)              at least 0       -0.281, fails                                                  stock flow              a5ff822
+hold_slack_slow         worst hold slack, slow corner, routed (ns)               at least 0       +0.222                                                         stock flow              a5ff822
+setup_slack_fast        worst setup slack, fast corner, routed (ns)              at least 0       +1.085                                                         stock flow              a5ff822
+hold_slack_fast         worst hold slack, fast corner, routed (ns)               at least 0       +0.083                                                         stock flow              a5ff822
+======================  =======================================================  ===============  ===================  ===================  ===================  ======================  =======
 
-The runs not named by a commit are ``python3 bench/lane.py --corner C
---route short --jobs 1`` at tt and ss on this revision (lane short), and this
-revision's model run without ngspice on the edge records and kept waves of the
-CI run on commit 2416898 (offline). At tt the run of ``python3 bench/model_bench.py
---route long --corner tt --jobs 2`` on this revision gave the same model
-figures as the offline run (section 8).
+Bench lane stopped at every corner in the CI run on commit a5ff822. The RTL
+replay of the long route's received words printed unknown counts of bits and
+errors (``prbs_check bits=x``), so the bench printed no figure, and every row
+that reads it was not measured and fails. The lane's last figures come from
+the CI run on commit 2416898 (section 6.4), in which every lane row was met
+but model_width_agreement at ss, and for the short route at 4 mA from
+``python3 bench/lane.py --corner C --route short --jobs 1`` at tt and ss on
+this revision (lane short, section 6.4). Bench logic had not finished after
+its limit of 10 minutes, so rows logic_failures and logic_cases were not
+measured and fail. Its first bench, the single logic instance, had printed
+22 cases with no failure in 1063 checks and 3479 word clocks of training
+before the pair bench of two instances started.
 
 Row model_width_agreement failed at ss in the CI run on commit 2416898, where
 the model's eye on the short route at 4 mA, after a change from 8 mA, was
 22.1 % narrower than the transistors' eye. The model took the select's ripple
 at each clock crossing as intersymbol interference, and that ripple weighs
 twice as much against the 4 mA swing. The model now takes the ripple as
-periodic in the clock (section 8), and on the same waves its worst errors are
-1.9 % in width and 2.7 % in height. The short route runs at 4 mA after a
-change from 8 mA, so energy_short and energy_short_stretch are 4 mA figures.
-The CI run on commit 2416898 gave 10.30 pJ/bit for them.
+periodic in the clock (section 8). On the waves that the CI run on commit
+2416898 kept, this revision's model, run without ngspice (offline), errs by at
+most 1.9 % in width and 2.7 % in height, and in the lane short runs by at most
+0.5 % and 1.0 %. No CI run has yet judged the agreement rows with it. The
+short route runs at 4 mA after a change from 8 mA, so energy_short and
+energy_short_stretch are 4 mA figures, 10.31 pJ/bit at tt in the lane short
+run and 10.30 pJ/bit in the CI run on commit 2416898.
 
-The flow rows are not run in CI, because one run of the stock flow took
-125 minutes and bench flow is therefore not in the configuration. Their figures
-come from the last routed run of ``make flow``, on the logic before the aligned
-word, the shifter's offset code and the checker clear were registered, and
-every flow row stands as not met in section 10.
+Bench flow runs ``python3 flow/flow.py``, which takes foyer_top through the
+kit's stock OpenROAD flow for sky130hd to a routed layout and times that
+layout at both corners, and it is in the lane configuration with a limit of
+90 minutes. The flow rows above come from bench flow in the CI run on commit
+a5ff822, which took 46.2 minutes of wall time on four threads beside the rest
+of the configuration, with 6,543 CPU s. foyer_top had 27,299 cells after
+synthesis and a design area of 435,085 um2 at 36 % utilisation. The last run
+of the same command alone on the same RTL gave the same six figures in
+35.6 minutes, with 7,008 CPU s and at most 2.73 GB in use. Five of the six
+flow rows are met, and row setup_slack_slow is not (section 10). In the run
+alone the worst path of the 250 MHz stages and FIFOs, from the deserialiser's
+word toggle into its word, had +0.053 ns of setup slack at the slow corner.
+The antenna repair runs after global routing with a 30 % margin and is skipped
+after detailed routing, so the 17 nets left over the antenna ratios in both
+runs are printed (antenna_violations) and judged by no row.
 
 The RTL rows and the flow rows are held at one corner, because an RTL
 simulation has no process corner and the flow times its own slow and fast
@@ -525,7 +552,7 @@ extracted netlist.
 ===========  ===============================================================================  ============  ======  ======  ======  ==========  ========
 Row          Figure                                                                           Limit         tt      ss      ff      Source      Run
 ===========  ===============================================================================  ============  ======  ======  ======  ==========  ========
-select_edge  worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 8 mA, 200 fF and 50 ohm per pad (ps)    at most 70    46.28   64.88   36.34   extracted   2416898
+select_edge  worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 8 mA, 200 fF and 50 ohm per pad (ps)    at most 70    46.28   64.88   36.34   extracted   a5ff822
 ===========  ===============================================================================  ============  ======  ======  ======  ==========  ========
 
 6.3 Rows of the project's own
@@ -535,62 +562,64 @@ The lane configuration also holds the rows below, which the project set for
 the cases of the design review. The headroom rows take the worst of 12
 fixed-seed mismatch samples.
 
-=========================  ===================================================================  ============  ========  ============  ========  ======================  =======
-Row                        Figure                                                               Limit         tt        ss            ff        Source                  Run
-=========================  ===================================================================  ============  ========  ============  ========  ======================  =======
-select_headroom_data       data pair Vds less Vdsat in the select, 8 mA (mV)                    at least 50             447           539       transistors, extracted  2416898
-select_headroom_clock      clock pair Vds less Vdsat in the select, 8 mA (mV)                   at least 50             151           181       transistors, extracted  2416898
-select_headroom_tail       tail mirror Vds less Vdsat in the select, 8 mA (mV)                  at least 50             187           601       transistors, extracted  2416898
-select_gate_swing          pre-driver swing at the select's gates (mV)                          at least 400            611           416       transistors, extracted  2416898
-select_headroom_data_4ma   data pair Vds less Vdsat in the select, 4 mA (mV)                    at least 50             531           588       transistors, extracted  2416898
-select_headroom_clock_4ma  clock pair Vds less Vdsat in the select, 4 mA (mV)                   at least 50             190           200       transistors, extracted  2416898
-select_headroom_tail_4ma   tail mirror Vds less Vdsat in the select, 4 mA (mV)                  at least 50             259           658       transistors, extracted  2416898
-select_data_margin         data at 90 % at the select's gates ahead of the selecting edge (ps)  at least 50             57            134       transistors, extracted  2416898
-select_data_hold           old data held at 90 % after the select lets go of it (ps)            at least 15             67            27        transistors, extracted  2416898
-rx_clock_duty              forwarded-clock receiver duty-cycle error, 400 and 250 mVppd (ps)    at most 10    0.3       4.1           0.3       transistors, schematic  2416898
-rx_clock_phase             ckb rise less ck rise less half a period (ps)                        at most 10    0.0       0.2           0.0       transistors, schematic  2416898
-tree_bits                  16:2 tree and retimers, bit errors                                   at most 0     0 of 128  0 of 128      0 of 128  transistors, schematic  tx_tree
-retimer_setup              tree output ahead of the even retimer's ck2g fall (ps)               at least 150  212.6     211.3         213.8     transistors, schematic  tx_tree
-retimer_hold               tree output after the odd retimer's ck2g rise (ps)                   at least -15  4.7       7.7           2.8       transistors, schematic  tx_tree
-receive_capture_margin     data change ahead of the first demux stage's edge (ps)               at least 100            217           218       transistors, schematic  2416898
-receive_hold_margin        previous capturing edge ahead of the data change (ps)                at least 100            245           218       transistors, schematic  2416898
-bias_startup               bias outputs and select tails within 1 % after a 1 ns ramp (ns)      at most 10    7.75      10.05, fails  8.48      transistors, extracted  2416898
-mode_change_errors         PRBS7 bit errors, short route, after its change from 8 to 4 mA       at most 0     0 of 288  0 of 288      0 of 288  transistors, extracted  2416898
-mode_change_bits           bits compared, short route, all after the change                     at least 254  288       288           288       transistors, extracted  2416898
-mode_change_settle         pads' common mode within 2 % of the 4 mA level after it (ns)         at most 4     1.0       1.0           2.0       transistors, extracted  2416898
-=========================  ===================================================================  ============  ========  ============  ========  ======================  =======
+=========================  ===================================================================  ============  ===================  ===================  ===================  ======================  =======
+Row                        Figure                                                               Limit         tt                   ss                   ff                   Source                  Run
+=========================  ===================================================================  ============  ===================  ===================  ===================  ======================  =======
+select_headroom_data       data pair Vds less Vdsat in the select, 8 mA (mV)                    at least 50                        447                  539                  transistors, extracted  a5ff822
+select_headroom_clock      clock pair Vds less Vdsat in the select, 8 mA (mV)                   at least 50                        151                  181                  transistors, extracted  a5ff822
+select_headroom_tail       tail mirror Vds less Vdsat in the select, 8 mA (mV)                  at least 50                        187                  601                  transistors, extracted  a5ff822
+select_gate_swing          pre-driver swing at the select's gates (mV)                          at least 400                       611                  416                  transistors, extracted  a5ff822
+select_headroom_data_4ma   data pair Vds less Vdsat in the select, 4 mA (mV)                    at least 50                        531                  588                  transistors, extracted  a5ff822
+select_headroom_clock_4ma  clock pair Vds less Vdsat in the select, 4 mA (mV)                   at least 50                        190                  200                  transistors, extracted  a5ff822
+select_headroom_tail_4ma   tail mirror Vds less Vdsat in the select, 4 mA (mV)                  at least 50                        259                  658                  transistors, extracted  a5ff822
+select_data_margin         data at 90 % at the select's gates ahead of the selecting edge (ps)  at least 50                        57                   134                  transistors, extracted  a5ff822
+select_data_hold           old data held at 90 % after the select lets go of it (ps)            at least 15                        67                   27                   transistors, extracted  a5ff822
+rx_clock_duty              forwarded-clock receiver duty-cycle error, 400 and 250 mVppd (ps)    at most 10    0.3                  4.1                  0.3                  transistors, schematic  a5ff822
+rx_clock_phase             ckb rise less ck rise less half a period (ps)                        at most 10    0.0                  0.2                  0.0                  transistors, schematic  a5ff822
+tree_bits                  16:2 tree and retimers, bit errors                                   at most 0     0 of 128             0 of 128             0 of 128             transistors, schematic  a5ff822
+retimer_setup              tree output ahead of the even retimer's ck2g fall (ps)               at least 150  212.6                211.3                213.8                transistors, schematic  a5ff822
+retimer_hold               tree output after the odd retimer's ck2g rise (ps)                   at least -15  4.7                  7.7                  2.8                  transistors, schematic  a5ff822
+receive_capture_margin     data change ahead of the first demux stage's edge (ps)               at least 100                       217                  218                  transistors, schematic  a5ff822
+receive_hold_margin        previous capturing edge ahead of the data change (ps)                at least 100                       245                  218                  transistors, schematic  a5ff822
+bias_startup               bias outputs and select tails within 1 % after a 1 ns ramp (ns)      at most 10    6.10                 8.26                 8.95                 transistors, extracted  a5ff822
+mode_change_errors         PRBS7 bit errors, short route, after its change from 8 to 4 mA       at most 0     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+mode_change_bits           bits compared, short route, all after the change                     at least 254  not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+mode_change_settle         pads' common mode within 2 % of the 4 mA level after it (ns)         at most 4     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+=========================  ===================================================================  ============  ===================  ===================  ===================  ======================  =======
 
 Row bias_startup failed at ss in the CI run on commit 2416898, where the bias
 outputs and select tails settled in 10.05 ns against at most 10 ns. The time
 is set by the select tails, because the switched half of each tail charges
 through the mode pass behind the pin. The CI run on commit a464675, before the
 select's mode devices were drawn, gave 6.04, 8.04 and 8.58 ns at tt, ss and
-ff. On this revision the start-up boosts of the select's bias pins (XNneed7
-and XNneed11) compare with 36 uA in place of 34 uA (w 8 um in place of
-7.5 um, l 1 um). ``signoff sim signoff/lane.toml bias_startup --corner C``,
-on the blocks' schematics with the select's merged extraction, then gave
-6.10, 8.26 and 8.95 ns at tt, ss and ff, and 7.88, 8.65 and 9.55 ns at w 9 um.
-ngspice on the decks of those runs, with only the boost's width edited, gave
-6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at w 8.25 um, and
-8.16 and 9.26 ns at ss and ff at w 8.5 um.
+ff. The start-up boosts of the select's bias pins (XNneed7 and XNneed11) now
+compare with 36 uA in place of 34 uA (w 8 um in place of 7.5 um, l 1 um),
+which gave the 6.10, 8.26 and 8.95 ns above in the CI run on commit a5ff822.
+At w 9 um ``signoff sim signoff/lane.toml bias_startup --corner C``, on the
+blocks' schematics with the select's merged extraction, gave 7.88, 8.65 and
+9.55 ns. ngspice on the decks of those runs, with only the boost's width
+edited, gave 6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at
+w 8.25 um, and 8.16 and 9.26 ns at ss and ff at w 8.5 um.
 
 Row tree_bits failed at tt in the CI run on commit 42de40e, with 128 bit
 errors of 128. The tx_tree bench drove its words from sources on fixed times,
 while the dividers start in one of eight phases that the bias block's start-up
 sets. After the select's start-up boosts were widened, the first word change
 fell 106 ps before a first-level capture at tt, under the bench's 300 ps
-bound. On this revision the words pass a master-slave sample and hold clocked
-by ck250 and a 600 ps line, so each word launches 602.6 to 609.2 ps after a
-ck250 rise, as the serialiser's flops would, with at least 1383.6 ps of margin
-to the first capture. The tree rows above come from ``signoff sim
-signoff/lane.toml tx_tree --corner C`` on this revision (tx_tree), and the
-retimer figures are within 1.4 ps of those of the CI run on commit 2416898.
-foyer-span design failures, section 15, gives the cause and the fix.
+bound. The words now pass a master-slave sample and hold clocked by ck250 and
+a 600 ps line, as the serialiser's flops would. In the CI run on commit
+a5ff822 each word launched 602.6 to 609.2 ps after a ck250 rise, with at least
+1383.6 ps of margin to the first capture, and the tree rows above were met at
+every corner. The retimer figures are within 1.4 ps of those of the CI run on
+commit 2416898. foyer-span design failures, section 15, gives the cause and
+the fix.
 
 The mode-change rows judge the short route's run, which starts at 8 mA and
-changes to 4 mA (section 6.4). The retimer hold row allows -15 ps because the
-odd retimer keeps its old bit to about -40 ps. The receive timing rows are
-taken at deskew codes 0, 32 and 63.
+changes to 4 mA (section 6.4). They failed without a figure in the CI run on
+commit a5ff822, because bench lane stopped (section 6.1), and section 6.4
+gives their figures from the CI run on commit 2416898. The retimer hold row
+allows -15 ps because the odd retimer keeps its old bit to about -40 ps. The
+receive timing rows are taken at deskew codes 0, 32 and 63.
 
 6.4 Lane per route
 ~~~~~~~~~~~~~~~~~~
@@ -601,8 +630,10 @@ that the logic trained on the model. The long route's neighbours are driven.
 The long route runs in the 8 mA mode, and the short route in the 4 mA mode
 after a change from 8 mA inside its run, described below. The table below
 gives the figures of the CI run on commit 2416898 for each route, which ran
-the lane in this configuration. The last row of model errors comes from this
-revision's model on the same waves (offline, section 6.1).
+the lane in this configuration. The CI run on commit a5ff822 ran it in the
+same configuration, but bench lane stopped at every corner without a figure
+(section 6.1). The last row of model errors comes from this revision's model
+on the waves of the run on commit 2416898 (offline, section 6.1).
 
 =================================================  ===========  ===========  ===========  ===========  ===========  ===========
 Figure                                             tt short     tt long      ss short     ss long      ff short     ff long
@@ -690,15 +721,15 @@ The table below gives figures that no row judges.
 Figure                                                 tt             ss             ff             Source                      Run
 =====================================================  =============  =============  =============  ==========================  =========
 Back-termination per pad, padp / padn (ohm)            50.25 / 50.43  60.26 / 60.44  42.93 / 43.11  extraction with resistance  select-rc
-Static pad swing at 8 mA, worst of 12 samples (mVppd)                 448            326            transistors, extracted      2416898
-Pad swing, PRBS7 at 4 Gb/s, 8 mA (mVppd)               410.1          462.3          375.6          transistors, extracted      2416898
+Static pad swing at 8 mA, worst of 12 samples (mVppd)                 448            326            transistors, extracted      a5ff822
+Pad swing, PRBS7 at 4 Gb/s, 8 mA (mVppd)               410.1          462.4          375.6          transistors, extracted      a5ff822
 ck2g duty-cycle error (ps)                             -0.23          -1.15          0.25           transistors, schematic      tx_clock
-Sampler raw offset, largest of 12 samples (mV)         13.0           10.7           15.8           transistors, schematic      2416898
+Sampler raw offset, largest of 12 samples (mV)         13.0           10.7           15.8           transistors, schematic      a5ff822
 Route loss at 2 GHz, short / long (dB)                 1.000 / 3.000                                route model                 route AC
 Far-end crosstalk at 2 GHz, each neighbour (dB)        -30.0                                        route model                 route AC
-Static pad swing at 4 mA, worst of 12 samples (mVppd)                 227            164            transistors, extracted      2416898
-Worst 20-80 % pad edge at 4 mA, PRBS7 at 4 Gb/s (ps)   59.47          81.25          44.97          transistors, extracted      2416898
-Select cell area (um2)                                 3033.2                                       drawn layout                2416898
+Static pad swing at 4 mA, worst of 12 samples (mVppd)                 227            164            transistors, extracted      a5ff822
+Worst 20-80 % pad edge at 4 mA, PRBS7 at 4 Gb/s (ps)   59.47          81.24          44.97          transistors, extracted      a5ff822
+Select cell area (um2)                                 3033.2                                       drawn layout                a5ff822
 =====================================================  =============  =============  =============  ==========================  =========
 
 The runs not named by a commit are ``make select-rc`` (select-rc), which
@@ -731,7 +762,9 @@ energy_short is the short route's figure at 4 mA at tt, 10.31 pJ/bit in the
 run of ``python3 bench/lane.py --corner tt --route short --jobs 1`` on this
 revision (lane short, section 6.4), within the 24 pJ/bit of the row and the
 14 pJ/bit of its stretch row. In each of these runs the short route's energy
-window lies after its change from 8 mA.
+window lies after its change from 8 mA. The three energy rows failed without a
+figure in the CI run on commit a5ff822, because bench lane stopped
+(section 6.1).
 
 The select's tail draws its current through its back-termination and through
 the far-end termination on the receive wire's supply, so the 4 mA mode lowers
@@ -817,32 +850,32 @@ The offset left by calibration in idle stands for the transmit pair's
 mismatch (3 sigma) and is applied with either sign. A transmit duty-cycle
 error of 0.04 UI is taken from the plan's budget where the odd-position edges
 cannot be measured. The table below gives the model's figures for the long
-route at 8 mA from the CI run on commit 2416898 (bench model).
+route at 8 mA from the clean-clone CI run on commit a5ff822 (bench model).
 
 ===================================================  =====  =====  =====
 Figure (long route, 8 mA, model)                     tt     ss     ff
 ===================================================  =====  =====  =====
+Eye height at the sampler input, worst case (mVppd)  263.9  326.3  218.6
+Eye width at the sampler input, worst case (UI)      0.919  0.898  0.929
+Crosstalk of both neighbours, worst case (mVppd)     3.9    7.5    2.9
+Timing margin at 1e-15, estimate (UI)                0.721  0.666  0.727
+Deskew code of wire 0                                49     37     17
+Training of 8 wires on the model (word clocks)       3479   3479   3479
+CPU seconds of the model bench                       619    705    676
+===================================================  =====  =====  =====
+
+The deskew code of wire 0 lies about one UI above the 24 (tt) and 17 (ss) of
+the CI run on commit 2416898, because wire 0's error maps now hold two
+error-free runs of codes one UI apart, and at tt and ss the later run is one
+code longer. Before the model took the ripple as periodic, that run gave the
+figures below for the same route.
+
+===================================================  =====  =====  =====
+Figure (long route, 8 mA, model, commit 2416898)     tt     ss     ff
+===================================================  =====  =====  =====
 Eye height at the sampler input, worst case (mVppd)  248.6  322.8  200.6
 Eye width at the sampler input, worst case (UI)      0.837  0.792  0.869
-Crosstalk of both neighbours, worst case (mVppd)     4.1    7.5    2.7
 Timing margin at 1e-15, estimate (UI)                0.639  0.562  0.669
-Deskew code of wire 0                                24     17     16
-Training of 8 wires on the model (word clocks)       3479   3479   3479
-CPU seconds of the model bench                       422    449    461
-===================================================  =====  =====  =====
-
-The figures above were made before the model took the ripple as periodic. The
-table below gives this revision's model on the edge records of the same run
-(offline). At tt the run of ``python3 bench/model_bench.py --route long
---corner tt --jobs 2`` on this revision gave the same three figures, trained
-8 wires in 3479 word clocks and took 617 CPU s.
-
-===================================================  =====  =====  =====
-Figure (long route, 8 mA, model, offline)            tt     ss     ff
-===================================================  =====  =====  =====
-Eye height at the sampler input, worst case (mVppd)  263.9  326.2  218.6
-Eye width at the sampler input, worst case (UI)      0.919  0.898  0.929
-Timing margin at 1e-15, estimate (UI)                0.721  0.666  0.727
 ===================================================  =====  =====  =====
 
 The model bench prints a voltage and a timing budget at each corner. The
@@ -850,7 +883,8 @@ voltage budget carries the ripple as a line of its own, taken like every
 voltage line at the eye's best sampling time. The settled swing
 (swing_long_mv) is the level just before the select's dip sets in, 318.4 mV
 at tt, where it was the record's last sample (351.1 mV) before. The table
-below gives the voltage budget at tt from the model bench run above.
+below gives the voltage budget at tt from the model bench of the CI run on
+commit a5ff822.
 
 ==========================================================  =======
 Voltage budget, long route, 8 mA, tt (model)                mVppd
@@ -929,9 +963,8 @@ layouts. Each caption names the run that made it and its source.
    :width: 70%
 
    The routed foyer_top from the kit's stock OpenROAD flow, drawn by
-   flow/layout_plot.py from the GDS of the last routed run of ``make flow``,
-   on the logic before the aligned word, the shifter's offset code and the
-   checker clear were registered (stock flow).
+   flow/layout_plot.py from the routed GDS of the last run of ``python3
+   flow/flow.py`` on this revision's RTL (stock flow, routed layout).
 
 10 Rows not met
 ---------------
@@ -943,6 +976,15 @@ while one stands no release is cut.
 =========================  ====================================================================================
 Item                       Reason
 =========================  ====================================================================================
+setup_slack_slow           Worst setup slack at the slow corner, -0.281 ns on the routed layout with the 5 %
+                           derate, from bench flow in the CI run on commit a5ff822, as in the last run of
+                           python3 flow/flow.py alone on the same RTL. The worst path runs from align_wire's
+                           bit-slip select through the funnel shifter and the 32-bit marker compare into
+                           align.marked, and the path from the sequencer's phase into the enables of its
+                           working trims follows at -0.264 ns. Both need one more pipeline stage, which moves
+                           the timing of the marker search and of the offset search and has not been run.
+                           Earlier routed runs gave -8.66 ns on the logic before the cut and -0.517 ns on its
+                           first cut.
 crossed-corners            Each block's shortest bench ran once at the four crossed corners on the schematic,
                            and every run finished. The bias outputs and select tails settle in 16.4 ns at slow
                            and cold, 18.6 ns at fast and hot and 10.9 ns at fast with resistors and capacitors
@@ -958,21 +1000,13 @@ case-idle-offset           The sampler bench trims from an idle transmitter mode
                            50 ohm per side, not from an idle tx_select with its pair mismatch.
 finding-mult-mismatch      The schematics' multiplied devices carry m without mult, so their mismatch is that of
                            one finger. Only the merged select carries mult.
-flow rows, bench-flow      The six flow rows are not run in CI, because bench flow is not in the configuration.
-                           flow/flow.py runs the stock flow on rtl/foyer_top.sv (about 34,000 cells) and prints
-                           the six figures, but one run took 125 minutes on three threads (global routing 17
-                           minutes, detailed routing with three antenna repairs about 95), beyond CI's limit. A
-                           trial at 30 % utilisation on four threads still spent 29 minutes before detailed
-                           routing. The last routed run, on the logic before the aligned word, the shifter's
-                           offset code and the checker clear were registered, had 0 route violations, setup
-                           slack -8.66 ns and hold slack +0.144 ns at the slow corner and +0.714 / -0.075 ns at
-                           the fast corner, with the 5 % derate of flow/foyer_top.sdc and flow/timing.tcl. Its
-                           setup slack at slow and its hold slack at fast are not met.
 =========================  ====================================================================================
 
-Rows model_width_agreement and bias_startup, which failed at ss in the CI run
-on commit 2416898, and row tree_bits, which failed at tt in the CI run on
-commit 42de40e, do not stand in the pending list, because all three are fixed
-on this revision (sections 6.1 and 6.3). The model takes the select's ripple
-as periodic, and the short route runs at 4 mA after a change from 8 mA, so
-energy_short is the 4 mA figure (sections 6.4 and 7).
+Rows bias_startup, which failed at ss in the CI run on commit 2416898, and
+tree_bits, which failed at tt in the CI run on commit 42de40e, are met at every
+corner in the CI run on commit a5ff822 (section 6.3). Row
+model_width_agreement, which failed at ss in the CI run on commit 2416898, and
+every other row of bench lane failed without a figure in the CI run on commit
+a5ff822, because the bench stopped at every corner (section 6.1). The model
+takes the select's ripple as periodic, and the short route runs at 4 mA after
+a change from 8 mA, so energy_short is the 4 mA figure (sections 6.4 and 7).

@@ -256,8 +256,8 @@ each finding with its fix and the run that covers it.
 The landed design was reviewed by reading its netlists, benches, model, logic,
 layout script and documents, by a clean-clone run of CI and by short runs of
 single blocks. The table below gives each finding with its fix and the run
-that covers it. Findings V4, V5, V10 and V13 are open, V7 and V8 wait for
-the stock flow's rows, and the table says what stands in for them now.
+that covers it. Findings V4, V5, V7, V10 and V13 are open, and the fix of V6
+has not yet been judged in a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,10 @@ the stock flow's rows, and the table says what stands in for them now.
        height errors of 0.2 to 2.7 %. ``python3 bench/lane.py --route short``
        at tt and ss on this revision: width errors 0.3 and 0.5 %, height
        errors 0.4 and 1.0 %. Rows ``model_width_agreement``,
-       ``model_height_agreement`` and the mode-change rows at every corner.
+       ``model_height_agreement`` and the mode-change rows at every corner,
+       which no CI run has judged with this model, because bench ``lane``
+       stopped at every corner in the clean-clone run of CI on commit
+       a5ff822 (README, section 2).
    * - V7
      - The logic does not close 125 MHz at the slow corner.
      - serious
@@ -351,30 +354,37 @@ the stock flow's rows, and the table says what stands in for them now.
        adds them the clock after, so its counters trail the words by two word
        clocks. The sequencer registers the ones count, the checker's figures
        and the phase-limit compare before it decides. The aligned word, the
-       shifter's offset code and the checker clear are registers. foyer_logic
-       is cut from 40,022 to 21,558 generic cells: the sequencer computes each
-       condition once, with one block for each group of registers, the word
-       delay line is built from stages of one, two and four words, the
-       commit into each mode's set is registered, so the latched mode no
-       longer reaches the 448 code-set bits, and the register block, the
-       sequencer and each wire have their own reset synchroniser.
-     - Open. foyer_logic alone, synthesised to the slow library, placed and
-       repaired by OpenROAD at 30 % utilisation with an ideal 8 ns clock and a
-       5 % derate: every register-to-register path at least +0.51 ns, worst
-       setup +0.19 ns from the bus input address[2], hold +0.47 ns. A run of
-       flow/flow.py stopped after clock-tree synthesis, on the reduced logic
-       before its last timing changes, still left logic paths at -0.27 to
-       -0.42 ns at the slow corner after the post-CTS repair, with placement
-       parasitics. ``make flow`` (flow/flow.py, the stock flow on rtl/foyer_top.sv)
-       routed the logic as it stood before the aligned word, the offset code
-       and the checker clear were registered: 0 route violations, setup slack
-       -8.66 ns and hold slack +0.144 ns at the slow corner, +0.714 ns and
-       -0.075 ns at the fast corner. The worst setup path ran from the aligned
-       word into the checker's lock search. That run took 125 minutes on three
-       threads, so bench ``flow`` is not in the configuration and its rows are
-       pending. The logic bench on the reduced logic (bench/logic.py, RTL in
-       Icarus): 32 cases, no failure, 3479 word clocks of training, and logs
-       identical to those of the logic before the cut.
+       shifter's offset code and the checker clear are registers. The register
+       bus is registered before its decode, so a read returns its word two
+       word clocks after the address, and the popcounts into the checker's
+       flipped counts and the sequencer's sample counts are split over two
+       clocks with the same latency and counts. foyer_logic is cut from 40,022
+       to 21,884 generic cells: the sequencer computes each condition once,
+       with one block for each group of registers, the word delay line is
+       built from stages of one, two and four words, the commit into each
+       mode's set is registered, so the latched mode no longer reaches the 448
+       code-set bits, and the register block, the sequencer and each wire have
+       their own reset synchroniser.
+     - Open. Bench ``flow`` in the clean-clone run of CI on commit a5ff822
+       (stock flow, routed layout, 5 % derate), as in the last run of
+       ``python3 flow/flow.py`` alone on the same RTL: 0 route violations,
+       setup slack -0.281 ns and hold slack +0.222 ns at the slow corner,
+       +1.085 ns and +0.083 ns at the fast corner. The worst setup path runs
+       from align_wire's bit-slip select through the funnel shifter and the
+       32-bit marker compare into align.marked, and the path from the
+       sequencer's phase into the enables of its working trims follows at
+       -0.264 ns. Both need one more pipeline stage, which moves the timing of
+       the marker search and of the offset search and has not been run, so row
+       ``setup_slack_slow`` is pending. Earlier routed runs gave -8.66 ns, on
+       the logic before the cut, and -0.517 ns, on its first cut. The logic
+       bench (``python3 bench/logic.py`` on this revision, RTL in Icarus): 32
+       cases, no failure, 3479 word clocks of training. In the same CI run bench
+       ``logic`` passed its limit of 10 minutes in the pair bench, after the
+       single instance had printed 22 cases with no failure and 3479 word
+       clocks, so rows ``logic_failures`` and ``logic_cases`` were not
+       measured. The two-clock read moved the worst trim residual of case
+       min_run from 1.42 to 1.10 LSB, case dead_receiver from 4,076 to 4,079
+       word clocks and case far_restart from 9,378 to 9,379 word clocks.
    * - V8
      - The 250 MHz stages hold a half-cycle path and lie outside the logic's
        top.
@@ -382,16 +392,21 @@ the stock flow's rows, and the table says what stands in for them now.
      - A full-cycle phase signal in ser_32to16 and des_16to32.
        rtl/foyer_top.sv holds foyer_logic with the eight wires' serialisers,
        deserialisers and FIFOs, and flow/flow.py times that top with the
-       write clocks and the Gray-pointer crossings constrained.
-     - Open. The routed run of ``make flow`` above left the serialiser's
-       output at -1.27 ns, the FIFO's write side at -0.91 ns and its reset
-       recovery at -0.41 ns at the slow corner, all before the top's
-       registered word and the FIFO's later changes. The run of flow/flow.py
-       stopped after clock-tree synthesis (V7) left the deserialiser's clk125
-       to clk250 word path at -0.477 ns, the FIFO's Gray crossing into its
-       read row at -0.411 ns, its write side at -0.222 ns and its full flag at
-       -0.182 ns at the slow corner, and hold at +0.101 ns. Pending with the
-       flow's rows.
+       write clocks and the Gray-pointer crossings constrained. foyer_top
+       registers each received half on its write clock before the FIFO and
+       stages the FIFO flags at the middle clk250 rise, and the deserialiser's
+       word and the FIFO flags hold a multicycle to that rise. The FIFO tests
+       reading, empty and advance one cycle ahead in flops, and its full flag
+       comes from two parallel compares. The serialiser and the deserialiser
+       keep eight copies of their phase detector.
+     - Closed. In the last run of ``python3 flow/flow.py`` alone on this
+       revision's RTL (V7) the worst path of the 250 MHz stages and FIFOs,
+       from the deserialiser's word toggle into its word, has +0.053 ns of
+       setup slack at the slow corner. Hold is met at both corners in that run
+       and in bench ``flow`` of the clean-clone run of CI on commit a5ff822
+       (rows ``hold_slack_slow`` and ``hold_slack_fast``). The FIFO before and
+       after its change gave the same reads, with no mismatch over 5 seeds of
+       800 resets with about 97,000 reads each at four mixes of clock rates.
    * - V9
      - A mode change during training corrupts the other mode's codes.
      - moderate
@@ -404,8 +419,10 @@ the stock flow's rows, and the table says what stands in for them now.
        mode moved during alignment) and mode_change (both modes trained, then
        switched, with each mode's codes, slips and delays kept), and the pair
        bench cases mode_in_deskew and mode_in_align. On the reduced logic
-       every one of these cases passes with logs identical to those of the
-       logic before the cut.
+       every one of these cases passes in ``python3 bench/logic.py`` with logs
+       identical to those of the logic before the cut. In the clean-clone run
+       of CI on commit a5ff822 the single-instance cases passed, and the pair
+       bench did not finish within the bench's limit of 10 minutes (V7).
    * - V10
      - The model's offset, aperture and jitter are stated, and its error
        maps assume an ideal trim.
@@ -548,7 +565,10 @@ with the row of that listing where there is one. The logic bench, the pair bench
 and the reset bench cover them, with 32 cases and no failure in
 ``python3 bench/logic.py``, logs identical to those before the change, 0
 unknown outputs of 471 after reset, and 145 tests passed in
-tests/test_rtl.py, tests/test_pair.py and tests/test_logic.py.
+tests/test_rtl.py, tests/test_pair.py and tests/test_logic.py. In the
+clean-clone run of CI on commit a5ff822 bench reset found 0 unknown outputs of
+471 and all 860 tests passed, while bench logic did not finish within its
+limit (section 4, V7).
 
 .. list-table::
    :header-rows: 1

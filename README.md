@@ -51,7 +51,7 @@ slice. The datasheet, section 2, gives every port with its bit fields.
 | q0 to q15, ck250 | rx_wire | out | received 16-bit halves and the wire's own 250 MHz clock, into rx_fifo |
 | code0 to code5, etrim, esign, otrim, osign | rx_wire | in | deskew code and sampler trims from the logic |
 | clock, reset | foyer_logic | in | 125 MHz word clock, asynchronous reset |
-| address, write_data, write_enable, read_data | foyer_logic | in, out | register bus (datasheet, section 5) |
+| address, write_data, write_enable, read_data | foyer_logic | in, out | register bus, registered before its decode, so a read returns its word two word clocks after the address and a write takes effect one word clock after the edge that takes it (datasheet, section 5) |
 | busy, done | foyer_logic | out | training runs, training has ended |
 | tx_word, tx_idle, tx_marker | foyer_logic | out | transmit words, electrical idle and marker words of each wire |
 | rx_word, rx_valid, fifo_overflow, fifo_underflow | foyer_logic | in | received words and the receive FIFOs' flags |
@@ -80,21 +80,46 @@ simulated as its hand-written schematic with estimated wire loads. Rows of the
 specification that are not met or not built stand in signoff/pending, which
 CI prints.
 
-The figures come from the clean-clone run of .ci/run on commit 2416898, which
-ran the lane's configuration (`signoff run -j 9 signoff/lane.toml`) beside
-the tests and the select's configuration. It took 2630 s (43.8 minutes) on
-8 cores, with at most 19.9 GB of the machine's 23.5 GB in use (`free`,
-sampled every 10 s), and 818 tests passed. The select's configuration ended
-SIGNOFF PASS with both faults caught. The lane's ended SIGNOFF FAIL, so the
-run exited 2. Two rows failed at ss: model_width_agreement (22.1 % against at
-most 20 %, section 2.1) and bias_startup (10.05 ns against at most 10 ns,
-section 2.3). The six flow rows were not run, because bench flow is not in the
-configuration, and they stand in signoff/pending. The lane configuration's
-three faults were caught in 551 s. Both failing rows are fixed on this
-revision (sections 2.1 and 2.3). The CI run on commit 42de40e, which carried
-the fix of bias_startup, failed row tree_bits at tt with 128 bit errors of
-128, because of the tree bench's word launch, which is fixed on this revision
-as well (section 2.3). None of the three fixes has yet run in a whole CI run.
+The figures come from the clean-clone run of .ci/run on commit a5ff822, which
+ran the lane's configuration (`signoff run -j 9 signoff/lane.toml`) beside the
+tests and the select's configuration, and 860 tests passed. The select's
+configuration ended SIGNOFF PASS, with both faults caught in 468 s. The lane's
+ended SIGNOFF FAIL, with spec and faults failed and 33 of its 48 rows passed.
+Bench lane stopped at every corner, because the RTL replay of the long route's
+received words printed unknown counts of bits and errors (`prbs_check
+bits=x`), so the bench printed no figure and its rows were not measured and
+fail: prbs_typical, prbs_corners, prbs_bits, eye_height, eye_width,
+energy_long, energy_short, model_height_agreement, model_width_agreement and
+the three mode-change rows. Section 2.1 therefore gives the lane from the CI
+run on commit 2416898, in which every lane row was met but
+model_width_agreement at ss (22.1 % against at most 20 %), and from runs of
+the short route on this revision. Bench logic passed its limit of 10 minutes
+in its pair bench, so rows logic_failures and logic_cases were not measured
+and fail (section 2.3). The faults stage took 880 s and failed with two of the
+three faults passed, because fault deskew_min_run_strict is judged on row
+logic_failures, which failed without the fault too, although the fault's own
+run counted 10 failed checks. Bench flow ran in the lane's configuration for
+the first time, in 46.2 minutes, and gave the figures of the flow's last run
+alone (section 2.5): five flow rows are met, and row setup_slack_slow missed
+with -0.281 ns against at least 0. Row bias_startup, which failed at ss in the
+CI run on commit 2416898 (10.05 ns against at most 10 ns), and row tree_bits,
+which failed at tt in the CI run on commit 42de40e with 128 bit errors of 128,
+are met at every corner (section 2.3). The fix of model_width_agreement has
+not yet been judged in a CI run. That run took 4939 s (82.3 minutes) on 8
+cores, with at most 18.8 GB of the machine's 23.5 GB in use (`free`, sampled
+every 10 s).
+
+This revision mends both causes, and no whole CI run has judged it yet. The
+checker takes reset on the clock edge, and the lane's receive logic fed it the
+raw reset, which the long route releases at 8.0 ns, before the first clk125
+rise, so its counts stayed unknown. The receive logic now holds the checker's
+reset through a synchroniser on clk125, as foyer_logic does. Replayed through
+the mended logic, the received events that run kept give 288 bits and no
+error on both routes at tt, ss and ff (`vvp build/rtl/lane_rx_replay.vvp`),
+and a replay test now starts the read clocks after reset. Bench logic's limit
+is 30 minutes, since its single and pair benches ran past 10 minutes of wall
+time beside the lane and the flow, while `python3 bench/logic.py` on this
+revision took 275 CPU s (32 cases, no failure, training 3,479 word clocks).
 
 ### 2.1 Lane
 
@@ -124,20 +149,21 @@ leaves, the mode pin of both selects and the receive codes change to the 4 mA
 mode and its own codes. The receive logic leaves reset 16 UI later, so every
 bit compared and the eye and energy windows lie in the 4 mA mode, and the run
 lasts 632 UI. The long route runs in the 8 mA mode for 584 UI. The short
-route's figures and energy_short are therefore 4 mA figures. The CI run on
-commit 2416898 ran the lane in this configuration. On commit 42de40e the short
-route ran at 8 mA, because the model's eye width at 4 mA had failed row
-model_width_agreement at ss (below), and on this revision it runs at 4 mA
-again with the model that takes the select's ripple as periodic
-(section 2.2).
+route's figures and energy_short are therefore 4 mA figures. The CI runs on
+commits 2416898 and a5ff822 ran the lane in this configuration, and in the
+run on a5ff822 bench lane stopped at every corner without a figure
+(section 2). On commit 42de40e the short route ran at 8 mA, because the
+model's eye width at 4 mA had failed row model_width_agreement at ss (below),
+and on this revision it runs at 4 mA again with the model that takes the
+select's ripple as periodic (section 2.2).
 
 The table below gives the lane's figures from the CI run on commit 2416898
-(bench lane), with the select as its merged extraction
-(build/extracted/tx_select_merged.spice) and every other block as its
-schematic. The CPU seconds were taken with the whole configuration running on
-8 cores beside the tests. The row of model errors with the ripple taken as
-periodic comes from this revision's model, run without ngspice on the waves
-and edge records that the same run kept.
+(bench lane), the last CI run in which the lane printed them, with the select
+as its merged extraction (build/extracted/tx_select_merged.spice) and every
+other block as its schematic. The CPU seconds were taken with the whole
+configuration running on 8 cores beside the tests. The row of model errors
+with the ripple taken as periodic comes from this revision's model, run
+without ngspice on the waves and edge records that the same run kept.
 
 | Figure | tt short, 4 mA | tt long, 8 mA | ss short, 4 mA | ss long, 8 mA | ff short, 4 mA | ff long, 8 mA |
 |---|---|---|---|---|---|---|
@@ -218,11 +244,13 @@ over 4 Gb/s, with one eighth of the shared clock path. energy_short is the
 bench/lane.py --corner tt --route short --jobs 1` and 10.30 pJ/bit in the CI
 run on commit 2416898, within the 24 pJ/bit of row energy_short and the
 14 pJ/bit of its stretch row (transistors, select extracted). energy_long was
-12.23 pJ/bit in that CI run. The short route at 8 mA gave 12.24 pJ/bit at tt
-in the CI run on commit a464675. The table below
-splits both figures of the run on commit 2416898 at tt by the lane bench's three supply groups
-(current_txd, current_rxd and current_clock of each route), with one eighth of
-the clock path's current for each wire, since the clock path serves eight wires.
+12.23 pJ/bit in that CI run. The CI run on commit a5ff822 measured no energy,
+because bench lane stopped (section 2). The short route at 8 mA gave
+12.24 pJ/bit at tt in the CI run on commit a464675. The table below splits
+both figures of the run on commit 2416898 at tt by the lane bench's three
+supply groups (current_txd, current_rxd and current_clock of each route), with
+one eighth of the clock path's current for each wire, since the clock path
+serves eight wires.
 
 | Supply group, tt | Long route, 8 mA | Short route, 4 mA |
 |---|---|---|
@@ -258,21 +286,26 @@ eye rows use worst-case superposition of the edges. Noise of 1 mV rms at tt and
 1.5 mV rms at ss and ff, random jitter of 1 ps rms, an idle offset of 7 mV and a
 sampler aperture of 0.08 UI are stated, not simulated, so the timing margin at
 1e-15 is an estimate. Wires 1 to 7 take stated skews and offsets from a fixed
-seed. The table below gives its figures from the same run on commit 2416898
-(bench model).
+seed. The table below gives its figures from the clean-clone CI run on commit
+a5ff822 (bench model), with the select's ripple taken as periodic (below).
 
 | Figure (long route, 8 mA, model) | tt | ss | ff |
 |---|---|---|---|
-| Eye height at the sampler input, worst case (mVppd) | 248.6 | 322.8 | 200.6 |
-| Eye width at the sampler input, worst case (UI) | 0.837 | 0.792 | 0.869 |
-| Timing margin at 1e-15, estimate (UI) | 0.639 | 0.562 | 0.669 |
-| Crosstalk of both neighbours, worst case (mVppd) | 4.1 | 7.5 | 2.7 |
+| Eye height at the sampler input, worst case (mVppd) | 263.9 | 326.3 | 218.6 |
+| Eye width at the sampler input, worst case (UI) | 0.919 | 0.898 | 0.929 |
+| Timing margin at 1e-15, estimate (UI) | 0.721 | 0.666 | 0.727 |
+| Crosstalk of both neighbours, worst case (mVppd) | 3.9 | 7.5 | 2.9 |
 | Training of 8 wires on the model (word clocks) | 3479 | 3479 | 3479 |
 | Wires trained without a failure flag | 8 | 8 | 8 |
-| Deskew code of wire 0 | 24 | 17 | 16 |
+| Deskew code of wire 0 | 49 | 37 | 17 |
 | Noise assumed (mV rms) | 1 | 1.5 | 1.5 |
 | Random jitter assumed (ps rms) | 1 | 1 | 1 |
-| CPU seconds of the bench | 422 | 449 | 461 |
+| CPU seconds of the bench | 619 | 705 | 676 |
+
+The deskew code of wire 0 lies about one UI above the 24 (tt) and 17 (ss) of
+the CI run on commit 2416898. With the ripple taken as periodic, wire 0's
+error maps hold two error-free runs of codes one UI apart, and at tt and ss the
+later run is one code longer, so the training takes its middle.
 
 Every steady level at the sampler input dips at each clock crossing where the
 select hands over between equal bits, by an amount in proportion to the
@@ -291,16 +324,12 @@ added back with the wrong sign or phase, or not at all, misses it by 16 to
 22 mV.
 
 The table below gives the model's worst case for the long route at 8 mA before
-and after that change, both on the edge records of the CI run on commit
-2416898. The figures before are that run's, and those after come from this
-revision's model on the same records, without ngspice. At tt this revision's
-run of `python3 bench/model_bench.py --route long --corner tt --jobs 2` gave
-the same three figures, trained 8 wires in 3479 word clocks and took
-617 CPU s.
+and after that change. The figures before come from the CI run on commit
+2416898, and those after from the CI run on commit a5ff822 (bench model).
 
 | Figure (long route, 8 mA, model) | tt | ss | ff |
 |---|---|---|---|
-| Eye height at the sampler input, worst case, before / after (mVppd) | 248.6 / 263.9 | 322.8 / 326.2 | 200.6 / 218.6 |
+| Eye height at the sampler input, worst case, before / after (mVppd) | 248.6 / 263.9 | 322.8 / 326.3 | 200.6 / 218.6 |
 | Eye width at the sampler input, worst case, before / after (UI) | 0.837 / 0.919 | 0.792 / 0.898 | 0.869 / 0.929 |
 | Timing margin at 1e-15, estimate, before / after (UI) | 0.639 / 0.721 | 0.562 / 0.666 | 0.669 / 0.727 |
 
@@ -309,7 +338,7 @@ voltage budget has a line for the ripple, taken like every voltage line at
 the eye's best sampling time. The settled swing (swing_long_mv) is the level
 just before the select's dip sets in, 318.4 mV at tt, where it was the
 record's last sample (351.1 mV) before. The table below gives the voltage
-budget at tt from the same model bench run.
+budget at tt from the model bench in the CI run on commit a5ff822.
 
 | Voltage budget, long route, tt (model) | mVppd |
 |---|---|
@@ -339,9 +368,9 @@ and bits compared at every deskew code.
 
 ### 2.3 Blocks and logic
 
-The table below gives the block and logic figures. "The CI run" is the run of
-.ci/run on commit 2416898, in which every bench that holds the select
-simulates its merged extraction.
+The table below gives the block and logic figures. "The CI run" is the
+clean-clone run of .ci/run on commit a5ff822, in which every bench that holds
+the select simulates its merged extraction.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -353,59 +382,69 @@ simulates its merged extraction.
 | Static pad swing at 8 mA / 4 mA, worst of 12 samples (mVppd) |  | 448 / 227 | 326 / 164 | the same runs |
 | Data at the select's gates ahead of the selecting edge (ps) |  | 57 | 134 | the CI run, bench tx_timing, select extracted |
 | Old data held after the select lets go (ps) |  | 67 | 27 | the same runs |
-| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | `signoff sim signoff/lane.toml tx_tree --corner C` on this revision, schematic |
+| 16:2 tree and retimers on the slice's clock path, bit errors of 128 | 0 | 0 | 0 | the CI run, bench tx_tree, schematic |
 | Word launch after the ck250 rise / margin to the tree's first capture (ps) | 605.5 / 1411.9 | 609.2 / 1383.6 | 602.6 / 1429.4 | the same runs |
 | Even retimer setup / odd retimer hold (ps) | 212.6 / 4.7 | 211.3 / 7.7 | 213.8 / 2.8 | the same runs |
 | ck2g duty-cycle error (ps) | -0.23 | -1.15 | 0.25 | `python3 tools/sim.py bench/blocks/tx_clock.sp --corner C`, schematic |
 | Forwarded-clock receiver duty-cycle error / phase, worst (ps) | 0.3 / 0.0 | 4.1 / 0.2 | 0.3 / 0.0 | the CI run, bench rx_clock, schematic, 400 and 250 mVppd |
 | Deskew step, largest / range (ps) | 12.1 / 652 | 14.6 / 803 | 10.2 / 524 | the CI run, bench deskew, schematic, 64 codes, shared clock loads |
 | Receive capture / hold margin at the first demux stage (ps) |  | 217 / 245 | 218 / 218 | the CI run, bench rx_timing, schematic, codes 0, 32, 63 |
-| Bias outputs and select tails settled after a 1 ns supply ramp (ns, at most 10) | 7.75 | 10.05, fails | 8.48 | the CI run, bench bias_startup, select extracted, whole slice as load |
+| Bias outputs and select tails settled after a 1 ns supply ramp (ns, at most 10) | 6.10 | 8.26 | 8.95 | the CI run, bench bias_startup, select extracted, whole slice as load |
 | Sampler residual offset after trim, worst of 12 samples (mV) | 1.78 | 1.59 | 1.11 | the CI run, bench sampler, schematic, mismatch |
 | Sampler trim range, smaller direction, worst of 12 samples (mV) | 78.9 | 80.6 | 77.8 | the same runs |
 | Sampler raw offset, largest of 12 samples (mV) | 13.0 | 10.7 | 15.8 | the same runs |
 | Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | the CI run, bench prbs, RTL in Icarus |
-| Logic bench: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | the CI run, bench logic, RTL in Icarus on the behavioural PHY, and `python3 bench/logic.py` on this revision |
-| Outputs unknown after reset, of 471 | 0 | | | the CI run, bench reset, RTL in Icarus, and `python3 bench/reset.py` on this revision |
-| Generic cells of foyer_logic, default parameters | 21,558 | | | Yosys `synth -top foyer_logic -noabc; stat` on this revision (40,022 on commit 42de40e) |
-| Placed trial, worst setup slack register to register / worst setup slack from the bus input / worst hold slack (ns) | +0.51 / +0.19 / +0.47 | | | foyer_logic alone, Yosys to the library ss_100C_1v60, OpenROAD placement and repair at 30 % utilisation, ideal 8 ns clock, 5 % derate |
+| Logic bench, single instance and pair: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | `python3 bench/logic.py` on this revision, RTL in Icarus on the behavioural PHY |
+| Logic bench, single instance only: cases / failures / word clocks of the normal training | 22 / 0 / 3479 | | | the CI run, bench logic, which passed its limit of 10 minutes in the pair bench, so rows logic_failures and logic_cases were not measured and fail |
+| Outputs unknown after reset, of 471 | 0 | | | the CI run, bench reset, RTL in Icarus |
+| Generic cells of foyer_logic, default parameters | 21,884 | | | Yosys `synth -top foyer_logic -noabc; stat` on this revision (40,022 on commit 42de40e) |
+| Placed trial, worst setup slack register to register / worst setup slack from the bus input / worst hold slack (ns) | +0.51 / +0.19 / +0.47 | | | foyer_logic alone at the first cut of the logic, before the register bus and the popcounts were registered, Yosys to the library ss_100C_1v60, OpenROAD placement and repair at 30 % utilisation, ideal 8 ns clock, 5 % derate (section 2.5 gives the routed foyer_top) |
 
-Row bias_startup failed at ss in the CI run. The time is set by the select
-tails, because the switched half of each tail charges through the mode pass
-behind the pin. The CI run on commit a464675, before the select's mode devices
-were drawn, gave 6.04, 8.04 and 8.58 ns at tt, ss and ff. On this revision the
-start-up boosts of the select's bias pins (XNneed7 and XNneed11 in
-spice/bias.spice) compare with 36 uA in place of 34 uA (w 8 um in place of
-7.5 um, l 1 um). With that change `signoff sim signoff/lane.toml bias_startup
---corner C`, on the blocks' schematics with the select's merged extraction,
-gave 6.10, 8.26 and 8.95 ns at tt, ss and ff, and at w 9 um 7.88, 8.65 and
-9.55 ns. ngspice on the decks of those runs, with only the boost's width
-edited, gave 6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at
-w 8.25 um, and 8.16 ns at ss and 9.26 ns at ff at w 8.5 um.
+Row bias_startup failed at ss in the CI run on commit 2416898, with 10.05 ns
+against at most 10 ns, and is met at every corner in the CI run. The time is
+set by the select tails, because the switched half of each tail charges
+through the mode pass behind the pin. The CI run on commit a464675, before the
+select's mode devices were drawn, gave 6.04, 8.04 and 8.58 ns at tt, ss and
+ff. The start-up boosts of the select's bias pins (XNneed7 and XNneed11 in
+spice/bias.spice) now compare with 36 uA in place of 34 uA (w 8 um in place of
+7.5 um, l 1 um), which gave the 6.10, 8.26 and 8.95 ns of the table. At w 9 um
+`signoff sim signoff/lane.toml bias_startup --corner C`, on the blocks'
+schematics with the select's merged extraction, gave 7.88, 8.65 and 9.55 ns.
+ngspice on the decks of those runs, with only the boost's width edited, gave
+6.06, 9.28 and 8.71 ns at w 7.75 um, 6.51, 8.15 and 9.13 ns at w 8.25 um, and
+8.16 ns at ss and 9.26 ns at ff at w 8.5 um.
 
 Row tree_bits failed at tt in the CI run on commit 42de40e, with 128 bit
 errors of 128. The tx_tree bench drove its words from sources on fixed times,
 while the dividers start in one of eight phases that the bias block's
 start-up sets, and after the select's start-up boosts were widened the first
 word change fell 106 ps before a first-level capture at tt, under the bench's
-300 ps bound. On this revision the words pass a master-slave sample and hold
-clocked by ck250 and a 600 ps line, so each word launches about 600 ps after a
-ck250 rise, as the serialiser's flops would. The retimer figures are within
-1.4 ps of those of the CI run on commit 2416898 (213.2, 209.9 and 213.9 ps of
-setup, 4.75, 7.37 and 2.59 ps of hold at tt, ss and ff). foyer-span design
-failures, section 15, gives the cause and the fix.
+300 ps bound. The words now pass a master-slave sample and hold clocked by
+ck250 and a 600 ps line, so each word launches about 600 ps after a ck250
+rise, as the serialiser's flops would. In the CI run the tree passed its 128
+bits without an error at every corner. The retimer figures are within 1.4 ps
+of those of the CI run on commit 2416898 (213.2, 209.9 and 213.9 ps of setup,
+4.75, 7.37 and 2.59 ps of hold at tt, ss and ff). foyer-span design failures,
+section 15, gives the cause and the fix.
 
-The logic on this revision has 21,558 generic cells in foyer_logic, 46.1 %
+The logic on this revision has 21,884 generic cells in foyer_logic, 45.3 %
 fewer than the 40,022 of commit 42de40e, with the same register map, the same
-cases and the same 3479 word clocks of training. The table below gives the
-count of each module (Yosys `synth -top M -noabc; stat`, default parameters).
-The sequencer computes each condition once, with one block for each group of
-registers, the word delay line is built from stages of one, two and four
-words, and each checker inside foyer_logic keeps an 11-bit bit count and a
-one-bit error flag per sampler, where its default parameters keep full
-counts.
+cases and the same 3479 word clocks of training. The sequencer computes each
+condition once, with one block for each group of registers, the word delay
+line is built from stages of one, two and four words, and each checker inside
+foyer_logic keeps an 11-bit bit count and a one-bit error flag per sampler,
+where its default parameters keep full counts. The register bus is registered
+before its decode, so a read returns its word two word clocks after the
+address, and the popcounts into the checker's flipped counts and into the
+sequencer's sample counts are split over two clocks with the same latency and
+counts. The longer read moved three figures of the logic bench: the worst
+trim residual of case min_run from 1.42 to 1.10 LSB, case dead_receiver from
+4,076 to 4,079 word clocks and case far_restart from 9,378 to 9,379 word
+clocks. The table below gives the count of each module at the first cut,
+before the bus and the popcounts were registered, when foyer_logic had
+21,558 cells (Yosys `synth -top M -noabc; stat`, default parameters).
 
-| Module | Commit 42de40e | This revision | As instantiated in foyer_logic |
+| Module | Commit 42de40e | First cut | As instantiated in foyer_logic, first cut |
 |---|---|---|---|
 | foyer_logic | 40,022 | 21,558 | |
 | train | 15,848 | 5,838 | 5,520 |
@@ -448,22 +487,63 @@ netlist and of the schematic.
 | Schematic | 50.36 | 61.01 | 42.56 |
 
 The table below gives the select's own figures on the merged netlist from
-`signoff run signoff/select.toml` in the CI run on commit 2416898 (SIGNOFF
-PASS, both faults caught, bench select with `python3 bench/edge.py --start
-5e-9 --modes`), and on the schematic from `signoff sim signoff/select.toml
-select --schematic --corner tt,ss,ff`.
+`signoff run signoff/select.toml` in the clean-clone CI run on commit a5ff822
+(SIGNOFF PASS, both faults caught, bench select with `python3 bench/edge.py
+--start 5e-9 --modes`), and on the schematic from `signoff sim
+signoff/select.toml select --schematic --corner tt,ss,ff`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 8 mA, 200 fF and 50 ohm per pad, extracted (ps, row select_edge, at most 70) | 46.28 | 64.88 | 36.34 |
-| The same edge at 4 mA, extracted (ps) | 59.47 | 81.25 | 44.97 |
-| Pad swing at 8 mA / 4 mA, extracted (mVppd) | 410.1 / 210.9 | 462.3 / 243.5 | 375.6 / 189.9 |
-| Ground current at 8 mA / 4 mA, extracted (mA) | 7.769 / 3.988 | 7.475 / 3.888 | 7.975 / 4.089 |
-| Switch time, 8 to 4 mA / 4 to 8 mA, extracted (ns) | 3.0 / 6.5 | 1.5 / 8.5 | 2.5 / 5.0 |
+| The same edge at 4 mA, extracted (ps) | 59.47 | 81.24 | 44.97 |
+| Pad swing at 8 mA / 4 mA, extracted (mVppd) | 410.1 / 210.9 | 462.4 / 243.5 | 375.6 / 189.9 |
+| Ground current at 8 mA / 4 mA, extracted (mA) | 7.769 / 3.988 | 7.476 / 3.889 | 7.975 / 4.089 |
+| Switch time, 8 to 4 mA / 4 to 8 mA, extracted (ns) | 3.0 / 6.0 | 1.5 / 8.0 | 2.5 / 4.5 |
 | The 8 mA edge on the schematic without wire loads (ps) | 40.53 | 58.33 | 31.86 |
 | Cell area (um2) | 3033.2 | | |
 | Wiring capacitance from extraction, all nets / each pad (fF) | 601.5 / 99.7, 102.2 | | |
 | Estimated wire loads it replaces, all / each pad (fF) | 70 / 20 | | |
+
+### 2.5 Logic through the stock flow
+
+`python3 flow/flow.py` runs the kit's stock OpenROAD flow for sky130hd on
+foyer_top, which holds foyer_logic with the eight wires' 250 MHz stages and
+receive FIFOs, through detailed routing. It then times the routed layout at
+the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V)
+with a 5 % derate and prints the six flow rows. flow/config.mk gives each
+setting of the stock flow with its reason. Bench flow of the lane's
+configuration runs the same command with a limit of 90 minutes.
+
+The table below gives bench flow in the clean-clone CI run on commit a5ff822
+and the last run of `python3 flow/flow.py` alone on the same RTL (stock flow,
+routed layout). In CI the flow took 46.2 minutes of wall time on four threads
+beside the rest of the configuration, of which detailed routing took
+21.9 minutes, with 6,543 CPU s. The run alone took 35.6 minutes, with
+7,008 CPU s and at most 2.73 GB in use. In both, foyer_top had 27,299 cells
+after synthesis and a design area of 435,085 um2 at 36 % utilisation.
+
+| Figure (routed foyer_top) | Row | Limit | CI, a5ff822 | Run alone |
+|---|---|---|---|---|
+| Detailed-route violations | flow_violations | at most 0 | 0 | 0 |
+| On-chip variation derate (%) | flow_derate | at least 5 | 5 | 5 |
+| Worst setup slack, slow corner (ns) | setup_slack_slow | at least 0 | -0.281, fails | -0.281, fails |
+| Worst hold slack, slow corner (ns) | hold_slack_slow | at least 0 | +0.222 | +0.222 |
+| Worst setup slack, fast corner (ns) | setup_slack_fast | at least 0 | +1.085 | +1.085 |
+| Worst hold slack, fast corner (ns) | hold_slack_fast | at least 0 | +0.083 | +0.083 |
+| Nets over the antenna ratios after detailed routing (antenna_violations) | | | 17 | 17 |
+
+In both runs the worst setup path at the slow corner runs from align_wire's
+bit-slip select through the funnel shifter and the 32-bit marker compare into
+align.marked, and the next, at -0.264 ns, from the sequencer's phase into the
+enables of its working trims. Both need one more pipeline stage, which moves
+the timing of the marker search and of the offset search and has not been run,
+so row setup_slack_slow stands in signoff/pending. The worst path of the 250
+MHz stages and FIFOs, from the deserialiser's word toggle into its word, had
++0.053 ns of setup slack at the slow corner in the run alone. The antenna
+repair runs after global routing with a 30 % margin, and the repair after
+detailed routing is skipped, so the nets left over the ratios are printed and
+no row judges them. Two earlier routed runs gave a setup slack of -8.66 ns at
+the slow corner, on the logic before the cut, and -0.517 ns, on the first cut.
 
 ## 3 Commands
 
