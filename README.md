@@ -116,7 +116,13 @@ rise, so its counts stayed unknown. The receive logic now holds the checker's
 reset through a synchroniser on clk125, as foyer_logic does. Replayed through
 the mended logic, the received events that run kept give 288 bits and no
 error on both routes at tt, ss and ff (`vvp build/rtl/lane_rx_replay.vvp`),
-and a replay test now starts the read clocks after reset. Bench logic's limit
+and a replay test now starts the read clocks after reset. On this revision
+`python3 bench/lane.py --corner C --jobs 2` (transistors, extracted select)
+gave 0 errors in 288 bits on both routes at tt and ss, eye heights of 178.4
+and 281.5 mVppd at tt and 219.5 and 340.8 mVppd at ss (short at 4 mA, long at
+8 mA), model errors of at most 1.2 % in height and 0.5 % in width at tt and
+1.9 % and 1.8 % at ss, 10.31 and 12.42 pJ/bit at tt, and 1178 to 1383 CPU s
+per route. These are not CI runs, and ff was not run. Bench logic's limit
 is 30 minutes, since its single and pair benches ran past 10 minutes of wall
 time beside the lane and the flow, while `python3 bench/logic.py` on this
 revision took 275 CPU s (32 cases, no failure, training 3,479 word clocks).
