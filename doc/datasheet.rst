@@ -176,6 +176,10 @@ ss      slow     1.71 V  105 C        high                      1.24 x
 ff      fast     1.89 V  -40 C        low                       0.82 x
 ======  =======  ======  ===========  ========================  ====================
 
+Trained deskew codes hold only near the supply and temperature at which
+training ran, and nothing tracks them afterwards, so training must be repeated
+once either has moved far from those conditions (section 10).
+
 The benches supply the 2 GHz clock through 50 ohm per side with 30 ps edges,
 and the 100 uA reference. Each route is a differential RLGC ladder with skin
 effect and dielectric loss, and every pad carries 200 fF of pad and ESD
@@ -994,8 +998,10 @@ crossed-corners            Each block's shortest bench ran once at the four cros
                            19 ns.
 finding-bias-per-wire      The bias block serves one wire. Wires 1 to 7 need their own bias cells with start-up
                            paths, and row bias_startup has not been run with the slice's eight wires as load.
-case-deskew-drift          Nothing tracks drift after training, and no lane run has been trained at one end of
-                           the temperature and supply range and run at the other.
+case-deskew-drift          Fails. The receive clock path's delay moves with supply and temperature while the
+                           data path's does not, so a wire trained at one end of the specified supply or
+                           temperature range loses its eye at the other end. Nothing tracks the drift after
+                           training.
 case-idle-offset           The sampler bench trims from an idle transmitter modelled as a bench source with
                            50 ohm per side, not from an idle tx_select with its pair mismatch.
 finding-mult-mismatch      The schematics' multiplied devices carry m without mult, so their mismatch is that of

@@ -124,8 +124,7 @@ was written. Each is listed with what the design does about it now.
      - Deskew trained at one temperature and supply drifts out of the eye at
        the other end of the range.
      - serious
-     - Open. Drift tracking and a lane run trained at one extreme and run at
-       the other are pending.
+     - Open, as V5.
    * - C3
      - Offset calibration needs the far transmitters idle, and nothing
        coordinates two chiplets leaving reset at different times.
@@ -318,8 +317,9 @@ has not yet been judged in a CI run.
      - The sampling clock moves about 2 ps/mV with the supply, which no run
        or budget carries.
      - serious
-     - Open.
-     - Pending (case-deskew-drift).
+     - Open. Nothing tracks the drift after training, so a wire trained at
+       one end of the supply or temperature range loses its eye at the other.
+     - Fails, pending (case-deskew-drift).
    * - V6
      - The model takes the select's ripple at each clock crossing for
        intersymbol interference, so its eye width errs with one sign, by 6 to
