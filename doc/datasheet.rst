@@ -229,7 +229,7 @@ within 1 % of its final value, and it is resolved to one clock period
 (0.5 ns). The table below gives the bench's figures on the schematic (``signoff
 sim signoff/select.toml select --schematic --corner C``) and on the merged
 extraction of the drawing with its mode devices (the clean-clone CI run on
-commit a5ff822, ``signoff run signoff/select.toml``), both with ``python3 bench/edge.py
+commit 16a889f, ``signoff run signoff/select.toml``), both with ``python3 bench/edge.py
 --start 5e-9 --modes`` as the post command.
 
 =================================  =========  =========  =========  =========  =========  =========
@@ -421,24 +421,13 @@ Every row of the specification is judged by ``signoff run`` on the
 configuration that holds it, and only a last line of SIGNOFF PASS means signed
 off. Each figure below names its run and its source. A run named by a commit
 is the clean-clone run of CI on that commit, in which ``signoff run`` ran both
-configurations. The clean-clone CI run on commit a5ff822 ended with SIGNOFF
-PASS for the select's configuration and SIGNOFF FAIL for the lane's, in which
-33 of the 48 rows passed and one of the three faults failed, because its row
-logic_failures failed without the fault as well. Every row of bench lane was
-not measured, because the bench stopped at every corner, rows logic_failures
-and logic_cases were not measured, because bench logic passed its limit of 10
-minutes, and row setup_slack_slow missed with -0.281 ns (section 6.1). Rows
-bias_startup and tree_bits, which failed in the CI runs on commits 2416898
-(10.05 ns at ss) and 42de40e (128 bit errors of 128 at tt), are met at every
-corner (section 6.3). Row model_width_agreement, which failed at ss in the CI
-run on commit 2416898 (22.1 % against at most 20 %), has not been judged
-since. This revision mends both causes of that run's failures, and no whole
-CI run has judged it yet. The lane's receive logic now holds the checker's
-reset through a synchroniser on clk125, since the long route releases reset
-before the first clk125 rise, and replayed through it the received events of
-the run on commit a5ff822 give 288 bits and no error on both routes at tt, ss
-and ff. Bench logic's limit is 30 minutes. A figure named by a short run name comes from a run on this revision
-that is listed below its table. The sources are listed below.
+configurations. The clean-clone CI run on commit 16a889f ended with SIGNOFF
+PASS for the select's configuration and SIGNOFF OPEN for the lane's, which is
+not signed off. In the lane's configuration 47 of the 48 rows were met and
+the three faults were caught, and row setup_slack_slow missed with -0.281 ns
+(section 10). The run took 4070 s (67.8 minutes) on 8 cores, with at most
+18.6 GB in use. A figure named by a short run name comes from a run on this
+revision that is listed below its table. The sources are listed below.
 
 ======================  ==========================================================================
 Source                  Meaning
@@ -465,70 +454,54 @@ the bits compared, because a short run proves no low error rate.
 ======================  =======================================================  ===============  ===================  ===================  ===================  ======================  =======
 Row                     Figure                                                   Limit            tt                   ss                   ff                   Source                  Run
 ======================  =======================================================  ===============  ===================  ===================  ===================  ======================  =======
-prbs_typical            PRBS7 bit errors, every route                            at most 0        not measured, fails                                            transistors, extracted  a5ff822
-prbs_corners            PRBS7 bit errors, every route                            at most 0        not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
-prbs_bits               bits compared on the shorter run of the two routes       at least 254     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
-eye_height              eye height at the sampler input, long route, 8 mA        at least 150 mV  not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
-eye_width               eye width at the sampler input, long route, 8 mA (UI)    at least 0.5     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
-offset_residual         residual sampler offset after trim, worst of 12 (mV)     at most 8        1.78                 1.59                 1.11                 transistors, schematic  a5ff822
-trim_range              trim range, smaller direction, worst of 12 (mV)          at least 40      78.9                 80.6                 77.8                 transistors, schematic  a5ff822
-deskew_step             largest deskew step (ps)                                 at most 25       12.1                 14.6                 10.2                 transistors, schematic  a5ff822
-deskew_range            deskew range, lowest to highest code (ps)                at least 300     652                  803                  524                  transistors, schematic  a5ff822
-energy_long             energy per bit, long route, 8 mA (pJ)                    at most 28       not measured, fails                                            transistors, extracted  a5ff822
-energy_short            energy per bit, short route, 4 mA (pJ)                   at most 24       not measured, fails                                            transistors, extracted  a5ff822
-energy_short_stretch    the same, stretch (pJ)                                   at most 14       not measured                                                   transistors, extracted  a5ff822
-model_height_agreement  model eye height against the transistors, worst route    at most 20 %     not measured, fails  not measured, fails  not measured, fails  model, transistors      a5ff822
-model_width_agreement   model eye width against the transistors, worst route     at most 20 %     not measured, fails  not measured, fails  not measured, fails  model, transistors      a5ff822
-model_eye_height        eye height, long route, 8 mA, worst case (mVppd)         at least 150     263.9                326.3                218.6                model                   a5ff822
-model_eye_width         eye width, long route, 8 mA, worst case (UI)             at least 0.5     0.919                0.898                0.929                model                   a5ff822
-training_clocks         training of 8 wires by the logic (word clocks)           at most 20,000   3479                 3479                 3479                 model, RTL              a5ff822
-wires_trained           wires trained without a failure flag                     at least 8       8                    8                    8                    model, RTL              a5ff822
-timing_margin_stretch   timing margin at 1e-15, long route, 8 mA (UI, estimate)  at least 0.3     0.721                0.666                0.727                model                   a5ff822
-logic_failures          failed checks of the logic bench                         at most 0        not measured, fails                                            RTL                     a5ff822
-logic_cases             cases of the logic bench                                 at least 3       not measured, fails                                            RTL                     a5ff822
-reset_unknowns          outputs unknown after reset                              at most 0        0 of 471                                                       RTL                     a5ff822
-prbs_reference          word generator against a serial PRBS7, mismatches        at most 0        0 of 4064                                                      RTL                     a5ff822
-prbs_reference_bits     bits compared against the serial reference               at least 4064    4064                                                           RTL                     a5ff822
-flow_violations         detailed-route violations                                at most 0        0                                                              stock flow              a5ff822
-flow_derate             on-chip variation derate (%)                             at least 5       5                                                              stock flow              a5ff822
-setup_slack_slow        worst setup slack, slow corner, routed (ns)              at least 0       -0.281, fails                                                  stock flow              a5ff822
-hold_slack_slow         worst hold slack, slow corner, routed (ns)               at least 0       +0.222                                                         stock flow              a5ff822
-setup_slack_fast        worst setup slack, fast corner, routed (ns)              at least 0       +1.085                                                         stock flow              a5ff822
-hold_slack_fast         worst hold slack, fast corner, routed (ns)               at least 0       +0.083                                                         stock flow              a5ff822
+prbs_typical            PRBS7 bit errors, every route                            at most 0        0 of 2 x 288                                                   transistors, extracted  16a889f
+prbs_corners            PRBS7 bit errors, every route                            at most 0        0 of 2 x 288         0 of 2 x 288         0 of 2 x 288         transistors, extracted  16a889f
+prbs_bits               bits compared on the shorter run of the two routes       at least 254     288                  288                  288                  transistors, extracted  16a889f
+eye_height              eye height at the sampler input, long route, 8 mA        at least 150 mV  281.5                340.8                237.0                transistors, extracted  16a889f
+eye_width               eye width at the sampler input, long route, 8 mA (UI)    at least 0.5     0.947                0.953                0.949                transistors, extracted  16a889f
+offset_residual         residual sampler offset after trim, worst of 12 (mV)     at most 8        1.78                 1.59                 1.11                 transistors, schematic  16a889f
+trim_range              trim range, smaller direction, worst of 12 (mV)          at least 40      78.9                 80.6                 77.8                 transistors, schematic  16a889f
+deskew_step             largest deskew step (ps)                                 at most 25       12.1                 14.6                 10.2                 transistors, schematic  16a889f
+deskew_range            deskew range, lowest to highest code (ps)                at least 300     652                  803                  524                  transistors, schematic  16a889f
+energy_long             energy per bit, long route, 8 mA (pJ)                    at most 28       12.42                                                          transistors, extracted  16a889f
+energy_short            energy per bit, short route, 4 mA (pJ)                   at most 24       10.31                                                          transistors, extracted  16a889f
+energy_short_stretch    the same, stretch (pJ)                                   at most 14       10.31                                                          transistors, extracted  16a889f
+model_height_agreement  model eye height against the transistors, worst route    at most 20 %     1.2                  1.9                  0.7                  model, transistors      16a889f
+model_width_agreement   model eye width against the transistors, worst route     at most 20 %     0.5                  1.8                  0.8                  model, transistors      16a889f
+model_eye_height        eye height, long route, 8 mA, worst case (mVppd)         at least 150     263.9                326.3                218.6                model                   16a889f
+model_eye_width         eye width, long route, 8 mA, worst case (UI)             at least 0.5     0.919                0.898                0.929                model                   16a889f
+training_clocks         training of 8 wires by the logic (word clocks)           at most 20,000   3479                 3479                 3479                 model, RTL              16a889f
+wires_trained           wires trained without a failure flag                     at least 8       8                    8                    8                    model, RTL              16a889f
+timing_margin_stretch   timing margin at 1e-15, long route, 8 mA (UI, estimate)  at least 0.3     0.721                0.666                0.727                model                   16a889f
+logic_failures          failed checks of the logic bench                         at most 0        0                                                              RTL                     16a889f
+logic_cases             cases of the logic bench                                 at least 3       32                                                             RTL                     16a889f
+reset_unknowns          outputs unknown after reset                              at most 0        0 of 471                                                       RTL                     16a889f
+prbs_reference          word generator against a serial PRBS7, mismatches        at most 0        0 of 4064                                                      RTL                     16a889f
+prbs_reference_bits     bits compared against the serial reference               at least 4064    4064                                                           RTL                     16a889f
+flow_violations         detailed-route violations                                at most 0        0                                                              stock flow              16a889f
+flow_derate             on-chip variation derate (%)                             at least 5       5                                                              stock flow              16a889f
+setup_slack_slow        worst setup slack, slow corner, routed (ns)              at least 0       -0.281, fails                                                  stock flow              16a889f
+hold_slack_slow         worst hold slack, slow corner, routed (ns)               at least 0       +0.222                                                         stock flow              16a889f
+setup_slack_fast        worst setup slack, fast corner, routed (ns)              at least 0       +1.085                                                         stock flow              16a889f
+hold_slack_fast         worst hold slack, fast corner, routed (ns)               at least 0       +0.083                                                         stock flow              16a889f
 ======================  =======================================================  ===============  ===================  ===================  ===================  ======================  =======
-
-Bench lane stopped at every corner in the CI run on commit a5ff822. The RTL
-replay of the long route's received words printed unknown counts of bits and
-errors (``prbs_check bits=x``), so the bench printed no figure, and every row
-that reads it was not measured and fails. The lane's last figures come from
-the CI run on commit 2416898 (section 6.4), in which every lane row was met
-but model_width_agreement at ss, and for the short route at 4 mA from
-``python3 bench/lane.py --corner C --route short --jobs 1`` at tt and ss on
-this revision (lane short, section 6.4). Bench logic had not finished after
-its limit of 10 minutes, so rows logic_failures and logic_cases were not
-measured and fail. Its first bench, the single logic instance, had printed
-22 cases with no failure in 1063 checks and 3479 word clocks of training
-before the pair bench of two instances started.
 
 Row model_width_agreement failed at ss in the CI run on commit 2416898, where
 the model's eye on the short route at 4 mA, after a change from 8 mA, was
 22.1 % narrower than the transistors' eye. The model took the select's ripple
 at each clock crossing as intersymbol interference, and that ripple weighs
 twice as much against the 4 mA swing. The model now takes the ripple as
-periodic in the clock (section 8). On the waves that the CI run on commit
-2416898 kept, this revision's model, run without ngspice (offline), errs by at
-most 1.9 % in width and 2.7 % in height, and in the lane short runs by at most
-0.5 % and 1.0 %. No CI run has yet judged the agreement rows with it. The
-short route runs at 4 mA after a change from 8 mA, so energy_short and
-energy_short_stretch are 4 mA figures, 10.31 pJ/bit at tt in the lane short
-run and 10.30 pJ/bit in the CI run on commit 2416898.
+periodic in the clock (section 8), and in the CI run on commit 16a889f it errs
+by at most 1.9 % in height and 1.8 % in width, both on the long route at ss
+(section 6.4). The short route runs at 4 mA after a change from 8 mA, so
+energy_short and energy_short_stretch are 4 mA figures.
 
 Bench flow runs ``python3 flow/flow.py``, which takes foyer_top through the
 kit's stock OpenROAD flow for sky130hd to a routed layout and times that
 layout at both corners, and it is in the lane configuration with a limit of
 90 minutes. The flow rows above come from bench flow in the CI run on commit
-a5ff822, which took 46.2 minutes of wall time on four threads beside the rest
-of the configuration, with 6,543 CPU s. foyer_top had 27,299 cells after
+16a889f, which took 41.1 minutes of wall time on four threads beside the rest
+of the configuration, with 5,955 CPU s. foyer_top had 27,299 cells after
 synthesis and a design area of 435,085 um2 at 36 % utilisation. The last run
 of the same command alone on the same RTL gave the same six figures in
 35.6 minutes, with 7,008 CPU s and at most 2.73 GB in use. Five of the six
@@ -556,7 +529,7 @@ extracted netlist.
 ===========  ===============================================================================  ============  ======  ======  ======  ==========  ========
 Row          Figure                                                                           Limit         tt      ss      ff      Source      Run
 ===========  ===============================================================================  ============  ======  ======  ======  ==========  ========
-select_edge  worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 8 mA, 200 fF and 50 ohm per pad (ps)    at most 70    46.28   64.88   36.34   extracted   a5ff822
+select_edge  worst 20-80 % pad edge, PRBS7 at 4 Gb/s, 8 mA, 200 fF and 50 ohm per pad (ps)    at most 70    46.28   64.88   36.34   extracted   16a889f
 ===========  ===============================================================================  ============  ======  ======  ======  ==========  ========
 
 6.3 Rows of the project's own
@@ -569,26 +542,26 @@ fixed-seed mismatch samples.
 =========================  ===================================================================  ============  ===================  ===================  ===================  ======================  =======
 Row                        Figure                                                               Limit         tt                   ss                   ff                   Source                  Run
 =========================  ===================================================================  ============  ===================  ===================  ===================  ======================  =======
-select_headroom_data       data pair Vds less Vdsat in the select, 8 mA (mV)                    at least 50                        447                  539                  transistors, extracted  a5ff822
-select_headroom_clock      clock pair Vds less Vdsat in the select, 8 mA (mV)                   at least 50                        151                  181                  transistors, extracted  a5ff822
-select_headroom_tail       tail mirror Vds less Vdsat in the select, 8 mA (mV)                  at least 50                        187                  601                  transistors, extracted  a5ff822
-select_gate_swing          pre-driver swing at the select's gates (mV)                          at least 400                       611                  416                  transistors, extracted  a5ff822
-select_headroom_data_4ma   data pair Vds less Vdsat in the select, 4 mA (mV)                    at least 50                        531                  588                  transistors, extracted  a5ff822
-select_headroom_clock_4ma  clock pair Vds less Vdsat in the select, 4 mA (mV)                   at least 50                        190                  200                  transistors, extracted  a5ff822
-select_headroom_tail_4ma   tail mirror Vds less Vdsat in the select, 4 mA (mV)                  at least 50                        259                  658                  transistors, extracted  a5ff822
-select_data_margin         data at 90 % at the select's gates ahead of the selecting edge (ps)  at least 50                        57                   134                  transistors, extracted  a5ff822
-select_data_hold           old data held at 90 % after the select lets go of it (ps)            at least 15                        67                   27                   transistors, extracted  a5ff822
-rx_clock_duty              forwarded-clock receiver duty-cycle error, 400 and 250 mVppd (ps)    at most 10    0.3                  4.1                  0.3                  transistors, schematic  a5ff822
-rx_clock_phase             ckb rise less ck rise less half a period (ps)                        at most 10    0.0                  0.2                  0.0                  transistors, schematic  a5ff822
-tree_bits                  16:2 tree and retimers, bit errors                                   at most 0     0 of 128             0 of 128             0 of 128             transistors, schematic  a5ff822
-retimer_setup              tree output ahead of the even retimer's ck2g fall (ps)               at least 150  212.6                211.3                213.8                transistors, schematic  a5ff822
-retimer_hold               tree output after the odd retimer's ck2g rise (ps)                   at least -15  4.7                  7.7                  2.8                  transistors, schematic  a5ff822
-receive_capture_margin     data change ahead of the first demux stage's edge (ps)               at least 100                       217                  218                  transistors, schematic  a5ff822
-receive_hold_margin        previous capturing edge ahead of the data change (ps)                at least 100                       245                  218                  transistors, schematic  a5ff822
-bias_startup               bias outputs and select tails within 1 % after a 1 ns ramp (ns)      at most 10    6.10                 8.26                 8.95                 transistors, extracted  a5ff822
-mode_change_errors         PRBS7 bit errors, short route, after its change from 8 to 4 mA       at most 0     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
-mode_change_bits           bits compared, short route, all after the change                     at least 254  not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
-mode_change_settle         pads' common mode within 2 % of the 4 mA level after it (ns)         at most 4     not measured, fails  not measured, fails  not measured, fails  transistors, extracted  a5ff822
+select_headroom_data       data pair Vds less Vdsat in the select, 8 mA (mV)                    at least 50                        447                  539                  transistors, extracted  16a889f
+select_headroom_clock      clock pair Vds less Vdsat in the select, 8 mA (mV)                   at least 50                        151                  181                  transistors, extracted  16a889f
+select_headroom_tail       tail mirror Vds less Vdsat in the select, 8 mA (mV)                  at least 50                        187                  601                  transistors, extracted  16a889f
+select_gate_swing          pre-driver swing at the select's gates (mV)                          at least 400                       611                  416                  transistors, extracted  16a889f
+select_headroom_data_4ma   data pair Vds less Vdsat in the select, 4 mA (mV)                    at least 50                        531                  588                  transistors, extracted  16a889f
+select_headroom_clock_4ma  clock pair Vds less Vdsat in the select, 4 mA (mV)                   at least 50                        190                  200                  transistors, extracted  16a889f
+select_headroom_tail_4ma   tail mirror Vds less Vdsat in the select, 4 mA (mV)                  at least 50                        259                  658                  transistors, extracted  16a889f
+select_data_margin         data at 90 % at the select's gates ahead of the selecting edge (ps)  at least 50                        57                   134                  transistors, extracted  16a889f
+select_data_hold           old data held at 90 % after the select lets go of it (ps)            at least 15                        67                   27                   transistors, extracted  16a889f
+rx_clock_duty              forwarded-clock receiver duty-cycle error, 400 and 250 mVppd (ps)    at most 10    0.3                  4.1                  0.3                  transistors, schematic  16a889f
+rx_clock_phase             ckb rise less ck rise less half a period (ps)                        at most 10    0.0                  0.2                  0.0                  transistors, schematic  16a889f
+tree_bits                  16:2 tree and retimers, bit errors                                   at most 0     0 of 128             0 of 128             0 of 128             transistors, schematic  16a889f
+retimer_setup              tree output ahead of the even retimer's ck2g fall (ps)               at least 150  212.6                211.3                213.8                transistors, schematic  16a889f
+retimer_hold               tree output after the odd retimer's ck2g rise (ps)                   at least -15  4.7                  7.7                  2.8                  transistors, schematic  16a889f
+receive_capture_margin     data change ahead of the first demux stage's edge (ps)               at least 100                       217                  218                  transistors, schematic  16a889f
+receive_hold_margin        previous capturing edge ahead of the data change (ps)                at least 100                       245                  218                  transistors, schematic  16a889f
+bias_startup               bias outputs and select tails within 1 % after a 1 ns ramp (ns)      at most 10    6.10                 8.26                 8.95                 transistors, extracted  16a889f
+mode_change_errors         PRBS7 bit errors, short route, after its change from 8 to 4 mA       at most 0     0 of 288             0 of 288             0 of 288             transistors, extracted  16a889f
+mode_change_bits           bits compared, short route, all after the change                     at least 254  288                  288                  288                  transistors, extracted  16a889f
+mode_change_settle         pads' common mode within 2 % of the 4 mA level after it (ns)         at most 4     1.0                  3.0                  2.0                  transistors, extracted  16a889f
 =========================  ===================================================================  ============  ===================  ===================  ===================  ======================  =======
 
 Row bias_startup failed at ss in the CI run on commit 2416898, where the bias
@@ -619,11 +592,9 @@ commit 2416898. foyer-span design failures, section 15, gives the cause and
 the fix.
 
 The mode-change rows judge the short route's run, which starts at 8 mA and
-changes to 4 mA (section 6.4). They failed without a figure in the CI run on
-commit a5ff822, because bench lane stopped (section 6.1), and section 6.4
-gives their figures from the CI run on commit 2416898. The retimer hold row
-allows -15 ps because the odd retimer keeps its old bit to about -40 ps. The
-receive timing rows are taken at deskew codes 0, 32 and 63.
+changes to 4 mA (section 6.4). The retimer hold row allows -15 ps because the
+odd retimer keeps its old bit to about -40 ps. The receive timing rows are
+taken at deskew codes 0, 32 and 63.
 
 6.4 Lane per route
 ~~~~~~~~~~~~~~~~~~
@@ -633,87 +604,58 @@ clock, through pads and route, at one corner, with the deskew and trim codes
 that the logic trained on the model. The long route's neighbours are driven.
 The long route runs in the 8 mA mode, and the short route in the 4 mA mode
 after a change from 8 mA inside its run, described below. The table below
-gives the figures of the CI run on commit 2416898 for each route, which ran
-the lane in this configuration. The CI run on commit a5ff822 ran it in the
-same configuration, but bench lane stopped at every corner without a figure
-(section 6.1). The last row of model errors comes from this revision's model
-on the waves of the run on commit 2416898 (offline, section 6.1).
+gives the figures of the CI run on commit 16a889f for each route.
 
 =================================================  ===========  ===========  ===========  ===========  ===========  ===========
 Figure                                             tt short     tt long      ss short     ss long      ff short     ff long
 =================================================  ===========  ===========  ===========  ===========  ===========  ===========
 PRBS7 bit errors / bits compared                   0 / 288      0 / 288      0 / 288      0 / 288      0 / 288      0 / 288
-Eye height at the sampler input (mVppd)            177.9        281.6        218.4        337.7        152.0        236.2
-Eye width at the sampler input (UI)                0.972        0.947        0.975        0.945        0.981        0.951
-Model eye height, same bits (mVppd)                179.1        270.9        220.1        343.6        150.2        219.9
-Model eye width, same bits (UI)                    0.834        0.877        0.760        0.835        0.893        0.896
-Model error, height / width (%)                    0.7 / 14.1   3.8 / 7.4    0.8 / 22.1   1.8 / 11.7   1.2 / 8.9    6.9 / 5.7
-Model error, ripple periodic, offline (%)          0.6 / 0.3    1.2 / 0.5    1.5 / 0.5    2.7 / 1.9    0.2 / 0.1    0.7 / 0.7
-Energy per bit, one eighth of the clock path (pJ)  10.30        12.23        9.44         11.20        11.11        13.20
-Deskew code trained on the model                   23           24           15           17           15           16
-Trim codes trained on the model, even / odd        0x40 / 0x40  0x40 / 0x00  0x00 / 0x00  0x40 / 0x00  0x00 / 0x00  0x40 / 0x00
-CPU seconds of the route                           980          951          859          804          1201         1033
-CPU seconds per UI (632 UI short, 584 UI long)     1.55         1.63         1.36         1.38         1.90         1.77
+Eye height at the sampler input (mVppd)            178.4        281.5        219.5        340.8        152.1        237.0
+Eye width at the sampler input (UI)                0.972        0.947        0.975        0.953        0.980        0.949
+Model eye height, same bits (mVppd)                179.0        285.0        221.8        347.3        152.3        238.6
+Model eye width, same bits (UI)                    0.969        0.942        0.970        0.936        0.980        0.956
+Model error, height / width (%)                    0.4 / 0.3    1.2 / 0.5    1.0 / 0.5    1.9 / 1.8    0.1 / 0.1    0.7 / 0.8
+Energy per bit, one eighth of the clock path (pJ)  10.31        12.42        9.57         11.33        11.38        13.21
+Deskew code trained on the model                   25           49           36           37           47           17
+Trim codes trained on the model, even / odd        0x00 / 0x00  0x40 / 0x40  0x00 / 0x40  0x40 / 0x40  0x00 / 0x40  0x40 / 0x00
+CPU seconds of the route                           1241         1270         1184         1123         1477         1332
+CPU seconds per UI (632 UI short, 584 UI long)     1.96         2.17         1.87         1.92         2.34         2.28
 =================================================  ===========  ===========  ===========  ===========  ===========  ===========
 
-The figures come from the CI run on commit 2416898 (``signoff run
-signoff/lane.toml``, bench lane, transistors, extracted). The eye is folded
-over the bits of each run after its first 48 UI, 534 bits on the long route
-and 558 on the short route, and the model predicts the eye of the same bits
-from their launch times at the run's near-end pads. The CPU seconds of a
-route include its probe and its phase run, and the short route's also the
-phase run of its 8 mA start. Every route is within the 1,800 CPU s and 3 CPU s
-per UI allowed for one route. The model's block runs before the routes took
-1080 (tt), 1162 (ss) and 1160 (ff) CPU s.
-
-The table below gives the short route at 4 mA on this revision, from
-``python3 bench/lane.py --corner C --route short --jobs 1`` at tt and at ss
-(transistors, extracted, beside the model on the same bits). Each run had one
-ngspice thread, and the two ran at the same time. The long route and ff were
-not run.
-
-=====================================================  ============  ============
-Figure (short route, 4 mA)                             tt            ss
-=====================================================  ============  ============
-PRBS7 bit errors / bits compared                       0 / 288       0 / 288
-Eye height at the sampler input (mVppd)                178.4         219.5
-Eye width at the sampler input (UI)                    0.972         0.975
-Model eye height, same bits (mVppd)                    179.0         221.7
-Model eye width, same bits (UI)                        0.969         0.970
-Model error, height / width (%)                        0.4 / 0.3     1.0 / 0.5
-Energy per bit, one eighth of the clock path (pJ)      10.31         9.57
-Pads' common mode within 2 % after the change (ns)     1.0           3.0
-Clock path's current within 2 % after the change (ns)  0.0           4.0
-Pads' common-mode drop, 4 mA over 8 mA                 0.490         0.511
-CPU seconds of the route                               1398          1291
-CPU seconds of the model's block runs                  901           1017
-=====================================================  ============  ============
+The figures come from ``signoff run signoff/lane.toml``, bench lane
+(transistors, extracted). The eye is folded over the bits of each run after
+its first 48 UI, 534 bits on the long route and 558 on the short route, and
+the model predicts the eye of the same bits from their launch times at the
+run's near-end pads. The CPU seconds of a route include its probe and its
+phase run, and the short route's also the phase run of its 8 mA start. Every
+route is within the 1,800 CPU s and 3 CPU s per UI allowed for one route. The
+model's block runs before the routes took 1247 (tt), 1411 (ss) and 1334 (ff)
+CPU s.
 
 The short route's run crosses a mode change. It starts in the 8 mA mode with
 the codes trained on the model for that mode, and 56 UI after its first half
 leaves, the mode pin of both selects and the receive codes change together to
 the 4 mA mode and its own codes, as the logic's registers reload them. The
 receive logic leaves reset 16 UI after the change, so every bit compared and
-the eye and energy windows lie after it. In the CI run on commit 2416898 there
-were 0 errors in 288 bits at every corner, and the pads' common mode was
-within 2 % of its 4 mA level 1.0 (tt), 1.0 (ss) and 2.0 ns (ff) after the
-change, resolved to 1 ns, the span over which it is judged (rows
-mode_change_errors, mode_change_bits and mode_change_settle, section 6.3). The
-ratio of the pads' common-mode drops must lie within 20 % of the ratio of the
-two modes' tails, 0.4 to 0.6 for a change from 8 to 4 mA and 1.6 to 2.4 for
-one from 4 to 8 mA. The table below gives the change's further figures from
-the CI run.
+the eye and energy windows lie after it. In the CI run there were 0 errors in
+288 bits at every corner, and the pads' common mode was within 2 % of its
+4 mA level 1.0 (tt), 3.0 (ss) and 2.0 ns (ff) after the change, resolved to
+1 ns, the span over which it is judged (rows mode_change_errors,
+mode_change_bits and mode_change_settle, section 6.3). The ratio of the pads'
+common-mode drops must lie within 20 % of the ratio of the two modes' tails,
+0.4 to 0.6 for a change from 8 to 4 mA and 1.6 to 2.4 for one from 4 to 8 mA.
+The table below gives the change's further figures from the CI run.
 
 =====================================================  ============  ============  ===========  ======================  =======
 Figure (short route)                                   tt            ss            ff           Source                  Run
 =====================================================  ============  ============  ===========  ======================  =======
-Mode pin falls, from the run's start (ns)              18.66         18.94         16.45        transistors, extracted  2416898
-Receive logic leaves reset (ns)                        22.66         22.94         20.45        transistors, extracted  2416898
-Deskew code at 8 mA before the change                  25            17            17           transistors, extracted  2416898
-Trim codes at 8 mA before the change, even / odd       0x40 / 0x00   0x40 / 0x00   0x40 / 0x00  transistors, extracted  2416898
-Pads' common-mode drop at 8 mA / 4 mA (mV)             106.7 / 54.0  130.2 / 68.0  92.6 / 46.8  transistors, extracted  2416898
-Pads' common-mode drop, 4 mA over 8 mA                 0.506         0.522         0.505        transistors, extracted  2416898
-Clock path's current within 2 % after the change (ns)  0.0           4.0           0.0          transistors, extracted  2416898
+Mode pin falls, from the run's start (ns)              17.17         16.44         19.96        transistors, extracted  16a889f
+Receive logic leaves reset (ns)                        21.17         20.44         23.96        transistors, extracted  16a889f
+Deskew code at 8 mA before the change                  32            18            48           transistors, extracted  16a889f
+Trim codes at 8 mA before the change, even / odd       0x00 / 0x40   0x00 / 0x40   0x00 / 0x40  transistors, extracted  16a889f
+Pads' common-mode drop at 8 mA / 4 mA (mV)             107.3 / 52.6  128.9 / 65.9  92.7 / 46.5  transistors, extracted  16a889f
+Pads' common-mode drop, 4 mA over 8 mA                 0.490         0.511         0.502        transistors, extracted  16a889f
+Clock path's current within 2 % after the change (ns)  0.0           4.0           0.0          transistors, extracted  16a889f
 =====================================================  ============  ============  ===========  ======================  =======
 
 6.5 Further characteristics
@@ -725,15 +667,15 @@ The table below gives figures that no row judges.
 Figure                                                 tt             ss             ff             Source                      Run
 =====================================================  =============  =============  =============  ==========================  =========
 Back-termination per pad, padp / padn (ohm)            50.25 / 50.43  60.26 / 60.44  42.93 / 43.11  extraction with resistance  select-rc
-Static pad swing at 8 mA, worst of 12 samples (mVppd)                 448            326            transistors, extracted      a5ff822
-Pad swing, PRBS7 at 4 Gb/s, 8 mA (mVppd)               410.1          462.4          375.6          transistors, extracted      a5ff822
+Static pad swing at 8 mA, worst of 12 samples (mVppd)                 448            326            transistors, extracted      16a889f
+Pad swing, PRBS7 at 4 Gb/s, 8 mA (mVppd)               410.1          462.4          375.6          transistors, extracted      16a889f
 ck2g duty-cycle error (ps)                             -0.23          -1.15          0.25           transistors, schematic      tx_clock
-Sampler raw offset, largest of 12 samples (mV)         13.0           10.7           15.8           transistors, schematic      a5ff822
+Sampler raw offset, largest of 12 samples (mV)         13.0           10.7           15.8           transistors, schematic      16a889f
 Route loss at 2 GHz, short / long (dB)                 1.000 / 3.000                                route model                 route AC
 Far-end crosstalk at 2 GHz, each neighbour (dB)        -30.0                                        route model                 route AC
-Static pad swing at 4 mA, worst of 12 samples (mVppd)                 227            164            transistors, extracted      a5ff822
-Worst 20-80 % pad edge at 4 mA, PRBS7 at 4 Gb/s (ps)   59.47          81.24          44.97          transistors, extracted      a5ff822
-Select cell area (um2)                                 3033.2                                       drawn layout                a5ff822
+Static pad swing at 4 mA, worst of 12 samples (mVppd)                 227            164            transistors, extracted      16a889f
+Worst 20-80 % pad edge at 4 mA, PRBS7 at 4 Gb/s (ps)   59.47          81.24          44.97          transistors, extracted      16a889f
+Select cell area (um2)                                 3033.2                                       drawn layout                16a889f
 =====================================================  =============  =============  =============  ==========================  =========
 
 The runs not named by a commit are ``make select-rc`` (select-rc), which
@@ -756,38 +698,33 @@ loads. The table below gives the measured totals.
 ===============================================  =====  =====  =====  ======================  ==========
 Route and mode (pJ/bit)                          tt     ss     ff     Source                  Run
 ===============================================  =====  =====  =====  ======================  ==========
-Long route, 8 mA                                 12.23  11.20  13.20  transistors, extracted  2416898
-Short route, 4 mA                                10.31  9.57          transistors, extracted  lane short
-Short route, 4 mA                                10.30  9.44   11.11  transistors, extracted  2416898
+Long route, 8 mA                                 12.42  11.33  13.21  transistors, extracted  16a889f
+Short route, 4 mA                                10.31  9.57   11.38  transistors, extracted  16a889f
 Short route, 8 mA, before the 4 mA mode existed  12.24  11.20  13.21  transistors, extracted  a464675
 ===============================================  =====  =====  =====  ======================  ==========
 
-energy_short is the short route's figure at 4 mA at tt, 10.31 pJ/bit in the
-run of ``python3 bench/lane.py --corner tt --route short --jobs 1`` on this
-revision (lane short, section 6.4), within the 24 pJ/bit of the row and the
-14 pJ/bit of its stretch row. In each of these runs the short route's energy
-window lies after its change from 8 mA. The three energy rows failed without a
-figure in the CI run on commit a5ff822, because bench lane stopped
-(section 6.1).
+energy_short is the short route's figure at 4 mA at tt, 10.31 pJ/bit, within
+the 24 pJ/bit of the row and the 14 pJ/bit of its stretch row, and
+energy_long is 12.42 pJ/bit, within its 28 pJ/bit. In each of these runs the
+short route's energy window lies after its change from 8 mA.
 
 The select's tail draws its current through its back-termination and through
 the far-end termination on the receive wire's supply, so the 4 mA mode lowers
 both groups. From the long route at 8 mA to the short route at 4 mA the
-transmit wire's current falls by 2.47 mA and the receive wire's by 1.35 mA.
+transmit wire's current falls by 2.47 mA and the receive wire's by 1.73 mA.
 The shared clock path holds the forwarded clock's select, which follows the
 same mode pin. The table below splits the energy per bit at tt of the CI run
-on commit 2416898 by the lane bench's three supply groups, from the mean
+on commit 16a889f by the lane bench's three supply groups, from the mean
 currents that it prints (current_txd, current_rxd and current_clock of each
-route), with one eighth of the shared clock path's current. The lane short
-run at tt gave 10.55, 8.66 and 29.67 mA for the short route's three groups.
+route), with one eighth of the shared clock path's current.
 
 ===================================  ======================  ======================
 Supply group (tt)                    Long route, 8 mA        Short route, 4 mA
 ===================================  ======================  ======================
 Transmit wire                        13.02 mA, 5.86 pJ/bit   10.55 mA, 4.75 pJ/bit
-Receive wire                         9.98 mA, 4.49 pJ/bit    8.63 mA, 3.88 pJ/bit
+Receive wire                         10.39 mA, 4.68 pJ/bit   8.66 mA, 3.90 pJ/bit
 One eighth of the shared clock path  4.18 mA, 1.88 pJ/bit    3.71 mA, 1.67 pJ/bit
-Total                                27.18 mA, 12.23 pJ/bit  22.89 mA, 10.30 pJ/bit
+Total                                27.59 mA, 12.42 pJ/bit  22.92 mA, 10.31 pJ/bit
 ===================================  ======================  ======================
 
 The table below gives the plan's energy budget per wire at tt, an estimate
@@ -807,8 +744,8 @@ One eighth of the shared clock path (45 mW in all)               5.6 mW         
 Total                                                            49.1 mW, 12.3 pJ/bit   41.9 mW, 10.5 pJ/bit
 ===============================================================  =====================  ===================
 
-The measured totals at tt, 12.23 pJ/bit and 10.30 or 10.31 pJ/bit, are
-within 2 % of the plan's 12.3 and 10.5 pJ/bit. The logic's power is not
+The measured totals at tt, 12.42 and 10.31 pJ/bit, are within 2 % of the
+plan's 12.3 and 10.5 pJ/bit. The logic's power is not
 included in either table.
 
 8 Link model
@@ -854,7 +791,7 @@ The offset left by calibration in idle stands for the transmit pair's
 mismatch (3 sigma) and is applied with either sign. A transmit duty-cycle
 error of 0.04 UI is taken from the plan's budget where the odd-position edges
 cannot be measured. The table below gives the model's figures for the long
-route at 8 mA from the clean-clone CI run on commit a5ff822 (bench model).
+route at 8 mA from the clean-clone CI run on commit 16a889f (bench model).
 
 ===================================================  =====  =====  =====
 Figure (long route, 8 mA, model)                     tt     ss     ff
@@ -865,7 +802,7 @@ Crosstalk of both neighbours, worst case (mVppd)     3.9    7.5    2.9
 Timing margin at 1e-15, estimate (UI)                0.721  0.666  0.727
 Deskew code of wire 0                                49     37     17
 Training of 8 wires on the model (word clocks)       3479   3479   3479
-CPU seconds of the model bench                       619    705    676
+CPU seconds of the model bench                       510    553    547
 ===================================================  =====  =====  =====
 
 The deskew code of wire 0 lies about one UI above the 24 (tt) and 17 (ss) of
@@ -981,7 +918,7 @@ while one stands no release is cut.
 Item                       Reason
 =========================  ====================================================================================
 setup_slack_slow           Worst setup slack at the slow corner, -0.281 ns on the routed layout with the 5 %
-                           derate, from bench flow in the CI run on commit a5ff822, as in the last run of
+                           derate, from bench flow in the CI run on commit 16a889f, as in the last run of
                            python3 flow/flow.py alone on the same RTL. The worst path runs from align_wire's
                            bit-slip select through the funnel shifter and the 32-bit marker compare into
                            align.marked, and the path from the sequencer's phase into the enables of its
@@ -1010,9 +947,10 @@ finding-mult-mismatch      The schematics' multiplied devices carry m without mu
 
 Rows bias_startup, which failed at ss in the CI run on commit 2416898, and
 tree_bits, which failed at tt in the CI run on commit 42de40e, are met at every
-corner in the CI run on commit a5ff822 (section 6.3). Row
+corner in the CI runs on commits a5ff822 and 16a889f (section 6.3). Row
 model_width_agreement, which failed at ss in the CI run on commit 2416898, and
-every other row of bench lane failed without a figure in the CI run on commit
-a5ff822, because the bench stopped at every corner (section 6.1). The model
-takes the select's ripple as periodic, and the short route runs at 4 mA after
-a change from 8 mA, so energy_short is the 4 mA figure (sections 6.4 and 7).
+every other row of bench lane, which failed without a figure in the CI run on
+commit a5ff822, are met at every corner in the CI run on commit 16a889f
+(sections 6.1 and 6.4). The model takes the select's ripple as periodic, and
+the short route runs at 4 mA after a change from 8 mA, so energy_short is the
+4 mA figure (sections 6.4 and 7).

@@ -255,8 +255,7 @@ each finding with its fix and the run that covers it.
 The landed design was reviewed by reading its netlists, benches, model, logic,
 layout script and documents, by a clean-clone run of CI and by short runs of
 single blocks. The table below gives each finding with its fix and the run
-that covers it. Findings V4, V5, V7, V10 and V13 are open, and the fix of V6
-has not yet been judged in a CI run.
+that covers it. Findings V4, V5, V7, V10 and V13 are open.
 
 .. list-table::
    :header-rows: 1
@@ -343,10 +342,9 @@ has not yet been judged in a CI run.
        height errors of 0.2 to 2.7 %. ``python3 bench/lane.py --route short``
        at tt and ss on this revision: width errors 0.3 and 0.5 %, height
        errors 0.4 and 1.0 %. Rows ``model_width_agreement``,
-       ``model_height_agreement`` and the mode-change rows at every corner,
-       which no CI run has judged with this model, because bench ``lane``
-       stopped at every corner in the clean-clone run of CI on commit
-       a5ff822 (README, section 2).
+       ``model_height_agreement`` and the mode-change rows, met at every
+       corner in the clean-clone run of CI on commit 16a889f, with model
+       errors of at most 1.9 % in height and 1.8 % in width.
    * - V7
      - The logic does not close 125 MHz at the slow corner.
      - serious
@@ -365,8 +363,8 @@ has not yet been judged in a CI run.
        mode's set is registered, so the latched mode no longer reaches the 448
        code-set bits, and the register block, the sequencer and each wire have
        their own reset synchroniser.
-     - Open. Bench ``flow`` in the clean-clone run of CI on commit a5ff822
-       (stock flow, routed layout, 5 % derate), as in the last run of
+     - Open. Bench ``flow`` in the clean-clone runs of CI on commits a5ff822
+       and 16a889f (stock flow, routed layout, 5 % derate), as in the last run of
        ``python3 flow/flow.py`` alone on the same RTL: 0 route violations,
        setup slack -0.281 ns and hold slack +0.222 ns at the slow corner,
        +1.085 ns and +0.083 ns at the fast corner. The worst setup path runs
@@ -378,11 +376,9 @@ has not yet been judged in a CI run.
        ``setup_slack_slow`` is pending. Earlier routed runs gave -8.66 ns, on
        the logic before the cut, and -0.517 ns, on its first cut. The logic
        bench (``python3 bench/logic.py`` on this revision, RTL in Icarus): 32
-       cases, no failure, 3479 word clocks of training. In the same CI run bench
-       ``logic`` passed its limit of 10 minutes in the pair bench, after the
-       single instance had printed 22 cases with no failure and 3479 word
-       clocks, so rows ``logic_failures`` and ``logic_cases`` were not
-       measured. The two-clock read moved the worst trim residual of case
+       cases, no failure, 3479 word clocks of training, as bench ``logic``
+       gave in the clean-clone run of CI on commit 16a889f (rows
+       ``logic_failures`` and ``logic_cases``). The two-clock read moved the worst trim residual of case
        min_run from 1.42 to 1.10 LSB, case dead_receiver from 4,076 to 4,079
        word clocks and case far_restart from 9,378 to 9,379 word clocks.
    * - V8
@@ -421,8 +417,8 @@ has not yet been judged in a CI run.
        bench cases mode_in_deskew and mode_in_align. On the reduced logic
        every one of these cases passes in ``python3 bench/logic.py`` with logs
        identical to those of the logic before the cut. In the clean-clone run
-       of CI on commit a5ff822 the single-instance cases passed, and the pair
-       bench did not finish within the bench's limit of 10 minutes (V7).
+       of CI on commit 16a889f bench ``logic`` passed every case of the single
+       instance and the pair (V7).
    * - V10
      - The model's offset, aperture and jitter are stated, and its error
        maps assume an ideal trim.
@@ -566,9 +562,8 @@ and the reset bench cover them, with 32 cases and no failure in
 ``python3 bench/logic.py``, logs identical to those before the change, 0
 unknown outputs of 471 after reset, and 145 tests passed in
 tests/test_rtl.py, tests/test_pair.py and tests/test_logic.py. In the
-clean-clone run of CI on commit a5ff822 bench reset found 0 unknown outputs of
-471 and all 860 tests passed, while bench logic did not finish within its
-limit (section 4, V7).
+clean-clone run of CI on commit 16a889f bench reset found 0 unknown outputs of
+471, all 861 tests passed and bench logic passed its 32 cases (section 4, V7).
 
 .. list-table::
    :header-rows: 1

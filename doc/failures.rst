@@ -1681,4 +1681,6 @@ route, which releases reset after its mode change at about 21 ns, counted
 288 bits with no error. The lane's receive logic now holds the checker's
 reset through a synchroniser on clk125, as foyer_logic does, and the
 replays of that run's kept events give 288 bits and no error on both routes
-at tt, ss and ff. A replay test now starts the read clocks after reset.
+at tt, ss and ff. A replay test now starts the read clocks after reset. In the
+clean-clone CI run on commit 16a889f both routes counted 288 bits with no
+error at every corner.

@@ -80,52 +80,24 @@ simulated as its hand-written schematic with estimated wire loads. Rows of the
 specification that are not met or not built stand in signoff/pending, which
 CI prints.
 
-The figures come from the clean-clone run of .ci/run on commit a5ff822, which
+The figures come from the clean-clone run of .ci/run on commit 16a889f, which
 ran the lane's configuration (`signoff run -j 9 signoff/lane.toml`) beside the
-tests and the select's configuration, and 860 tests passed. The select's
-configuration ended SIGNOFF PASS, with both faults caught in 468 s. The lane's
-ended SIGNOFF FAIL, with spec and faults failed and 33 of its 48 rows passed.
-Bench lane stopped at every corner, because the RTL replay of the long route's
-received words printed unknown counts of bits and errors (`prbs_check
-bits=x`), so the bench printed no figure and its rows were not measured and
-fail: prbs_typical, prbs_corners, prbs_bits, eye_height, eye_width,
-energy_long, energy_short, model_height_agreement, model_width_agreement and
-the three mode-change rows. Section 2.1 therefore gives the lane from the CI
-run on commit 2416898, in which every lane row was met but
-model_width_agreement at ss (22.1 % against at most 20 %), and from runs of
-the short route on this revision. Bench logic passed its limit of 10 minutes
-in its pair bench, so rows logic_failures and logic_cases were not measured
-and fail (section 2.3). The faults stage took 880 s and failed with two of the
-three faults passed, because fault deskew_min_run_strict is judged on row
-logic_failures, which failed without the fault too, although the fault's own
-run counted 10 failed checks. Bench flow ran in the lane's configuration for
-the first time, in 46.2 minutes, and gave the figures of the flow's last run
-alone (section 2.5): five flow rows are met, and row setup_slack_slow missed
-with -0.281 ns against at least 0. Row bias_startup, which failed at ss in the
-CI run on commit 2416898 (10.05 ns against at most 10 ns), and row tree_bits,
-which failed at tt in the CI run on commit 42de40e with 128 bit errors of 128,
-are met at every corner (section 2.3). The fix of model_width_agreement has
-not yet been judged in a CI run. That run took 4939 s (82.3 minutes) on 8
-cores, with at most 18.8 GB of the machine's 23.5 GB in use (`free`, sampled
-every 10 s).
+tests and the select's configuration, unless a table names another run. 861
+tests passed. The select's configuration ended SIGNOFF PASS, with both faults
+caught in 258 s. The lane's ended SIGNOFF OPEN, which is not signed off. 47 of
+its 48 rows were met and its three faults were caught in 581 s, and row
+setup_slack_slow missed with -0.281 ns against at least 0 and stands in
+signoff/pending (section 2.5). The run took 4070 s (67.8 minutes) on 8 cores,
+with at most 18.6 GB of the machine's 23.5 GB in use (`free`, sampled every
+20 s). Each of the lane's six routes took 1123 to 1477 CPU s, within the
+review's budget of 1,800 CPU s for one route (section 2.1).
 
-This revision mends both causes, and no whole CI run has judged it yet. The
-checker takes reset on the clock edge, and the lane's receive logic fed it the
-raw reset, which the long route releases at 8.0 ns, before the first clk125
-rise, so its counts stayed unknown. The receive logic now holds the checker's
-reset through a synchroniser on clk125, as foyer_logic does. Replayed through
-the mended logic, the received events that run kept give 288 bits and no
-error on both routes at tt, ss and ff (`vvp build/rtl/lane_rx_replay.vvp`),
-and a replay test now starts the read clocks after reset. On this revision
-`python3 bench/lane.py --corner C --jobs 2` (transistors, extracted select)
-gave 0 errors in 288 bits on both routes at tt and ss, eye heights of 178.4
-and 281.5 mVppd at tt and 219.5 and 340.8 mVppd at ss (short at 4 mA, long at
-8 mA), model errors of at most 1.2 % in height and 0.5 % in width at tt and
-1.9 % and 1.8 % at ss, 10.31 and 12.42 pJ/bit at tt, and 1178 to 1383 CPU s
-per route. These are not CI runs, and ff was not run. Bench logic's limit
-is 30 minutes, since its single and pair benches ran past 10 minutes of wall
-time beside the lane and the flow, while `python3 bench/logic.py` on this
-revision took 275 CPU s (32 cases, no failure, training 3,479 word clocks).
+The clean-clone run on commit a5ff822 had ended SIGNOFF FAIL for the lane,
+because at every corner the RTL replay of the long route's received words
+printed unknown counts (`prbs_check bits=x`), and bench logic passed its limit
+of 10 minutes in its pair bench. The lane's receive logic now holds the
+checker's reset through a synchroniser on clk125 (foyer-span design failures,
+section 15), and bench logic's limit is 30 minutes.
 
 ### 2.1 Lane
 
@@ -155,115 +127,86 @@ leaves, the mode pin of both selects and the receive codes change to the 4 mA
 mode and its own codes. The receive logic leaves reset 16 UI later, so every
 bit compared and the eye and energy windows lie in the 4 mA mode, and the run
 lasts 632 UI. The long route runs in the 8 mA mode for 584 UI. The short
-route's figures and energy_short are therefore 4 mA figures. The CI runs on
-commits 2416898 and a5ff822 ran the lane in this configuration, and in the
-run on a5ff822 bench lane stopped at every corner without a figure
-(section 2). On commit 42de40e the short route ran at 8 mA, because the
-model's eye width at 4 mA had failed row model_width_agreement at ss (below),
-and on this revision it runs at 4 mA again with the model that takes the
-select's ripple as periodic (section 2.2).
+route's figures and energy_short are therefore 4 mA figures. On commit
+42de40e the short route ran at 8 mA, because the model's eye width at 4 mA
+had failed row model_width_agreement at ss (below), and it now runs at 4 mA
+again with the model that takes the select's ripple as periodic
+(section 2.2).
 
-The table below gives the lane's figures from the CI run on commit 2416898
-(bench lane), the last CI run in which the lane printed them, with the select
-as its merged extraction (build/extracted/tx_select_merged.spice) and every
-other block as its schematic. The CPU seconds were taken with the whole
-configuration running on 8 cores beside the tests. The row of model errors
-with the ripple taken as periodic comes from this revision's model, run
-without ngspice on the waves and edge records that the same run kept.
+The table below gives the lane's figures from the CI run (bench lane), with the
+select as its merged extraction (build/extracted/tx_select_merged.spice) and
+every other block as its schematic. The CPU seconds were taken with the whole
+configuration running on 8 cores beside the tests.
 
 | Figure | tt short, 4 mA | tt long, 8 mA | ss short, 4 mA | ss long, 8 mA | ff short, 4 mA | ff long, 8 mA |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 |
-| Eye height at the sampler input (mVppd) | 177.9 | 281.6 | 218.4 | 337.7 | 152.0 | 236.2 |
-| Eye width at the sampler input (UI) | 0.972 | 0.947 | 0.975 | 0.945 | 0.981 | 0.951 |
-| Model eye height, same bits (mVppd) | 179.1 | 270.9 | 220.1 | 343.6 | 150.2 | 219.9 |
-| Model eye width, same bits (UI) | 0.834 | 0.877 | 0.760 | 0.835 | 0.893 | 0.896 |
-| Model error, height / width (%) | 0.7 / 14.1 | 3.8 / 7.4 | 0.8 / 22.1 | 1.8 / 11.7 | 1.2 / 8.9 | 6.9 / 5.7 |
-| Model error with the ripple taken as periodic, same waves, height / width (%) | 0.6 / 0.3 | 1.2 / 0.5 | 1.5 / 0.5 | 2.7 / 1.9 | 0.2 / 0.1 | 0.7 / 0.7 |
-| Energy per bit, one eighth of the clock path (pJ) | 10.30 | 12.23 | 9.44 | 11.20 | 11.11 | 13.20 |
-| Deskew code trained on the model | 23 | 24 | 15 | 17 | 15 | 16 |
-| Trim codes trained on the model, even / odd | 0x40 / 0x40 | 0x40 / 0x00 | 0x00 / 0x00 | 0x40 / 0x00 | 0x00 / 0x00 | 0x40 / 0x00 |
-| CPU seconds of the route, probe and phase runs included (cpu_seconds_short, cpu_seconds_long) | 980 | 951 | 859 | 804 | 1201 | 1033 |
-| CPU seconds per UI of the route (632 UI short, 584 UI long) | 1.55 | 1.63 | 1.36 | 1.38 | 1.90 | 1.77 |
+| Eye height at the sampler input (mVppd) | 178.4 | 281.5 | 219.5 | 340.8 | 152.1 | 237.0 |
+| Eye width at the sampler input (UI) | 0.972 | 0.947 | 0.975 | 0.953 | 0.980 | 0.949 |
+| Model eye height, same bits (mVppd) | 179.0 | 285.0 | 221.8 | 347.3 | 152.3 | 238.6 |
+| Model eye width, same bits (UI) | 0.969 | 0.942 | 0.970 | 0.936 | 0.980 | 0.956 |
+| Model error, height / width (%) | 0.4 / 0.3 | 1.2 / 0.5 | 1.0 / 0.5 | 1.9 / 1.8 | 0.1 / 0.1 | 0.7 / 0.8 |
+| Energy per bit, one eighth of the clock path (pJ) | 10.31 | 12.42 | 9.57 | 11.33 | 11.38 | 13.21 |
+| Deskew code trained on the model | 25 | 49 | 36 | 37 | 47 | 17 |
+| Trim codes trained on the model, even / odd | 0x00 / 0x00 | 0x40 / 0x40 | 0x00 / 0x40 | 0x40 / 0x40 | 0x00 / 0x40 | 0x40 / 0x00 |
+| CPU seconds of the route, probe and phase runs included (cpu_seconds_short, cpu_seconds_long) | 1241 | 1270 | 1184 | 1123 | 1477 | 1332 |
+| CPU seconds per UI of the route (632 UI short, 584 UI long) | 1.96 | 2.17 | 1.87 | 1.92 | 2.34 | 2.28 |
 
 Every route is within the 1,800 CPU s and 3 CPU s per UI that the design
-review allows for one route (finding L2). The most was 1201 CPU s and 1.90 CPU s
-per UI, on the short route at ff. The model's block runs before the routes
-took 1080 (tt), 1162 (ss) and 1160 (ff) CPU s. The clock path's supply current
-was within 2 % per word clock by 4.00 ns on every route but the long route at
-ff, where it was within 2 % from the start. Every half changed at least 253 ps
-inside the low phase of ck250 at the tree's input, the received words had at
-least 1810 ps of setup and 2087 ps of hold at the receive word clock, and the
-neighbours' crossings at the receive pad lay 1.5 ps (tt), 0.9 ps (ss) and
-0.7 ps (ff) from the victim's. The eye is folded over 534 bits of the long
-route's run and 558 of the short route's. The worst model errors were 6.9 % in
-height and 22.1 % in width, and the width error on the short route at ss
-failed row model_width_agreement. The model's eye width was narrower than the
-transistors' on every route, because the model took the select's ripple at
-each clock crossing as intersymbol interference, and that ripple weighs twice
-as much against the 4 mA swing as against the 8 mA swing. With the ripple
-taken as periodic (section 2.2), the model's errors on the same waves are at
-most 2.7 % in height and 1.9 % in width.
+review allows for one route (finding L2). The most was 1477 CPU s and 2.34 CPU s
+per UI, on the short route at ff. The lane bench's model block runs before the
+routes took 1247 (tt), 1411 (ss) and 1334 (ff) CPU s. The clock path's supply
+current was within 2 % per word clock by 4.00 ns on every route but the short
+route at ff, where it was within 2 % from the start. Every half changed at
+least 254 ps inside the low phase of ck250 at the tree's input, the received
+words had at least 1811 ps of setup and 2090 ps of hold at the receive word
+clock, and the neighbours' crossings at the receive pad lay 1.5 ps (tt),
+0.9 ps (ss) and 0.6 ps (ff) from the victim's. The eye is folded over 534 bits
+of the long route's run and 558 of the short route's. The worst model errors
+were 1.9 % in height and 1.8 % in width, both on the long route at ss.
 
-The table below gives the short route at 4 mA on this revision, from
-`python3 bench/lane.py --corner C --route short --jobs 1` at ss and at tt
-(transistors with the select as its merged extraction, beside the model on the
-same bits). These runs are not CI runs, and the long route and ff were not
-run. Each run had one ngspice thread, and the two ran at the same time.
+The CI run on commit 2416898, before the model took the select's ripple as
+periodic, gave model errors of up to 6.9 % in height and 22.1 % in width, and
+the width error on the short route at ss failed row model_width_agreement.
+The model's eye width was narrower than the transistors' on every route,
+because the model took the select's ripple at each clock crossing as
+intersymbol interference, and that ripple weighs twice as much against the
+4 mA swing as against the 8 mA swing (section 2.2).
 
-| Figure (short route, 4 mA) | tt | ss |
-|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 288 | 0 / 288 |
-| Eye height at the sampler input (mVppd) | 178.4 | 219.5 |
-| Eye width at the sampler input (UI) | 0.972 | 0.975 |
-| Model eye height, same bits (mVppd) | 179.0 | 221.7 |
-| Model eye width, same bits (UI) | 0.969 | 0.970 |
-| Model error, height / width (%) | 0.4 / 0.3 | 1.0 / 0.5 |
-| Energy per bit, one eighth of the clock path (pJ) | 10.31 | 9.57 |
-| Pads' common mode within 2 % of its 4 mA level after the change (ns) | 1.0 | 3.0 |
-| Clock path's current within 2 % per word clock after the change (ns) | 0.0 | 4.0 |
-| Ratio of the pads' common-mode drops, 4 mA over 8 mA | 0.490 | 0.511 |
-| CPU seconds of the route (cpu_seconds_short) | 1398 | 1291 |
-| CPU seconds of the model's block runs | 901 | 1017 |
-
-The table below gives the mode change of the short route's run in the CI run
-on commit 2416898, which rows mode_change_errors, mode_change_bits and
-mode_change_settle of the project's own judge. The pads' common mode is judged
-in spans of 1 ns, so its settling is resolved to 1 ns. The ratio of the
-common-mode drops must lie within 20 % of the ratio of the two modes' tails,
-0.4 to 0.6 for a change from 8 to 4 mA and 1.6 to 2.4 for one from 4 to 8 mA.
+The table below gives the mode change of the short route's run in the CI run,
+which rows mode_change_errors, mode_change_bits and mode_change_settle judge.
+The pads' common mode is judged in spans of 1 ns, so its settling is resolved
+to 1 ns. The ratio of the common-mode drops must lie within 20 % of the ratio
+of the two modes' tails, 0.4 to 0.6 for a change from 8 to 4 mA and 1.6 to 2.4
+for one from 4 to 8 mA.
 
 | Figure (short route) | tt | ss | ff |
 |---|---|---|---|
 | Bit errors / bits compared, all after the change | 0 / 288 | 0 / 288 | 0 / 288 |
-| Mode pin falls, in the run (ns) | 18.66 | 18.94 | 16.45 |
-| Receive logic leaves reset, in the run (ns) | 22.66 | 22.94 | 20.45 |
-| Deskew code and trim codes, even / odd, at 8 mA before the change | 25, 0x40 / 0x00 | 17, 0x40 / 0x00 | 17, 0x40 / 0x00 |
-| Pads' common-mode drop at 8 mA / 4 mA (mV) | 106.7 / 54.0 | 130.2 / 68.0 | 92.6 / 46.8 |
-| Ratio of the drops, 4 mA over 8 mA | 0.506 | 0.522 | 0.505 |
-| Pads' common mode within 2 % of its 4 mA level after the change (ns, at most 4) | 1.0 | 1.0 | 2.0 |
+| Mode pin falls, in the run (ns) | 17.17 | 16.44 | 19.96 |
+| Receive logic leaves reset, in the run (ns) | 21.17 | 20.44 | 23.96 |
+| Deskew code and trim codes, even / odd, at 8 mA before the change | 32, 0x00 / 0x40 | 18, 0x00 / 0x40 | 48, 0x00 / 0x40 |
+| Pads' common-mode drop at 8 mA / 4 mA (mV) | 107.3 / 52.6 | 128.9 / 65.9 | 92.7 / 46.5 |
+| Ratio of the drops, 4 mA over 8 mA | 0.490 | 0.511 | 0.502 |
+| Pads' common mode within 2 % of its 4 mA level after the change (ns, at most 4) | 1.0 | 3.0 | 2.0 |
 | Clock path's current within 2 % per word clock after the change (ns) | 0.0 | 4.0 | 0.0 |
 
 Energy per bit is the mean supply current over the counted window, times VDD,
 over 4 Gb/s, with one eighth of the shared clock path. energy_short is the
-4 mA figure. It was 10.31 pJ/bit at tt in this revision's run of `python3
-bench/lane.py --corner tt --route short --jobs 1` and 10.30 pJ/bit in the CI
-run on commit 2416898, within the 24 pJ/bit of row energy_short and the
-14 pJ/bit of its stretch row (transistors, select extracted). energy_long was
-12.23 pJ/bit in that CI run. The CI run on commit a5ff822 measured no energy,
-because bench lane stopped (section 2). The short route at 8 mA gave
+4 mA figure, 10.31 pJ/bit at tt in the CI run, within the 24 pJ/bit of row
+energy_short and the 14 pJ/bit of its stretch row, and energy_long is
+12.42 pJ/bit (transistors, select extracted). The short route at 8 mA gave
 12.24 pJ/bit at tt in the CI run on commit a464675. The table below splits
-both figures of the run on commit 2416898 at tt by the lane bench's three
-supply groups (current_txd, current_rxd and current_clock of each route), with
-one eighth of the clock path's current for each wire, since the clock path
-serves eight wires.
+both figures at tt by the lane bench's three supply groups (current_txd,
+current_rxd and current_clock of each route), with one eighth of the clock
+path's current for each wire, since the clock path serves eight wires.
 
 | Supply group, tt | Long route, 8 mA | Short route, 4 mA |
 |---|---|---|
 | Transmit wire | 13.02 mA, 5.86 pJ/bit | 10.55 mA, 4.75 pJ/bit |
-| Receive wire | 9.98 mA, 4.49 pJ/bit | 8.63 mA, 3.88 pJ/bit |
-| One eighth of the shared clock path | 4.18 mA (33.46 / 8), 1.88 pJ/bit | 3.71 mA (29.66 / 8), 1.67 pJ/bit |
-| Total | 27.18 mA, 12.23 pJ/bit | 22.89 mA, 10.30 pJ/bit |
+| Receive wire | 10.39 mA, 4.68 pJ/bit | 8.66 mA, 3.90 pJ/bit |
+| One eighth of the shared clock path | 4.18 mA (33.47 / 8), 1.88 pJ/bit | 3.71 mA (29.67 / 8), 1.67 pJ/bit |
+| Total | 27.59 mA, 12.42 pJ/bit | 22.92 mA, 10.31 pJ/bit |
 
 The select's tail draws its current through its back-termination and through
 the far-end termination on the receive wire's supply, so the 4 mA mode lowers
@@ -292,8 +235,8 @@ eye rows use worst-case superposition of the edges. Noise of 1 mV rms at tt and
 1.5 mV rms at ss and ff, random jitter of 1 ps rms, an idle offset of 7 mV and a
 sampler aperture of 0.08 UI are stated, not simulated, so the timing margin at
 1e-15 is an estimate. Wires 1 to 7 take stated skews and offsets from a fixed
-seed. The table below gives its figures from the clean-clone CI run on commit
-a5ff822 (bench model), with the select's ripple taken as periodic (below).
+seed. The table below gives its figures from the CI run (bench model), with
+the select's ripple taken as periodic (below).
 
 | Figure (long route, 8 mA, model) | tt | ss | ff |
 |---|---|---|---|
@@ -306,7 +249,7 @@ a5ff822 (bench model), with the select's ripple taken as periodic (below).
 | Deskew code of wire 0 | 49 | 37 | 17 |
 | Noise assumed (mV rms) | 1 | 1.5 | 1.5 |
 | Random jitter assumed (ps rms) | 1 | 1 | 1 |
-| CPU seconds of the bench | 619 | 705 | 676 |
+| CPU seconds of the bench | 510 | 553 | 547 |
 
 The deskew code of wire 0 lies about one UI above the 24 (tt) and 17 (ss) of
 the CI run on commit 2416898. With the ripple taken as periodic, wire 0's
@@ -331,7 +274,7 @@ added back with the wrong sign or phase, or not at all, misses it by 16 to
 
 The table below gives the model's worst case for the long route at 8 mA before
 and after that change. The figures before come from the CI run on commit
-2416898, and those after from the CI run on commit a5ff822 (bench model).
+2416898, and those after from the CI run (bench model).
 
 | Figure (long route, 8 mA, model) | tt | ss | ff |
 |---|---|---|---|
@@ -374,9 +317,8 @@ and bits compared at every deskew code.
 
 ### 2.3 Blocks and logic
 
-The table below gives the block and logic figures. "The CI run" is the
-clean-clone run of .ci/run on commit a5ff822, in which every bench that holds
-the select simulates its merged extraction.
+The table below gives the block and logic figures. In the CI run every bench
+that holds the select simulates its merged extraction.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -400,8 +342,7 @@ the select simulates its merged extraction.
 | Sampler trim range, smaller direction, worst of 12 samples (mV) | 78.9 | 80.6 | 77.8 | the same runs |
 | Sampler raw offset, largest of 12 samples (mV) | 13.0 | 10.7 | 15.8 | the same runs |
 | Word generator against a serial PRBS7, mismatches / bits | 0 / 4064 | | | the CI run, bench prbs, RTL in Icarus |
-| Logic bench, single instance and pair: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | `python3 bench/logic.py` on this revision, RTL in Icarus on the behavioural PHY |
-| Logic bench, single instance only: cases / failures / word clocks of the normal training | 22 / 0 / 3479 | | | the CI run, bench logic, which passed its limit of 10 minutes in the pair bench, so rows logic_failures and logic_cases were not measured and fail |
+| Logic bench, single instance and pair: cases / failures / word clocks of the normal training | 32 / 0 / 3479 | | | the CI run, bench logic, RTL in Icarus on the behavioural PHY |
 | Outputs unknown after reset, of 471 | 0 | | | the CI run, bench reset, RTL in Icarus |
 | Generic cells of foyer_logic, default parameters | 21,884 | | | Yosys `synth -top foyer_logic -noabc; stat` on this revision (40,022 on commit 42de40e) |
 | Placed trial, worst setup slack register to register / worst setup slack from the bus input / worst hold slack (ns) | +0.51 / +0.19 / +0.47 | | | foyer_logic alone at the first cut of the logic, before the register bus and the popcounts were registered, Yosys to the library ss_100C_1v60, OpenROAD placement and repair at 30 % utilisation, ideal 8 ns clock, 5 % derate (section 2.5 gives the routed foyer_top) |
@@ -493,7 +434,7 @@ netlist and of the schematic.
 | Schematic | 50.36 | 61.01 | 42.56 |
 
 The table below gives the select's own figures on the merged netlist from
-`signoff run signoff/select.toml` in the clean-clone CI run on commit a5ff822
+`signoff run signoff/select.toml` in the CI run
 (SIGNOFF PASS, both faults caught, bench select with `python3 bench/edge.py
 --start 5e-9 --modes`), and on the schematic from `signoff sim
 signoff/select.toml select --schematic --corner tt,ss,ff`.
@@ -520,15 +461,15 @@ with a 5 % derate and prints the six flow rows. flow/config.mk gives each
 setting of the stock flow with its reason. Bench flow of the lane's
 configuration runs the same command with a limit of 90 minutes.
 
-The table below gives bench flow in the clean-clone CI run on commit a5ff822
-and the last run of `python3 flow/flow.py` alone on the same RTL (stock flow,
-routed layout). In CI the flow took 46.2 minutes of wall time on four threads
-beside the rest of the configuration, of which detailed routing took
-21.9 minutes, with 6,543 CPU s. The run alone took 35.6 minutes, with
-7,008 CPU s and at most 2.73 GB in use. In both, foyer_top had 27,299 cells
-after synthesis and a design area of 435,085 um2 at 36 % utilisation.
+The table below gives bench flow in the CI run and the last run of `python3
+flow/flow.py` alone on the same RTL (stock flow, routed layout). In CI the
+flow took 41.1 minutes of wall time on four threads beside the rest of the
+configuration, of which detailed routing took 19.1 minutes, with 5,955 CPU s
+in all. The run alone took 35.6 minutes, with 7,008 CPU s and at most
+2.73 GB in use. In both, foyer_top had 27,299 cells after synthesis and a
+design area of 435,085 um2 at 36 % utilisation.
 
-| Figure (routed foyer_top) | Row | Limit | CI, a5ff822 | Run alone |
+| Figure (routed foyer_top) | Row | Limit | CI | Run alone |
 |---|---|---|---|---|
 | Detailed-route violations | flow_violations | at most 0 | 0 | 0 |
 | On-chip variation derate (%) | flow_derate | at least 5 | 5 | 5 |
